@@ -1,0 +1,81 @@
+Klavo ac: cutoff at codes 0 and 127, Q and pass-band gain at the tuned settings
+.include cells/klavo_core.spice
+.include cells/klavo_lpf.spice
+.param code=0 adc_sw=1
+.include benches/lpf_tb.inc
+
+XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
+* ADC model on the output; adc_clk high closes the switch
+XADC outp outn adc_clk vddb 0 adc_load
+
+* input: 1 V differential, 1 kOhm a side
+VIP sp cm dc 0 ac 0.5
+VIN sn cm dc 0 ac -0.5
+RIP sp inp 1k
+RIN sn inn 1k
+
+* switch held open or closed
+VCLK adc_clk 0 {vdd*adc_sw}
+
+.control
+* floating gates settle through their pseudo-resistors: a 20 ms pseudo-transient
+* gives the operating point that Newton alone misses
+optran 0 0 0 10u 20m 0
+op
+let adc_now = v(adc_req)
+set adc_asked = "$&adc_now"
+
+* range
+alterparam code = 0
+reset
+optran 0 0 0 10u 20m 0
+ac dec 25 50k 30Meg
+let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let level = h[0] - 3
+meas ac f0_low when h=$&level fall=1
+let f0_code0_khz = f0_low / 1e3
+echo "f0_code0_khz = $&f0_code0_khz"
+
+alterparam code = 127
+reset
+optran 0 0 0 10u 20m 0
+ac dec 25 50k 30Meg
+let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let level = h[0] - 3
+meas ac f0_high when h=$&level fall=1
+let f0_code127_khz = f0_high / 1e3
+echo "f0_code127_khz = $&f0_code127_khz"
+.endc
+
+* the 1 MHz setting: response for the Q fit
+.control
+set target = 1e6
+.endc
+.include benches/find_code.ctl
+.control
+echo "code_1mhz = $found_code"
+ac dec 50 10k 30Meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata ac_1mhz.txt h
+.endc
+
+* pass-band gain at the ends of the tuning range
+.control
+set target = 400e3
+.endc
+.include benches/find_code.ctl
+.control
+ac lin 1 50k 50k
+let gain_400khz_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+echo "code_400khz = $found_code"
+echo "gain_400khz_db = $&gain_400khz_db"
+set target = 2e6
+.endc
+.include benches/find_code.ctl
+.control
+ac lin 1 50k 50k
+let gain_2mhz_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+echo "code_2mhz = $found_code"
+echo "gain_2mhz_db = $&gain_2mhz_db"
+.endc
+.end

@@ -1,0 +1,17 @@
+* adc_load: the ADC's sampling front end, a bench part
+* One kit NMOS switch and 0.5 pF a side, no reset between samples. The gate
+* comes from the clock pin through two inverters, so it has real edges. The
+* switch is the ADC's own, so its weak turn-on at 1.08 V and -20 C is kept.
+.subckt adc_load inp inn clk vdd vss
+XI1 clk clk_b vdd vss adc_inv w=0.5u
+XI2 clk_b gate vdd vss adc_inv w=2u
+XSP inp gate sp vss sg13_lv_nmos w=4u l=0.13u
+XSN inn gate sn vss sg13_lv_nmos w=4u l=0.13u
+XCP sp vss cap_cmim w=18.2u l=18.2u
+XCN sn vss cap_cmim w=18.2u l=18.2u
+.ends adc_load
+
+.subckt adc_inv in out vdd vss w=1u
+XMN out in vss vss sg13_lv_nmos w={w} l=0.13u
+XMP out in vdd vdd sg13_lv_pmos w={2*w} l=0.13u
+.ends adc_inv

@@ -1,0 +1,67 @@
+* Code search: the code whose cutoff is nearest to $target (Hz), with the ADC
+* switch closed. The deck sets the variables target and adc_asked (the switch
+* that it wants afterwards); the search leaves found_code and found_f0, and
+* the circuit reset at found_code. Results live in variables, because every
+* ac run opens a new plot and the vectors of the old one go out of scope.
+.control
+alterparam adc_sw = 1
+set search_lo = 0
+set search_hi = 127
+set search_f_lo = -1
+set search_f_hi = -1
+while $search_hi - $search_lo > 1
+  let search_mid = floor(($search_lo + $search_hi) / 2)
+  set search_mid = "$&search_mid"
+  alterparam code = $search_mid
+  reset
+  optran 0 0 0 10u 20m 0
+  ac dec 25 50k 30Meg
+  let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let search_level = search_h[0] - 3
+  meas ac search_f0 when search_h=$&search_level fall=1
+  if search_f0 < $target
+    set search_lo = $search_mid
+    set search_f_lo = "$&search_f0"
+  else
+    set search_hi = $search_mid
+    set search_f_hi = "$&search_f0"
+  end
+end
+
+* ends of the range, where the search never measured them
+if $search_f_lo < 0
+  alterparam code = $search_lo
+  reset
+  optran 0 0 0 10u 20m 0
+  ac dec 25 50k 30Meg
+  let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let search_level = search_h[0] - 3
+  meas ac search_f0 when search_h=$&search_level fall=1
+  set search_f_lo = "$&search_f0"
+end
+if $search_f_hi < 0
+  alterparam code = $search_hi
+  reset
+  optran 0 0 0 10u 20m 0
+  ac dec 25 50k 30Meg
+  let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let search_level = search_h[0] - 3
+  meas ac search_f0 when search_h=$&search_level fall=1
+  set search_f_hi = "$&search_f0"
+end
+
+* nearer on a log scale; a tie goes to the lower code
+let search_above = abs(ln($search_f_hi / $target))
+let search_below = abs(ln($target / $search_f_lo))
+if search_above < search_below
+  set found_code = $search_hi
+  set found_f0 = $search_f_hi
+else
+  set found_code = $search_lo
+  set found_f0 = $search_f_lo
+end
+alterparam adc_sw = $adc_asked
+alterparam code = $found_code
+reset
+optran 0 0 0 10u 20m 0
+.endc

@@ -1,0 +1,34 @@
+Klavo noise: input-referred noise at the 1 MHz setting, switch closed
+.include cells/klavo_core.spice
+.include cells/klavo_lpf.spice
+.param code=0 adc_sw=1
+.include benches/lpf_tb.inc
+
+XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
+* ADC model on the output; adc_clk high closes the switch
+XADC outp outn adc_clk vddb 0 adc_load
+
+* the source's own resistors are kept out of the noise figure
+VIP sp cm dc 0 ac 1
+RIP sp inp 1k noisy=0
+RIN cm inn 1k noisy=0
+
+VCLK adc_clk 0 {vdd}
+
+.control
+optran 0 0 0 10u 20m 0
+op
+set adc_asked = 1
+set target = 1e6
+.endc
+.include benches/find_code.ctl
+.control
+echo "code_1mhz = $found_code"
+noise v(outp, outn) VIP dec 20 10k 1Meg 1
+
+* the integrated plot is current now: the total and each device's share
+let in_uvrms = inoise_total * 1e6
+echo "in_uvrms = $&in_uvrms"
+print all > noise_breakdown.txt
+.endc
+.end

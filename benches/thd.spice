@@ -1,0 +1,35 @@
+Klavo thd: 500 mVpp differential at 100 kHz through the filter at the 1 MHz setting
+.include cells/klavo_core.spice
+.include cells/klavo_lpf.spice
+.param code=0 adc_sw=1
+.include benches/lpf_tb.inc
+
+XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
+* ADC model on the output; adc_clk high closes the switch
+XADC outp outn adc_clk vddb 0 adc_load
+
+* 500 mVpp differential, 1 kOhm a side
+VIP sp cm dc 0 ac 0.5 sin(0 125m 100k)
+VIN sn cm dc 0 ac -0.5 sin(0 -125m 100k)
+RIP sp inp 1k
+RIN sn inn 1k
+
+* ADC clock, 10 MHz with 1 ns edges
+VCLK clk_s 0 dc {vdd*adc_sw} pulse(0 {vdd} 0 1n 1n 49n 100n)
+RCLK clk_s adc_clk 1k
+
+.control
+optran 0 0 0 10u 20m 0
+op
+let adc_now = v(adc_req)
+set adc_asked = "$&adc_now"
+set target = 1e6
+.endc
+.include benches/find_code.ctl
+.control
+echo "code_1mhz = $found_code"
+save v(outp) v(outn)
+tran 2n 30u 0 5n
+wrdata thd.txt v(outp)-v(outn)
+.endc
+.end

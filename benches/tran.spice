@@ -1,0 +1,38 @@
+Klavo tran: 100 kHz and 4 MHz tones through the filter at the 1 MHz setting
+.include cells/klavo_core.spice
+.include cells/klavo_lpf.spice
+.param code=0 adc_sw=1
+.include benches/lpf_tb.inc
+
+XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
+* ADC model on the output; adc_clk high closes the switch
+XADC outp outn adc_clk vddb 0 adc_load
+
+* two tones of 100 mVpp differential each, 1 kOhm a side
+VIP1 sp1 cm dc 0 ac 0.5 sin(0 25m 100k)
+VIP2 sp sp1 dc 0 sin(0 25m 4Meg)
+VIN1 sn1 cm dc 0 ac -0.5 sin(0 -25m 100k)
+VIN2 sn sn1 dc 0 sin(0 -25m 4Meg)
+RIP sp inp 1k
+RIN sn inn 1k
+
+* ADC clock, 10 MHz with 1 ns edges; its dc level holds the switch for the search
+VCLK clk_s 0 dc {vdd*adc_sw} pulse(0 {vdd} 0 1n 1n 49n 100n)
+RCLK clk_s adc_clk 1k
+
+.control
+optran 0 0 0 10u 20m 0
+op
+let adc_now = v(adc_req)
+set adc_asked = "$&adc_now"
+set target = 1e6
+.endc
+.include benches/find_code.ctl
+.control
+echo "code_1mhz = $found_code"
+save v(outp) v(outn) v(inp) v(inn)
+tran 2n 25u 0 5n
+set wr_singlescale
+wrdata tran.txt v(outp)-v(outn) v(inp)-v(inn)
+.endc
+.end

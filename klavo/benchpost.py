@@ -1,0 +1,216 @@
+"""Figures that the benches leave to Python: fits, spectra, loop gain.
+
+Each entry reads the wrdata files that its deck wrote in $SIGNOFF_DIR and
+prints "name = value" lines. Anything missing or garbled raises, so a broken
+run never prints a figure.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from klavo import measure, spice
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise spice.SpiceError("SIGNOFF_DIR is not set, so there is no run to read")
+    return Path(folder)
+
+
+def ac(folder):
+    frequency, response = spice.read_ac(folder / "ac_1mhz.txt", min_rows=20)
+    fit = measure.fit_lowpass(frequency, response)
+    return {"q_1mhz": fit.q, "f0_fit_1mhz_khz": fit.f0 / 1e3, "fit_error_pct": 100 * fit.rms_error}
+
+
+def tone_amplitude(time, value, frequency, periods):
+    """Amplitude of one tone over the last whole periods, by correlation."""
+    span = periods / frequency
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise measure.MeasureError(f"the transient is shorter than {periods} periods of {frequency:.4g} Hz")
+    keep = np.concatenate((np.diff(time) > 0, [True]))
+    grid = time[-1] - span + span * np.arange(periods * 256) / (periods * 256)
+    samples = np.interp(grid, time[keep], value[keep])
+    phase = 2 * np.pi * frequency * grid
+    return float(2 * abs(np.mean(samples * np.exp(-1j * phase))))
+
+
+def tran(folder):
+    time, output, source = spice.read_tran(folder / "tran.txt", vectors=2, min_rows=100)
+    gain = {}
+    for label, frequency, periods in (("low", 100e3, 1), ("high", 4e6, 40)):
+        gain[label] = tone_amplitude(time, output, frequency, periods) / tone_amplitude(time, source, frequency,
+                                                                                         periods)
+    gain_db = 20 * np.log10(gain["low"])
+    return {"gain_db": gain_db, "rejection_db": gain_db - 20 * np.log10(gain["high"])}
+
+
+def thd(folder):
+    time, output = spice.read_tran(folder / "thd.txt", min_rows=100)
+    return {"thd_db": measure.thd_db(time, output, 100e3, 2)}
+
+
+# the node that each floating-gate inverter's input capacitors hang on, as the
+# cells are wired in klavo_core and klavo_gm
+INPUTS = {"xgm1": ("inp", "inn", "ap", "an"), "xgm3": ("an", "ap", "ap", "an"),
+          "xgm2": ("ap", "an", "outp", "outn"), "xgm4": ("outn", "outp", "ap", "an")}
+NODES = ("inp", "inn", "ap", "an", "outp", "outn")
+INVERTER_INPUT = {"x1": 0, "x2": 1, "x3": 2, "x4": 2, "x5": 3, "x6": 3}
+
+
+def highpass_corner(frequency, ratio):
+    """Where |ratio| first climbs to 3 dB below its value at the top of the sweep.
+
+    Well above the corner the ratio can dip where the gate's own inverter
+    feeds back through its drain capacitance; that does not move the corner.
+    """
+    magnitude = np.abs(ratio)
+    level = magnitude[-1] / np.sqrt(2)
+    above = np.nonzero(magnitude >= level)[0]
+    if above.size == 0:
+        raise measure.MeasureError("the ratio never comes within 3 dB of its top value")
+    low = above[0]
+    if low == 0:
+        raise measure.MeasureError(f"the ratio is already within 3 dB at {frequency[0]:.3g} Hz")
+    x = np.log10(frequency[low - 1:low + 1])
+    y = magnitude[low - 1:low + 1]
+    return float(10 ** (x[0] + (level - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def fg(folder):
+    figures = {}
+    worst = []
+    for label in ("0", "127", "setting"):
+        frequency, *nodes = spice.read_ac(folder / f"fg-{label}-nodes.txt", vectors=len(NODES), min_rows=20)
+        corners = []
+        for cell, inputs in INPUTS.items():
+            for inverter, port in INVERTER_INPUT.items():
+                gate_frequency, gate_n, gate_p = spice.read_ac(folder / f"fg-{label}-{cell}-{inverter}.txt",
+                                                               vectors=2, min_rows=20)
+                if not np.allclose(gate_frequency, frequency):
+                    raise spice.SpiceError(f"fg-{label}-{cell}-{inverter}.txt is not on the nodes' sweep")
+                node = nodes[NODES.index(inputs[port])]
+                corners += [highpass_corner(frequency, gate_n / node), highpass_corner(frequency, gate_p / node)]
+        value, _ = measure.worst(corners)
+        figures[f"corner_{label}_khz"] = value / 1e3
+        worst.append(value)
+    figures["corner_khz"] = measure.worst(worst)[0] / 1e3
+    return figures
+
+
+def loop_gain(run_v, run_i):
+    """Loop gain from a series voltage injection and a shunt current injection at one break.
+
+    Each run gives v(return side), v(diode side) and the current of the series
+    source (flowing from the diode side to the return side). Run v injects 1 V
+    (diode side minus return side), run i injects 1 A into the diode side.
+    """
+    return_v, diode_v, source_v = run_v
+    _, diode_i, source_i = run_i
+    forward_v = -source_v
+    forward_i = -source_i
+    transfer = forward_v - forward_i * return_v / diode_i
+    return -transfer * diode_i / (transfer * diode_i + 1)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin at the one frequency where |gain| falls through 1, and that frequency."""
+    magnitude = np.abs(gain)
+    if np.real(gain[0]) <= 0 or magnitude[0] <= 1:
+        raise measure.MeasureError("the loop gain is not above +1 at the bottom of the sweep, so the "
+                                   "loop does not feed back negatively there")
+    above = magnitude >= 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if falls.size != 1 or rises.size != 0:
+        raise measure.MeasureError(f"the loop gain crosses 1 {falls.size + rises.size} times, not once")
+    k = falls[0]
+    phase = np.unwrap(np.angle(gain))
+    y = np.log10(magnitude[k:k + 2])
+    fraction = -y[0] / (y[1] - y[0])
+    crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
+    x = np.log10(frequency[k:k + 2])
+    return float(180 + np.degrees(crossing_phase - phase[0])), float(10 ** (x[0] + fraction * (x[1] - x[0])))
+
+
+def cmfb(folder):
+    figures = {}
+    margins = []
+    for code in ("0", "127"):
+        frequency, *run_v = spice.read_ac(folder / f"cmfb-{code}-v.txt", vectors=3, min_rows=20)
+        frequency_i, *run_i = spice.read_ac(folder / f"cmfb-{code}-i.txt", vectors=3, min_rows=20)
+        if not np.allclose(frequency, frequency_i):
+            raise spice.SpiceError("the two injections were not swept alike")
+        margin, crossing = phase_margin(frequency, loop_gain(run_v, run_i))
+        figures[f"pm_code{code}_deg"] = margin
+        figures[f"unity_code{code}_khz"] = crossing / 1e3
+        margins.append(margin)
+    figures["pm_deg"] = measure.worst(margins, largest=False)[0]
+    return figures
+
+
+# device name patterns, first match wins, for the noise breakdown
+NOISE_GROUPS = (("pseudo_resistors", (".xrn.", ".xrp.")), ("transconductors", (".xcore.",)),
+                ("cmfb", (".xcmfb.",)), ("bias", (".xbias.",)), ("dac", (".xdac.",)),
+                ("adc switch", (".xadc.",)))
+
+
+def noise(folder):
+    """Share of each block in the integrated input noise, from ngspice's per-device totals.
+
+    ngspice lists each device's total and then its components under the same
+    name with a suffix (for OSDI devices under shifted labels), so only the
+    totals are summed.
+    """
+    path = folder / "noise_breakdown.txt"
+    if not path.is_file():
+        raise spice.SpiceError(f"{path} was never written")
+    entries = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not name.startswith("inoise_total"):
+            continue
+        try:
+            entries[name] = float(value)
+        except ValueError as error:
+            raise spice.SpiceError(f"{path}: {line.strip()!r} is not a figure") from error
+    if "inoise_total" not in entries:
+        raise spice.SpiceError(f"{path} holds no inoise_total")
+    total = entries.pop("inoise_total")
+    devices = [name for name in entries
+               if not any(name != other and name.startswith(other + "_") for other in entries)]
+    groups = {label: 0.0 for label, _ in NOISE_GROUPS}
+    groups["other"] = 0.0
+    for name in devices:
+        group = next((label for label, keys in NOISE_GROUPS if any(key in name for key in keys)), "other")
+        groups[group] += entries[name] ** 2
+    figures = {f"noise_{label.replace(' ', '_')}_uvrms": 1e6 * np.sqrt(power) for label, power in groups.items()}
+    figures["noise_devices_uvrms"] = 1e6 * np.sqrt(sum(groups.values()))
+    figures["noise_total_uvrms"] = 1e6 * total
+    return figures
+
+
+ENTRIES = {"ac": ac, "noise": noise, "tran": tran, "thd": thd, "fg": fg, "cmfb": cmfb}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ENTRIES:
+        print(f"usage: python3 -m klavo.benchpost {{{','.join(ENTRIES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = ENTRIES[argv[0]](run_folder())
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

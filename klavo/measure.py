@@ -1,0 +1,179 @@
+"""Figures of the filter from simulated arrays."""
+
+from typing import NamedTuple
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import least_squares
+
+REFERENCE_HZ = 50e3
+HARMONICS = range(2, 10)
+SAMPLES_PER_PERIOD = 256
+
+
+class MeasureError(ValueError):
+    """An input from which the figure can't be taken."""
+
+
+class LowPassFit(NamedTuple):
+    f0: float
+    q: float
+    gain: float
+    rms_error: float
+
+
+def _sweep(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response)
+    if frequency.ndim != 1 or response.shape != frequency.shape or frequency.size < 2:
+        raise MeasureError("frequency and response must be 1-D arrays of the same length, with two points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise MeasureError("the sweep holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequencies must be positive and rising")
+    return frequency, response
+
+
+def worst(values, largest=True):
+    """(value, index) of the largest or smallest value; the first one wins a tie."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError("there is nothing to pick a worst from")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value to compare is not finite")
+    index = int(np.argmax(values) if largest else np.argmin(values))
+    return float(values[index]), index
+
+
+def cutoff(frequency, response, reference=REFERENCE_HZ, drop_db=3.0):
+    """Frequency above the reference where |H| first falls drop_db below |H| at the reference.
+
+    Points are interpolated linearly in dB against log frequency.
+    """
+    frequency, response = _sweep(frequency, response)
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise MeasureError("the response is exactly zero at some frequency")
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise MeasureError(f"the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not reach "
+                           f"the {reference:.4g} Hz reference")
+
+    log_frequency = np.log10(frequency)
+    level_db = 20 * np.log10(magnitude)
+    reference_db = np.interp(np.log10(reference), log_frequency, level_db)
+    threshold = reference_db - drop_db
+
+    # the reference point leads, so a crossing inside its own segment counts
+    start = np.searchsorted(frequency, reference, side="right")
+    x = np.concatenate(([np.log10(reference)], log_frequency[start:]))
+    y = np.concatenate(([reference_db], level_db[start:]))
+    below = np.nonzero(y <= threshold)[0]
+    if below.size == 0:
+        raise MeasureError(f"|H| never falls {drop_db:g} dB below its {reference:.4g} Hz level "
+                           f"up to {frequency[-1]:.4g} Hz")
+    k = below[0]
+    crossing = x[k - 1] + (threshold - y[k - 1]) * (x[k] - x[k - 1]) / (y[k] - y[k - 1])
+    return float(10 ** crossing)
+
+
+def fit_lowpass(frequency, response, f0=None, low=0.2, high=3.0):
+    """Fit K w0^2 / (s^2 + s w0/Q + w0^2) to a complex response between low*f0 and high*f0.
+
+    f0 defaults to the cutoff. The result's rms_error is relative to |H|.
+    """
+    frequency, response = _sweep(frequency, response)
+    if not np.iscomplexobj(response):
+        raise MeasureError("the fit needs the complex response, not its magnitude")
+    if f0 is None:
+        f0 = cutoff(frequency, response)
+    window = (frequency >= low * f0) & (frequency <= high * f0)
+    if np.count_nonzero(window) < 5:
+        raise MeasureError(f"only {np.count_nonzero(window)} points lie between {low:g} f0 and {high:g} f0 "
+                           f"(f0 = {f0:.4g} Hz); five are needed")
+    s = 1j * frequency[window] / f0
+    h = response[window]
+
+    # linear start (Levy): h (s^2 + c1 s + c0) = d0
+    matrix = np.column_stack([h * s, h, -np.ones_like(h)])
+    target = -h * s**2
+    weight = 1 / np.abs(target)
+    stacked = np.vstack([(matrix * weight[:, None]).real, (matrix * weight[:, None]).imag])
+    c1, c0, d0 = np.linalg.lstsq(stacked, np.concatenate([(target * weight).real, (target * weight).imag]),
+                                 rcond=None)[0]
+    if c0 > 0 and c1 > 0:
+        start = [0.5 * np.log(c0), np.log(np.sqrt(c0) / c1), d0 / c0]
+    else:
+        start = [0.0, np.log(0.7), float(np.real(h[0]))]
+
+    def model(parameters):
+        w = np.exp(parameters[0])
+        q = np.exp(parameters[1])
+        return parameters[2] * w**2 / (s**2 + s * w / q + w**2)
+
+    def residual(parameters):
+        error = (model(parameters) - h) / np.abs(h)
+        return np.concatenate([error.real, error.imag])
+
+    solution = least_squares(residual, start, method="lm", xtol=1e-14, ftol=1e-14)
+    if not solution.success:
+        raise MeasureError(f"the second-order fit did not converge: {solution.message}")
+    rms_error = float(np.sqrt(np.mean(np.abs(model(solution.x) - h) ** 2 / np.abs(h) ** 2)))
+    return LowPassFit(f0=float(f0 * np.exp(solution.x[0])), q=float(np.exp(solution.x[1])),
+                      gain=float(solution.x[2]), rms_error=rms_error)
+
+
+def thd_db(time, value, fundamental, periods):
+    """THD in dB (harmonics 2 to 9) over the last whole periods of a transient."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape or time.size < 4:
+        raise MeasureError("time and value must be 1-D arrays of the same length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the transient holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the time points run backwards")
+    if fundamental <= 0 or periods < 1 or int(periods) != periods:
+        raise MeasureError("the fundamental must be positive and the periods a whole number")
+    periods = int(periods)
+
+    span = periods / fundamental
+    start = time[-1] - span
+    held = (time[-1] - time[0]) * fundamental
+    if start < time[0] - 1e-9 * span:
+        raise MeasureError(f"the transient holds {held:.3g} periods of {fundamental:.4g} Hz, "
+                           f"fewer than the {periods} asked")
+
+    # ngspice repeats time points at breakpoints, and the spline needs them unique
+    keep = np.concatenate((np.diff(time) > 0, [True]))
+    spline = CubicSpline(time[keep], value[keep])
+    count = periods * SAMPLES_PER_PERIOD
+    samples = spline(start + span * np.arange(count) / count)
+
+    spectrum = np.abs(np.fft.rfft(samples)) / count
+    fundamental_power = spectrum[periods] ** 2
+    if fundamental_power == 0:
+        raise MeasureError("the transient holds no fundamental")
+    harmonic_power = sum(spectrum[k * periods] ** 2 for k in HARMONICS)
+    if harmonic_power == 0:
+        return float("-inf")
+    return float(10 * np.log10(harmonic_power / fundamental_power))
+
+
+def integrated_noise(frequency, density, f1, f2):
+    """rms over f1 to f2 of a density in V/sqrt(Hz), by the trapezoid rule on the power density."""
+    frequency, density = _sweep(frequency, density)
+    density = np.real_if_close(density)
+    if np.iscomplexobj(density) or np.any(density < 0):
+        raise MeasureError("a noise density must be real and not negative")
+    if not 0 < f1 < f2:
+        raise MeasureError(f"the band {f1:.4g} to {f2:.4g} Hz is empty")
+    slack = 1e-9 * f2
+    if frequency[0] > f1 + slack or frequency[-1] < f2 - slack:
+        raise MeasureError(f"the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover "
+                           f"{f1:.4g} to {f2:.4g} Hz")
+
+    power = density.astype(float) ** 2
+    inside = (frequency > f1) & (frequency < f2)
+    points = np.concatenate(([f1], frequency[inside], [f2]))
+    levels = np.concatenate(([np.interp(f1, frequency, power)], power[inside], [np.interp(f2, frequency, power)]))
+    return float(np.sqrt(np.trapezoid(levels, points)))

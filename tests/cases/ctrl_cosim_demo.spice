@@ -1,0 +1,71 @@
+klavo_ctrl through d_cosim: settle time and code after reset and two loads
+
+.include $ROOT/benches/ctrl.inc
+.model klavo_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/klavo_ctrl.vvp"]
+.param vdd=1.2
+
+* supply and host
+vsupply vdd 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 48n 100n)
+rclock clock_source clk 1k
+vreset reset_source 0 pwl(0 0 1.025u 0 1.027u {vdd})
+rreset reset_source rst_n 1k
+vload load_source 0 pwl(0 0 70.025u 0 70.027u {vdd} 70.125u {vdd} 70.127u 0
++ 140.025u 0 140.027u {vdd} 140.125u {vdd} 140.127u 0)
+rload load_source load 1k
+vcode code_source 0 pwl(0 0 100u 0 100.002u {vdd})
+rcode0 code_source code_in0 1k
+rcode1 code_source code_in1 1k
+rcode2 code_source code_in2 1k
+rcode3 code_source code_in3 1k
+rcode4 code_source code_in4 1k
+rcode5 code_source code_in5 1k
+rcode6 code_source code_in6 1k
+
+xctrl clk rst_n load code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
++ code0 code1 code2 code3 code4 code5 code6 settle vdd 0 klavo_ctrl_tb
+
+* pin loads
+csettle settle 0 20f
+ccode0 code0 0 20f
+ccode1 code1 0 20f
+ccode2 code2 0 20f
+ccode3 code3 0 20f
+ccode4 code4 0 20f
+ccode5 code5 0 20f
+ccode6 code6 0 20f
+
+* code as a number
+bvalue value 0 v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
++ + 32*v(code5) + 64*v(code6)) / {vdd}
+
+.control
+* A missing file would leave d_cosim waiting forever, so stop here instead.
+* setcs keeps the path's case, which let and set would lower
+setcs compiled = `ls $ROOT/build/rtl/klavo_ctrl.vvp 2>/dev/null | wc -l`
+if $compiled = 0
+  echo Error: build/rtl/klavo_ctrl.vvp is missing and make rtl builds it
+  quit 1
+end
+
+save v(vdd) v(rst_n) v(load) v(settle) v(value)
+tran 10n 220u
+
+* figures
+meas tran supply find v(vdd) at = 1u
+let half = supply / 2
+meas tran release when v(rst_n) = $&half rise = 1
+meas tran load_zero when v(load) = $&half rise = 1
+meas tran load_full when v(load) = $&half rise = 2
+meas tran end_reset when v(settle) = $&half fall = 1
+meas tran end_zero when v(settle) = $&half fall = 2
+meas tran end_full when v(settle) = $&half fall = 3
+meas tran code_reset find v(value) at = 60u
+meas tran code_after_zero find v(value) at = 130u
+meas tran code_after_full find v(value) at = 210u
+let settle_reset_us = (end_reset - release) * 1e6
+let settle_zero_us = (end_zero - load_zero) * 1e6
+let settle_full_us = (end_full - load_full) * 1e6
+print settle_reset_us settle_zero_us settle_full_us
+.endc
+.end

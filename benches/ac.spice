@@ -1,4 +1,4 @@
-Klavo ac: cutoff at codes 0 and 127, Q and pass-band gain at the tuned settings
+Klavo ac: cutoff at codes 0, 64 and 127, Q and pass-band gain at the tuned settings
 .include cells/klavo_core.spice
 .include cells/klavo_lpf.spice
 .param code=0 adc_sw=1
@@ -18,9 +18,10 @@ RIN sn inn 1k
 VCLK adc_clk 0 {vdd*adc_sw}
 
 .control
-* floating gates settle through their pseudo-resistors: a 20 ms pseudo-transient
-* gives the operating point that Newton alone misses
-optran 0 0 0 10u 20m 0
+* Newton first; where it and stepping fail, a 20 ms pseudo-transient in 2 us
+* steps, because the floating gates settle through hundreds of MOhm and
+* ngspice's own 10 us default leaves them off their lines
+optran 1 1 1 2u 20m 0
 op
 let adc_now = v(adc_req)
 set adc_asked = "$&adc_now"
@@ -28,7 +29,7 @@ set adc_asked = "$&adc_now"
 * range
 alterparam code = 0
 reset
-optran 0 0 0 10u 20m 0
+optran 1 1 1 2u 20m 0
 ac dec 25 50k 30Meg
 let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let level = h[0] - 3
@@ -36,9 +37,19 @@ meas ac f0_low when h=$&level fall=1
 let f0_code0_khz = f0_low / 1e3
 echo "f0_code0_khz = $&f0_code0_khz"
 
+alterparam code = 64
+reset
+optran 1 1 1 2u 20m 0
+ac dec 25 50k 30Meg
+let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let level = h[0] - 3
+meas ac f0_middle when h=$&level fall=1
+let f0_code64_khz = f0_middle / 1e3
+echo "f0_code64_khz = $&f0_code64_khz"
+
 alterparam code = 127
 reset
-optran 0 0 0 10u 20m 0
+optran 1 1 1 2u 20m 0
 ac dec 25 50k 30Meg
 let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let level = h[0] - 3

@@ -18,14 +18,14 @@ VCLK adc_clk 0 {vdd*adc_sw}
 * 1 Hz to 1 MHz; klavo.benchpost fg finds where each ratio falls 3 dB below its
 * 1 MHz value.
 .control
-optran 0 0 0 10u 20m 0
+optran 1 1 1 2u 20m 0
 op
 set adc_asked = 1
 set wr_singlescale
 foreach fg_code 0 127
   alterparam code = $fg_code
   reset
-  optran 0 0 0 10u 20m 0
+  optran 1 1 1 2u 20m 0
   ac dec 10 1 1Meg
   wrdata fg-{$fg_code}-nodes.txt v(inp) v(inn) v(xdut.ap) v(xdut.an) v(outp) v(outn)
   foreach cell xgm1 xgm2 xgm3 xgm4

@@ -18,7 +18,7 @@ VCLK clk_s 0 dc {vdd*adc_sw} pulse(0 {vdd} 0 1n 1n 49n 100n)
 RCLK clk_s adc_clk 1k
 
 .control
-optran 0 0 0 10u 20m 0
+optran 1 1 1 2u 20m 0
 op
 let adc_now = v(adc_req)
 set adc_asked = "$&adc_now"

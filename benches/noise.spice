@@ -16,7 +16,7 @@ RIN cm inn 1k noisy=0
 VCLK adc_clk 0 {vdd}
 
 .control
-optran 0 0 0 10u 20m 0
+optran 1 1 1 2u 20m 0
 op
 set adc_asked = 1
 set target = 1e6

@@ -36,21 +36,16 @@ def bench_entry(name, path=CONFIG):
     raise BenchError(f"{path} has no bench named {name!r}")
 
 
-def leaf_cells(path=CONFIG):
-    library = config(path).get("library", {})
-    cells = library.get("cells", [])
-    pattern = library.get("schematic", "cells/{cell}.spice")
-    if not cells:
-        raise BenchError(f"{path} lists no cells in [library]")
-    return [Path(pattern.format(cell=cell)) for cell in cells]
+def deck_body(deck):
+    """The deck less its title line, with $ROOT pointing at the run folder's link to the project.
 
-
-def deck_body(deck, root):
-    """The deck less its title line, with $ROOT written out."""
+    ngspice lowers the case of a path in a model card, so the project is reached
+    through a lower-case link rather than by its own path.
+    """
     lines = Path(deck).read_text().splitlines()
     if not lines:
         raise BenchError(f"{deck} is empty")
-    return "\n".join(lines[1:]).replace("$ROOT", str(root)), lines[0]
+    return "\n".join(lines[1:]).replace("$ROOT", "project"), lines[0]
 
 
 def prepare(name, corner_name, folder=None, params=None, seed=None):
@@ -68,9 +63,12 @@ def prepare(name, corner_name, folder=None, params=None, seed=None):
                   if line.startswith(".lib") and "cornerDIO" not in line else line for line in header]
         header = [f".option seed={seed}" if line.startswith(".option seed") else line for line in header]
     netlist = []
-    for cell in leaf_cells():
+    for cell in corners.leaf_cells():
         netlist.append(Path(cell).read_text())
-    body, title = deck_body(entry["deck"], root)
+    body, title = deck_body(entry["deck"])
+    link = folder / "project"
+    if not link.is_symlink():
+        link.symlink_to(root)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
     (folder / "run.sp").write_text(
         f"{title}\n" + "\n".join(header) + "\n" + "\n".join(netlist) + "\n" + body + "\n" + extra)
@@ -114,16 +112,26 @@ def main(argv=None):
     parser.add_argument("bench")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, as signoff's `at`")
-    parser.add_argument("--seed", type=int, help="mismatch sample")
+    parser.add_argument("--seed", type=int, help="one mismatch sample")
+    parser.add_argument("--samples", type=int, help="mismatch samples 1 to N, one after another")
     arguments = parser.parse_args(argv)
     params = dict(item.split("=", 1) for item in arguments.param)
-    try:
-        figures = run(arguments.bench, arguments.corner, params=params, seed=arguments.seed)
-    except (BenchError, spice.SpiceError, corners.CornerError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+    seeds = range(1, arguments.samples + 1) if arguments.samples else [arguments.seed]
+    table = []
+    for seed in seeds:
+        folder = BUILD / arguments.bench / (arguments.corner if seed is None else f"{arguments.corner}_seed{seed}")
+        try:
+            figures = run(arguments.bench, arguments.corner, folder=folder, params=params, seed=seed)
+        except (BenchError, spice.SpiceError, corners.CornerError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        table.append(figures)
+        label = "" if seed is None else f"sample {seed}: "
+        print(label + ", ".join(f"{key} = {value:.6g}" for key, value in figures.items()))
+    if len(table) > 1:
+        for key in table[0]:
+            values = [figures[key] for figures in table]
+            print(f"{key}: min {min(values):.6g}, max {max(values):.6g} over {len(values)} samples")
     return 0
 
 

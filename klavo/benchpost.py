@@ -194,7 +194,66 @@ def noise(folder):
     return figures
 
 
-ENTRIES = {"ac": ac, "noise": noise, "tran": tran, "thd": thd, "fg": fg, "cmfb": cmfb}
+BAND_V = 0.1
+SUPPLY_UP_S = 10e-6
+LOADS_S = (200e-6, 350e-6, 500e-6)
+
+
+def last_outside(time, deviation, start, stop):
+    """The last time in [start, stop) at which the deviation exceeds the band, or start."""
+    window = (time >= start) & (time < stop)
+    outside = np.nonzero(window & (deviation > BAND_V))[0]
+    return float(time[outside[-1]]) if outside.size else start
+
+
+def startup(folder):
+    time, supply, half, settle, load, *nodes = spice.read_tran(folder / "startup-nodes.txt", vectors=8,
+                                                               min_rows=1000)
+    deviation = np.max(np.abs(np.array(nodes) - half), axis=0)
+    ends = list(LOADS_S) + [time[-1] + 1e-9]
+    figures = {"settle_ms": (last_outside(time, deviation, SUPPLY_UP_S, ends[0]) - SUPPLY_UP_S) * 1e3}
+    steps = [last_outside(time, deviation, start, stop) - start for start, stop in zip(ends[:-1], ends[1:])]
+    for name, value in zip(("0", "127", "18"), steps):
+        figures[f"step_{name}_us"] = value * 1e6
+    figures["step_settle_ms"] = measure.worst(steps)[0] * 1e3
+
+    # each floating gate against its bias line 20 us after settle falls
+    level = supply / 2
+    releases = np.nonzero((settle[:-1] > level[:-1]) & (settle[1:] <= level[1:]) & (time[1:] > SUPPLY_UP_S))[0]
+    if releases.size != 1 + len(LOADS_S):
+        raise measure.MeasureError(f"settle fell {releases.size} times, where {1 + len(LOADS_S)} were expected")
+    samples = np.searchsorted(time, time[releases + 1] + 20e-6)
+    if samples[-1] >= time.size:
+        raise measure.MeasureError("the run ends less than 20 us after the last release")
+    worst_gate = []
+    for cell in INPUTS:
+        for inverter in INVERTER_INPUT:
+            gate_time, vbn, gate_n, vbp, gate_p = spice.read_tran(folder / f"startup-{cell}-{inverter}.txt",
+                                                                  vectors=4, min_rows=1000)
+            if gate_time.size != time.size:
+                raise spice.SpiceError(f"startup-{cell}-{inverter}.txt is not on the nodes' grid")
+            worst_gate.append(np.max(np.abs(gate_n - vbn)[samples]))
+            worst_gate.append(np.max(np.abs(gate_p - vbp)[samples]))
+    figures["gate_release_mv"] = measure.worst(worst_gate)[0] * 1e3
+    return figures
+
+
+def rectify(folder):
+    time, current, voltage, gate_n, gate_p = spice.read_tran(folder / "rectify.txt", vectors=4, min_rows=1000)
+    period = 1 / 100e3
+    early = time <= time[0] + period * 1.05
+    if time[-1] < 20 * period:
+        raise measure.MeasureError("the run is too short to compare a first and a last period")
+    start_g = (tone_amplitude(time[early], current[early], 100e3, 1)
+               / tone_amplitude(time[early], voltage[early], 100e3, 1))
+    end_g = tone_amplitude(time, current, 100e3, 1) / tone_amplitude(time, voltage, 100e3, 1)
+    last = time >= time[-1] - period
+    return {"g_shift_pct": 100 * (end_g / start_g - 1),
+            "gate_n_shift_mv": 1e3 * (np.mean(gate_n[last]) - np.mean(gate_n[early])),
+            "gate_p_shift_mv": 1e3 * (np.mean(gate_p[last]) - np.mean(gate_p[early]))}
+
+
+ENTRIES = {"ac": ac, "rectify": rectify, "startup": startup, "noise": noise, "tran": tran, "thd": thd, "fg": fg, "cmfb": cmfb}
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 LIMITS = Path("signoff/klavo.limits.toml")
-CELLS = Path("cells")
+CONFIG = Path("signoff/klavo.toml")
 
 
 class CornerError(ValueError):
@@ -60,9 +60,18 @@ def header_lines(corner, pdk_root=None):
     sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
                 "CAP": f"cap_{corner.cap}", "HBT": f"hbt_{corner.hbt}", "DIO": f"dio_{diode}"}
     lines = [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
-    lines += [f".include {folder}/sg13g2_bondpad.lib", ".option seed=1",
+    options = spice_options()
+    lines += [f".include {folder}/sg13g2_bondpad.lib", f".option seed=1 {options}".rstrip(),
               f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return lines
+
+
+def spice_options(config=CONFIG):
+    """The [spice] options of the signoff configuration, which signoff adds to its header."""
+    if not Path(config).is_file():
+        return ""
+    with Path(config).open("rb") as stream:
+        return tomllib.load(stream).get("spice", {}).get("options", "")
 
 
 def write_header(corner, path, pdk_root=None):
@@ -72,11 +81,24 @@ def write_header(corner, path, pdk_root=None):
     return path
 
 
-def write_netlist(path, cells=CELLS):
-    """Concatenate every cells/*.spice into one netlist."""
-    sources = sorted(Path(cells).glob("*.spice"))
-    if not sources:
-        raise CornerError(f"no *.spice in {cells}, so there is no circuit to simulate")
+def leaf_cells(config=CONFIG):
+    """The leaf blocks' files, as signoff's [library] lists them; the decks include the parents."""
+    with Path(config).open("rb") as stream:
+        library = tomllib.load(stream).get("library", {})
+    cells = library.get("cells", [])
+    if not cells:
+        raise CornerError(f"{config} lists no cells in [library]")
+    pattern = library.get("schematic", "cells/{cell}.spice")
+    paths = [Path(pattern.format(cell=cell)) for cell in cells]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise CornerError(f"{', '.join(missing)} listed in {config} does not exist")
+    return paths
+
+
+def write_netlist(path, config=CONFIG):
+    """The leaf cells in one netlist, as signoff's $SIGNOFF_NETLIST holds them."""
+    sources = leaf_cells(config)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("".join(f"* {source}\n{source.read_text().rstrip()}\n\n" for source in sources))

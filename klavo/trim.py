@@ -12,11 +12,15 @@ from scipy.optimize import minimize_scalar
 from klavo import corners, measure, spice
 
 CODE_MIN, CODE_MAX = 0, 127
-TYPICAL_CODE = 18  # 1 MHz near 20 units at typical, less N_base = 2
+TYPICAL_CODE = 18  # the 1 MHz setting at typical (ac bench, typ)
 PROBES = (0, 40, 127)
 MAX_RUNS = 10
 FIXTURE = Path("benches/fixture_ac.inc")
 SWEEP = "ac dec 100 10k 100meg"
+# Newton first; where it and stepping fail, a 20 ms pseudo-transient in 2 us
+# steps. ngspice's own 10 us default would leave the floating gates off their
+# lines behind pseudo-resistors of hundreds of MOhm.
+OPTRAN = "optran 1 1 1 2u 20m 0"
 
 
 class TrimError(RuntimeError):
@@ -151,6 +155,9 @@ class AcBench:
                 raise spice.SpiceError(f"{path} does not exist")
         self.folder.mkdir(parents=True, exist_ok=True)
         spice.write_spiceinit(self.folder)
+        # the fixture names the parent cells and bench parts from the project's root
+        with (self.folder / ".spiceinit").open("a") as stream:
+            stream.write(f"setcs sourcepath = ( $sourcepath {Path.cwd().resolve()} )\n")
 
     def deck(self, code):
         name = f"trim_code_{code:03d}"
@@ -162,6 +169,7 @@ class AcBench:
             f'.include "{self.fixture}"',
             f".param code={code} adc_sw={self.adc_sw}",
             ".control",
+            OPTRAN,
             SWEEP,
             "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
             f"wrdata {name}.ac h",
@@ -200,7 +208,7 @@ def _inputs(arguments):
     corner = corners.find(arguments.corner, arguments.limits)
     folder = Path("build/trim") / corner.name
     header = corners.write_header(corner, folder / "header.spice")
-    netlist = corners.write_netlist(folder / "netlist.spice", arguments.cells)
+    netlist = corners.write_netlist(folder / "netlist.spice", arguments.config)
     return header, netlist, folder
 
 
@@ -213,7 +221,7 @@ def main(argv=None):
     parser.add_argument("--max-runs", type=int, default=MAX_RUNS)
     parser.add_argument("--fixture", type=Path, default=FIXTURE)
     parser.add_argument("--limits", type=Path, default=corners.LIMITS)
-    parser.add_argument("--cells", type=Path, default=corners.CELLS)
+    parser.add_argument("--config", type=Path, default=corners.CONFIG, help="signoff configuration naming the cells")
     parser.add_argument("--timeout", type=float, default=spice.TIMEOUT_S, help="seconds a simulation")
     arguments = parser.parse_args(argv)
 

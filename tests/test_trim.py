@@ -156,7 +156,7 @@ def test_header_at_slow_cold():
         f".lib {models}/cornerHBT.lib hbt_wcs",
         f".lib {models}/cornerDIO.lib dio_ss",
         f".include {models}/sg13g2_bondpad.lib",
-        ".option seed=1",
+        f".option seed=1 {corners.spice_options(ROOT / 'signoff/klavo.toml')}".rstrip(),
         ".temp -20",
         ".param vdd=1.08",
     ]
@@ -175,8 +175,17 @@ def test_unknown_corner_fails():
 
 
 def test_netlist_needs_cells(tmp_path):
-    with pytest.raises(corners.CornerError, match="no circuit"):
-        corners.write_netlist(tmp_path / "netlist.spice", tmp_path)
+    config = tmp_path / "empty.toml"
+    config.write_text("[library]\ncells = []\n")
+    with pytest.raises(corners.CornerError, match="lists no cells"):
+        corners.write_netlist(tmp_path / "netlist.spice", config)
+
+
+def test_netlist_needs_every_listed_cell(tmp_path):
+    config = tmp_path / "missing.toml"
+    config.write_text(f'[library]\ncells = ["nokit_cell"]\nschematic = "{tmp_path}/{{cell}}.spice"\n')
+    with pytest.raises(corners.CornerError, match="does not exist"):
+        corners.write_netlist(tmp_path / "netlist.spice", config)
 
 
 # the command against the stand-in fixture

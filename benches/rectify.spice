@@ -1,0 +1,31 @@
+Klavo rectify: transconductance of one cell after the pseudo-resistors settle under a 500 mVpp tone
+.param code=18
+
+* one transconductor with the bias block at the typical 1 MHz setting; its
+* outputs are held at mid-supply by the bench, which reads their currents
+XGM inp inn outp outn vbn vbp vprn vprp vdd 0 klavo_gm
+XBIAS itune ipr settle vbn vbp vprn vprp vdd 0 klavo_bias
+VDD vdd 0 {vdd}
+ITUNE vdd itune {62.5n*(2+code)}
+IPR vdd ipr 62.5n
+RSET settle 0 1k
+VOP outp 0 {vdd/2}
+VON outn 0 {vdd/2}
+
+* 500 mVpp differential at 100 kHz, the rated input, through 1 kOhm a side
+VIP sp 0 dc {vdd/2} sin({vdd/2} 125m 100k)
+VIN sn 0 dc {vdd/2} sin({vdd/2} -125m 100k)
+RIP sp inp 1k
+RIN sn inn 1k
+
+* The pseudo-resistors pass a weak-inversion current, odd only to first
+* order, so the gates' mean moves over a few milliseconds. The cell's
+* transconductance at 100 kHz is compared over the first and the last period.
+.control
+optran 1 1 1 2u 20m 0
+save i(VOP) i(VON) v(inp) v(inn) v(xgm.x1.gn) v(xgm.x1.gp) v(vbn) v(vbp)
+tran 50n 8m 0 100n
+set wr_singlescale
+wrdata rectify.txt i(VON)-i(VOP) v(inp)-v(inn) v(xgm.x1.gn)-v(vbn) v(xgm.x1.gp)-v(vbp)
+.endc
+.end

@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each note is a failure met while the first circuit was brought up, with its
+cause and the fix that is now in the cells or benches. Figures are from the
+schematic at typ unless a corner is named.
+
+Replica diode not on itune
+--------------------------
+
+The first bias block had its NMOS replica diode on vbn while the DAC's itune
+went to a separate pin, so nothing carried itune and vbn sat at 0.12 V. The
+diode now sits on itune and reaches the vbn line through a 10 kOhm rppd. With
+the 12 pF of coupling capacitors on vbn, that resistor also filters the DAC's
+code glitches before they reach the gates.
+
+Settle inverter wired backwards
+-------------------------------
+
+The inverter that makes settle_b had its input and output swapped, so it
+drove the settle pin and settle_b sat at 0.65 V. Both settle switches were
+half on. The instance now follows the subcircuit's port order (in, out).
+
+Narrow pseudo-resistors do not follow a wide replica
+----------------------------------------------------
+
+The first pseudo-resistors were 0.15 um wide, with a replica scaled up in
+width. At that width the NMOS threshold differs from the wide device's, and
+the pseudo-resistor conducted 100 times less than its W/L predicted: its
+gate corner fell far below the window and gate leakage moved the gates by
+150 mV. The pseudo-resistor is now a 0.3 um by 6 um device and its replica is
+200 fingers of exactly that device, so the ratio holds whatever the width
+effects. The fg bench gives 0.35 to 0.61 kHz at typ over the three codes.
+
+The operating point needs a looser current tolerance
+----------------------------------------------------
+
+With the kit's rppd sense resistors in the common-mode loop, Newton, gmin
+stepping and source stepping all fail at ngspice's default abstol of 1 pA.
+ngspice then falls back silently to a 10 us pseudo-transient, which leaves
+the floating gates up to 150 mV off their bias lines (they settle through
+hundreds of MOhm over milliseconds), and every AC figure taken from that
+point is wrong. Ideal resistors in place of the rppd converge, so the kit's
+resistor model is the trigger. The benches run with abstol = 1 nA, where
+Newton converges at most codes and gives the same gate voltages as a 20 ms
+pseudo-transient to within a few microvolts, and each deck sets the fallback
+to a 20 ms pseudo-transient in 2 us steps. With 10 us steps that fallback
+itself failed at one mismatch sample at code 127, and in another run at code
+64 it stopped 0.5 mV short of the continuation result.
+
+PMOS pseudo-resistors out of headroom at slow_cold
+--------------------------------------------------
+
+At slow_cold and code 127 the CMFB drove vbp down to 0.22 V. The PMOS replica
+then needed its gate below ground, so vprp stopped at 0 V, every PMOS
+pseudo-resistor turned off and gate leakage lifted the PMOS gates 137 mV
+above vbp. The nodes fell to 0.29 V. The PMOS pseudo-resistors and their
+replica now sit in an n-well tied to vbp, which removes their body effect,
+and the nodes stay within 15 mV of vdd/2 there.
+
+CMFB range too small at high codes
+----------------------------------
+
+With a tail of half of itune the CMFB could not pull vbp low enough at
+slow_cold and code 127, because the cells' PMOS devices, at a lower VSD than
+the replica diode, carry less current than it. The tail is now twice itune,
+the fixed mirror into the vbp diode is 0.23 of a unit and the pair is 10 um
+wide, so it keeps its gain in weak inversion. The pair sits between 35 and
+45 % of its tail at every corner.
+
+Rectification in the pseudo-resistors
+-------------------------------------
+
+A weak-inversion pseudo-resistor with a fixed gate conducts as
+I0 (1 - exp(-v/UT)), so a large gate swing pumps its gate's mean away from
+the bias line. With 500 mVpp at 100 kHz on one transconductor, the NMOS gates
+rise by 22 mV and the PMOS gates fall by 26 mV within 8 ms, and the cell's
+transconductance rises by 24 % (rectify bench, typ). The trim and AC rows are
+small-signal and the THD bench is too short to see it, so the cutoff at the
+rated input level would be off by about that much. This is not fixed yet.
+A complementary NMOS and PMOS pair on each gate needs the PMOS gate below
+ground at low codes, where vbn is 0.21 V. The next attempt is a pseudo-resistor
+whose gate follows the floating gate through a capacitive divider of about
+0.65, which makes its current odd to first order.

@@ -21,7 +21,7 @@ build/rtl/klavo_ctrl.vvp: rtl/klavo_ctrl.sv benches/ctrl_cosim.v
 	iverilog -g2012 -Wall -o $@ -s klavo_ctrl_cosim rtl/klavo_ctrl.sv benches/ctrl_cosim.v
 
 # the whole filter at typical: cutoff over the code, Q, THD, noise, supply current
-typ: rtl
+typ: install rtl
 	$(PYTHON) -m klavo.typ
 
 # every bench at every corner, as sign-off runs them
@@ -35,13 +35,13 @@ mc:
 trim:
 	$(PYTHON) -m klavo.trim --target $(TARGET) --corner $(CORNER)
 
-test:
+test: install
 	$(PYTHON) -m pytest -q
 
 signoff: rtl
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
-check: test signoff
+check: install test signoff
 
 # the DAC's own design deck at three corners and eight mismatch seeds
 DAC_CORNERS ?= typ slow_cold fast_hot

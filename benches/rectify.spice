@@ -3,8 +3,8 @@ Klavo rectify: transconductance of one cell after the pseudo-resistors settle un
 
 * one transconductor with the bias block at the typical 1 MHz setting; its
 * outputs are held at mid-supply by the bench, which reads their currents
-XGM inp inn outp outn vbn vbp vprn vprp vdd 0 klavo_gm
-XBIAS itune ipr settle vbn vbp vprn vprp vdd 0 klavo_bias
+XGM inp inn outp outn vbn vbp vprn vprp settle vdd 0 klavo_gm
+XBIAS itune ipr vbn vbp vprn vprp vdd 0 klavo_bias
 VDD vdd 0 {vdd}
 ITUNE vdd itune {62.5n*(2+code)}
 IPR vdd ipr 62.5n

@@ -3,8 +3,8 @@
 from pathlib import Path
 
 UNIT = "w=12.9u l=12.9u"  # 0.25 pF cap_cmim unit
-UNITS_A = 11
-UNITS_B = 48
+UNITS_A = 14
+UNITS_B = 60
 
 
 def main():

@@ -2,21 +2,22 @@
 .subckt klavo_cmfb ap an bp bn vbn vbp vdd vss
 
 * sense resistors, conductance in proportion to the cells on each node
-* (A three, B one): 44 kOhm and 133 kOhm, 0.12 g each at the 1 MHz setting.
+* (A three, B one): 35 kOhm and 106 kOhm, 0.12 g a cell at the 1 MHz setting.
 * They are also each node's DC path.
-XRA1 ap vsense vss rppd w=0.5u l=85u
-XRA2 an vsense vss rppd w=0.5u l=85u
-XRB1 bp vsense vss rppd w=0.5u l=256u
-XRB2 bn vsense vss rppd w=0.5u l=256u
+XRA1 ap vsense vss rppd w=0.5u l=68u
+XRA2 an vsense vss rppd w=0.5u l=68u
+XRB1 bp vsense vss rppd w=0.5u l=205u
+XRB2 bn vsense vss rppd w=0.5u l=205u
 
 * mid-supply reference, 2.4 uA
 XRD1 vdd vref vss rppd w=0.5u l=480u
 XRD2 vref vss vss rppd w=0.5u l=480u
 
-* pair in weak inversion, so it keeps its gain at 0.54 V and -20 C;
-* tail of one itune from vbn, so the correction range (+-50% of the PMOS
-* current) scales with the code
+* tail of twice itune from vbn, so the correction range scales with the
+* code (0.83 uA/um at L 3 um, gm/ID 14 in the typ table)
 XMT tail vbn vss vss sg13_lv_nmos w=3u l=3u
+* pair in weak inversion (about 0.13 uA/um at L 1 um, gm/ID above 20 in the
+* typ table), so it keeps its gain at 0.54 V and -20 C
 XM1 vdd vsense tail vss sg13_lv_nmos w=10u l=1u
 * a rising common mode steers current away from vbp, so vbp rises and the
 * PMOS devices of every cell weaken

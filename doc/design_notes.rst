@@ -78,7 +78,22 @@ rise by 22 mV and the PMOS gates fall by 26 mV within 8 ms, and the cell's
 transconductance rises by 24 % (rectify bench, typ). The trim and AC rows are
 small-signal and the THD bench is too short to see it, so the cutoff at the
 rated input level would be off by about that much. This is not fixed yet.
-A complementary NMOS and PMOS pair on each gate needs the PMOS gate below
-ground at low codes, where vbn is 0.21 V. The next attempt is a pseudo-resistor
-whose gate follows the floating gate through a capacitive divider of about
-0.65, which makes its current odd to first order.
+
+A complementary NMOS and PMOS pair on each gate would make the current odd,
+but the PMOS device on an NMOS gate needs its gate below ground at low codes,
+where vbn is 0.21 V, and the NMOS device on a PMOS gate needs more than vdd
+at slow corners.
+
+A first attempt, tried on a copy of the cell and not kept, gave each
+pseudo-resistor its own gate node, coupled to the floating gate and to its
+bias line through two cap_cmim (98 fF and 65 fF on the NMOS side, 98 fF and
+98 fF on the PMOS side) and held at vprn or vprp at DC through a device at
+zero VGS. With its gate following about half of the swing, the device's
+current is odd to first order. The rectify bench gave -0.6 % at typ, +2.1 %
+at slow_hot and fast_hot and -5.6 % at fast_cold, but -18.5 % at slow_cold:
+at -20 C the zero-VGS device leaks too little to hold the new gate node, so
+it drifts by tens of millivolts. Its leakage spans four decades over
+temperature, so no single size serves. The next attempt holds that node with
+a pseudo-resistor of its own, whose gate comes from a second replica stacked
+on the first; on the PMOS side that second line runs out of headroom at
+slow_cold and high codes, which has to be solved first.

@@ -63,21 +63,24 @@ INVERTER_INPUT = {"x1": 0, "x2": 1, "x3": 2, "x4": 2, "x5": 3, "x6": 3}
 
 
 def highpass_corner(frequency, ratio):
-    """Where |ratio| first climbs to 3 dB below its value at the top of the sweep.
+    """Where |ratio|, followed down from the top of the sweep, first falls 3 dB below its top value.
 
-    Well above the corner the ratio can dip where the gate's own inverter
-    feeds back through its drain capacitance; that does not move the corner.
+    Far below the corner the node that the gate hangs on carries almost no
+    signal, so the ratio there is noise; and well above the corner it can dip
+    where the gate's own inverter feeds back through its drain capacitance.
+    Neither moves the corner.
     """
     magnitude = np.abs(ratio)
     level = magnitude[-1] / np.sqrt(2)
-    above = np.nonzero(magnitude >= level)[0]
-    if above.size == 0:
-        raise measure.MeasureError("the ratio never comes within 3 dB of its top value")
-    low = above[0]
-    if low == 0:
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
         raise measure.MeasureError(f"the ratio is already within 3 dB at {frequency[0]:.3g} Hz")
-    x = np.log10(frequency[low - 1:low + 1])
-    y = magnitude[low - 1:low + 1]
+    top = np.nonzero(magnitude[::-1] < level)[0][0]
+    k = magnitude.size - 1 - top
+    if k == magnitude.size - 1:
+        raise measure.MeasureError("the ratio is below its 3 dB level at the top of the sweep")
+    x = np.log10(frequency[k:k + 2])
+    y = magnitude[k:k + 2]
     return float(10 ** (x[0] + (level - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
 
 

@@ -27,10 +27,16 @@ set target = 1e6
 .include benches/find_code.ctl
 .control
 echo "code_1mhz = $found_code"
+
+* the transient starts from the settled state: settle high through its
+* operating point, released at 5 us
+alterparam settle_dc = 1
+reset
+optran 1 1 1 2u 20m 0
 save i(VDD)
-tran 2n 6u 0 5n
+tran 2n 10u 0 5n
 * the supply of the IP alone: the clock and the ADC's inverters run on vddb
-meas tran supply avg i(VDD) from=2u to=6u
+meas tran supply avg i(VDD) from=6u to=10u
 let idd_ua = -supply * 1e6
 echo "idd_ua = $&idd_ua"
 .endc

@@ -28,7 +28,11 @@ RB3 b3 d3 1k
 RB4 b4 d4 1k
 RB5 b5 d5 1k
 RB6 b6 d6 1k
-VSET settle_s 0 0
+* settle low, or, with settle_dc = 1, high through the operating point and
+* the first 5 us of a transient (a transient's operating point converges
+* with every gate switched to its line)
+.param settle_dc=0
+VSET settle_s 0 dc {vdd*settle_dc} pwl(0 {vdd*settle_dc} 5u {vdd*settle_dc} 5.1u 0)
 RSET settle_s settle 1k
 
 * host reference: 1 uA sunk from the iref pin

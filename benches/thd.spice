@@ -28,6 +28,12 @@ set target = 1e6
 .include benches/find_code.ctl
 .control
 echo "code_1mhz = $found_code"
+
+* the transient starts from the settled state: settle high through its
+* operating point, released at 5 us
+alterparam settle_dc = 1
+reset
+optran 1 1 1 2u 20m 0
 save v(outp) v(outn)
 tran 2n 30u 0 5n
 wrdata thd.txt v(outp)-v(outn)

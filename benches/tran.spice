@@ -30,6 +30,12 @@ set target = 1e6
 .include benches/find_code.ctl
 .control
 echo "code_1mhz = $found_code"
+
+* the transient starts from the settled state: settle high through its
+* operating point, released at 5 us
+alterparam settle_dc = 1
+reset
+optran 1 1 1 2u 20m 0
 save v(outp) v(outn) v(inp) v(inn)
 tran 2n 25u 0 5n
 set wr_singlescale

@@ -16,9 +16,10 @@ XCBN gn vbn cap_cmim w=20.35u l=20.35u
 * at fast_hot a shorter device already passes nanoamps at VGS = 0, which
 * puts the replica in triode and the corner up to 5 kHz.
 XRN gn vprn vbn vss sg13_lv_nmos w=0.3u l=36u
-* settle switch: a small device, so its channel charge moves the gate by
-* well under a millivolt when it opens
-XSN gn settle vbn vss sg13_lv_nmos w=0.3u l=0.13u
+* settle switch: small, so its channel charge moves the gate by well under a
+* millivolt when it opens, but 1 um wide, because at slow_cold and code 127
+* vbn is 0.57 V and the switch is barely above threshold
+XSN gn settle vbn vss sg13_lv_nmos w=1u l=0.13u
 * L 3 um for matching; 0.83 uA/um, so gm/ID 14 in the typ table
 * (6.25 uA in inverters 1 and 2 at the 1 MHz setting)
 XMN out gn vss vss sg13_lv_nmos w={wn} l=3u ng={ng}

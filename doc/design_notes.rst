@@ -68,6 +68,36 @@ the fixed mirror into the vbp diode is 0.23 of a unit and the pair is 10 um
 wide, so it keeps its gain in weak inversion. The pair sits between 35 and
 45 % of its tail at every corner.
 
+Replica in triode at fast_hot
+-----------------------------
+
+At fast_hot a 0.3 um by 6 um NMOS already passes about a nanoamp at VGS = 0,
+so the diode-connected replica settled at VGS = VDS = 4 mV, deep in triode.
+Each pseudo-resistor then conducted eight times what the replica's current
+predicts, the NMOS gate corners rose to 2.3 to 4.9 kHz and the pseudo-resistor
+noise to 149 uV, for 229 uVrms in all (limit 200). The pseudo-resistors and
+their replicas are now 36 um long, and every capacitor of the core, the
+inverter widths and the sense conductances were scaled by 1.25 together, so
+the cutoff law and Q stay where they were and kT/C falls. fast_hot now gives
+corners of 1.1 to 1.6 kHz and 181 uVrms; typ gives 144 uVrms.
+
+Settle switches too weak, then too loud
+---------------------------------------
+
+In the first cut settle pulled vprn to vdd and vprp to ground, so that every
+pseudo-resistor became a switch. The start-up bench measures every gate
+against its line 20 us after settle falls, and it showed two faults. At
+slow_cold and code 127 vbp sits near 0.3 V, so a PMOS pseudo-resistor with
+its gate at ground has too little VSG to conduct, and after the load of 127
+the PMOS gates stayed 110 mV above vbp. Once the pseudo-resistors were made
+36 um long, their channel charge and the charge that vprn and vprp dumped
+into the replicas on release moved the gates by 30 mV. The lines now stay
+on their replicas at all times, and each gate has its own minimum-size settle
+switch to its bias line: an NMOS on each NMOS gate, and an NMOS and a PMOS on
+each PMOS gate, because vbp runs from 0.3 to 0.85 V over code and corner.
+The worst gate is now 2.5 mV from its line at slow_cold and 4.1 mV at
+fast_hot 20 us after release.
+
 Rectification in the pseudo-resistors
 -------------------------------------
 

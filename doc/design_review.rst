@@ -122,3 +122,34 @@ Cases from the second reading
        its own bias line 20 us after each release.
      - ``startup.gate_release_mv`` and ``startup.step_settle_ms``, own rows
        ``gate_release`` and ``code_step``
+
+Later changes to the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 10
+     - Settle through the pseudo-resistors fails at the ends of the range
+     - at slow_cold and code 127 the PMOS pseudo-resistors cannot conduct
+       with their gates at ground (gates 110 mV off after a load); with long
+       pseudo-resistors the release itself kicks the gates by 30 mV
+     - blocking
+     - settle now drives small switches on every floating gate, so klavo_gm
+       and klavo_core gain a settle port and klavo_bias loses its own; vprn
+       and vprp stay on their replicas
+     - ``startup.gate_release_mv`` at every corner with 3 samples
+   * - 11
+     - The pseudo-resistor replica falls into triode at fast_hot
+     - a 6 um long device passes nanoamps at VGS = 0, so the gate corners
+       reach 4.9 kHz and the noise 229 uVrms
+     - blocking
+     - 36 um long pseudo-resistors and the core scaled by 1.25
+     - ``fg`` and ``noise`` at fast_hot

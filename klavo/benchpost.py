@@ -62,25 +62,27 @@ NODES = ("inp", "inn", "ap", "an", "outp", "outn")
 INVERTER_INPUT = {"x1": 0, "x2": 1, "x3": 2, "x4": 2, "x5": 3, "x6": 3}
 
 
-def highpass_corner(frequency, ratio):
-    """Where |ratio|, followed down from the top of the sweep, first falls 3 dB below its top value.
+def highpass_corner(frequency, gate, node):
+    """Where |gate / node| first climbs to 3 dB below its value at the top of the sweep.
 
-    Far below the corner the node that the gate hangs on carries almost no
-    signal, so the ratio there is noise; and well above the corner it can dip
-    where the gate's own inverter feeds back through its drain capacitance.
-    Neither moves the corner.
+    Points where the node carries less than a thousandth of its largest
+    signal are left out, because there the ratio is set by other paths
+    (drain capacitance, the bias lines) and means nothing. Above the corner
+    the ratio can dip where the node's own signal has a notch, and that dip
+    does not move the corner.
     """
-    magnitude = np.abs(ratio)
+    usable = np.abs(node) >= 1e-3 * np.max(np.abs(node))
+    frequency = frequency[usable]
+    magnitude = np.abs(gate[usable] / node[usable])
+    if magnitude.size < 5:
+        raise measure.MeasureError("the node carries a usable signal at fewer than five points")
     level = magnitude[-1] / np.sqrt(2)
-    below = np.nonzero(magnitude < level)[0]
-    if below.size == 0:
+    above = np.nonzero(magnitude >= level)[0]
+    low = above[0]
+    if low == 0:
         raise measure.MeasureError(f"the ratio is already within 3 dB at {frequency[0]:.3g} Hz")
-    top = np.nonzero(magnitude[::-1] < level)[0][0]
-    k = magnitude.size - 1 - top
-    if k == magnitude.size - 1:
-        raise measure.MeasureError("the ratio is below its 3 dB level at the top of the sweep")
-    x = np.log10(frequency[k:k + 2])
-    y = magnitude[k:k + 2]
+    x = np.log10(frequency[low - 1:low + 1])
+    y = magnitude[low - 1:low + 1]
     return float(10 ** (x[0] + (level - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
 
 
@@ -97,7 +99,7 @@ def fg(folder):
                 if not np.allclose(gate_frequency, frequency):
                     raise spice.SpiceError(f"fg-{label}-{cell}-{inverter}.txt is not on the nodes' sweep")
                 node = nodes[NODES.index(inputs[port])]
-                corners += [highpass_corner(frequency, gate_n / node), highpass_corner(frequency, gate_p / node)]
+                corners += [highpass_corner(frequency, gate_n, node), highpass_corner(frequency, gate_p, node)]
         value, _ = measure.worst(corners)
         figures[f"corner_{label}_khz"] = value / 1e3
         worst.append(value)
@@ -218,7 +220,7 @@ def startup(folder):
     steps = [last_outside(time, deviation, start, stop) - start for start, stop in zip(ends[:-1], ends[1:])]
     for name, value in zip(("0", "127", "18"), steps):
         figures[f"step_{name}_us"] = value * 1e6
-    figures["step_settle_ms"] = measure.worst(steps)[0] * 1e3
+    figures["step_settle_us"] = measure.worst(steps)[0] * 1e6
 
     # each floating gate against its bias line 20 us after settle falls
     level = supply / 2

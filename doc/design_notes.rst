@@ -105,7 +105,8 @@ A weak-inversion pseudo-resistor with a fixed gate conducts as
 I0 (1 - exp(-v/UT)), so a large gate swing pumps its gate's mean away from
 the bias line. With 500 mVpp at 100 kHz on one transconductor, the NMOS gates
 rise by 22 mV and the PMOS gates fall by 26 mV within 8 ms, and the cell's
-transconductance rises by 24 % (rectify bench, typ). The trim and AC rows are
+transconductance rises by 23 % (rectify bench, typ; 16 to 31 % over the
+corners in the sign-off run). The trim and AC rows are
 small-signal and the THD bench is too short to see it, so the cutoff at the
 rated input level would be off by about that much. This is not fixed yet.
 

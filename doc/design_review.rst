@@ -97,7 +97,7 @@ Cases from the second reading
      - blocking
      - Not fixed yet. The ``rectify`` bench shows it on one cell: over 8 ms
        the NMOS gates rise by 22 mV, the PMOS gates fall by 26 mV and the
-       cell's transconductance rises by 24 % at typ. A complementary pair on
+       cell's transconductance rises by 23 % at typ (16 to 31 % over the corners). A complementary pair on
        each gate needs a PMOS gate below ground at low codes, so the next
        attempt is a gate that follows the floating gate through a capacitive
        divider. The row stays pending.

@@ -27,12 +27,39 @@ sense resistors steers the vbp diode.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the
-sign-off run `signoff run signoff/klavo.toml` of this commit, unless the run
-column says otherwise. "Worst" is the worst corner of the five, with the
-mismatch samples where the row has them.
+Every figure below is from the schematic (no block is drawn yet) and comes
+from one sign-off run, `signoff run signoff/klavo.toml` (verdict SIGNOFF
+OPEN), at the five corners of the specification. "Worst" is the worst corner,
+with the mismatch samples where the row has them.
 
-RESULTS_TABLE
+| row | limit | typ | worst (where) | status |
+|---|---|---|---|---|
+| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 23.8 dB | 22.8 dB (fast_hot) | met |
+| start-up: supply ramp until every node stays within 100 mV of vdd/2 | at most 1 ms | 0 ms | 0 ms (every corner, 3 samples) | met |
+| cutoff at code 0, switch open and closed | at most 400 kHz | 175 to 179 kHz | 232 kHz (fast_cold, open) | met |
+| cutoff at code 127, switch open and closed | at least 2 MHz | 2.93 to 3.00 MHz | 2.23 MHz (slow_hot, closed) | met |
+| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.71 to 0.73 | 0.665 to 0.774 (slow_cold, open) | met |
+| cutoff error after trim | within 4 % | 0.46 % | -1.16 % (fast_hot) | met |
+| cutoff spread before trim (printed) | none | 0.46 % | -23.8 to +29.5 % | printed |
+| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.9 dB | -52.8 dB (slow_cold) | met |
+| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 144 uVrms | 181 uVrms (fast_hot) | met |
+| supply current at the 1 MHz setting | at most 200 uA (typ) | 139 uA | | met |
+| floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.52 kHz | 1.56 kHz (fast_hot) | met |
+| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 28 mV | 45.6 mV (slow_hot, sample 6) | met |
+| CMFB phase margin, codes 0 and 127 | at least 45 deg | 118 deg | 113 deg (fast_hot) | met |
+| model against transistors | within 3 % | | | pending: no model yet |
+| logic bench, reset test, flow | 0 failures, 0 unknowns, no violation, slack at least 0 | | | pending: not built yet |
+| stretch: THD at typ | at most -40 dB | -63.9 dB | | met |
+| stretch: range at typ | 250 kHz to 3 MHz | 175 kHz to 2.93 MHz | | low end met, high end missed |
+| own: cutoff shift under 500 mVpp (one cell, after the pseudo-resistors settle) | at most 4 % | 23 % | 30.6 % (slow_cold) | pending |
+| own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.4 mV | 4.6 mV (fast_hot, sample 1) | met |
+| own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2 us (slow_hot) | met |
+
+In the same run the ac bench prints the pass-band gain at the ends of the
+tuning range, -1.2 dB at the 400 kHz setting and +0.3 dB at the 2 MHz setting
+at typ, and the noise bench splits its total by block: the transconductors
+give 134 uVrms and the pseudo-resistors 51 uVrms at typ, 155 and 91 uVrms at
+fast_hot. The own rows come from the project's design review.
 
 The rows still open, with their reasons, are in `signoff/pending`, which CI
 prints after every run.
@@ -81,4 +108,17 @@ CORNER=slow_cold` (node DC over 100 mismatch samples), `make rtl` and
 
 ## Bench run times
 
-BENCH_TIMES
+One whole `signoff run signoff/klavo.toml` took 15.5 minutes on 8 cores
+(121 CPU minutes). Minutes of one run of each bench at one corner:
+
+| bench | minutes | runs in sign-off |
+|---|---|---|
+| startup | 4.2 to 5.0 | 15 (5 corners, 3 samples) |
+| ac | 0.4 to 4.1 | 11 |
+| thd | 2.8 to 3.2 | 5 |
+| tran | 2.4 to 3.2 | 5 |
+| idd | 1.2 | 1 |
+| rectify | 1.0 to 1.1 | 5 |
+| noise, fg | 0.1 to 0.3 | 5 each |
+| dc | 0.1 | 40 (5 corners, 8 samples) |
+| trim, cmfb | 0.1 to 0.2 | 5 each |

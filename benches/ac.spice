@@ -26,36 +26,19 @@ op
 let adc_now = v(adc_req)
 set adc_asked = "$&adc_now"
 
-* range
-alterparam code = 0
-reset
-optran 1 1 1 2u 20m 0
-ac dec 25 50k 30Meg
-let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let level = h[0] - 3
-meas ac f0_low when h=$&level fall=1
-let f0_code0_khz = f0_low / 1e3
-echo "f0_code0_khz = $&f0_code0_khz"
-
-alterparam code = 64
-reset
-optran 1 1 1 2u 20m 0
-ac dec 25 50k 30Meg
-let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let level = h[0] - 3
-meas ac f0_middle when h=$&level fall=1
-let f0_code64_khz = f0_middle / 1e3
-echo "f0_code64_khz = $&f0_code64_khz"
-
-alterparam code = 127
-reset
-optran 1 1 1 2u 20m 0
-ac dec 25 50k 30Meg
-let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let level = h[0] - 3
-meas ac f0_high when h=$&level fall=1
-let f0_code127_khz = f0_high / 1e3
-echo "f0_code127_khz = $&f0_code127_khz"
+* range, and the middle of the code; a measure that fails voids the run, so
+* no code can inherit the one before it
+foreach edge 0 64 127
+  alterparam code = $edge
+  reset
+  optran 1 1 1 2u 20m 0
+  ac dec 25 50k 30Meg
+  let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let level = h[0] - 3
+  meas ac f0_edge when h=$&level fall=1
+  let f0_khz = f0_edge / 1e3
+  echo "f0_code{$edge}_khz = $&f0_khz"
+end
 .endc
 
 * the 1 MHz setting: response for the Q fit

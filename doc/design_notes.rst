@@ -19,7 +19,9 @@ Settle inverter wired backwards
 
 The inverter that makes settle_b had its input and output swapped, so it
 drove the settle pin and settle_b sat at 0.65 V. Both settle switches were
-half on. The instance now follows the subcircuit's port order (in, out).
+half on. The instance was turned to the subcircuit's port order (in, out).
+That inverter has since left the bias block, and the inverter in klavo_gm
+that now makes settle_b follows the same order.
 
 Narrow pseudo-resistors do not follow a wide replica
 ----------------------------------------------------
@@ -30,7 +32,8 @@ the pseudo-resistor conducted 100 times less than its W/L predicted: its
 gate corner fell far below the window and gate leakage moved the gates by
 150 mV. The pseudo-resistor is now a 0.3 um by 6 um device and its replica is
 200 fingers of exactly that device, so the ratio holds whatever the width
-effects. The fg bench gives 0.35 to 0.61 kHz at typ over the three codes.
+effects. In the sign-off run the fg bench gives 0.31 to 0.52 kHz at typ over
+the three codes, and 0.23 to 1.56 kHz over the five corners.
 
 The operating point needs a looser current tolerance
 ----------------------------------------------------
@@ -65,8 +68,10 @@ With a tail of half of itune the CMFB could not pull vbp low enough at
 slow_cold and code 127, because the cells' PMOS devices, at a lower VSD than
 the replica diode, carry less current than it. The tail is now twice itune,
 the fixed mirror into the vbp diode is 0.23 of a unit and the pair is 10 um
-wide, so it keeps its gain in weak inversion. The pair sits between 35 and
-45 % of its tail at every corner.
+wide, so it keeps its gain in weak inversion. In the design runs at codes 2,
+16, 20 and 129 over the corners (before the core was scaled by 1.25) the pair
+sat between 35 and 45 % of its tail, and the nodes stayed within 15 mV of
+vdd/2.
 
 Replica in triode at fast_hot
 -----------------------------

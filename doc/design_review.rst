@@ -37,7 +37,7 @@ Findings on the plan
        the inverters
      - 48 gates at kT/C_T, each referred to the input by about 1/k
      - blocking
-     - C_T near 1 pF a gate, corner window of a few hundred Hz. The noise
+     - C_T near 1.3 pF a gate, corner window of a few hundred Hz. The noise
        bench splits the total by block from ngspice's per-device totals.
      - ``noise`` bench, every corner; breakdown (``noise_transconductors_uvrms``,
        ``noise_pseudo_resistors_uvrms``, ``noise_cmfb_uvrms``) printed by

@@ -2,9 +2,12 @@ PYTHON ?= python3
 TARGET ?= 1e6
 CORNER ?= typ
 SAMPLES ?= 100
+JOBS ?= 3
+TYP_JOBS ?= 4
+CROSSINGS := slow_cold_1v32,fast_hot_1v08,fast_wcs,slow_bcs
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables rtl typ corners mc trim test signoff check dac-check clean
+.PHONY: all install tables rtl typ corners mc trim crossings test signoff check dac-check clean
 
 all: typ
 
@@ -20,20 +23,29 @@ build/rtl/klavo_ctrl.vvp: rtl/klavo_ctrl.sv benches/ctrl_cosim.v
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s klavo_ctrl_cosim rtl/klavo_ctrl.sv benches/ctrl_cosim.v
 
-# the whole filter at typical: cutoff over the code, Q, THD, noise, supply current
+# ac, thd, noise and idd at typ through signoff sim, TYP_JOBS runs at a time, each in build/typ/BENCH
 typ: install rtl
-	$(PYTHON) -m klavo.typ
+	$(PYTHON) -m klavo.typ --jobs $(TYP_JOBS)
 
 # every bench at every corner, as sign-off runs them
 corners: rtl
 	signoff run signoff/klavo.toml
 
-# node DC under mismatch, outside CI
+# node DC and the trim search over SAMPLES mismatch samples on the schematic, outside CI
 mc:
-	$(PYTHON) -m klavo.bench dc --corner $(CORNER) --samples $(SAMPLES)
+	status=0; signoff sim design/klavo_mc.toml dc trim --corner $(CORNER) --samples $(SAMPLES) --schematic \
+	  -j $(JOBS) --out build/mc/$(CORNER) || status=$$?; \
+	$(PYTHON) -m klavo.corners mc build/mc/$(CORNER) && exit $$status
 
+# the trim search to TARGET (Hz) at CORNER, or at several corners with commas between them
 trim:
-	$(PYTHON) -m klavo.trim --target $(TARGET) --corner $(CORNER)
+	signoff sim signoff/klavo.toml trim --corner $(CORNER) --at target=$(TARGET) -j $(JOBS) --out build/trim/$(CORNER)
+
+# the shortest bench of every block at the crossings of the specification's ranges, on the schematic, outside CI
+crossings:
+	status=0; signoff sim design/klavo_crossings.toml dc fg cmfb noise trim --corner $(CROSSINGS) --schematic \
+	  -j $(JOBS) --out build/crossings || status=$$?; \
+	$(PYTHON) -m klavo.corners crossings build/crossings && exit $$status
 
 test: install
 	$(PYTHON) -m pytest -q

@@ -8,9 +8,12 @@ XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
 * ADC model on the output; adc_clk high closes the switch
 XADC outp outn adc_clk vddb 0 adc_load
 
-* 500 mVpp differential, 1 kOhm a side
-VIP sp cm dc 0 ac 0.5 sin(0 125m 100k)
-VIN sn cm dc 0 ac -0.5 sin(0 -125m 100k)
+* 500 mVpp differential, 1 kOhm a side. The tone starts at 6 us, after settle
+* has released the gates at 5 us. A tone that runs through the release leaves
+* each gate holding the signal of that instant as an offset (about 70 mV
+* differential at slow_cold), which decays only over milliseconds.
+VIP sp cm dc 0 ac 0.5 sin(0 125m 100k 6u)
+VIN sn cm dc 0 ac -0.5 sin(0 -125m 100k 6u)
 RIP sp inp 1k
 RIN sn inn 1k
 
@@ -30,7 +33,9 @@ set target = 1e6
 echo "code_1mhz = $found_code"
 
 * the transient starts from the settled state: settle high through its
-* operating point, released at 5 us
+* operating point, released at 5 us. The post script takes the last two
+* periods (10 to 30 us), 4 to 24 us into the tone, before the pseudo-resistors
+* rectify.
 alterparam settle_dc = 1
 reset
 optran 1 1 1 2u 20m 0

@@ -12,14 +12,4 @@ XGM4 bn bp ap an vbn vbp vprn vprp settle vdd vss klavo_gm
 
 XCAP ap an bp bn vss klavo_cap
 
-* estimated wire loads until the core is drawn
-XWAP ap vss cparasitic c=60f
-XWAN an vss cparasitic c=60f
-XWBP bp vss cparasitic c=40f
-XWBN bn vss cparasitic c=40f
-XWVN vbn vss cparasitic c=80f
-XWVP vbp vss cparasitic c=80f
-XWRN vprn vss cparasitic c=40f
-XWRP vprp vss cparasitic c=40f
-XWST settle vss cparasitic c=40f
 .ends klavo_core

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from klavo import corners, measure, spice
+from klavo import measure, spice
 
 CODE_MIN, CODE_MAX = 0, 127
 TYPICAL_CODE = 18  # the 1 MHz setting at typical (ac bench, typ)
@@ -154,10 +154,6 @@ class AcBench:
             if not path.is_file():
                 raise spice.SpiceError(f"{path} does not exist")
         self.folder.mkdir(parents=True, exist_ok=True)
-        spice.write_spiceinit(self.folder)
-        # the fixture names the parent cells and bench parts from the project's root
-        with (self.folder / ".spiceinit").open("a") as stream:
-            stream.write(f"setcs sourcepath = ( $sourcepath {Path.cwd().resolve()} )\n")
 
     def deck(self, code):
         name = f"trim_code_{code:03d}"
@@ -198,44 +194,53 @@ class AcBench:
         return f0
 
 
-def _inputs(arguments):
-    """Header, netlist and run folder: signoff's when it runs us, else our own at the corner."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-        if missing:
-            raise TrimError(f"SIGNOFF_HEADER is set but {', '.join(missing)} is not")
-        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
-    corner = corners.find(arguments.corner, arguments.limits)
-    folder = Path("build/trim") / corner.name
-    header = corners.write_header(corner, folder / "header.spice")
-    netlist = corners.write_netlist(folder / "netlist.spice", arguments.config)
-    return header, netlist, folder
+SIGNOFF_INPUTS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
+def signoff_inputs():
+    """Header, netlist and run folder of the signoff run that started us."""
+    missing = [name for name in SIGNOFF_INPUTS if not os.environ.get(name)]
+    if missing:
+        raise TrimError(f"{', '.join(missing)} not set: the trim search runs only as the trim bench of signoff, "
+                        "for example make trim TARGET=1e6 CORNER=typ")
+    return tuple(os.environ[name] for name in SIGNOFF_INPUTS)
+
+
+def target_of(arguments):
+    """The target of the command line, or the one that `signoff sim --at target=...` sets."""
+    given = os.environ.get("SIGNOFF_TARGET")
+    if not given:
+        return arguments.target
+    try:
+        return float(given)
+    except ValueError:
+        raise TrimError(f"SIGNOFF_TARGET = {given!r} is not a frequency in Hz") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m klavo.trim", description=__doc__)
-    parser.add_argument("--target", type=float, required=True, help="cutoff to trim to, in Hz")
-    parser.add_argument("--corner", default="typ", help="corner outside signoff (default typ)")
+    parser.add_argument("--target", type=float, required=True,
+                        help="cutoff to trim to, in Hz (SIGNOFF_TARGET, from signoff's --at target=..., wins)")
     parser.add_argument("--typical-code", type=int, default=TYPICAL_CODE,
                         help=f"code that sets the target at typical (default {TYPICAL_CODE})")
     parser.add_argument("--max-runs", type=int, default=MAX_RUNS)
     parser.add_argument("--fixture", type=Path, default=FIXTURE)
-    parser.add_argument("--limits", type=Path, default=corners.LIMITS)
-    parser.add_argument("--config", type=Path, default=corners.CONFIG, help="signoff configuration naming the cells")
     parser.add_argument("--timeout", type=float, default=spice.TIMEOUT_S, help="seconds a simulation")
     arguments = parser.parse_args(argv)
 
     try:
-        header, netlist, folder = _inputs(arguments)
+        header, netlist, folder = signoff_inputs()
+        target = target_of(arguments)
         bench = AcBench(folder, header, netlist, arguments.fixture, timeout=arguments.timeout)
-        result = search(bench, arguments.target, arguments.typical_code, max_runs=arguments.max_runs)
-    except (TrimError, spice.SpiceError, corners.CornerError) as error:
+        result = search(bench, target, arguments.typical_code, max_runs=arguments.max_runs)
+    except (TrimError, spice.SpiceError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
 
     if not result.settled:
         print(f"note: the cap of {arguments.max_runs} runs stopped the search before the next code "
               f"toward the target was measured", file=sys.stderr)
+    print(f"target_khz = {target / 1e3:.6g}")
     print(f"code = {result.code}")
     print(f"error_pct = {result.error_pct:.4f}")
     print(f"spread_pct = {result.spread_pct:.4f}")

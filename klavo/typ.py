@@ -1,40 +1,83 @@
-"""The whole filter at typical: `make typ`."""
+"""The whole filter at typical through signoff sim: `make typ`."""
 
+import argparse
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from klavo import bench, corners, spice
+from klavo.corners import CornerError, logged, netlists, one, read_values
 
+CONFIG = "signoff/klavo.toml"
+OUT = Path("build/typ")
 BENCHES = ("ac", "thd", "noise", "idd")
+OPEN, CLOSED = "typ adc_sw=0", "typ adc_sw=1"
+
+# label, unit, bench, row (None: no row judges it, so it is read from the run's log), figure, where, condition
 ROWS = (
-    ("ac", "f0_code0_khz", "cutoff at code 0", "kHz"),
-    ("ac", "f0_code64_khz", "cutoff at code 64", "kHz"),
-    ("ac", "f0_code127_khz", "cutoff at code 127", "kHz"),
-    ("ac", "code_1mhz", "1 MHz setting", "code"),
-    ("ac", "q_1mhz", "Q at the 1 MHz setting", ""),
-    ("thd", "thd_db", "THD, 500 mVpp at 100 kHz", "dB"),
-    ("noise", "in_uvrms", "input noise, 10 kHz to 1 MHz", "uVrms"),
-    ("idd", "idd_ua", "supply current", "uA"),
+    ("cutoff at code 0", "kHz", "ac", "f0_code0", "f0_code0_khz", OPEN, "switch open"),
+    ("cutoff at code 0", "kHz", "ac", "f0_code0", "f0_code0_khz", CLOSED, "switch closed"),
+    ("cutoff at code 64", "kHz", "ac", None, "f0_code64_khz", OPEN, "switch open"),
+    ("cutoff at code 64", "kHz", "ac", None, "f0_code64_khz", CLOSED, "switch closed"),
+    ("cutoff at code 127", "kHz", "ac", "f0_code127", "f0_code127_khz", OPEN, "switch open"),
+    ("cutoff at code 127", "kHz", "ac", "f0_code127", "f0_code127_khz", CLOSED, "switch closed"),
+    ("1 MHz setting (code)", "", "ac", None, "code_1mhz", CLOSED, "searched with the switch closed"),
+    ("Q at the 1 MHz setting", "", "ac", "q_1mhz", "q_1mhz", OPEN, "switch open"),
+    ("Q at the 1 MHz setting", "", "ac", "q_1mhz", "q_1mhz", CLOSED, "switch closed"),
+    ("THD, 500 mVpp at 100 kHz", "dB", "thd", "thd", "thd_db", "typ", "switch clocked"),
+    ("input noise, 10 kHz to 1 MHz", "uVrms", "noise", "noise", "in_uvrms", "typ", "switch closed"),
+    ("supply current", "uA", "idd", "idd", "idd_ua", "typ", "switch clocked"),
 )
 
 
-def main():
-    with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
-        jobs = {name: pool.submit(bench.run, name, "typ", params={"adc_sw": 1}) for name in BENCHES}
-    results = {}
-    failed = False
-    for name, job in jobs.items():
-        try:
-            results[name] = job.result()
-        except (bench.BenchError, spice.SpiceError, corners.CornerError) as error:
-            print(f"error: {name}: {error}", file=sys.stderr)
-            failed = True
-    if failed:
+def simulate(bench, out=OUT):
+    """One signoff sim run at typ; its printout goes to build/typ/BENCH.log, beside its --out folder."""
+    out.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "typ", "--out", str(out / bench), "-j", "1"]
+    with (out / f"{bench}.log").open("w") as log:
+        return subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+
+
+def table(out=OUT):
+    values = {bench: read_values(out / bench) for bench in BENCHES}
+    lines = []
+    for label, unit, bench, row, figure, where, condition in ROWS:
+        if row:
+            number = one(values[bench], row, where)
+        else:
+            number = logged(out / bench, bench, where, figure)
+        lines.append((label, condition, f"{number:.4g}", unit))
+    netlist = netlists([value for found in values.values() for value in found])
+    return netlist, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m klavo.typ", description=__doc__)
+    parser.add_argument("--jobs", type=int, default=len(BENCHES), help="signoff sim runs at a time")
+    arguments = parser.parse_args(argv)
+
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        codes = dict(zip(BENCHES, pool.map(simulate, BENCHES)))
+    try:
+        netlist, lines = table()
+    except CornerError as error:
+        print(f"error: {error}", file=sys.stderr)
+        for bench, code in codes.items():
+            if code:
+                print(f"error: signoff sim {bench} exited with {code}; see {OUT / bench}.log", file=sys.stderr)
         return 1
-    print("Klavo at typical (schematic, ADC switch closed; thd and idd with it clocked)")
-    for name, figure, label, unit in ROWS:
-        print(f"  {label:32s} {results[name][figure]:10.4g} {unit}")
-    return 0
+
+    print(f"Klavo at typ, as simulated by signoff sim at typ ({netlist})")
+    widths = [max(len(line[column]) for line in lines) for column in range(3)]
+    for label, condition, number, unit in lines:
+        print(f"  {label:{widths[0]}}  {condition:{widths[1]}}  {number:>{widths[2]}} {unit}".rstrip())
+
+    # a missed row still leaves its figures, so the table is printed before the failure
+    failed = {bench: code for bench, code in codes.items() if code}
+    for bench, code in failed.items():
+        print(f"error: signoff sim {bench} exited with {code} (a run failed or a row missed); see {OUT / bench}.log",
+              file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

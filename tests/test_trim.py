@@ -4,10 +4,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from klavo import corners, trim
+from klavo import trim
 from klavo.trim import TrimError, fit_law, pick, search
 
-ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 CODES = np.arange(128)
 
@@ -143,51 +142,6 @@ def test_bad_measurement_fails():
         search(Counted(table), 1e6)
 
 
-# corner headers
-
-def test_header_at_slow_cold():
-    corner = corners.find("slow_cold", ROOT / "signoff/klavo.limits.toml")
-    models = "/kit/ihp-sg13g2/libs.tech/ngspice/models"
-    assert corners.header_lines(corner, pdk_root="/kit") == [
-        f".lib {models}/cornerMOSlv.lib mos_ss",
-        f".lib {models}/cornerMOShv.lib mos_ss",
-        f".lib {models}/cornerRES.lib res_wcs",
-        f".lib {models}/cornerCAP.lib cap_wcs",
-        f".lib {models}/cornerHBT.lib hbt_wcs",
-        f".lib {models}/cornerDIO.lib dio_ss",
-        f".include {models}/sg13g2_bondpad.lib",
-        f".option seed=1 {corners.spice_options(ROOT / 'signoff/klavo.toml')}".rstrip(),
-        ".temp -20",
-        ".param vdd=1.08",
-    ]
-
-
-def test_header_at_typical():
-    corner = corners.find("typ", ROOT / "signoff/klavo.limits.toml")
-    text = "\n".join(corners.header_lines(corner, pdk_root="/kit"))
-    for section in ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", ".temp 27", ".param vdd=1.2"):
-        assert section in text
-
-
-def test_unknown_corner_fails():
-    with pytest.raises(corners.CornerError, match="no corner 'nokit_tt'"):
-        corners.find("nokit_tt", ROOT / "signoff/klavo.limits.toml")
-
-
-def test_netlist_needs_cells(tmp_path):
-    config = tmp_path / "empty.toml"
-    config.write_text("[library]\ncells = []\n")
-    with pytest.raises(corners.CornerError, match="lists no cells"):
-        corners.write_netlist(tmp_path / "netlist.spice", config)
-
-
-def test_netlist_needs_every_listed_cell(tmp_path):
-    config = tmp_path / "missing.toml"
-    config.write_text(f'[library]\ncells = ["nokit_cell"]\nschematic = "{tmp_path}/{{cell}}.spice"\n')
-    with pytest.raises(corners.CornerError, match="does not exist"):
-        corners.write_netlist(tmp_path / "netlist.spice", config)
-
-
 # the command against the stand-in fixture
 
 def stub_cutoff(code):
@@ -202,12 +156,15 @@ def stub_cutoff(code):
 
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
-    header = corners.write_header(corners.find("typ", ROOT / "signoff/klavo.limits.toml"), tmp_path / "header.spice")
+    # the stand-in holds no kit device, so its header needs no models
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TARGET", raising=False)
     return tmp_path
 
 
@@ -220,6 +177,29 @@ def test_command_against_the_stub(signoff_run, capsys):
     assert int(printed["code"]) == expected
     assert float(printed["error_pct"]) == pytest.approx(100 * (table[expected] / 1e6 - 1), abs=0.05)
     assert float(printed["spread_pct"]) == pytest.approx(100 * (table[18] / 1e6 - 1), abs=0.05)
+
+
+@pytest.mark.ngspice
+def test_target_from_signoff(signoff_run, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TARGET", "2000000.0")
+    assert trim.main(["--target", "1e6", "--fixture", str(CASES / "fixture_ac_stub.inc")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    table = {code: stub_cutoff(code) for code in range(30, 60)}
+    assert float(printed["target_khz"]) == 2000
+    assert int(printed["code"]) == closest(table, 2e6)
+
+
+@pytest.mark.parametrize("missing", trim.SIGNOFF_INPUTS)
+def test_command_needs_signoff(signoff_run, monkeypatch, capsys, missing):
+    monkeypatch.delenv(missing)
+    assert trim.main(["--target", "1e6"]) == 1
+    assert f"{missing} not set" in capsys.readouterr().err
+
+
+def test_target_must_be_a_number(signoff_run, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TARGET", "one megahertz")
+    assert trim.main(["--target", "1e6"]) == 1
+    assert "not a frequency" in capsys.readouterr().err
 
 
 @pytest.mark.ngspice

@@ -64,6 +64,42 @@ fast_hot. The own rows come from the project's design review.
 The rows still open, with their reasons, are in `signoff/pending`, which CI
 prints after every run.
 
+## Crossings and mismatch
+
+Before the corners count as closed, the specification asks for each block's
+shortest bench to run once, outside CI, at the crossings that its ranges
+allow. `design/klavo_crossings.toml` includes the sign-off configuration and
+adds four corners: slow and cold at high supply, fast and hot at low supply,
+and fast and slow transistors against worst-case and best-case passives.
+Passives against transistors are taken at 27 C and 1.2 V, so that those two
+corners show the passives alone, while the first two already hold the
+extremes of supply and temperature.
+
+The figures below are from the schematic, from one run of `make crossings`
+outside CI (the benches dc, fg, cmfb, noise and trim at these four corners).
+The dc bench ran with its row's 8 mismatch samples, and the table gives the
+worst of them. Every block works at every crossing and meets its row.
+
+| corner | process | vdd | temp | passives | node DC | fg corner | CMFB phase margin | noise | trim code | error after trim | spread before trim |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_1v32 | ss | 1.32 V | -20 C | wcs | 31.4 mV | 0.25 kHz | 126 deg | 124 uVrms | 14 | +1.29 % | +17.2 % |
+| fast_hot_1v08 | ff | 1.08 V | 85 C | bcs | 24.1 mV | 1.54 kHz | 113 deg | 181 uVrms | 23 | -0.95 % | -15.5 % |
+| fast_wcs | ff | 1.2 V | 27 C | wcs | 24.1 mV | 0.96 kHz | 114 deg | 142 uVrms | 20 | +0.23 % | -5.9 % |
+| slow_bcs | ss | 1.2 V | 27 C | bcs | 31.7 mV | 0.31 kHz | 122 deg | 150 uVrms | 16 | -0.98 % | +6.8 % |
+
+Mismatch at slow_cold was run once on the schematic, outside CI, with `make
+mc CORNER=slow_cold`: 100 samples (seeds 1 to 100) of the dc bench and of the
+trim search. `design/klavo_mc.toml` adds the two sampled trim rows, because the
+specification's trim rows have no samples and `signoff sim --samples` resizes
+only rows that have them.
+
+| figure | min | max | samples that miss |
+|---|---|---|---|
+| node DC against vdd/2 | 17.6 mV | 67.2 mV | 0 of 100 (limit 100 mV) |
+| trim code | 14 | 16 | |
+| error after trim | -1.98 % | +1.90 % | 0 of 100 (limit 4 %) |
+| spread before trim | +5.9 % | +16.3 % | |
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of this project's kind
@@ -75,14 +111,43 @@ make typ      # installs the Python packages, then runs the whole filter at typi
 make check    # the tests: pytest, then signoff run on every configuration in signoff/
 ```
 
-`make typ` simulates the whole filter at typical and prints the cutoff at
-codes 0, 64 and 127, Q at the 1 MHz setting, THD, noise and supply current.
-Other targets: `make tables` (gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at
-typ, slow_cold and fast_hot into build/tables/), `make trim TARGET=1e6
-[CORNER=typ]` (the trim search, printing the spread before trim and the
-error after it), `make corners` (every bench at every corner), `make mc
-CORNER=slow_cold` (node DC over 100 mismatch samples), `make rtl` and
-`make dac-check`.
+`make typ` runs the benches ac, thd, noise and idd through `signoff sim
+signoff/klavo.toml BENCH --corner typ`, four at a time (`TYP_JOBS=1` runs
+them one after another). Each run has its own folder build/typ/BENCH, and
+its printout goes to build/typ/BENCH.log. The table that follows is the
+filter as simulated by signoff sim at typ. Signoff decides whether a cell is
+simulated from its schematic or its extraction, and the title line names the
+netlist. The figures come from spec/values.csv in each folder, except the
+cutoff at code 64 and the 1 MHz setting, which no row judges and which are
+read from the log of the ac run with the switch closed. A missing file, a
+missing figure or a line that can't be read stops `make typ` with an error.
+
+THD is taken over two periods, from 4 to 24 us into the tone, before the
+pseudo-resistors rectify (the own row rectified_f0_shift covers that). The
+tone starts at 6 us, after settle has released the gates at 5 us. A tone that
+runs through the release leaves each gate holding an offset, about 70 mV
+differential at slow_cold, which decays only over milliseconds. With this
+deck, `signoff sim signoff/klavo.toml thd --corner slow_cold` gives -56.2 dB
+on the schematic.
+
+| target | runs |
+|---|---|
+| `make trim TARGET=1e6 CORNER=typ` | the trim search through `signoff sim signoff/klavo.toml trim`, printing the code, the error after trim and the spread before it |
+| `make mc CORNER=slow_cold` | node DC and the trim search over 100 mismatch samples (`SAMPLES`) on the schematic, from design/klavo_mc.toml |
+| `make crossings` | the benches dc, fg, cmfb, noise and trim at the crossings of design/klavo_crossings.toml, on the schematic |
+| `make corners` | every bench at every corner, as `signoff run signoff/klavo.toml` |
+| `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at typ, slow_cold and fast_hot into build/tables/ |
+| `make rtl`, `make dac-check` | the trim register, and the DAC's own design deck |
+
+CORNER can name several corners with commas between them. `make trim` hands
+TARGET to the search as `--at target=TARGET`, which signoff passes to the
+command as SIGNOFF_TARGET, and that wins over the `--target 1e6` of the
+configuration. The spread is still taken at code 18, the 1 MHz setting at
+typ, so it means something only for 1 MHz. The search runs only as the trim
+bench of signoff, and it stops with an error when SIGNOFF_HEADER,
+SIGNOFF_NETLIST or SIGNOFF_DIR is missing. The targets trim, mc and crossings
+use 3 cores (`JOBS`), and every signoff sim run needs an `--out` folder of its
+own, so two of them must not run in the same folder at once.
 
 ## Tools
 
@@ -101,8 +166,9 @@ CORNER=slow_cold` (node DC over 100 mismatch samples), `make rtl` and
 | cells/ | one hand-written SPICE subcircuit a block (klavo_cap is typed out by gen_klavo_cap.py beside it) |
 | benches/ | the sign-off decks, their shared parts and the ADC model |
 | rtl/ | klavo_ctrl, the trim register |
-| klavo/ | measurements, trim search, tables, bench runner and post-processing |
+| klavo/ | measurements, trim search, gm/ID tables, tables of signoff sim runs and post-processing |
 | signoff/ | the locked limits, the configuration and the pending list |
+| design/ | configurations for runs outside CI: the crossings and the mismatch run |
 | doc/ | design review table and design notes |
 | tests/ | pytest tests; their inputs are in tests/cases/ |
 

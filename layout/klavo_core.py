@@ -162,7 +162,7 @@ def finger_span(device_x, length, fingers):
 
 # ---- klavo_gm: one slice per floating-gate inverter
 
-BAND = 43.0          # device band between the two capacitor rows
+BAND = 50.0          # device band between the two capacitor rows
 SLICE = 46.0
 CAP_A, CAP_B = 1.0, 23.35
 MIM_EDGE = 0.6       # Metal5 beyond the MIM
@@ -170,8 +170,10 @@ X_GATE = 9.0         # gate via stacks
 X_OUT = 12.6
 X_IN = 33.0
 X_PLATE = 5.5
-BUS_DEPTH = {"vbn": 11.45, "vprn": 12.65, "settle": 13.85, "inp": 15.05, "inn": 16.25, "outp": 17.45,
-             "outn": 18.65, "settle_b": 19.85, "vprp": 21.05, "vbp": 22.25}
+# The signal buses sit 3 um apart, because at 1.2 um they coupled A+ to A- by 0.1 pF.
+BUS_DEPTH = {"vbn": 11.45, "vprn": 12.65, "settle": 13.85, "inp": 16.2, "inn": 19.2, "outp": 22.2,
+             "outn": 25.2, "settle_b": 27.6, "vprp": 28.8, "vbp": 30.0}
+BUS_WIDTH = 0.4
 
 
 def bus_y(name):
@@ -401,8 +403,13 @@ def draw_gm(library, devices, labels=True):
     whole.place(devices["ntap_row"], left + 1.0, 7.8)
     whole.rect("nwell", left + 0.5, 3.0, right - 0.5, 9.2)
     whole.rect("nwell", 1.2, 11.5, GM_WIDTH - 1.2, 15.3)
+    # each signal bus ends at the last slice that taps it
+    reach = {name: right for name in BUS_DEPTH}
+    for name in ("inp", "inn", "outp", "outn"):
+        slices = [index for index, inverter in enumerate(ROW) if name in INVERTERS[inverter][2:]]
+        reach[name] = max(index * SLICE + (SLICE - X_OUT if index >= 3 else X_IN) for index in slices) + 1.0
     for name in BUS_DEPTH:
-        whole.rect("m3", left, bus_y(name) - 0.25, right, bus_y(name) + 0.25)
+        whole.rect("m3", left, bus_y(name) - BUS_WIDTH / 2, reach[name], bus_y(name) + BUS_WIDTH / 2)
         if labels:
             whole.label("m3", name, left + 0.5, bus_y(name))
     if labels:
@@ -415,47 +422,58 @@ def draw_gm(library, devices, labels=True):
 
 PITCH = 15.0
 ACTIVE_ROWS, ACTIVE_COLUMNS = 15, 10
-LINES = (1.0, 5.45, 9.9)     # TopMetal2 lines over each row: first net, vss, second net
+LINES = (2.0, 8.9)           # TopMetal2 lines over a row: its first and second net
 COLLECTORS = {"vss": 182.0, "bp": 186.0, "bn": 190.0, "ap": 194.0, "an": 198.0}
 
 
 def unit_net(row, column):
-    """The net of an active unit; every net is point-symmetric about the array's centre."""
+    """The net of an active unit; every net is point-symmetric about the array's centre.
+
+    The B rows hold one net each, so that unlike plates meet only across a row
+    boundary. The three middle rows share A between its two sides.
+    """
     last_row, last_column = ACTIVE_ROWS - 1, ACTIVE_COLUMNS - 1
     if row > last_row // 2:
         return unit_net(last_row - row, last_column - column)
     if row < 6:
-        return "bp" if (row + column) % 2 == 0 else "bn"
+        return "bp" if row % 2 == 0 else "bn"
     if row == 6:
-        return "ap" if column % 2 == 0 else "an"
-    return {0: "vss", 1: "ap", 2: "an", 3: "ap", 4: "an"}[min(column, last_column - column)]
+        return "ap" if column < 5 else "an"
+    return {0: "vss", 1: "ap", 2: "ap", 3: "an", 4: "an"}[min(column, last_column - column)]
 
 
 def draw_cap(library, devices):
     cell = library.new_cell("klavo_cap")
     canvas = Canvas(cell)
     rows, columns = ACTIVE_ROWS + 2, ACTIVE_COLUMNS + 2
-    for row in range(rows):
-        active = 0 < row < rows - 1
-        nets = [unit_net(row - 1, column - 1) if active and 0 < column < columns - 1 else "vss"
-                for column in range(columns)]
+    grid = [[unit_net(row - 1, column - 1) if 0 < row < rows - 1 and 0 < column < columns - 1 else "vss"
+             for column in range(columns)] for row in range(rows)]
+    for row, nets in enumerate(grid):
+        y = row * PITCH
         signals = sorted({net for net in nets if net != "vss"}, key=list(UNITS).index)
-        lines = dict(zip(signals, (LINES[0], LINES[2])))
-        lines["vss"] = LINES[1]
+        lines = dict(zip(signals, LINES if len(signals) > 1 else (sum(LINES) / 2,)))
         for column, net in enumerate(nets):
-            x, y = column * PITCH, row * PITCH
+            x = column * PITCH
             canvas.place(devices["cmim_unit"], x, y)
-            canvas.box("topvia2", x + CUNIT / 2, y + lines[net] + 1.0, 0.9)
+            if net != "vss":
+                canvas.box("topvia2", x + CUNIT / 2, y + lines[net] + 1.0, 0.9)
 
             # bottom plates meshed on Metal5 to vss
             if column < columns - 1:
                 canvas.rect("m5", x + CUNIT + MIM_EDGE, y + 5.45, x + PITCH - MIM_EDGE, y + 7.45)
             if row < rows - 1:
                 canvas.rect("m5", x + 5.45, y + CUNIT + MIM_EDGE, x + 7.45, y + PITCH - MIM_EDGE)
+
+            # dummies: top plates joined across the gaps, and to the vss collector
+            if net == "vss" and column + 1 < columns and grid[row][column + 1] == "vss":
+                canvas.rect("tm1", x + CUNIT - 0.15, y + 5.45, x + PITCH + 0.15, y + 7.45)
+            if net == "vss" and row + 1 < rows and grid[row + 1][column] == "vss":
+                canvas.rect("tm1", x + 5.45, y + CUNIT - 0.15, x + 7.45, y + PITCH + 0.15)
+        canvas.rect("tm1", (columns - 1) * PITCH + CUNIT - 0.15, y + 5.45, COLLECTORS["vss"], y + 7.45)
         for net, offset in lines.items():
-            end = COLLECTORS[net] + 1.0
-            canvas.rect("tm2", -1.0, row * PITCH + offset, end, row * PITCH + offset + 2.0)
-            canvas.box("topvia2", COLLECTORS[net], row * PITCH + offset + 1.0, 0.9)
+            first = min(column for column, one in enumerate(nets) if one == net) * PITCH
+            canvas.rect("tm2", first, y + offset, COLLECTORS[net] + 1.0, y + offset + 2.0)
+            canvas.box("topvia2", COLLECTORS[net], y + offset + 1.0, 0.9)
 
     # collectors on TopMetal1 beside the array; vss also reaches the mesh
     height = rows * PITCH
@@ -474,8 +492,8 @@ def draw_cap(library, devices):
 # ---- klavo_core: the array, a channel of trunks and four klavo_gm
 
 X_GM = 228.0
-Y_GM = [25.0 + 90.0 * index for index in range(4)]
-Y_CAP = 54.0
+Y_GM = [25.0 + 97.0 * index for index in range(4)]
+Y_CAP = 68.0
 TRUNKS = {"vss": 182.0, "bp": 186.0, "bn": 190.0, "ap": 194.0, "an": 198.0, "inp": 202.0, "inn": 204.0,
           "vbn": 206.0, "vprn": 208.0, "settle": 210.0, "vprp": 212.0, "vbp": 214.0, "vdd": 216.0}
 # (instance, inp, inn, outp, outn) as in cells/klavo_core.spice
@@ -504,7 +522,7 @@ def draw_core(library, gm, cap):
             if net is None:
                 continue
             y = y0 + bus_y(bus)
-            canvas.rect("m3", TRUNKS[net] - 0.3, y - 0.25, X_GM - END, y + 0.25)
+            canvas.rect("m3", TRUNKS[net] - 0.3, y - BUS_WIDTH / 2, X_GM - END, y + BUS_WIDTH / 2)
             canvas.box("via3", TRUNKS[net], y, 0.19)
             spans[net].append(y)
         for net, y, half in (("vss", y0 + BAND - 8.05, 0.13), ("vdd", y0 + 8.3, 0.47)):
@@ -552,10 +570,60 @@ def make_pcells():
         raise SystemExit(f"klayout could not write the PCells:\n{done.stdout}{done.stderr}")
 
 
+# ---- what the extraction adds, against the architecture's budget
+
+GATE_BUDGET_F = 30e-15
+NODE_BUDGET = 0.03
+CMIM_F_PER_UM2 = 1.5e-15
+COUPLING = 0.45  # k, the share of a gate's capacitance in its input capacitor
+
+
+def node_capacitance():
+    """Schematic capacitance per side of A and B: array units plus the gates' input capacitors in series."""
+    unit, gate = CUNIT ** 2 * CMIM_F_PER_UM2, CIN ** 2 * CMIM_F_PER_UM2
+    inputs = {net: 0 for net in UNITS}
+    for _, inp, inn, outp, outn in CORE:
+        wiring = {"inp": inp, "inn": inn, "outp": outp, "outn": outn}
+        for width, fingers, bus_in, bus_out in INVERTERS.values():
+            net = wiring[bus_in]
+            if net in inputs:
+                inputs[net] += 2  # NMOS and PMOS gate
+    return {net: UNITS[net] * unit + inputs[net] * gate * (1 - COUPLING) for net in UNITS}
+
+
+def report(extracted):
+    text = Path(extracted).read_text()
+    wires = [(a, b, float(value)) for a, b, value in re.findall(r"^Cw\d+ (\S+) (\S+) (\S+)", text, re.M)]
+    if not wires:
+        raise SystemExit(f"{extracted} holds no wiring capacitance")
+    load = {}
+    for a, b, farads in wires:
+        load[a] = load.get(a, 0.0) + farads
+        load[b] = load.get(b, 0.0) + farads
+    gates = {net: load.get(net, 0.0) for net in (f"{cell}_{inverter}_{side}" for cell, *_ in CORE
+                                                  for inverter in INVERTERS for side in ("gn", "gp"))}
+    missing = [net for net in gates if net not in text]
+    if missing:
+        raise SystemExit(f"{extracted} lacks the gate nets {', '.join(missing[:4])}")
+    worst = max(gates, key=gates.get)
+    over = [net for net, farads in gates.items() if farads > GATE_BUDGET_F]
+    print(f"floating gates: wiring {min(gates.values()) * 1e15:.1f} to {gates[worst] * 1e15:.1f} fF "
+          f"(worst {worst}), budget {GATE_BUDGET_F * 1e15:.0f} fF: {'over on ' + ', '.join(over) if over else 'within'}")
+    for net, farads in node_capacitance().items():
+        share = load.get(net, 0.0) / farads
+        print(f"node {net}: wiring {load.get(net, 0.0) * 1e15:.1f} fF, {100 * share:.2f} % of its "
+              f"{farads * 1e12:.2f} pF, budget {100 * NODE_BUDGET:.0f} %: {'over' if share > NODE_BUDGET else 'within'}")
+    return 0 if not over and all(load.get(net, 0.0) <= NODE_BUDGET * farads
+                                 for net, farads in node_capacitance().items()) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draws klavo_core into build/layout/klavo_core.gds")
     parser.add_argument("--top", default="klavo_core", help="top cell to write (klavo_gm for the cell alone)")
+    parser.add_argument("--report", metavar="SPICE", help="only print the parasitic capacitance of this extraction")
     arguments = parser.parse_args(argv)
+    if arguments.report:
+        return report(arguments.report)
     make_pcells()
     source, devices = devices_from(PCELL_GDS)
     library = gdstk.Library("klavo", unit=1e-6, precision=1e-9)

@@ -7,7 +7,7 @@ TYP_JOBS ?= 4
 CROSSINGS := slow_cold_1v32,fast_hot_1v08,fast_wcs,slow_bcs
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables rtl typ corners mc trim crossings test signoff check dac-check clean
+.PHONY: all install tables rtl core core-png typ corners mc trim crossings test signoff check dac-check clean
 
 all: typ
 
@@ -23,12 +23,22 @@ build/rtl/klavo_ctrl.vvp: rtl/klavo_ctrl.sv benches/ctrl_cosim.v
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s klavo_ctrl_cosim rtl/klavo_ctrl.sv benches/ctrl_cosim.v
 
+# the drawn core, its extraction's capacitance against the budget, and our own LU.b and wide-metal check
+core: install
+	$(PYTHON) layout/klavo_core.py
+	signoff extract signoff/klavo_core.toml klavo_core --out build/signoff/extract
+	$(PYTHON) layout/klavo_core.py --report build/extracted/klavo_core.spice
+	$(PYTHON) -m klavo.rules build/layout/klavo_core.gds --cell klavo_core
+
+core-png: core
+	$(PYTHON) layout/plot_core.py
+
 # ac, thd, noise and idd at typ through signoff sim, TYP_JOBS runs at a time, each in build/typ/BENCH
-typ: install rtl
+typ: install rtl core
 	$(PYTHON) -m klavo.typ --jobs $(TYP_JOBS)
 
 # every bench at every corner, as sign-off runs them
-corners: rtl
+corners: rtl core
 	signoff run signoff/klavo.toml
 
 # node DC and the trim search over SAMPLES mismatch samples on the schematic, outside CI
@@ -50,7 +60,7 @@ crossings:
 test: install
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl core
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
 check: install test signoff

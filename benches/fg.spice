@@ -1,10 +1,16 @@
 Klavo fg: high-pass corner of every floating gate at codes 0, 127 and the 1 MHz setting
 .include cells/klavo_core.spice
-.include cells/klavo_lpf.spice
 .param code=0 adc_sw=1
 .include benches/lpf_tb.inc
 
-XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
+* klavo_lpf's blocks placed one by one, so that every gate probe reaches the
+* core's extraction
+XCORE inp inn ap an outp outn vbn vbp vprn vprp settle vdd 0 klavo_core
+XDAC iref d0 d1 d2 d3 d4 d5 d6 itune ipr vdd 0 klavo_dac
+XBIAS itune ipr vbn vbp vprn vprp vdd 0 klavo_bias
+XCMFB ap an outp outn vbn vbp vdd 0 klavo_cmfb
+XWIT itune 0 cparasitic c=20f
+XWIP ipr 0 cparasitic c=20f
 * ADC model on the output; adc_clk high closes the switch
 XADC outp outn adc_clk vddb 0 adc_load
 
@@ -22,29 +28,72 @@ optran 1 1 1 2u 20m 0
 op
 set adc_asked = 1
 set wr_singlescale
-foreach fg_code 0 127
-  alterparam code = $fg_code
+foreach fg_label 0 127
+  alterparam code = $fg_label
   reset
   optran 1 1 1 2u 20m 0
   ac dec 10 1 1Meg
-  wrdata fg-{$fg_code}-nodes.txt v(inp) v(inn) v(xdut.ap) v(xdut.an) v(outp) v(outn)
-  foreach cell xgm1 xgm2 xgm3 xgm4
-    foreach inverter x1 x2 x3 x4 x5 x6
-      wrdata fg-{$fg_code}-{$cell}-{$inverter}.txt v(xdut.xcore.{$cell}.{$inverter}.gn) v(xdut.xcore.{$cell}.{$inverter}.gp)
-    end
-  end
+  wrdata fg-{$fg_label}-nodes.txt v(inp) v(inn) v(ap) v(an) v(outp) v(outn)
+  * probes typed by benches/gen_probes.py
+  wrdata fg-{$fg_label}-xgm1-x1.txt v(xcore.xgm1.x1.gn) v(xcore.xgm1.x1.gp)
+  wrdata fg-{$fg_label}-xgm1-x2.txt v(xcore.xgm1.x2.gn) v(xcore.xgm1.x2.gp)
+  wrdata fg-{$fg_label}-xgm1-x3.txt v(xcore.xgm1.x3.gn) v(xcore.xgm1.x3.gp)
+  wrdata fg-{$fg_label}-xgm1-x4.txt v(xcore.xgm1.x4.gn) v(xcore.xgm1.x4.gp)
+  wrdata fg-{$fg_label}-xgm1-x5.txt v(xcore.xgm1.x5.gn) v(xcore.xgm1.x5.gp)
+  wrdata fg-{$fg_label}-xgm1-x6.txt v(xcore.xgm1.x6.gn) v(xcore.xgm1.x6.gp)
+  wrdata fg-{$fg_label}-xgm2-x1.txt v(xcore.xgm2.x1.gn) v(xcore.xgm2.x1.gp)
+  wrdata fg-{$fg_label}-xgm2-x2.txt v(xcore.xgm2.x2.gn) v(xcore.xgm2.x2.gp)
+  wrdata fg-{$fg_label}-xgm2-x3.txt v(xcore.xgm2.x3.gn) v(xcore.xgm2.x3.gp)
+  wrdata fg-{$fg_label}-xgm2-x4.txt v(xcore.xgm2.x4.gn) v(xcore.xgm2.x4.gp)
+  wrdata fg-{$fg_label}-xgm2-x5.txt v(xcore.xgm2.x5.gn) v(xcore.xgm2.x5.gp)
+  wrdata fg-{$fg_label}-xgm2-x6.txt v(xcore.xgm2.x6.gn) v(xcore.xgm2.x6.gp)
+  wrdata fg-{$fg_label}-xgm3-x1.txt v(xcore.xgm3.x1.gn) v(xcore.xgm3.x1.gp)
+  wrdata fg-{$fg_label}-xgm3-x2.txt v(xcore.xgm3.x2.gn) v(xcore.xgm3.x2.gp)
+  wrdata fg-{$fg_label}-xgm3-x3.txt v(xcore.xgm3.x3.gn) v(xcore.xgm3.x3.gp)
+  wrdata fg-{$fg_label}-xgm3-x4.txt v(xcore.xgm3.x4.gn) v(xcore.xgm3.x4.gp)
+  wrdata fg-{$fg_label}-xgm3-x5.txt v(xcore.xgm3.x5.gn) v(xcore.xgm3.x5.gp)
+  wrdata fg-{$fg_label}-xgm3-x6.txt v(xcore.xgm3.x6.gn) v(xcore.xgm3.x6.gp)
+  wrdata fg-{$fg_label}-xgm4-x1.txt v(xcore.xgm4.x1.gn) v(xcore.xgm4.x1.gp)
+  wrdata fg-{$fg_label}-xgm4-x2.txt v(xcore.xgm4.x2.gn) v(xcore.xgm4.x2.gp)
+  wrdata fg-{$fg_label}-xgm4-x3.txt v(xcore.xgm4.x3.gn) v(xcore.xgm4.x3.gp)
+  wrdata fg-{$fg_label}-xgm4-x4.txt v(xcore.xgm4.x4.gn) v(xcore.xgm4.x4.gp)
+  wrdata fg-{$fg_label}-xgm4-x5.txt v(xcore.xgm4.x5.gn) v(xcore.xgm4.x5.gp)
+  wrdata fg-{$fg_label}-xgm4-x6.txt v(xcore.xgm4.x6.gn) v(xcore.xgm4.x6.gp)
+  * end of typed probes
 end
 set target = 1e6
 .endc
 .include benches/find_code.ctl
 .control
 echo "code_1mhz = $found_code"
+set fg_label = setting
 ac dec 10 1 1Meg
-wrdata fg-setting-nodes.txt v(inp) v(inn) v(xdut.ap) v(xdut.an) v(outp) v(outn)
-foreach cell xgm1 xgm2 xgm3 xgm4
-  foreach inverter x1 x2 x3 x4 x5 x6
-    wrdata fg-setting-{$cell}-{$inverter}.txt v(xdut.xcore.{$cell}.{$inverter}.gn) v(xdut.xcore.{$cell}.{$inverter}.gp)
-  end
-end
+wrdata fg-{$fg_label}-nodes.txt v(inp) v(inn) v(ap) v(an) v(outp) v(outn)
+* probes typed by benches/gen_probes.py
+wrdata fg-{$fg_label}-xgm1-x1.txt v(xcore.xgm1.x1.gn) v(xcore.xgm1.x1.gp)
+wrdata fg-{$fg_label}-xgm1-x2.txt v(xcore.xgm1.x2.gn) v(xcore.xgm1.x2.gp)
+wrdata fg-{$fg_label}-xgm1-x3.txt v(xcore.xgm1.x3.gn) v(xcore.xgm1.x3.gp)
+wrdata fg-{$fg_label}-xgm1-x4.txt v(xcore.xgm1.x4.gn) v(xcore.xgm1.x4.gp)
+wrdata fg-{$fg_label}-xgm1-x5.txt v(xcore.xgm1.x5.gn) v(xcore.xgm1.x5.gp)
+wrdata fg-{$fg_label}-xgm1-x6.txt v(xcore.xgm1.x6.gn) v(xcore.xgm1.x6.gp)
+wrdata fg-{$fg_label}-xgm2-x1.txt v(xcore.xgm2.x1.gn) v(xcore.xgm2.x1.gp)
+wrdata fg-{$fg_label}-xgm2-x2.txt v(xcore.xgm2.x2.gn) v(xcore.xgm2.x2.gp)
+wrdata fg-{$fg_label}-xgm2-x3.txt v(xcore.xgm2.x3.gn) v(xcore.xgm2.x3.gp)
+wrdata fg-{$fg_label}-xgm2-x4.txt v(xcore.xgm2.x4.gn) v(xcore.xgm2.x4.gp)
+wrdata fg-{$fg_label}-xgm2-x5.txt v(xcore.xgm2.x5.gn) v(xcore.xgm2.x5.gp)
+wrdata fg-{$fg_label}-xgm2-x6.txt v(xcore.xgm2.x6.gn) v(xcore.xgm2.x6.gp)
+wrdata fg-{$fg_label}-xgm3-x1.txt v(xcore.xgm3.x1.gn) v(xcore.xgm3.x1.gp)
+wrdata fg-{$fg_label}-xgm3-x2.txt v(xcore.xgm3.x2.gn) v(xcore.xgm3.x2.gp)
+wrdata fg-{$fg_label}-xgm3-x3.txt v(xcore.xgm3.x3.gn) v(xcore.xgm3.x3.gp)
+wrdata fg-{$fg_label}-xgm3-x4.txt v(xcore.xgm3.x4.gn) v(xcore.xgm3.x4.gp)
+wrdata fg-{$fg_label}-xgm3-x5.txt v(xcore.xgm3.x5.gn) v(xcore.xgm3.x5.gp)
+wrdata fg-{$fg_label}-xgm3-x6.txt v(xcore.xgm3.x6.gn) v(xcore.xgm3.x6.gp)
+wrdata fg-{$fg_label}-xgm4-x1.txt v(xcore.xgm4.x1.gn) v(xcore.xgm4.x1.gp)
+wrdata fg-{$fg_label}-xgm4-x2.txt v(xcore.xgm4.x2.gn) v(xcore.xgm4.x2.gp)
+wrdata fg-{$fg_label}-xgm4-x3.txt v(xcore.xgm4.x3.gn) v(xcore.xgm4.x3.gp)
+wrdata fg-{$fg_label}-xgm4-x4.txt v(xcore.xgm4.x4.gn) v(xcore.xgm4.x4.gp)
+wrdata fg-{$fg_label}-xgm4-x5.txt v(xcore.xgm4.x5.gn) v(xcore.xgm4.x5.gp)
+wrdata fg-{$fg_label}-xgm4-x6.txt v(xcore.xgm4.x6.gn) v(xcore.xgm4.x6.gp)
+* end of typed probes
 .endc
 .end

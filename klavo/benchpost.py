@@ -164,6 +164,26 @@ NOISE_GROUPS = (("pseudo_resistors", (".xrn.", ".xrp.")), ("transconductors", ("
                 ("adc switch", (".xadc.",)))
 
 
+def extracted_pseudo_resistors(path):
+    """Device names of the pseudo-resistors in an extracted klavo_core, which keeps no schematic names.
+
+    They are the only devices of the core with a 36 um channel. A run on the
+    schematic has no such subcircuit, and its names already tell.
+    """
+    if not path.is_file():
+        return set()
+    found, inside = set(), False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "klavo_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0][0] in "Xx" and "l=36u" in words:
+            found.add(words[0].lower())
+    return found
+
+
 def noise(folder):
     """Share of each block in the integrated input noise, from ngspice's per-device totals.
 
@@ -188,10 +208,14 @@ def noise(folder):
     total = entries.pop("inoise_total")
     devices = [name for name in entries
                if not any(name != other and name.startswith(other + "_") for other in entries)]
+    pseudo = extracted_pseudo_resistors(folder / "cells.spice")
     groups = {label: 0.0 for label, _ in NOISE_GROUPS}
     groups["other"] = 0.0
     for name in devices:
-        group = next((label for label, keys in NOISE_GROUPS if any(key in name for key in keys)), "other")
+        if any(f".xcore.{device}." in name for device in pseudo):
+            group = "pseudo_resistors"
+        else:
+            group = next((label for label, keys in NOISE_GROUPS if any(key in name for key in keys)), "other")
         groups[group] += entries[name] ** 2
     figures = {f"noise_{label.replace(' ', '_')}_uvrms": 1e6 * np.sqrt(power) for label, power in groups.items()}
     figures["noise_devices_uvrms"] = 1e6 * np.sqrt(sum(groups.values()))
@@ -201,19 +225,28 @@ def noise(folder):
 
 BAND_V = 0.1
 SUPPLY_UP_S = 10e-6
-LOADS_S = (200e-6, 350e-6, 500e-6)
+LOADS_S = (120e-6, 220e-6, 320e-6)
+GATE_SAMPLE_S = 20e-6
+STARTUP_ROWS = 800
 
 
 def last_outside(time, deviation, start, stop):
-    """The last time in [start, stop) at which the deviation exceeds the band, or start."""
+    """The last time in [start, stop) at which the deviation exceeds the band, or start.
+
+    A window that ends outside the band gives no figure, because the nodes
+    might have settled at any time after it.
+    """
     window = (time >= start) & (time < stop)
     outside = np.nonzero(window & (deviation > BAND_V))[0]
+    if outside.size and outside[-1] == np.nonzero(window)[0][-1]:
+        raise measure.MeasureError(f"a node is still outside the band at {1e6 * time[outside[-1]]:.1f} us, "
+                                   f"where its window ends")
     return float(time[outside[-1]]) if outside.size else start
 
 
 def startup(folder):
     time, supply, half, settle, load, *nodes = spice.read_tran(folder / "startup-nodes.txt", vectors=8,
-                                                               min_rows=1000)
+                                                               min_rows=STARTUP_ROWS)
     deviation = np.max(np.abs(np.array(nodes) - half), axis=0)
     ends = list(LOADS_S) + [time[-1] + 1e-9]
     figures = {"settle_ms": (last_outside(time, deviation, SUPPLY_UP_S, ends[0]) - SUPPLY_UP_S) * 1e3}
@@ -227,14 +260,17 @@ def startup(folder):
     releases = np.nonzero((settle[:-1] > level[:-1]) & (settle[1:] <= level[1:]) & (time[1:] > SUPPLY_UP_S))[0]
     if releases.size != 1 + len(LOADS_S):
         raise measure.MeasureError(f"settle fell {releases.size} times, where {1 + len(LOADS_S)} were expected")
-    samples = np.searchsorted(time, time[releases + 1] + 20e-6)
-    if samples[-1] >= time.size:
+    sample_times = time[releases + 1] + GATE_SAMPLE_S
+    if sample_times[-1] > time[-1]:
         raise measure.MeasureError("the run ends less than 20 us after the last release")
+    if np.any(sample_times >= ends):
+        raise measure.MeasureError("a gate would be sampled after the next load")
+    samples = np.searchsorted(time, sample_times)
     worst_gate = []
     for cell in INPUTS:
         for inverter in INVERTER_INPUT:
             gate_time, vbn, gate_n, vbp, gate_p = spice.read_tran(folder / f"startup-{cell}-{inverter}.txt",
-                                                                  vectors=4, min_rows=1000)
+                                                                  vectors=4, min_rows=STARTUP_ROWS)
             if gate_time.size != time.size:
                 raise spice.SpiceError(f"startup-{cell}-{inverter}.txt is not on the nodes' grid")
             worst_gate.append(np.max(np.abs(gate_n - vbn)[samples]))

@@ -1,5 +1,7 @@
 """The benches' post-processing on signals with a known answer."""
 
+import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +10,7 @@ import pytest
 from klavo import benchpost, measure, spice
 
 CASES = Path(__file__).parent / "cases"
+BENCHES = Path(__file__).parent.parent / "benches"
 
 
 # floating-gate corner
@@ -37,6 +40,102 @@ def test_corner_already_passed_fails():
     node = np.ones_like(frequency, dtype=complex)
     with pytest.raises(measure.MeasureError, match="already within 3 dB"):
         benchpost.highpass_corner(frequency, highpass(frequency, 10.0), node)
+
+
+# gate probes typed into the fg and startup decks
+
+def load_generator():
+    found = importlib.util.spec_from_file_location("gen_probes", BENCHES / "gen_probes.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+GEN_PROBES = load_generator()
+
+
+@pytest.mark.parametrize("deck", sorted(GEN_PROBES.PROBES))
+def test_typed_probes_are_up_to_date(deck):
+    text = (BENCHES / deck).read_text()
+    assert GEN_PROBES.typed(deck, text) == text, "run python3 benches/gen_probes.py"
+
+
+def test_typed_probes_are_the_gates_that_benchpost_reads():
+    assert sorted(GEN_PROBES.CELLS) == sorted(benchpost.INPUTS)
+    assert sorted(GEN_PROBES.INVERTERS) == sorted(benchpost.INVERTER_INPUT)
+
+
+def test_typed_probes_need_an_end_line():
+    with pytest.raises(ValueError, match="no end line"):
+        GEN_PROBES.typed("fg.spice", GEN_PROBES.BEGIN + "\nwrdata stale.txt v(ap)\n")
+
+
+# start-up: supply ramp, release and three loads
+
+SETTLE_S = 512 * 100e-9
+
+
+def startup_run(folder, gate_offset=0.003, late_span_s=None):
+    """Files of a start-up run on the deck's 0.5 us grid, with every gate gate_offset from its line.
+
+    In late_span_s (start, stop) one node sits 200 mV off mid-supply.
+    """
+    time = np.arange(0, benchpost.LOADS_S[-1] + 100.5e-6, 0.5e-6)
+    supply = np.clip(time / benchpost.SUPPLY_UP_S, 0, 1) * 1.2
+    half = supply / 2
+    settle = np.where(time < 20e-6 + SETTLE_S, supply, 0.0)
+    load = np.zeros_like(time)
+    nodes = [half.copy() for _ in range(4)]
+    for start in benchpost.LOADS_S:
+        settle[(time > start) & (time < start + SETTLE_S)] = 1.2
+        load[(time > start) & (time < start + 0.1e-6)] = 1.2
+        nodes[0][(time > start) & (time <= start + 2e-6)] += 0.3
+    if late_span_s is not None:
+        nodes[1][(time >= late_span_s[0]) & (time < late_span_s[1])] += 0.2
+    np.savetxt(folder / "startup-nodes.txt", np.column_stack([time, supply, half, settle, load, *nodes]))
+    vbn = np.full_like(time, 0.4)
+    vbp = np.full_like(time, 0.7)
+    for cell in benchpost.INPUTS:
+        for inverter in benchpost.INVERTER_INPUT:
+            np.savetxt(folder / f"startup-{cell}-{inverter}.txt",
+                       np.column_stack([time, vbn, vbn + gate_offset, vbp, vbp - gate_offset]))
+
+
+def test_startup_figures(tmp_path):
+    startup_run(tmp_path)
+    figures = benchpost.startup(tmp_path)
+    assert figures["settle_ms"] == pytest.approx(0, abs=1e-3)
+    for name in ("0", "127", "18"):
+        assert figures[f"step_{name}_us"] == pytest.approx(2, abs=0.5)
+    assert figures["gate_release_mv"] == pytest.approx(3)
+
+
+def test_startup_late_excursion_counts(tmp_path):
+    start = benchpost.LOADS_S[1] + 79.8e-6
+    startup_run(tmp_path, late_span_s=(start, start + 0.5e-6))
+    assert benchpost.startup(tmp_path)["step_127_us"] == pytest.approx(80, abs=0.5)
+
+
+def test_startup_window_ending_outside_the_band_fails(tmp_path):
+    startup_run(tmp_path, late_span_s=(benchpost.LOADS_S[2] - 5e-6, benchpost.LOADS_S[2] + 5e-6))
+    with pytest.raises(measure.MeasureError, match="where its window ends"):
+        benchpost.startup(tmp_path)
+
+
+def pwl_edges(deck, source):
+    """Times at which a pwl source of the deck rises from 0, in seconds."""
+    text = re.sub(r"\n\+", " ", (BENCHES / deck).read_text())
+    line = next(line for line in text.splitlines() if line.split()[:1] == [source])
+    words = re.search(r"pwl\((.*)\)", line).group(1).split()
+    points = [(float(time.rstrip("u")) * 1e-6, value) for time, value in zip(words[::2], words[1::2])]
+    return [time for (_, before), (time, after) in zip(points, points[1:]) if before == "0" and after != "0"]
+
+
+def test_startup_loads_are_where_benchpost_looks():
+    edges = pwl_edges("startup.spice", "VLOAD")
+    assert len(edges) == len(benchpost.LOADS_S)
+    for edge, start in zip(edges, benchpost.LOADS_S):
+        assert 0 <= edge - start < 1e-6
 
 
 # common-mode loop gain from two injections
@@ -122,3 +221,19 @@ def test_noise_breakdown_garbled_fails(tmp_path):
 def test_noise_breakdown_missing_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="never written"):
         benchpost.noise(tmp_path)
+
+
+def test_noise_breakdown_finds_extracted_pseudo_resistors(tmp_path):
+    (tmp_path / "noise_breakdown.txt").write_text(
+        "inoise_total = 5.0e-06\n"
+        "inoise_total_n.xdut.xcore.x7.nsg13_lv_nmos = 3.0e-06\n"
+        "inoise_total_n.xdut.xcore.x8.nsg13_lv_nmos = 4.0e-06\n")
+    (tmp_path / "cells.spice").write_text(
+        ".subckt klavo_core a b\n"
+        "X7 a b b b sg13_lv_nmos w=0.3u l=36u\n"
+        "X8 a b b b sg13_lv_nmos w=1.875u l=3u\n"
+        ".ends klavo_core\n"
+        "X9 a b b b sg13_lv_nmos w=0.3u l=36u\n")
+    figures = benchpost.noise(tmp_path)
+    assert figures["noise_pseudo_resistors_uvrms"] == pytest.approx(3.0)
+    assert figures["noise_transconductors_uvrms"] == pytest.approx(4.0)

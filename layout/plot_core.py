@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Plots build/layout/klavo_core.gds into doc/klavo_core_layout.png."""
+
+import sys
+from pathlib import Path
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+
+# drawn from the bottom up: (layer, colour, opacity)
+SHOWN = [((31, 0), "#d9c27a", 0.5), ((1, 0), "#3a9e3a", 0.8), ((5, 0), "#d43c3c", 0.8),
+         ((8, 0), "#3f5fbf", 0.5), ((30, 0), "#8a4fbf", 0.6), ((50, 0), "#2aa7a7", 0.6),
+         ((67, 0), "#b0b0b0", 0.4), ((36, 0), "#e08a2a", 0.6), ((126, 0), "#6a6a6a", 0.3),
+         ((134, 0), "#c9a000", 0.6)]
+
+
+def main(source="build/layout/klavo_core.gds", target="doc/klavo_core_layout.png"):
+    if not Path(source).is_file():
+        print(f"{source} is missing; make core draws it", file=sys.stderr)
+        return 1
+    library = gdstk.read_gds(source)
+    top = next((cell for cell in library.top_level() if cell.name == "klavo_core"), None)
+    if top is None:
+        print(f"{source} has no top cell klavo_core", file=sys.stderr)
+        return 1
+    by_layer = {}
+    for polygon in top.get_polygons():
+        by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
+
+    figure, axes = plt.subplots(figsize=(7.5, 6.0), dpi=110)
+    for layer, colour, alpha in SHOWN:
+        if layer in by_layer:
+            axes.add_collection(PolyCollection(by_layer[layer], facecolors=colour, edgecolors="none", alpha=alpha))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axes.set_xlim(x0 - 5, x1 + 5)
+    axes.set_ylim(y0 - 5, y1 + 5)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title("klavo_core: capacitor array, trunks and four klavo_gm")
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:]))

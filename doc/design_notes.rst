@@ -133,3 +133,76 @@ temperature, so no single size serves. The next attempt holds that node with
 a pseudo-resistor of its own, whose gate comes from a second replica stacked
 on the first; on the PMOS side that second line runs out of headroom at
 slow_cold and high codes, which has to be solved first.
+
+Notes from drawing the core
+---------------------------
+
+The notes below come from drawing klavo_core with layout/klavo_core.py and
+checking it with `signoff run signoff/klavo_core.toml`. Capacitances are from
+`signoff extract signoff/klavo_core.toml klavo_core`, read by
+`python3 layout/klavo_core.py --report`.
+
+Gate nets without names in the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extraction matched in LVS, but twelve NMOS gate nets came out as
+net_230_58_1 and the like, so the fg and start-up probes on them would have
+found nothing. The gn nets of inverters 3 to 6 in Gm1, Gm3 and Gm4 touch only
+shared nets (the integrating node, vbn, vprn, settle and vss), so any two of
+them can be swapped without changing the circuit, and netgen reports the
+match "with 24 symmetries". The PMOS gates are told apart through each cell's
+own settle_b. Every gate now has a label with its schematic name on its
+TopMetal1 tab in the top cell, and all 48 gate nets keep their names.
+
+Unlike neighbours in the capacitor array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first array was a checkerboard of B+ and B- units with three TopMetal2
+lines over every row, one of them vss for the dummies. Extracted alone it put
+331 fF between B+ and B- and 314 fF from B+ to vss, because every top plate
+faced plates of the other net on four sides and every line crossed every
+unit. The B part is now one net a row (B+ and B- rows alternate, and the
+array stays point-symmetric about its centre), each row has one line over
+its own units, and the dummy ring's top plates are joined on TopMetal1
+across the gaps and tied to the vss collector. That gave 95 fF and 142 fF.
+
+Signal buses too close together
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the four signal buses of klavo_gm at 1.2 um pitch, A+ and A- were
+coupled by about 100 fF along the buses alone (Gm3 carries A on all four).
+The signal buses are now 3 um apart and 0.4 um wide, and each one ends at the
+last slice that taps it. Node A went from 6.6 % to 4.8 % of its capacitance,
+which is still over the architecture's 3 %. The rest is mostly capacitance
+to vss from the buses, the input-plate risers and the trunks (about 210 fF)
+and the A+ to A- coupling in the three middle rows of the array (about
+60 fF). What that costs the rows is in the README, section "The drawn core".
+
+Smaller faults on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vdd stub from the trunk stopped 0.13 um short of klavo_gm's ntap row, so
+every n-well came out as its own net in LVS and the gap broke M1.b. The stub
+now overlaps the row over its full height. The first common-centroid
+assignment mirrored the array about the wrong row, so row 8 repeated row 7,
+and LVS found 13 units on A+ and A- where the schematic has 14. The via boxes
+were rounded to the grid after sizing, which made some Via1 cuts 0.185 um
+wide (V1.a). Centres are now snapped first.
+
+THD taken through the release of settle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thd deck started its tone while settle was still high, so every gate was
+released in the middle of the signal and kept the offset that it had at that
+moment (about 70 mV differential at slow_cold, decaying over milliseconds).
+The tone now starts at 6 us, after the release at 5 us, and the window ends
+24 us into the tone.
+
+Start-up run time
+~~~~~~~~~~~~~~~~~
+
+A start-up run took about 4 minutes, most of it in short steps around the
+2 ns edges of the register clock. The clock is now a triangle with a 25 ns
+maximum step, which still gives the register every edge, the bursts are 540
+cycles long and the loads come every 100 us. One run takes about 1.2 minutes
+at typ, and every gate-to-line value agrees with the old deck within 3 uV.

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit work by reviewers who saw only the
 requirements and the plan, and a second set of cases came from a later
 reading of the plan. Each finding below keeps its failing case, how serious
 it was, what was done about it and the bench or run that now covers it.
-Figures named here come from the schematic (no layout exists yet) and from
-the runs listed in the README's results table.
+Figures named here come from the runs listed in the README's results table,
+which name whether they were taken on the schematic or on the extracted core.
 
 Findings on the plan
 --------------------
@@ -106,10 +106,13 @@ Cases from the second reading
      - The assembled core is never drawn, checked or extracted
      - a swapped B+ and B- at Gm4's input passes every check on the leaves
      - blocking
-     - Not built yet. When the core is drawn, klavo_core itself is the drawn
-       block with its own analog configuration, and the f0, Q and noise
-       rows run on its extracted netlist.
-     - pending row ``layout``
+     - klavo_core itself is the drawn block, with its own analog
+       configuration (DRC, LVS, fg_corner_core), and every bench of the
+       whole filter simulates its extraction. The planted fault
+       ``gm4_inputs_crossed`` swaps B+ and B- at Gm4's input in the layout
+       script.
+     - ``signoff run signoff/klavo_core.toml`` (LVS, and the fault's LVS
+       failure); every row of ``signoff run signoff/klavo.toml``
    * - 9
      - The start-up figure can't see floating gates that have not settled
        after a code load
@@ -153,3 +156,67 @@ Later changes to the plan
      - blocking
      - 36 um long pseudo-resistors and the core scaled by 1.25
      - ``fg`` and ``noise`` at fast_hot
+
+Review of the drawn-core stage
+------------------------------
+
+The plan for drawing and extracting the core was reviewed once more against
+the budgets and the sign-off set-up. Its findings keep the review's own
+numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 7
+     - The core's schematic can't be read without its children
+     - with klavo_core listed in place of klavo_gm and klavo_cap, signoff
+       finds no .subckt klavo_gm and LVS can't run
+     - blocking
+     - klavo_gm and klavo_cap stay listed as schematic cells, and klavo_core
+       gets its layout in a [[cell]] entry of its own
+     - ``signoff run`` on signoff/klavo.toml and signoff/klavo_core.toml
+   * - 8
+     - The analog configuration can't run its row
+     - the fg bench needs the DAC, bias and CMFB, which a configuration
+       listing klavo_core alone does not have
+     - blocking
+     - signoff/klavo_core.toml lists all five leaf cells, and only klavo_core
+       is drawn
+     - fg_corner_core in ``signoff run signoff/klavo_core.toml``
+   * - 9
+     - The floating-gate probes vanish on the extracted core
+     - the extraction is flat, and probes built from ngspice variables
+       inside klavo_lpf are not mapped, which voids five rows
+     - blocking
+     - fg.spice and startup.spice place the core, DAC, bias and CMFB at the
+       top and spell every gate probe out (typed by benches/gen_probes.py,
+       with a test that the decks match it). A symmetry in the core left 12
+       gate nets unnamed in the extraction, so every gate is also labelled
+       in the layout (see the design notes)
+     - fg and startup on the extraction at every corner, in
+       ``signoff run signoff/klavo.toml``
+   * - 10
+     - The CI time left for this stage was overstated
+     - whole runs took 12 to 15.5 minutes, with start-up alone at 63 to 75
+       CPU minutes
+     - major
+     - a start-up run now takes about 1.2 minutes instead of 4; the faults
+       aim at the fg bench and at LVS
+     - bench minutes in the README, from the run named there
+   * - 11
+     - A blanket 10 % margin on the schematic can't be met for Q
+     - 10 % inside 0.6 to 0.8 is narrower than the schematic's own spread
+     - minor
+     - each row keeps only the share that the extraction budget needs (Q
+       within 0.61 to 0.784, noise at most 196 uVrms, f0 at code 127 at
+       least 2.09 MHz on the schematic). The extraction took more than its
+       3 % on node A (4.8 %); what that costs each row is in the README
+     - q_1mhz, noise and f0_code127 on the schematic (``signoff sim
+       --schematic``) and on the extraction (``signoff run``)

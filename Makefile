@@ -28,7 +28,7 @@ core: install
 	$(PYTHON) layout/klavo_core.py
 	signoff extract signoff/klavo_core.toml klavo_core --out build/signoff/extract
 	$(PYTHON) layout/klavo_core.py --report build/extracted/klavo_core.spice
-	$(PYTHON) -m klavo.rules build/layout/klavo_core.gds --cell klavo_core
+	$(PYTHON) -m klavo.rules build/layout/klavo_core.gds --cell klavo_core --check
 
 core-png: core
 	$(PYTHON) layout/plot_core.py

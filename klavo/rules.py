@@ -504,14 +504,27 @@ def main(argv=None):
                                      description="LU.b tie distance and wide-metal spacing of a GDS cell")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell, default the only top-level cell")
+    parser.add_argument("--check", action="store_true", help="exit 1 where either rule is broken")
     args = parser.parse_args(argv)
     try:
         layout = load(args.gds, args.cell)
-        print("\n".join(wide_lines(wide_spacing(layout))), flush=True)
-        print("\n".join(latchup_lines(latchup(layout))))
+        wide = wide_lines(wide_spacing(layout))
+        tie = latchup_lines(latchup(layout))
+        print("\n".join(wide), flush=True)
+        print("\n".join(tie))
     except RulesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if args.check:
+        figures = dict(line.split(" = ", 1) for line in wide + tie if " = " in line)
+        broken = []
+        if float(figures["lub_tie_distance_um"]) > 20.0:
+            broken.append(f"LU.b: {figures['lub_tie_distance_um']} um")
+        if "wide_space_min_margin_um" in figures and float(figures["wide_space_min_margin_um"]) < 0:
+            broken.append(f"wide-metal spacing: margin {figures['wide_space_min_margin_um']} um")
+        if broken:
+            print(f"error: broken rules: {'; '.join(broken)}", file=sys.stderr)
+            return 1
     return 0
 
 

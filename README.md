@@ -27,39 +27,94 @@ sense resistors steers the vbp diode.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes
-from one sign-off run, `signoff run signoff/klavo.toml` (verdict SIGNOFF
-OPEN), at the five corners of the specification. "Worst" is the worst corner,
-with the mismatch samples where the row has them.
+Every figure below comes from one sign-off run, `signoff run
+signoff/klavo.toml` in the CI run of this revision (verdict SIGNOFF OPEN,
+17 minutes for the whole CI run on 8 cores), at the five corners of the
+specification. Each bench simulates the capacitance-only extraction of the
+drawn core (klavo_core) with the DAC, bias and CMFB as schematics, which is
+why signoff's own table says "on the schematic". "Worst" is the worst
+corner, with the mismatch samples where the row has them.
 
 | row | limit | typ | worst (where) | status |
 |---|---|---|---|---|
-| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 23.8 dB | 22.8 dB (fast_hot) | met |
+| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 24.1 dB | 23.0 dB (fast_hot) | met |
 | start-up: supply ramp until every node stays within 100 mV of vdd/2 | at most 1 ms | 0 ms | 0 ms (every corner, 3 samples) | met |
-| cutoff at code 0, switch open and closed | at most 400 kHz | 175 to 179 kHz | 232 kHz (fast_cold, open) | met |
-| cutoff at code 127, switch open and closed | at least 2 MHz | 2.93 to 3.00 MHz | 2.23 MHz (slow_hot, closed) | met |
-| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.71 to 0.73 | 0.665 to 0.774 (slow_cold, open) | met |
-| cutoff error after trim | within 4 % | 0.46 % | -1.16 % (fast_hot) | met |
-| cutoff spread before trim (printed) | none | 0.46 % | -23.8 to +29.5 % | printed |
-| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.9 dB | -52.8 dB (slow_cold) | met |
-| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 144 uVrms | 181 uVrms (fast_hot) | met |
-| supply current at the 1 MHz setting | at most 200 uA (typ) | 139 uA | | met |
-| floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.52 kHz | 1.56 kHz (fast_hot) | met |
-| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 28 mV | 45.6 mV (slow_hot, sample 6) | met |
+| cutoff at code 0, switch open and closed | at most 400 kHz | 170 to 174 kHz | 223 kHz (fast_cold, open) | met |
+| cutoff at code 127, switch open and closed | at least 2 MHz | 2.82 to 2.89 MHz | 2.15 MHz (slow_hot, closed) | met |
+| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.728 to 0.737 | 0.682 to 0.786 (slow_cold, open) | met |
+| cutoff error after trim | within 4 % | 0.69 % | +1.33 % (fast_cold) | met |
+| cutoff spread before trim (printed) | none | 0.69 % | -23.6 to +29.8 % | printed |
+| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.7 dB | -56.5 dB (slow_cold) | met |
+| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 145 uVrms | 180 uVrms (fast_hot) | met |
+| supply current at the 1 MHz setting | at most 200 uA (typ) | 145 uA | | met |
+| floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.51 kHz | 1.54 kHz (fast_hot) | met |
+| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 27 mV | 43.7 mV (slow_hot, sample 1) | met |
 | CMFB phase margin, codes 0 and 127 | at least 45 deg | 118 deg | 113 deg (fast_hot) | met |
+| floating-gate corner of the drawn core alone (signoff/klavo_core.toml) | at most 5 kHz | | | open: see the pending list, the row above stands in |
 | model against transistors | within 3 % | | | pending: no model yet |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, no violation, slack at least 0 | | | pending: not built yet |
-| stretch: THD at typ | at most -40 dB | -63.9 dB | | met |
-| stretch: range at typ | 250 kHz to 3 MHz | 175 kHz to 2.93 MHz | | low end met, high end missed |
+| stretch: THD at typ | at most -40 dB | -63.7 dB | | met |
+| stretch: range at typ | 250 kHz to 3 MHz | 170 kHz to 2.82 MHz | | low end met, high end missed |
 | own: cutoff shift under 500 mVpp (one cell, after the pseudo-resistors settle) | at most 4 % | 23 % | 30.6 % (slow_cold) | pending |
-| own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.4 mV | 4.6 mV (fast_hot, sample 1) | met |
+| own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.4 mV (fast_hot, sample 3) | met |
 | own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2 us (slow_hot) | met |
 
+THD is taken in the first 30 us of a tone (from 4 to 24 us into it), before
+the pseudo-resistors rectify, which the own row rectified_f0_shift covers.
 In the same run the ac bench prints the pass-band gain at the ends of the
-tuning range, -1.2 dB at the 400 kHz setting and +0.3 dB at the 2 MHz setting
+tuning range, -1.3 dB at the 400 kHz setting and +0.3 dB at the 2 MHz setting
 at typ, and the noise bench splits its total by block: the transconductors
-give 134 uVrms and the pseudo-resistors 51 uVrms at typ, 155 and 91 uVrms at
-fast_hot. The own rows come from the project's design review.
+give 134 uVrms and the pseudo-resistors 51 uVrms at typ, 155 and 90 uVrms at
+fast_hot. The own rows come from the project's design review. Both planted
+faults are caught in the same CI run: replica_fingers (the NMOS
+pseudo-resistor replica with 10 fingers in place of 200) fails fg_corner,
+and gm4_inputs_crossed (B+ and B- swapped at Gm4's input in the layout
+script) fails LVS.
+
+## The drawn core
+
+`make core` runs layout/klavo_core.py, which draws klavo_core with gdstk from
+the kit's PCells (made by KLayout, one variant at a time): klavo_gm once,
+placed four times, with the two halves of each cell mirrored about its axis
+and dummy transistors at the row ends; klavo_cap as one array of 12 by 17
+equal units, the outer ring of which is dummies tied to vss; and a channel of
+trunks between them that carries A and B as adjacent pairs. Every floating
+gate sits on the top plates of both of its capacitors. In the CI run,
+`signoff run signoff/klavo_core.toml` found zero DRC errors and an LVS match
+(area 0.197 mm2), and our own check (`python3 -m klavo.rules`, run by `make
+core`) gave a largest LU.b tie distance of 3.8 um (limit 20 um) and a
+smallest wide-metal space 0.2 um above what its width and run need.
+
+![klavo_core layout](doc/klavo_core_layout.png)
+
+The extraction's wiring capacitance, from `python3 layout/klavo_core.py
+--report` on the extraction of this revision, against the architecture's
+budget:
+
+| net | extracted | budget | status |
+|---|---|---|---|
+| floating gates | 14.2 to 17.5 fF | 30 fF | within |
+| A+ and A- | 430 fF, 4.8 % of 8.96 pF | 3 % | over |
+| B+ and B- | 421 fF, 2.5 % of 17.0 pF | 3 % | within |
+
+Node A takes more than its share, mostly as capacitance to vss from the gm
+buses, risers and trunks and as A+ to A- coupling in the middle rows of the
+array (design notes, "Signal buses too close together"). What the extraction
+took from the three rows that carry the budget, comparing the extracted run
+above with the schematic (`make typ` on the schematic at typ, and the
+previous sign-off run on the schematic for the worst corners):
+
+| row | schematic | extracted | change |
+|---|---|---|---|
+| f0 at code 127, typ, switch closed | 2.93 MHz | 2.82 MHz | -3.9 % |
+| f0 at code 127, slow_hot, switch closed | 2.23 MHz | 2.15 MHz | -3.7 % |
+| Q at the 1 MHz setting, typ, switch closed | 0.715 | 0.728 | +0.013 |
+| Q at the 1 MHz setting, slow_cold, switch open | 0.774 | 0.786 | +0.012 |
+| noise, typ | 144 uVrms | 145 uVrms | +0.4 % |
+| noise, fast_hot | 181 uVrms | 180 uVrms | -0.5 % |
+
+Every row still holds on the extraction, with Q at slow_cold the closest to
+its limit (0.786 against 0.8).
 
 The rows still open, with their reasons, are in `signoff/pending`, which CI
 prints after every run.
@@ -135,6 +190,8 @@ on the schematic.
 | `make trim TARGET=1e6 CORNER=typ` | the trim search through `signoff sim signoff/klavo.toml trim`, printing the code, the error after trim and the spread before it |
 | `make mc CORNER=slow_cold` | node DC and the trim search over 100 mismatch samples (`SAMPLES`) on the schematic, from design/klavo_mc.toml |
 | `make crossings` | the benches dc, fg, cmfb, noise and trim at the crossings of design/klavo_crossings.toml, on the schematic |
+| `make core` | draws build/layout/klavo_core.gds, extracts it, prints its wiring capacitance against the budget, and runs our own LU.b and wide-metal check, which fails the target where a rule is broken |
+| `make core-png` | the same, then doc/klavo_core_layout.png |
 | `make corners` | every bench at every corner, as `signoff run signoff/klavo.toml` |
 | `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at typ, slow_cold and fast_hot into build/tables/ |
 | `make rtl`, `make dac-check` | the trim register, and the DAC's own design deck |
@@ -154,6 +211,8 @@ own, so two of them must not run in the same folder at once.
 - ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (the trim register
   runs in ngspice through d_cosim), Python 3.11 with numpy, scipy, matplotlib,
   pytest and gdstk.
+- KLayout (the kit's PCells and DRC deck), Magic and netgen, which signoff
+  runs for the extraction and LVS.
 - `signoff`, the project's sign-off command. `make check` runs it on every
   configuration in signoff/. Its last line is the verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails
@@ -164,22 +223,27 @@ own, so two of them must not run in the same folder at once.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (klavo_cap is typed out by gen_klavo_cap.py beside it) |
-| benches/ | the sign-off decks, their shared parts and the ADC model |
+| layout/ | klavo_core.py, which draws the core with gdstk and the kit's PCells, and plot_core.py, which plots it into doc/ |
+| benches/ | the sign-off decks, their shared parts and the ADC model (the gate probes of fg.spice and startup.spice are typed by gen_probes.py) |
 | rtl/ | klavo_ctrl, the trim register |
 | klavo/ | measurements, trim search, gm/ID tables, tables of signoff sim runs and post-processing |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations of the whole filter (models) and of the drawn core (analog), and the pending list |
 | design/ | configurations for runs outside CI: the crossings and the mismatch run |
 | doc/ | design review table and design notes |
-| tests/ | pytest tests; their inputs are in tests/cases/ |
+| tests/ | pytest tests; their inputs are in tests/cases/, and the planted faults' patches in tests/faults/ |
 
 ## Bench run times
 
-One whole `signoff run signoff/klavo.toml` took 15.5 minutes on 8 cores
-(121 CPU minutes). Minutes of one run of each bench at one corner:
+The whole CI run of this revision took 17 minutes on 8 cores, pytest and
+both configurations included. The minutes of one run of each bench at one
+corner below are from the earlier sign-off run on the schematic, except
+startup, which was timed at typ on its new deck (1.2 minutes on the
+schematic, 1.8 minutes with the extracted core). The per-bench minutes and
+CPU minutes of the extracted run were not recorded separately.
 
 | bench | minutes | runs in sign-off |
 |---|---|---|
-| startup | 4.2 to 5.0 | 15 (5 corners, 3 samples) |
+| startup | 1.2 to 1.8 | 15 (5 corners, 3 samples) |
 | ac | 0.4 to 4.1 | 11 |
 | thd | 2.8 to 3.2 | 5 |
 | tran | 2.4 to 3.2 | 5 |

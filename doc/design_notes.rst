@@ -206,3 +206,14 @@ A start-up run took about 4 minutes, most of it in short steps around the
 maximum step, which still gives the register every edge, the bursts are 540
 cycles long and the loads come every 100 us. One run takes about 1.2 minutes
 at typ, and every gate-to-line value agrees with the old deck within 3 uV.
+
+A planted fault too weak, then too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first circuit fault drew the NMOS pseudo-resistor replica with 20 fingers
+in place of 200. The gate corners rose only to 4.7 kHz at fast_hot, under the
+5 kHz limit, so sign-off's faults check found no row that went from pass to
+fail. With 2 fingers it was caught, but the fg runs under it took about 17
+minutes, because the operating point struggles with a replica that far off.
+The patch now draws 10 fingers, which is caught in about half a minute of the
+whole sign-off run.

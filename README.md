@@ -59,8 +59,6 @@ corner, with the mismatch samples where the row has them.
 | own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.4 mV (fast_hot, sample 3) | met |
 | own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2 us (slow_hot) | met |
 
-THD is taken in the first 30 us of a tone (from 4 to 24 us into it), before
-the pseudo-resistors rectify, which the own row rectified_f0_shift covers.
 In the same run the ac bench prints the pass-band gain at the ends of the
 tuning range, -1.3 dB at the 400 kHz setting and +0.3 dB at the 2 MHz setting
 at typ, and the noise bench splits its total by block: the transconductors

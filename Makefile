@@ -5,9 +5,11 @@ SAMPLES ?= 100
 JOBS ?= 3
 TYP_JOBS ?= 4
 CROSSINGS := slow_cold_1v32,fast_hot_1v08,fast_wcs,slow_bcs
+comma := ,
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables rtl core core-png typ corners mc trim crossings test signoff check dac-check clean
+.PHONY: all install tables rtl core core-png typ corners mc trim crossings model model-params logic flow datasheet \
+	test signoff check dac-check clean
 
 all: typ
 
@@ -56,6 +58,28 @@ crossings:
 	status=0; signoff sim design/klavo_crossings.toml dc fg cmfb noise trim --corner $(CROSSINGS) --schematic \
 	  -j $(JOBS) --out build/crossings || status=$$?; \
 	$(PYTHON) -m klavo.corners crossings build/crossings && exit $$status
+
+# the model bench at CORNER (commas for several): block runs, the fitted model against the whole filter
+model: core
+	signoff sim signoff/klavo.toml model --corner $(CORNER) -j $(JOBS) --out build/model/$(subst $(comma),_,$(CORNER))
+
+# the model bench at the five corners, and its fitted parameters into klavo/model_params/ for python -m klavo.model
+MODEL_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
+model-params: core
+	signoff sim signoff/klavo.toml model --corner $(MODEL_CORNERS) -j 5 --out build/model-params
+	$(PYTHON) -m klavo.modelbench --collect build/model-params/spec/model --into klavo/model_params
+
+# klavo_ctrl's self-checking testbench and reset test in Icarus
+logic:
+	$(PYTHON) -m klavo.logic --out build/logic
+
+# klavo_ctrl through the stock OpenROAD flow, with slack at the slow and fast corners
+flow:
+	signoff sim signoff/klavo.toml flow --out build/flow-sim
+
+# the datasheet's plots, from the runs that doc/datasheet.rst names
+datasheet: install
+	$(PYTHON) -m klavo.datasheet
 
 test: install
 	$(PYTHON) -m pytest -q

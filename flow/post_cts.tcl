@@ -1,0 +1,12 @@
+# Port delays count from the built tree, so the constraints are read again
+# before the timing repair that the flow skipped.
+set ::clock_tree_built 1
+read_sdc $::env(KLAVO_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+
+set_placement_padding -global \
+  -left $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT) \
+  -right $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT)
+detailed_placement
+check_placement -verbose

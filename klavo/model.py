@@ -1,0 +1,398 @@
+"""Behavioural model of the filter: the biquad's equations with parameters fitted to block runs."""
+
+import argparse
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, nnls
+
+from klavo import measure, trim
+
+BOLTZMANN = 1.380649e-23
+CODES = np.arange(128)
+NOISE_BAND_HZ = (10e3, 1e6)
+TRIM_TARGETS_HZ = (400e3, 1e6, 2e6)
+TRIM_TOLERANCE_PCT = 4.0
+DRAWS = 200
+DRAW_SEED = 1
+PARAMS = Path(__file__).with_name("model_params")
+
+
+class ModelError(ValueError):
+    """Parameters or block data from which the model can't be built."""
+
+
+# ---- the biquad
+
+@dataclass(frozen=True)
+class Biquad:
+    """Half-circuit of the biquad, every quantity a side.
+
+    Node A holds C_A and G_A besides Gm3, node B holds C_B and G_B. Each cell
+    has its own transconductance (g1 to g4), so a mismatch draw can move them
+    apart. c_reverse is a cell's output-to-input capacitance, which lets the
+    integrator's drive rise with frequency.
+    """
+
+    g1: float
+    g2: float
+    g3: float
+    g4: float
+    c_a: float
+    c_b: float
+    g_a: float
+    g_b: float
+    c_reverse: float = 0.0
+
+    def node_matrix(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        y_aa = s * self.c_a + self.g3 + self.g_a
+        y_ab = self.g4 + s * self.c_reverse
+        y_ba = -(self.g2 + s * self.c_reverse)
+        y_bb = s * self.c_b + self.g_b
+        return y_aa, y_ab, y_ba, y_bb
+
+    def solve(self, frequency, current_a, current_b):
+        """Node voltages a, b for currents injected into A and B."""
+        y_aa, y_ab, y_ba, y_bb = self.node_matrix(frequency)
+        determinant = y_aa * y_bb - y_ab * y_ba
+        a = (current_a * y_bb - y_ab * current_b) / determinant
+        b = (y_aa * current_b - y_ba * current_a) / determinant
+        return a, b
+
+    def response(self, frequency):
+        """H = v(B) / v(in)."""
+        frequency = np.asarray(frequency, dtype=float)
+        _, b = self.solve(frequency, self.g1 * np.ones_like(frequency), 0.0)
+        return b
+
+    def f0(self):
+        """Where |H| falls 3 dB below its level at 50 kHz, as the ac bench measures it."""
+        reference = 20 * np.log10(abs(self.response(measure.REFERENCE_HZ)))
+
+        def excess(log_f):
+            return 20 * np.log10(abs(self.response(10 ** log_f))) - reference + 3.0
+
+        low, high = np.log10(measure.REFERENCE_HZ), np.log10(1e9)
+        if excess(low) <= 0 or excess(high) >= 0:
+            raise ModelError("the response does not fall 3 dB between 50 kHz and 1 GHz")
+        # step up in quarter decades, so the first fall is found, not a later one
+        grid = np.arange(low, high, 0.25)
+        signs = [excess(x) > 0 for x in grid]
+        start = next((k for k in range(1, len(grid)) if not signs[k]), None)
+        bracket = (grid[start - 1], grid[start]) if start else (grid[-1], high)
+        return float(10 ** brentq(excess, *bracket, xtol=1e-9))
+
+    def ideal_f0(self):
+        return float(np.sqrt(self.g2 * self.g4 / (self.c_a * self.c_b)) / (2 * np.pi))
+
+    def q(self):
+        """Q from the node conductances, with c_reverse left out."""
+        w0_squared_ca_cb = self.g2 * self.g4 + self.g_b * (self.g3 + self.g_a)
+        damping = self.c_a * self.g_b + self.c_b * (self.g3 + self.g_a)
+        if w0_squared_ca_cb <= 0 or damping <= 0:
+            raise ModelError("the biquad has no positive Q with these conductances")
+        return float(np.sqrt(self.c_a * self.c_b * w0_squared_ca_cb) / damping)
+
+    def hd3(self, frequency, amplitude, g3_coefficient):
+        """HD3 of B for a tone of this amplitude a side, from each cell's cubic term (third-order Volterra)."""
+        u = amplitude
+        a, b = self.solve(frequency, self.g1 * u, 0.0)
+        # each cell's output current at 3f is g3 x^3 / 4 of its input phasor x
+        cube = g3_coefficient / 4
+        into_a = cube * (u ** 3 + (-a) ** 3 + (-b) ** 3)
+        into_b = cube * a ** 3
+        _, b3 = self.solve(3 * frequency, into_a, into_b)
+        return float(20 * np.log10(abs(b3) / abs(b)))
+
+    def input_noise_density(self, frequency, cell_density, sense_a, sense_b, temperature_k):
+        """Differential input-referred noise (V^2/Hz) from each cell's differential current noise.
+
+        Three cells and the A sense resistors inject into A, Gm2 and the B
+        sense resistors into B. A current into A refers to the input through
+        1/g1, and one into B through Y_AA / (g1 (g2 + s C_r)).
+        """
+        frequency = np.asarray(frequency, dtype=float)
+        y_aa, _, y_ba, _ = self.node_matrix(frequency)
+        into_a = 3 * cell_density + 8 * BOLTZMANN * temperature_k * sense_a
+        into_b = cell_density + 8 * BOLTZMANN * temperature_k * sense_b
+        return into_a / self.g1 ** 2 + into_b * np.abs(y_aa / (self.g1 * y_ba)) ** 2
+
+
+# ---- fits of block data
+
+def fit_gain_law(current, g):
+    """ln(g / I) as a cubic in ln(I / 1 uA): (e0, e1, e2, e3). g / I falls as the current rises."""
+    current = np.asarray(current, dtype=float)
+    g = np.asarray(g, dtype=float)
+    if current.size < 5 or current.shape != g.shape:
+        raise ModelError("the gain law needs five codes or more, with a g for each current")
+    if np.any(current <= 0) or np.any(g <= 0):
+        raise ModelError("every current and every g must be positive")
+    if np.unique(current).size != current.size:
+        raise ModelError("two codes of the gain law draw the same current")
+    return [float(c) for c in np.polyfit(np.log(current / 1e-6), np.log(g / current), 3)[::-1]]
+
+
+def gain_law(coefficients, current):
+    current = np.asarray(current, dtype=float)
+    return current * np.exp(np.polyval(coefficients[::-1], np.log(current / 1e-6)))
+
+
+def log_current(current):
+    return np.log(np.asarray(current, dtype=float) / 1e-6)
+
+
+def fit_poly(current, y, degree=3):
+    """Coefficients, lowest first, of y as a polynomial in ln(I / 1 uA), of degree 3 or less."""
+    x = log_current(current)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.shape != y.shape:
+        raise ModelError("a fit against the current needs two codes or more")
+    if not np.all(np.isfinite(y)):
+        raise ModelError("a block figure to fit is not finite")
+    return [float(c) for c in np.polyfit(x, y, min(degree, x.size - 1))[::-1]]
+
+
+def poly(coefficients, current):
+    return np.polyval(list(coefficients)[::-1], log_current(current))
+
+
+def fit_cell_noise(frequency, density, corners=np.logspace(1.5, 4.5, 61)):
+    """White, 1/f and gate terms of a cell's current noise: S = w + f1 / f + gate / (1 + (f / fc)^2).
+
+    The gate term is the pseudo-resistors' kT/C_T, which a gate holds as a
+    Lorentzian at its corner. Each point is weighted by its own level, and the
+    corner is searched on a grid. Returns (white, flicker, gate, corner).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 8 or density.shape != frequency.shape:
+        raise ModelError("the noise fit needs eight points or more")
+    if np.any(density <= 0) or not np.all(np.isfinite(density)):
+        raise ModelError("a noise density must be positive and finite")
+    best = None
+    for corner in corners:
+        basis = np.column_stack([np.ones_like(frequency), 1 / frequency, 1 / (1 + (frequency / corner) ** 2)])
+        weighted = basis / density[:, None]
+        terms, residual = nnls(weighted, np.ones_like(frequency))
+        if best is None or residual < best[0]:
+            best = (residual, terms, corner)
+    _, (white, flicker, gate), corner = best
+    return float(white), float(flicker), float(gate), float(corner)
+
+
+def cell_noise(frequency, white, flicker, gate, corner):
+    frequency = np.asarray(frequency, dtype=float)
+    return white + flicker / frequency + gate / (1 + (frequency / corner) ** 2)
+
+
+def third_order(time, current, voltage_amplitude, frequency, periods):
+    """g3 of i = g v + g3 v^3 for v = A sin(2 pi f t), from the current's sin(3 w t) term over the last periods."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    span = periods / frequency
+    if time.size < 16 or time[-1] - time[0] < span * (1 - 1e-9):
+        raise ModelError(f"the transient holds less than {periods} periods of {frequency:.4g} Hz")
+    keep = np.concatenate((np.diff(time) > 0, [True]))
+    count = 256 * periods
+    grid = time[-1] - span + span * np.arange(count) / count
+    samples = np.interp(grid, time[keep], current[keep])
+    phase = 2 * np.pi * frequency * grid
+    first = 2 * np.mean(samples * np.sin(phase))
+    third = 2 * np.mean(samples * np.sin(3 * phase))
+    if first == 0:
+        raise ModelError("the transient holds no fundamental")
+    # sin^3 = (3 sin - sin 3) / 4
+    return float(-4 * third / voltage_amplitude ** 3), float(first / voltage_amplitude)
+
+
+# ---- the filter at a code
+
+class Filter:
+    """The filter at one corner, from a parameter set (a dict as the model bench writes it)."""
+
+    def __init__(self, params):
+        try:
+            self.corner = params["corner"]
+            self.temperature_k = float(params["temperature_c"]) + 273.15
+            dac = params["dac"]
+            self.zero_current = float(dac["zero_a"])
+            self.bit_currents = np.array(dac["bits_a"], dtype=float)
+            law = params["law"]
+            self.eta = [float(c) for c in law["g_over_i"]]
+            self.output_g = law["output_conductance"]
+            self.input_c = law["input_capacitance"]
+            self.output_c = law["output_capacitance"]
+            self.reverse_c = law["reverse_capacitance"]
+            self.third = law["g3_over_g"]
+            self.noise_codes = np.array(law["noise"]["itune_a"], dtype=float)
+            self.noise_terms = np.array(law["noise"]["terms"], dtype=float)
+            nodes = params["nodes"]
+            self.c_array_a = float(nodes["c_array_a_f"])
+            self.c_array_b = float(nodes["c_array_b_f"])
+            self.c_wire_a = float(nodes["c_wire_a_f"])
+            self.c_wire_b = float(nodes["c_wire_b_f"])
+            self.c_adc = float(nodes["c_adc_f"])
+            self.sense_a = float(nodes["g_sense_a_s"])
+            self.sense_b = float(nodes["g_sense_b_s"])
+            self.gate_ratio = float(nodes["gate_ratio"])
+            self.mismatch = params.get("mismatch", {})
+        except (KeyError, TypeError, ValueError) as error:
+            raise ModelError(f"the parameters lack or garble {error}") from None
+        if self.bit_currents.shape != (7,):
+            raise ModelError("the DAC needs seven bit currents")
+        if self.noise_terms.shape != (self.noise_codes.size, 4) or self.noise_codes.size < 1:
+            raise ModelError("the noise law needs four terms at each of its currents")
+
+    def itune(self, code, bits=None, zero=None):
+        """The DAC's law: the always-on current plus each set bit's own current."""
+        weights = self.bit_currents if bits is None else bits
+        code = int(code)
+        if not 0 <= code <= 127:
+            raise ModelError(f"code {code} lies outside 0 to 127")
+        base = self.zero_current if zero is None else zero
+        return base + sum(weights[k] for k in range(7) if code >> k & 1)
+
+    def g(self, code):
+        return float(gain_law(self.eta, self.itune(code)) * self.gate_ratio)
+
+    def biquad(self, code, cells=(1.0, 1.0, 1.0, 1.0), c_a_scale=1.0, c_b_scale=1.0, bits=None, zero=None):
+        """The biquad at a code; cells scales each g (Gm1 to Gm4) for a mismatch draw."""
+        current = self.itune(code, bits, zero)
+        g = float(gain_law(self.eta, current)) * self.gate_ratio
+        g_out = float(poly(self.output_g, current)) * self.gate_ratio
+        c_in = float(poly(self.input_c, current))
+        c_out = float(poly(self.output_c, current))
+        c_reverse = float(poly(self.reverse_c, current))
+        # A: three cell outputs, the inputs of Gm2 and Gm3; B: Gm2's output, Gm4's input and the ADC
+        c_a = (self.c_array_a * c_a_scale + self.c_wire_a + 3 * c_out + 2 * c_in)
+        c_b = (self.c_array_b * c_b_scale + self.c_wire_b + c_out + c_in + self.c_adc)
+        g1, g2, g3, g4 = (g * scale for scale in cells)
+        return Biquad(g1=g1, g2=g2, g3=g3, g4=g4, c_a=c_a, c_b=c_b, g_a=3 * g_out + self.sense_a,
+                      g_b=g_out + self.sense_b, c_reverse=c_reverse)
+
+    def f0(self, code, **draw):
+        return self.biquad(code, **draw).f0()
+
+    def hd3_db(self, code, frequency, vpp):
+        biquad = self.biquad(code)
+        g3 = float(poly(self.third, self.itune(code))) * biquad.g1
+        # vpp is differential peak to peak, so a side holds a quarter of it as amplitude
+        return biquad.hd3(frequency, vpp / 4, g3)
+
+    def noise_terms_at(self, current):
+        """White, flicker and gate terms at a current, each scaled with g^2 between the measured codes."""
+        order = np.argsort(self.noise_codes)
+        codes, terms = self.noise_codes[order], self.noise_terms[order]
+        g_measured = gain_law(self.eta, codes)
+        g_here = float(gain_law(self.eta, current))
+        normalised = terms[:, :3] / g_measured[:, None] ** 2
+        log_i = np.log(codes)
+        here = [float(np.interp(np.log(current), log_i, normalised[:, k])) * g_here ** 2 for k in range(3)]
+        corner = float(np.interp(np.log(current), log_i, terms[:, 3]))
+        return (*here, corner)
+
+    def noise_uvrms(self, code, band=NOISE_BAND_HZ):
+        biquad = self.biquad(code)
+        white, flicker, gate, corner = self.noise_terms_at(self.itune(code))
+        frequency = np.logspace(np.log10(band[0]), np.log10(band[1]), 401)
+        density = cell_noise(frequency, white, flicker, gate, corner)
+        total = biquad.input_noise_density(frequency, density, self.sense_a, self.sense_b, self.temperature_k)
+        return 1e6 * float(np.sqrt(np.trapezoid(total, frequency)))
+
+    def trim(self, target, **draw):
+        result = trim.search(lambda code: self.f0(code, **draw), target)
+        return result.code, result.error_pct
+
+
+# ---- mismatch draws and the trim across the band
+
+def draws(model, count=DRAWS, seed=DRAW_SEED):
+    """Fixed-seed draws of the cells, the array and the DAC, with the spreads of the block runs."""
+    spread = model.mismatch
+    try:
+        sigma_g = float(spread["g_rel"])
+        sigma_unit = float(spread["dac_unit_rel"])
+        sigma_a = float(spread["c_a_rel"])
+        sigma_b = float(spread["c_b_rel"])
+        unit = float(spread["dac_unit_a"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"the mismatch spreads lack or garble {error}") from None
+    generator = np.random.default_rng(seed)
+    units = np.maximum(model.bit_currents / unit, 1.0)
+    zero_units = max(model.zero_current / unit, 1.0)
+    for _ in range(count):
+        yield {
+            "cells": tuple(1 + sigma_g * generator.standard_normal(4)),
+            "c_a_scale": 1 + sigma_a * generator.standard_normal(),
+            "c_b_scale": 1 + sigma_b * generator.standard_normal(),
+            "bits": model.bit_currents * (1 + sigma_unit / np.sqrt(units) * generator.standard_normal(7)),
+            "zero": model.zero_current * (1 + sigma_unit / np.sqrt(zero_units) * generator.standard_normal()),
+        }
+
+
+def trim_across_band(model, targets=TRIM_TARGETS_HZ, count=DRAWS, seed=DRAW_SEED):
+    """[(draw, target, code, error_pct)] of every draw and target."""
+    results = []
+    for index, draw in enumerate(draws(model, count, seed)):
+        for target in targets:
+            code, error = model.trim(target, **draw)
+            results.append((index, target, code, error))
+    return results
+
+
+def misses(results, tolerance=TRIM_TOLERANCE_PCT):
+    return sorted({index for index, _, _, error in results if abs(error) > tolerance})
+
+
+# ---- parameter files
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} does not exist")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path} is not a parameter file: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m klavo.model", description=__doc__)
+    parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--fin", type=float, default=100e3, help="tone frequency for HD3, Hz")
+    parser.add_argument("--vpp", type=float, default=0.5, help="differential tone, V peak to peak")
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--params", type=Path, help="parameter file (default: the committed one of the corner)")
+    arguments = parser.parse_args(argv)
+
+    path = arguments.params or PARAMS / f"{arguments.corner}.json"
+    try:
+        params = load(path)
+        model = Filter(params)
+        if model.corner != arguments.corner and arguments.params is None:
+            raise ModelError(f"{path} holds corner {model.corner}, not {arguments.corner}")
+        biquad = model.biquad(arguments.code)
+        f0 = biquad.f0()
+        q = biquad.q()
+        hd3 = model.hd3_db(arguments.code, arguments.fin, arguments.vpp)
+        noise = model.noise_uvrms(arguments.code)
+    except ModelError as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+
+    source = params.get("source", "unknown run")
+    print(f"# model of klavo at {model.corner}, code {arguments.code}, parameters from {source}")
+    print(f"f0_khz = {f0 / 1e3:.4g}    (model)")
+    print(f"q = {q:.4g}    (model)")
+    print(f"hd3_db = {hd3:.4g}    (model, {arguments.vpp:g} Vpp differential at {arguments.fin / 1e3:g} kHz)")
+    print(f"noise_uvrms = {noise:.4g}    (model, input-referred, 10 kHz to 1 MHz)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

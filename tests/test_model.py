@@ -1,0 +1,280 @@
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from klavo import model, modelbench
+from klavo.model import Biquad, Filter, ModelError
+from klavo.modelbench import BenchError
+
+CASES = Path(__file__).parent / "cases"
+
+# |H| of a Butterworth pair is 3 dB down (not 3.01) at f0 (10^0.3 - 1)^(1/4),
+# within a few ppm of where it falls 3 dB below its level at 50 kHz
+BUTTERWORTH_3DB = (10 ** 0.3 - 1) ** 0.25
+
+
+def ideal(f0=1e6, c_b=14e-12, ratio=0.5):
+    """A biquad with no node conductance: Q = sqrt(C_A / C_B)."""
+    c_a = ratio * c_b
+    g = 2 * math.pi * f0 * math.sqrt(c_a * c_b)
+    return Biquad(g1=g, g2=g, g3=g, g4=g, c_a=c_a, c_b=c_b, g_a=0.0, g_b=0.0)
+
+
+def params(name="model_params_ideal.json"):
+    return json.loads((CASES / name).read_text())
+
+
+# the biquad's equations
+
+def test_butterworth_cutoff_and_q():
+    biquad = ideal()
+    assert biquad.q() == pytest.approx(math.sqrt(0.5), rel=1e-9)
+    assert biquad.ideal_f0() == pytest.approx(1e6, rel=1e-9)
+    assert biquad.f0() == pytest.approx(1e6 * BUTTERWORTH_3DB, rel=1e-5)
+    assert abs(biquad.response(1e3)) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_twice_the_transconductance_doubles_the_cutoff():
+    biquad = ideal()
+    doubled = dataclasses.replace(biquad, g1=2 * biquad.g1, g2=2 * biquad.g2, g3=2 * biquad.g3, g4=2 * biquad.g4)
+    assert doubled.f0() == pytest.approx(2e6 * BUTTERWORTH_3DB, rel=1e-5)
+
+
+def test_swapped_capacitors_move_q_and_the_cutoff():
+    biquad = ideal()
+    swapped = dataclasses.replace(biquad, c_a=biquad.c_b, c_b=biquad.c_a)
+    assert swapped.q() == pytest.approx(math.sqrt(2), rel=1e-9)
+    assert swapped.ideal_f0() == pytest.approx(1e6, rel=1e-9)
+    # Q = 1.41 peaks: |H| at 50 kHz is 0.0163 dB up, and 3 dB below that lies at f0 sqrt(1.995107)
+    assert swapped.f0() / 1e6 == pytest.approx(1.412482, abs=1e-5)
+
+
+def test_node_conductance_lowers_q_and_the_passband():
+    biquad = dataclasses.replace(ideal(), g_a=0.2 * ideal().g1)
+    assert biquad.q() < 0.6
+    assert abs(biquad.response(1e3)) == pytest.approx(1.0, rel=1e-6)
+    loaded = dataclasses.replace(ideal(), g_b=0.1 * ideal().g1)
+    g = loaded.g1
+    assert abs(loaded.response(1.0)) == pytest.approx(g ** 2 / (g ** 2 + 0.1 * g * g), rel=1e-6)
+
+
+def test_noise_at_low_frequency_is_four_cells_over_g_squared():
+    biquad = ideal()
+    density = biquad.input_noise_density(np.array([1.0]), 1e-22, 0.0, 0.0, 300.0)
+    assert density[0] == pytest.approx(4e-22 / biquad.g1 ** 2, rel=1e-6)
+    with_sense = biquad.input_noise_density(np.array([1.0]), 0.0, 1e-5, 0.0, 300.0)
+    assert with_sense[0] == pytest.approx(8 * model.BOLTZMANN * 300.0 * 1e-5 / biquad.g1 ** 2, rel=1e-6)
+
+
+def test_hd3_rises_12_db_for_twice_the_amplitude():
+    biquad = ideal()
+    g3 = -2.0 * biquad.g1
+    low = biquad.hd3(300e3, 0.05, g3)
+    high = biquad.hd3(300e3, 0.1, g3)
+    assert high - low == pytest.approx(20 * math.log10(4), abs=0.01)
+
+
+def test_hd3_matches_a_time_domain_solution():
+    biquad = dataclasses.replace(ideal(), g_a=0.05 * ideal().g1)
+    g, g3 = biquad.g1, -3.0 * biquad.g1
+    frequency, amplitude = 300e3, 0.1
+
+    def cell(x):
+        return g * x + g3 * x ** 3
+
+    def slope(t, state):
+        a, b = state
+        u = amplitude * math.cos(2 * math.pi * frequency * t)
+        into_a = cell(u) + cell(-a) + cell(-b) - biquad.g_a * a
+        return [into_a / biquad.c_a, cell(a) / biquad.c_b]
+
+    period = 1 / frequency
+    periods = 40
+    solution = solve_ivp(slope, (0, periods * period), [0.0, 0.0], method="DOP853", rtol=1e-11, atol=1e-14,
+                         max_step=period / 50, dense_output=True)
+    time = (periods - 8) * period + 8 * period * np.arange(4096) / 4096
+    spectrum = np.abs(np.fft.rfft(solution.sol(time)[1]))
+    simulated = 20 * math.log10(spectrum[24] / spectrum[8])
+    assert biquad.hd3(frequency, amplitude, g3) == pytest.approx(simulated, abs=0.3)
+
+
+# fits of block data
+
+def test_gain_law_recovers_a_known_law():
+    current = 62.5e-9 * np.array([2, 3, 4, 6, 10, 18, 34, 66, 129])
+    x = np.log(current / 1e-6)
+    g = current * np.exp(3.9 - 0.3 * x - 0.02 * x ** 2 + 0.001 * x ** 3)
+    coefficients = model.fit_gain_law(current, g)
+    assert coefficients == pytest.approx([3.9, -0.3, -0.02, 0.001], abs=1e-9)
+    assert model.gain_law(coefficients, 2e-6) == pytest.approx(
+        2e-6 * math.exp(3.9 - 0.3 * math.log(2) - 0.02 * math.log(2) ** 2 + 0.001 * math.log(2) ** 3), rel=1e-9)
+
+
+@pytest.mark.parametrize("current, g", [([1e-7, 2e-7], [1e-5, 2e-5]), ([1e-7, 2e-7, 3e-7, 4e-7, -1e-7], [1e-5] * 5),
+                                        ([1e-7, 1e-7, 2e-7, 3e-7, 4e-7], [1e-5] * 5)])
+def test_gain_law_refuses_bad_data(current, g):
+    with pytest.raises(ModelError):
+        model.fit_gain_law(current, g)
+
+
+def test_polynomial_fit_recovers_its_coefficients():
+    current = np.array([1e-7, 3e-7, 1e-6, 3e-6, 8e-6])
+    x = np.log(current / 1e-6)
+    y = -3e-6 + 1e-6 * x - 2e-7 * x ** 2
+    assert model.fit_poly(current, y) == pytest.approx([-3e-6, 1e-6, -2e-7, 0.0], abs=1e-15)
+    assert model.poly([1.0, 2.0], 1e-6 * math.e) == pytest.approx(3.0)
+
+
+def test_cell_noise_fit_recovers_its_terms():
+    frequency = np.logspace(3, 7, 41)
+    density = model.cell_noise(frequency, 4e-24, 2e-19, 5e-20, 316.0)
+    white, flicker, gate, corner = model.fit_cell_noise(frequency, density)
+    assert white == pytest.approx(4e-24, rel=1e-3)
+    assert flicker == pytest.approx(2e-19, rel=1e-2)
+    assert corner == pytest.approx(316.0, rel=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_third_order_term_and_its_sign(sign):
+    frequency, amplitude, g, g3 = 100e3, 0.125, 80e-6, sign * 2e-4
+    time = np.linspace(0, 30e-6, 3001)
+    v = amplitude * np.sin(2 * math.pi * frequency * time)
+    found, first = model.third_order(time, g * v + g3 * v ** 3, amplitude, frequency, 2)
+    assert found == pytest.approx(g3, rel=1e-3)
+    assert first == pytest.approx(g + 0.75 * g3 * amplitude ** 2, rel=1e-4)
+
+
+def test_third_order_needs_whole_periods():
+    time = np.linspace(0, 12e-6, 200)
+    with pytest.raises(ModelError):
+        model.third_order(time, np.sin(time), 0.1, 100e3, 2)
+
+
+# the filter from its parameters
+
+def test_filter_from_known_parameters():
+    filter_model = Filter(params())
+    assert filter_model.itune(0) == pytest.approx(125e-9)
+    assert filter_model.itune(5) == pytest.approx(125e-9 + 62.5e-9 + 250e-9)
+    assert filter_model.itune(127) == pytest.approx(125e-9 + 127 * 62.5e-9)
+    # code 14 draws 1 uA, so g = 60 uS and f0 = g / (2 pi sqrt(7 pF 14 pF))
+    biquad = filter_model.biquad(14)
+    assert biquad.g1 == pytest.approx(60e-6, rel=1e-9)
+    assert biquad.q() == pytest.approx(math.sqrt(0.5), rel=1e-9)
+    f0 = 60e-6 / (2 * math.pi * math.sqrt(98e-24))
+    assert filter_model.f0(14) == pytest.approx(f0 * BUTTERWORTH_3DB, rel=1e-5)
+
+
+def test_filter_refuses_a_code_outside_the_register():
+    with pytest.raises(ModelError):
+        Filter(params()).itune(128)
+
+
+@pytest.mark.parametrize("name", ["model_params_no_dac.json", "model_params_truncated.json", "missing.json"])
+def test_missing_or_garbled_parameters_fail(name):
+    with pytest.raises(ModelError):
+        Filter(model.load(CASES / name))
+
+
+def test_draws_repeat_with_their_seed():
+    filter_model = Filter(params())
+    first = [draw["cells"] for draw in model.draws(filter_model, count=3)]
+    again = [draw["cells"] for draw in model.draws(filter_model, count=3)]
+    assert first == again
+    assert len({cells for cells in first}) == 3
+
+
+@pytest.mark.parametrize("results, expected", [
+    ([(0, 1e6, 20, 0.5), (1, 1e6, 21, -4.5), (1, 2e6, 64, 0.1), (2, 4e5, 4, 4.2)], [1, 2]),
+    ([(2, 4e5, 4, 4.2), (1, 2e6, 64, 0.1), (1, 1e6, 21, -4.5), (0, 1e6, 20, 0.5)], [1, 2]),
+])
+def test_misses_in_both_orders(results, expected):
+    assert model.misses(results) == expected
+
+
+def test_trim_of_the_ideal_filter_meets_one_megahertz():
+    code, error = Filter(params()).trim(1e6)
+    assert abs(error) < 4
+    assert Filter(params()).f0(code) == pytest.approx(1e6 * (1 + error / 100), rel=1e-9)
+
+
+def test_command_line_prints_four_figures(capsys):
+    assert model.main(["--code", "14", "--params", str(CASES / "model_params_ideal.json")]) == 0
+    printed = capsys.readouterr().out
+    for name in ("f0_khz", "q", "hd3_db", "noise_uvrms"):
+        assert f"\n{name} = " in printed
+    assert printed.count("(model") == 4
+
+
+def test_command_line_fails_without_parameters(capsys, tmp_path):
+    assert model.main(["--code", "14", "--params", str(tmp_path / "none.json")]) == 1
+
+
+# the model bench's own readers
+
+@pytest.mark.parametrize("predicted, simulated, worst, index", [
+    ([101, 200, 294], [100, 200, 300], 2.0, 2),
+    ([294, 200, 101], [300, 200, 100], 2.0, 0),
+    ([98, 2000, 3000], [100, 2000, 3000], 2.0, 0),
+])
+def test_f0_error_is_the_worst_code_in_both_orders(predicted, simulated, worst, index):
+    assert modelbench.f0_error_pct(predicted, simulated) == (pytest.approx(worst), index)
+
+
+def test_f0_error_needs_a_cutoff_at_each_code():
+    with pytest.raises(BenchError):
+        modelbench.f0_error_pct([1.0, 2.0], [1.0])
+
+
+def test_mismatch_header_swaps_every_model_section():
+    text = modelbench.mismatch_header((CASES / "model_header.spice").read_text(), 7)
+    assert "cornerMOSlv.lib mos_tt_mismatch" in text
+    assert "cornerCAP.lib cap_typ_mismatch" in text
+    assert "cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=7 " in text
+
+
+def test_mismatch_header_needs_a_seed():
+    with pytest.raises(BenchError):
+        modelbench.mismatch_header((CASES / "model_header_no_seed.spice").read_text(), 7)
+
+
+def test_core_wiring_of_an_extracted_core():
+    wiring = modelbench.core_wiring(CASES / "model_core_extracted.spice", gates=2)
+    assert wiring["extracted"]
+    assert wiring["c_wire_a_f"] == pytest.approx(140e-15)
+    assert wiring["c_wire_b_f"] == pytest.approx(212e-15)
+    assert wiring["c_gate_wire_f"] == pytest.approx(14e-15)
+
+
+def test_core_wiring_counts_the_floating_gates():
+    with pytest.raises(BenchError):
+        modelbench.core_wiring(CASES / "model_core_extracted.spice")
+
+
+def test_core_wiring_of_a_schematic_core_is_zero():
+    wiring = modelbench.core_wiring(CASES / "model_core_schematic.spice")
+    assert not wiring["extracted"]
+    assert wiring["c_wire_a_f"] == wiring["c_gate_wire_f"] == 0.0
+
+
+def test_core_wiring_needs_the_core():
+    with pytest.raises(BenchError):
+        modelbench.core_wiring(CASES / "model_header.spice")
+
+
+def test_garbled_or_missing_block_runs_fail(tmp_path):
+    runner = modelbench.Runner(tmp_path, CASES / "model_header.spice", CASES / "model_core_schematic.spice")
+    (tmp_path / "passive.ac").write_text((CASES / "model_passive_garbled.ac").read_text())
+    with pytest.raises(BenchError):
+        modelbench.read_passive(runner)
+    text = "itune_0 = 1.25e-07\nnoise_points_0 = 41\ntone_points_0 = 1501\n"
+    with pytest.raises(BenchError):
+        modelbench.read_cell(runner, text, fit_codes=(0,), tone_codes=(0,))
+    with pytest.raises(BenchError):
+        modelbench.read_cell(runner, "itune_0 = 1.25e-07\n", fit_codes=(0,), tone_codes=(0,))

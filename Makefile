@@ -8,7 +8,7 @@ CROSSINGS := slow_cold_1v32,fast_hot_1v08,fast_wcs,slow_bcs
 comma := ,
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables rtl core core-png typ corners mc trim crossings model model-params logic flow datasheet \
+.PHONY: all install tables rtl core core-png typ corners mc trim crossings model model-params drift logic flow datasheet \
 	test signoff check dac-check clean
 
 all: typ
@@ -69,6 +69,12 @@ model-params: core
 	signoff sim signoff/klavo.toml model --corner $(MODEL_CORNERS) -j 5 --out build/model-params
 	$(PYTHON) -m klavo.modelbench --collect build/model-params/spec/model --into klavo/model_params
 
+# the model bench at typical devices and supply, -20 and 85 C, for the cutoff's drift after a trim at 27 C
+drift: core
+	signoff sim design/klavo_drift.toml model --corner typ_cold,typ_hot -j 2 --out build/drift
+	$(PYTHON) -m klavo.modelbench --collect build/drift/spec/model --into build/drift/params
+	$(PYTHON) -m klavo.datasheet --drift build/drift/params
+
 # klavo_ctrl's self-checking testbench and reset test in Icarus
 logic:
 	$(PYTHON) -m klavo.logic --out build/logic
@@ -78,7 +84,8 @@ flow:
 	signoff sim signoff/klavo.toml flow --out build/flow-sim
 
 # the datasheet's plots, from the runs that doc/datasheet.rst names
-datasheet: install
+datasheet: model-params
+	signoff sim signoff/klavo.toml thd --corner typ --out build/datasheet/thd
 	$(PYTHON) -m klavo.datasheet
 
 test: install

@@ -241,6 +241,7 @@ class Filter:
             self.sense_b = float(nodes["g_sense_b_s"])
             self.gate_ratio = float(nodes["gate_ratio"])
             self.mismatch = params.get("mismatch", {})
+            self.compare = params.get("compare")
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"the parameters lack or garble {error}") from None
         if self.bit_currents.shape != (7,):

@@ -450,8 +450,6 @@ def run_bench(folder, header, netlist, corner, temperature_c, seeds=MISMATCH_SEE
     source = (f"the model bench at {corner}: klavo_gm, klavo_dac, klavo_bias, klavo_cmfb and klavo_cap "
               f"as schematics, wiring from {kind}")
     params = parameters(corner, temperature_c, rows, passive, wiring, spread, source)
-    (runner.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
-
     filter_model = model.Filter(params)
     bench = trim.AcBench(runner.folder / "filter", header, netlist, fixture=MODEL_FIXTURE)
     figures = {}
@@ -460,6 +458,11 @@ def run_bench(folder, header, netlist, corner, temperature_c, seeds=MISMATCH_SEE
         figures[f"model_f0_code{code}_khz"] = filter_model.f0(code) / 1e3
     figures["f0_error_pct"], _ = f0_error_pct([figures[f"model_f0_code{code}_khz"] for code in COMPARE_CODES],
                                               [figures[f"f0_code{code}_khz"] for code in COMPARE_CODES])
+    params["compare"] = {"codes": list(COMPARE_CODES),
+                         "transistors_khz": [figures[f"f0_code{code}_khz"] for code in COMPARE_CODES],
+                         "model_khz": [figures[f"model_f0_code{code}_khz"] for code in COMPARE_CODES],
+                         "switch": "closed", "core": kind}
+    (runner.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     return filter_model, figures, kind
 
 

@@ -217,3 +217,60 @@ fail. With 2 fingers it was caught, but the fg runs under it took about 17
 minutes, because the operating point struggles with a replica that far off.
 The patch now draws 10 fingers, which is caught in about half a minute of the
 whole sign-off run.
+
+The model and its bench
+-----------------------
+
+The notes below come from bringing up the behavioural model (klavo/model.py)
+and its bench (klavo/modelbench.py) against the whole filter on the extracted
+core.
+
+A cell law too stiff for a 64:1 current range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit took g / I as a quadratic in ln I and the cell's output
+conductance and capacitances as straight lines in g. At typ the model's
+cutoff at code 64 came out 3.2 % below the transistors' (limit 3 %). The
+quadratic left g 1.3 % low at code 64 and 1.2 % high at code 127, and the
+output conductance, whose share of g drifts from -0.149 at code 0 to -0.093
+at code 127, was 0.7 uS off at code 64. Three cells sit on node A, so G_A
+moved by 2 uS and Q by 0.025. Every cell figure is now a cubic in
+ln(I / 1 uA), which holds g within 0.22 % at the nine fitted codes, and the
+model meets the transistors within 1.16 to 1.63 % at the five corners.
+
+A 1 F output short that stalled the transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell bench holds the cell's outputs to AC ground through a capacitor, so
+that the CMFB keeps their DC. With 1 F every tone transient stopped at the
+first step with "timestep too small", because C / h near 1e18 S swamps the
+matrix. 1 uF is 1.6 Ohm at 100 kHz, against the cell's output resistance of
+about 100 kOhm, and runs cleanly.
+
+The trim can't hold 4 % at 400 kHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's trim across the band, over 200 mismatch draws, meets 4 % at
+1 MHz (worst 2.47 %, fast_cold) and at 2 MHz (worst 0.66 %) at every corner.
+At 400 kHz it misses in 196 to 200 draws at four corners, by up to 9.2 %,
+and only slow_hot, whose 400 kHz code is 7, holds. The cause is the code
+step. With two always-on units, 400 kHz falls at codes 3 to 5, where one LSB
+is 14 to 20 % of the current and 13 to 16 % of the cutoff, so the nearest
+code can be 8 % away. The specification asks for a trim of 4 % at 1 MHz and
+for a tuning range that reaches 400 kHz, both of which hold, so no row
+fails, and the stretch row model_mc_misses prints the count. Holding 4 % at
+400 kHz would take a finer step at low codes, for example eight always-on
+units of a quarter of today's unit with one more bit, which we have not
+tried.
+
+The planted circuit fault and the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault dac_bit6_weight draws bit 6 of the DAC with 32 units. Outside CI,
+on a copy with the patch applied, `signoff sim signoff/klavo.toml ac model
+--corner slow_hot` gave a cutoff at code 127 of 1895 kHz with the switch
+closed (2150 kHz without the fault), which fails f0_code127, and the model
+bench in the same run put the model's cutoff at code 127 at 1887 kHz against
+the transistors' 1896 kHz (0.90 %). The model moves with the fault because
+its DAC law is measured bit by bit, so model_f0 can't catch this slip, and
+the fault names f0_code127.

@@ -58,7 +58,9 @@ Findings on the plan
      - blocking
      - N_base 2, 1 MHz near 20 units
      - ``f0_code0`` and ``f0_code127`` at every corner; the trim tests use the
-       law f0 = a (code + b)^p with b 2 and 3
+       law f0 = a (code + b)^p with b 2 and 3; the model's trim over 200
+       mismatch draws at every corner (model bench), which holds 4 % at
+       1 MHz and 2 MHz but shows the coarse step at 400 kHz (design notes)
    * - 5
      - Settling after power-up or a code load takes many time constants
      - a weak-inversion pseudo-resistor recovers a 0.2 V step in several ms

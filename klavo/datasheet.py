@@ -96,7 +96,7 @@ def trim_spread(models):
         axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
     axes.set_xticks(range(len(models)), list(models))
     axes.set_ylabel("error after trim (%)")
-    axes.set_title(f"Trim across the band, {model.DRAWS} mismatch draws a corner (model)")
+    axes.set_title(f"Error after trim, {model.DRAWS} mismatch draws a corner (model)")
     axes.legend(fontsize=8, markerscale=4)
     save(fig, "datasheet_trim.png")
 
@@ -139,7 +139,8 @@ def thd_spectrum(path):
     axes.bar(harmonics * fundamental / 1e3, level - level.min() + 5, bottom=level.min() - 5, width=30)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("level (dBc)")
-    axes.set_title(f"Output spectrum, 500 mVpp at 100 kHz, typ: THD {thd:.1f} dB (extracted core)")
+    axes.set_title("Output at typ, 500 mVpp at 100 kHz (extracted core)")
+    axes.text(0.97, 0.92, f"THD {thd:.1f} dB", transform=axes.transAxes, ha="right")
     save(fig, "datasheet_thd.png")
 
 

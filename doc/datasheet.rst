@@ -1,0 +1,408 @@
+Klavo datasheet
+===============
+
+Klavo is a second-order, fully differential Gm-C low-pass filter for IHP
+SG13G2 at 1.2 V. It band-limits the echo channel of an ultrasonic ranging
+chip ahead of the chip's sampling ADC, and drives that ADC's 0.5 pF sampling
+capacitors directly. A 7-bit code tunes the cutoff from below 400 kHz to
+above 2 MHz, and a trim at test sets it to 1 MHz. A small register,
+klavo_ctrl, holds the code and the settle pulse that the filter needs after
+power-up and after every code change.
+
+Design
+------
+
+Four identical transconductors and two capacitor pairs form the biquad.
+Node A (C_A per side) is the band-pass node and node B (C_B per side) the
+low-pass output, which carries the ADC. With transconductance g and the net
+conductances G_A and G_B on the nodes,
+
+.. code-block:: text
+
+   H(s) = g^2 / (s^2 C_A C_B + s [C_A G_B + C_B (g + G_A)] + g^2 + G_B (g + G_A))
+
+so f0 = g / (2 pi sqrt(C_A C_B)) and Q = sqrt(C_A / C_B) when G_A = G_B = 0.
+C_A is about 9.4 pF and C_B about 18.2 pF per side, every capacitance on the
+node counted (the array, the cells' own, the wiring and the ADC), which puts
+Q near 0.7.
+
+.. code-block:: text
+
+                     .--[Gm3]--.
+                     |         |
+    in --[Gm1]--->---+--- A ---+--[Gm2]--->---+--- B ---> out --> ADC
+                          |     ^             |     |
+                         C_A    '----[Gm4]----'    C_B
+
+    iref --> klavo_dac --itune, ipr--> klavo_bias --vbn, vbp, vprn, vprp--> every Gm cell
+             d0 ... d6                                 ^ correction into vbp
+                                                    klavo_cmfb <-- senses A and B
+
+    clk, rst_n, load, code_in --> klavo_ctrl --> d0 ... d6, settle
+
+Each transconductor is Nauta's cell of six inverters (two convert, two load
+their own output, two are cross-coupled), built here from floating-gate
+inverters with split NMOS and PMOS gates. The cross-coupled pair is 40 %
+wider than the self-loading pair, so above the gates' high-pass corner each
+cell cancels its share of its node's DC conductance.
+
+The current DAC (klavo_dac) mirrors the 1 uA reference into two always-on
+units and binary units 1 to 64 of 62.5 nA, steered by the code, so
+itune = 62.5 nA (2 + code). A diode-connected replica inverter (klavo_bias)
+turns itune into the bias lines vbn and vbp, from which every gate takes its
+DC, so the cells run at a current set by the code and no tunable supply is
+needed. Two replica pseudo-resistors carrying a fixed fraction of iref set
+vprn and vprp, the gates of the pseudo-resistors. The common-mode loop
+(klavo_cmfb) senses the four integrating nodes through rppd resistors, which
+also carry each node's DC, and steers a correction current into the vbp
+diode.
+
+Pins
+----
+
+The IP is the subcircuit klavo_lpf (cells/klavo_lpf.spice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - pin
+     - direction
+     - function
+   * - inp, inn
+     - in
+     - differential input. The floating gates couple it in through
+       capacitors, so any common mode within the supply is accepted and
+       nothing below the gates' corner is passed
+   * - outp, outn
+     - out
+     - differential low-pass output, common mode vdd/2, for a capacitive
+       load of 0.5 pF per side through the ADC's sampling switch
+   * - iref
+     - in
+     - reference: the host sinks 1 uA from this pin
+   * - d0 ... d6
+     - in
+     - tuning code, from klavo_ctrl's code[6:0]
+   * - settle
+     - in
+     - high ties every floating gate to its bias line, from klavo_ctrl
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal
+
+The register is the SystemVerilog module klavo_ctrl (rtl/klavo_ctrl.sv).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - in
+     - 2 to 10 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low. The host must release it in step
+       with clk, since there is no reset synchroniser
+   * - load
+     - in
+     - high at a rising clock edge takes code_in into the register
+   * - code_in[6:0]
+     - in
+     - the code to load
+   * - code[6:0]
+     - out
+     - the register, to d0 ... d6
+   * - settle
+     - out
+     - high through reset and for N_SETTLE (512) clock cycles after the
+       release of rst_n or after a load, from a flop
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply vdd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -20 to 85 C
+   * - reference current iref
+     - 1 uA, sunk by the host
+   * - input
+     - 500 mVpp differential rated, through 1 kOhm per side in the benches
+   * - load
+     - 0.5 pF per side through an NMOS sampling switch clocked at 10 MHz
+   * - klavo_ctrl clock
+     - 2 to 10 MHz
+
+Results
+-------
+
+Every figure in this table comes from one sign-off run, `signoff run
+signoff/klavo.toml` in the CI run on commit 87348d5, at the five corners
+(typ; slow_cold and slow_hot: ss, 1.08 V, worst-case passives, -20 and
+85 C; fast_cold and fast_hot: ff, 1.32 V, best-case passives, -20 and
+85 C). "Extracted" means the whole filter with the capacitance-only
+extraction of the drawn core and the DAC, bias and CMFB as schematics.
+"Worst" is the worst corner, over the mismatch samples where the row has
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 20 20
+
+   * - row
+     - limit
+     - typ
+     - worst (where)
+     - source
+   * - cutoff at code 0, switch open and closed
+     - at most 400 kHz
+     - 170 to 174 kHz
+     - 223 kHz (fast_cold)
+     - extracted
+   * - cutoff at code 127, switch open and closed
+     - at least 2 MHz
+     - 2.82 to 2.89 MHz
+     - 2.15 MHz (slow_hot)
+     - extracted
+   * - Q at the 1 MHz setting, switch open and closed
+     - 0.6 to 0.8
+     - 0.728 to 0.737
+     - 0.682 (fast_hot) to 0.786 (slow_cold)
+     - extracted
+   * - cutoff error after trim to 1 MHz
+     - within 4 %
+     - +0.69 %
+     - +1.33 % (fast_cold)
+     - extracted
+   * - cutoff spread before trim, code 18 (printed)
+     - none
+     - +0.69 %
+     - -23.6 % (slow_hot) to +29.8 % (fast_cold)
+     - extracted
+   * - THD, 500 mVpp differential at 100 kHz, switch clocked
+     - at most -32 dB
+     - -63.7 dB
+     - -56.5 dB (slow_cold)
+     - extracted
+   * - input noise, 10 kHz to 1 MHz, switch closed (.noise)
+     - at most 200 uVrms
+     - 145 uVrms
+     - 180 uVrms (fast_hot)
+     - extracted
+   * - supply current at the 1 MHz setting
+     - at most 200 uA at typ
+     - 145 uA
+     -
+     - extracted
+   * - gain at 100 kHz over 4 MHz, whole filter in a transient
+     - at least 20 dB
+     - 24.1 dB
+     - 23.0 dB (fast_hot)
+     - extracted
+   * - start-up from the supply ramp, 3 samples
+     - at most 1 ms
+     - 0 ms
+     - 0 ms
+     - extracted
+   * - floating-gate corner, codes 0, 127 and the 1 MHz setting
+     - at most 5 kHz
+     - 0.51 kHz
+     - 1.54 kHz (fast_hot)
+     - extracted
+   * - integrating nodes' DC against vdd/2, 8 samples
+     - within 100 mV
+     - 27 mV
+     - 43.7 mV (slow_hot)
+     - extracted
+   * - CMFB phase margin, codes 0 and 127
+     - at least 45 deg
+     - 118 deg
+     - 113 deg (fast_hot)
+     - extracted
+   * - model against transistors, cutoff at codes 0, 64, 127
+     - within 3 %
+     - 1.28 %
+     - 1.63 % (slow_hot)
+     - model and extracted
+   * - model's trim over 200 mismatch draws, draws missing 4 % (printed)
+     - none
+     - 197
+     - 0 (slow_hot) to 200
+     - model
+   * - klavo_ctrl testbench mismatches, and unknown bits after reset
+     - 0 and 0
+     - 0 and 0
+     -
+     - RTL in Icarus
+   * - klavo_ctrl routing violations, setup and hold slack at 10 MHz with 5 % derate
+     - 0, at least 0 ns
+     - 0
+     - setup 78.74 ns (slow), hold 0.107 ns (fast)
+     - OpenROAD flow
+   * - gate against its line 20 us after settle falls (own row)
+     - at most 5 mV
+     - 1.3 mV
+     - 4.4 mV (fast_hot)
+     - extracted
+   * - settling after a code load (own row)
+     - at most 1 ms
+     - 1.5 us
+     - 2 us (slow_hot)
+     - extracted
+   * - cutoff shift of one cell under 500 mVpp (own row)
+     - at most 4 %
+     - 23 %
+     - 30.6 % (slow_cold)
+     - not met, see below
+   * - stretch: THD at typ
+     - at most -40 dB
+     - -63.7 dB
+     -
+     - extracted
+   * - stretch: range at typ
+     - 250 kHz to 3 MHz
+     - 170 kHz to 2.82 MHz
+     -
+     - extracted, upper end missed
+
+The model's own figures at the 1 MHz setting (`python3 -m klavo.model`
+with the parameters in klavo/model_params/, from the run of `make
+model-params` of this revision) are close to the transistors' where the two
+can be compared. The noise agrees within 1 % (144 against 145 uVrms at typ,
+181 against 180 uVrms at fast_hot). The model's HD3 (-61 dB at fast_cold to
+-84 dB at slow_hot) covers only the cells' cubic term, so it comes out
+lower than the transistors' THD. The transistors' figure also holds the
+even harmonics and whatever the settle release and the pseudo-resistors add.
+
+.. image:: datasheet_response.png
+
+.. image:: datasheet_f0_code.png
+
+.. image:: datasheet_noise.png
+
+.. image:: datasheet_thd.png
+
+The plots come from `make datasheet`, which reruns `make model-params` and
+the thd bench at typ (`signoff sim signoff/klavo.toml thd --corner typ`) and
+plots them with klavo/datasheet.py. The response, the noise density and the
+lines of the cutoff plot are the model's. The dots of the cutoff plot and
+the THD spectrum are simulations of the whole filter on the extracted core.
+
+Changes from Nauta's transconductor
+-----------------------------------
+
+Nauta's cell drives its inverters' gates directly and tunes by its supply.
+Three things change here, and each has its cost.
+
+The coupling capacitors are cap_cmim, because the kit has no double poly.
+Each gate couples to its signal through one 0.62 pF MIM and to its bias
+line through another, so only k = 0.45 of the input reaches the gate. The
+cells therefore need about twice the current of a direct-gate cell for the
+same g, the noise of each gate refers to the input multiplied by about 1/k,
+and the 96 coupling capacitors take 0.040 mm2 of the core's 0.197 mm2. The
+MIM's bottom plate is placed on the driving node or the bias line, never on
+the gate, so its substrate capacitance loads the drivers only.
+
+Each gate is quasi-floating. A weak-inversion pseudo-resistor gives it its
+DC from its bias line, so the filter blocks DC, with a high-pass corner of
+at most 1.54 kHz at fast_hot (limit 5 kHz). The pseudo-resistors' kT/C
+noise adds to the transconductors' own (51 of 145 uVrms at typ, 90 of 180
+uVrms at fast_hot). They recover from a large step only slowly, which is
+why klavo_ctrl's settle pulse switches every gate to its line after
+power-up and after each code load. Under a large signal they also rectify,
+which is described below.
+
+The cutoff is tuned by the DAC and the replica, not by the supply. The
+bias lines follow the code, and a replica pseudo-resistor on each line
+keeps the gates' corner in a narrow window at every code. The cost is the
+range: g / I falls as the current rises, so 64:1 in current gives about
+17:1 in cutoff (170 kHz to 2.82 MHz at typ), and the code steps are coarse
+at the bottom of the range (13 to 16 % of the cutoff near 400 kHz).
+
+Trim
+----
+
+At test, the trim search (klavo/trim.py) measures the cutoff at codes 0,
+40, 127 and 18, fits f0 = a (code + b)^p, measures the predicted code and
+its neighbours, and walks toward 1 MHz until the next code on the far side
+is known. It keeps the closest code, which is loaded through klavo_ctrl.
+Settle then holds for 512 clock cycles (51 to 256 us) while the gates
+recover, and the filter is ready. In the CI run the search meets 1 MHz within
++0.69 % at typ and within -0.96 to +1.33 % over the corners, from a spread
+of -23.6 to +29.8 % at code 18 before trim.
+
+The model repeats the trim over 200 mismatch draws at each corner. It
+holds 4 % at 1 MHz (worst 2.47 %, fast_cold) and at 2 MHz (worst 0.66 %),
+but not at 400 kHz, where the nearest code can be 8 % away at four of the
+five corners (design notes, "The trim can't hold 4 % at 400 kHz").
+
+.. image:: datasheet_trim.png
+
+Cutoff against temperature
+--------------------------
+
+The trim is made once, at 27 C, and the code then stays. At typical devices
+and supply the model, fitted to block runs at -20 C and at 85 C (`make
+drift`), moves the cutoff at the trimmed code (19) from 999 kHz at 27 C to
+1190 kHz at -20 C (+19.1 %) and to 824 kHz at 85 C (-17.5 %). The whole
+filter in the same runs agrees with the model within 1.5 % at codes 0, 64
+and 127. An application that needs the 4 % over temperature must trim again
+at its temperature.
+
+Rectification in the pseudo-resistors
+-------------------------------------
+
+At the rated 500 mVpp, a weak-inversion pseudo-resistor with a fixed gate
+conducts more on one half of the swing than on the other, so each gate's
+mean voltage drifts over several milliseconds and the cell's transconductance
+with it. In one cell under a 500 mVpp tone at 100 kHz, g rises by 16 to 31 %
+over the corners once the pseudo-resistors settle, and the cutoff rises with
+it (own row rectified_f0_shift, limit 4 %, not met). THD over the first
+periods of a burst is not affected, since the shift builds over
+milliseconds. Designs that run a large continuous signal through the filter
+should expect the cutoff to rise by that much.
+
+Register timing
+---------------
+
+klavo_ctrl loads CODE_RESET (18) in reset and holds settle high through
+reset. settle stays high for exactly N_SETTLE clock cycles after the
+release of rst_n or after a load, and a load while settle is high restarts
+the count. settle comes straight from a flop, so it can't glitch low on the
+gates. In the CI run, klavo_ctrl's self-checking testbench
+(200,000 cycles at N_SETTLE 512 and 20,000 each at 3 and 1, with random loads,
+loads during settle and resets at any point of a cycle) found no mismatch
+against its reference model, and the reset test in Icarus found no unknown
+output bit. Through the kit's stock OpenROAD flow (flow/, 72 cells after synthesis) the
+routed register has no violation, and with a 10 MHz clock and a 5 % derate
+its worst setup slack is 78.74 ns (slow corner) and its worst hold slack
+0.107 ns (fast corner).
+
+Model
+-----
+
+`python3 -m klavo.model --code 64 --fin 100e3 --vpp 0.5 [--corner typ]`
+prints f0, Q, HD3 and the input noise from 10 kHz to 1 MHz, each marked as
+the model's. The parameters come from the committed files in
+klavo/model_params/, one a corner, which `make model-params` writes from the
+model bench's block runs: one klavo_gm with its DAC, bias and CMFB at nine
+codes (g, output conductance, capacitances, third-order term and noise
+density), klavo_cap and the ADC input, and the wiring of the extracted core.
+
+Layout
+------
+
+.. image:: klavo_core_layout.png
+
+klavo_core (the four transconductors and the capacitor array) is drawn by
+layout/klavo_core.py. The DAC, bias and CMFB are not drawn yet, and are
+simulated as schematics.

@@ -28,12 +28,14 @@ sense resistors steers the vbp diode.
 ## Results
 
 Every figure below comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run of this revision (verdict SIGNOFF OPEN,
-17 minutes for the whole CI run on 8 cores), at the five corners of the
-specification. Each bench simulates the capacitance-only extraction of the
-drawn core (klavo_core) with the DAC, bias and CMFB as schematics, which is
-why signoff's own table says "on the schematic". "Worst" is the worst
-corner, with the mismatch samples where the row has them.
+signoff/klavo.toml` in the CI run on commit 87348d5 (verdict SIGNOFF OPEN;
+23.5 minutes and 128 CPU minutes for the whole CI run on 8 cores). Later
+commits change only documents and plots. Each bench simulates the
+capacitance-only extraction of the drawn core (klavo_core) with the DAC,
+bias and CMFB as schematics, which is why signoff's own table says "on the
+schematic". The model's row compares the behavioural model with the whole
+filter on that extraction. "Worst" is the worst corner, with the mismatch
+samples where the row has them.
 
 | row | limit | typ | worst (where) | status |
 |---|---|---|---|---|
@@ -51,8 +53,13 @@ corner, with the mismatch samples where the row has them.
 | node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 27 mV | 43.7 mV (slow_hot, sample 1) | met |
 | CMFB phase margin, codes 0 and 127 | at least 45 deg | 118 deg | 113 deg (fast_hot) | met |
 | floating-gate corner of the drawn core alone (signoff/klavo_core.toml) | at most 5 kHz | | | open: see the pending list, the row above stands in |
-| model against transistors | within 3 % | | | pending: no model yet |
-| logic bench, reset test, flow | 0 failures, 0 unknowns, no violation, slack at least 0 | | | pending: not built yet |
+| model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.28 % | 1.63 % (slow_hot) | met |
+| logic: mismatches against the reference model, klavo_ctrl's testbench | 0 | 0 | | met |
+| logic: unknown output bits after reset, Icarus | 0 | 0 | | met |
+| flow: violations after detailed routing | 0 | 0 | | met |
+| flow: setup slack at 10 MHz, 5 % derate, slow and fast | at least 0 ns | | 78.74 ns (slow) | met |
+| flow: hold slack, 5 % derate, slow and fast | at least 0 ns | | 0.107 ns (fast) | met |
+| stretch: model's trim over 200 mismatch draws at 400 kHz, 1 MHz and 2 MHz, draws that miss 4 % (printed) | none | 197 | 0 to 200 | printed: all misses are at 400 kHz |
 | stretch: THD at typ | at most -40 dB | -63.7 dB | | met |
 | stretch: range at typ | 250 kHz to 3 MHz | 170 kHz to 2.82 MHz | | low end met, high end missed |
 | own: cutoff shift under 500 mVpp (one cell, after the pseudo-resistors settle) | at most 4 % | 23 % | 30.6 % (slow_cold) | pending |
@@ -63,11 +70,29 @@ In the same run the ac bench prints the pass-band gain at the ends of the
 tuning range, -1.3 dB at the 400 kHz setting and +0.3 dB at the 2 MHz setting
 at typ, and the noise bench splits its total by block: the transconductors
 give 134 uVrms and the pseudo-resistors 51 uVrms at typ, 155 and 90 uVrms at
-fast_hot. The own rows come from the project's design review. Both planted
-faults are caught in the same CI run: replica_fingers (the NMOS
-pseudo-resistor replica with 10 fingers in place of 200) fails fg_corner,
-and gm4_inputs_crossed (B+ and B- swapped at Gm4's input in the layout
-script) fails LVS.
+fast_hot. The own rows come from the project's design review.
+
+The four planted faults are caught in the same CI run. replica_fingers (the
+NMOS pseudo-resistor replica with 10 fingers in place of 200) fails
+fg_corner (8.56 kHz at fast_cold). dac_bit6_weight (bit 6 of the DAC drawn
+with 32 units, which moves the model's cutoff at code 127 as it moves the
+transistors') fails f0_code127 (1895 kHz at slow_hot). settle_short (the
+settle count loaded with N_SETTLE - 1) fails logic_failures (14321
+mismatches). gm4_inputs_crossed (B+ and B- swapped at Gm4's input in the
+layout script) fails LVS in `signoff run signoff/klavo_core.toml`.
+
+The model (klavo/model.py) is the biquad's equations with parameters fitted
+to block runs at the same corner, which its bench makes itself: one klavo_gm
+with its DAC, bias and CMFB at nine codes, klavo_cap and the ADC's input,
+the wiring read from the extracted core, and eight seeds of mismatch. In the
+same bench run the whole filter's cutoff at codes 0, 64 and 127 is simulated
+and compared. At the 1 MHz setting the model gives 144 uVrms of noise at typ
+and 181 uVrms at fast_hot, within 1 % of the noise bench. Its trim over 200
+mismatch draws holds 4 % at 1 MHz (worst 2.47 %) and at 2 MHz (worst
+0.66 %), but misses 400 kHz in nearly every draw at four corners, because
+the code step there is 13 to 16 % of the cutoff (design notes, "The trim
+can't hold 4 % at 400 kHz"). The datasheet, doc/datasheet.rst, gives the
+figures for an integrator.
 
 ## The drawn core
 
@@ -164,6 +189,16 @@ make typ      # installs the Python packages, then runs the whole filter at typi
 make check    # the tests: pytest, then signoff run on every configuration in signoff/
 ```
 
+After that, the behavioural model answers at once from its committed
+parameters (klavo/model_params/, written by `make model-params`):
+
+```
+python3 -m klavo.model --code 64 --fin 100e3 --vpp 0.5 --corner typ
+```
+
+It prints the cutoff, Q, HD3 at the given tone and the input noise from
+10 kHz to 1 MHz, each marked as the model's.
+
 `make typ` runs the benches ac, thd, noise and idd through `signoff sim
 signoff/klavo.toml BENCH --corner typ`, four at a time (`TYP_JOBS=1` runs
 them one after another). Each run has its own folder build/typ/BENCH, and
@@ -192,6 +227,12 @@ on the schematic.
 | `make core-png` | the same, then doc/klavo_core_layout.png |
 | `make corners` | every bench at every corner, as `signoff run signoff/klavo.toml` |
 | `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at typ, slow_cold and fast_hot into build/tables/ |
+| `make model CORNER=typ` | the model bench through `signoff sim`: block runs, the fitted model against the whole filter at codes 0, 64 and 127, and the model's trim over 200 mismatch draws |
+| `make model-params` | the model bench at the five corners, and its parameters into klavo/model_params/ |
+| `make drift` | the model bench at typical devices and supply at -20 and 85 C (design/klavo_drift.toml), and the cutoff's drift after a trim at 27 C |
+| `make logic` | klavo_ctrl's self-checking testbench and reset test in Icarus, at N_SETTLE 512, 3 and 1 |
+| `make flow` | klavo_ctrl through the kit's stock OpenROAD flow (flow/), with the slack at the slow and fast corners |
+| `make datasheet` | `make model-params`, the thd bench at typ, then the datasheet's plots in doc/ |
 | `make rtl`, `make dac-check` | the trim register, and the DAC's own design deck |
 
 CORNER can name several corners with commas between them. `make trim` hands
@@ -211,6 +252,8 @@ own, so two of them must not run in the same folder at once.
   pytest and gdstk.
 - KLayout (the kit's PCells and DRC deck), Magic and netgen, which signoff
   runs for the extraction and LVS.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform,
+  OpenROAD and Yosys, for klavo_ctrl's flow.
 - `signoff`, the project's sign-off command. `make check` runs it on every
   configuration in signoff/. Its last line is the verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails
@@ -222,31 +265,39 @@ own, so two of them must not run in the same folder at once.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (klavo_cap is typed out by gen_klavo_cap.py beside it) |
 | layout/ | klavo_core.py, which draws the core with gdstk and the kit's PCells, and plot_core.py, which plots it into doc/ |
-| benches/ | the sign-off decks, their shared parts and the ADC model (the gate probes of fg.spice and startup.spice are typed by gen_probes.py) |
+| benches/ | the sign-off decks, their shared parts, the ADC model and klavo_ctrl's SystemVerilog testbenches (the gate probes of fg.spice and startup.spice are typed by gen_probes.py) |
 | rtl/ | klavo_ctrl, the trim register |
-| klavo/ | measurements, trim search, gm/ID tables, tables of signoff sim runs and post-processing |
+| flow/ | klavo_ctrl's settings for the stock OpenROAD flow, its constraints, and flow.py, which runs the flow and times the result |
+| klavo/ | the behavioural model and its bench, measurements, trim search, the logic bench's runner, gm/ID tables, tables of signoff sim runs, post-processing and the datasheet's plots |
+| klavo/model_params/ | the model's parameters at each corner, written by `make model-params` (do not edit) |
 | signoff/ | the locked limits, the configurations of the whole filter (models) and of the drawn core (analog), and the pending list |
 | design/ | configurations for runs outside CI: the crossings and the mismatch run |
-| doc/ | design review table and design notes |
+| doc/ | the datasheet, the design review table and the design notes |
 | tests/ | pytest tests; their inputs are in tests/cases/, and the planted faults' patches in tests/faults/ |
 
 ## Bench run times
 
-The whole CI run of this revision took 17 minutes on 8 cores, pytest and
-both configurations included. The minutes of one run of each bench at one
-corner below are from the earlier sign-off run on the schematic, except
-startup, which was timed at typ on its new deck (1.2 minutes on the
-schematic, 1.8 minutes with the extracted core). The per-bench minutes and
-CPU minutes of the extracted run were not recorded separately.
+The CI run on commit 87348d5 took 23.5 minutes on 8 cores and 128 CPU
+minutes (`/usr/bin/time` around `bash .ci/run` in a fresh clone), pytest and
+both configurations included. In it, signoff's spec check of
+signoff/klavo.toml took 14.2 minutes and its faults 8.5 minutes, most of it
+the ac bench rerun at every corner under dac_bit6_weight. The minutes below
+are one run of each bench in that sign-off run, with 8 runs side by side,
+taken from the times of the files in each run folder. The flow uses two
+cores, and every other run one.
 
-| bench | minutes | runs in sign-off |
-|---|---|---|
-| startup | 1.2 to 1.8 | 15 (5 corners, 3 samples) |
-| ac | 0.4 to 4.1 | 11 |
-| thd | 2.8 to 3.2 | 5 |
-| tran | 2.4 to 3.2 | 5 |
-| idd | 1.2 | 1 |
-| rectify | 1.0 to 1.1 | 5 |
-| noise, fg | 0.1 to 0.3 | 5 each |
-| dc | 0.1 | 40 (5 corners, 8 samples) |
-| trim, cmfb | 0.1 to 0.2 | 5 each |
+| bench | minutes a run | runs in sign-off | minutes in all |
+|---|---|---|---|
+| startup | 1.7 to 2.0 | 15 (5 corners, 3 samples) | 27.4 |
+| thd | 3.4 to 4.6 | 5 | 20.2 |
+| ac | 0.6 to 5.8 | 11 | 17.4 |
+| tran | 2.8 to 4.0 | 5 | 16.9 |
+| model | 1.4 to 2.6 | 5 | 8.4 |
+| rectify | 1.0 to 1.1 | 5 | 5.2 |
+| dc | 0.1 to 0.2 | 40 (5 corners, 8 samples) | 4.9 |
+| idd | 2.2 | 1 | 2.2 |
+| fg, noise | 0.2 to 0.3 | 5 each | 1.3 each |
+| flow | 1.1 | 1 | 1.1 |
+| trim | 0.2 to 0.3 | 5 | 1.1 |
+| cmfb | 0.1 | 5 | 0.5 |
+| logic | 0.05 | 1 | 0.05 |

@@ -84,7 +84,7 @@ flow:
 	signoff sim signoff/klavo.toml flow --out build/flow-sim
 
 # the datasheet's plots, from the runs that doc/datasheet.rst names
-datasheet: model-params
+datasheet: model-params core-png
 	signoff sim signoff/klavo.toml thd --corner typ --out build/datasheet/thd
 	$(PYTHON) -m klavo.datasheet
 

@@ -291,9 +291,10 @@ even harmonics and whatever the settle release and the pseudo-resistors add.
 
 .. image:: datasheet_thd.png
 
-The plots come from `make datasheet`, which reruns `make model-params` and
-the thd bench at typ (`signoff sim signoff/klavo.toml thd --corner typ`) and
-plots them with klavo/datasheet.py. The response, the noise density and the
+The plots come from `make datasheet`, which reruns `make model-params`, the
+layout plot (`make core-png`) and the thd bench at typ (`signoff sim
+signoff/klavo.toml thd --corner typ`) and plots them with
+klavo/datasheet.py. The response, the noise density and the
 lines of the cutoff plot are the model's. The dots of the cutoff plot and
 the THD spectrum are simulations of the whole filter on the extracted core.
 

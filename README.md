@@ -232,7 +232,7 @@ on the schematic.
 | `make drift` | the model bench at typical devices and supply at -20 and 85 C (design/klavo_drift.toml), and the cutoff's drift after a trim at 27 C |
 | `make logic` | klavo_ctrl's self-checking testbench and reset test in Icarus, at N_SETTLE 512, 3 and 1 |
 | `make flow` | klavo_ctrl through the kit's stock OpenROAD flow (flow/), with the slack at the slow and fast corners |
-| `make datasheet` | `make model-params`, the thd bench at typ, then the datasheet's plots in doc/ |
+| `make datasheet` | `make model-params`, `make core-png`, the thd bench at typ, then the datasheet's plots in doc/ |
 | `make rtl`, `make dac-check` | the trim register, and the DAC's own design deck |
 
 CORNER can name several corners with commas between them. `make trim` hands

@@ -84,7 +84,8 @@ layout script) fails LVS in `signoff run signoff/klavo_core.toml`.
 The model (klavo/model.py) is the biquad's equations with parameters fitted
 to block runs at the same corner, which its bench makes itself: one klavo_gm
 with its DAC, bias and CMFB at nine codes, klavo_cap and the ADC's input,
-the wiring read from the extracted core, and eight seeds of mismatch. In the
+the wiring read from the extracted core, and eight seeds of mismatch (the
+corner's own models with the kit's mismatch sections, seeds 1 to 8). In the
 same bench run the whole filter's cutoff at codes 0, 64 and 127 is simulated
 and compared. At the 1 MHz setting the model gives 144 uVrms of noise at typ
 and 181 uVrms at fast_hot, within 1 % of the noise bench. Its trim over 200

@@ -30,7 +30,8 @@ sense resistors steers the vbp diode.
 Every figure below comes from one sign-off run, `signoff run
 signoff/klavo.toml` in the CI run on commit 87348d5 (verdict SIGNOFF OPEN;
 23.5 minutes and 128 CPU minutes for the whole CI run on 8 cores). Later
-commits change only documents and plots. Each bench simulates the
+commits change only documents and plots, and the CI run on commit 80d727b
+gave the same figures in 24.9 minutes and 131 CPU minutes. Each bench simulates the
 capacitance-only extraction of the drawn core (klavo_core) with the DAC,
 bias and CMFB as schematics, which is why signoff's own table says "on the
 schematic". The model's row compares the behavioural model with the whole

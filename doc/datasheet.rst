@@ -274,14 +274,18 @@ them.
      -
      - extracted, upper end missed
 
-The model's own figures at the 1 MHz setting (`python3 -m klavo.model`
-with the parameters in klavo/model_params/, from the run of `make
-model-params` of this revision) are close to the transistors' where the two
-can be compared. The noise agrees within 1 % (144 against 145 uVrms at typ,
-181 against 180 uVrms at fast_hot). The model's HD3 (-61 dB at fast_cold to
--84 dB at slow_hot) covers only the cells' cubic term, so it comes out
-lower than the transistors' THD. The transistors' figure also holds the
-even harmonics and whatever the settle release and the pseudo-resistors add.
+The model's own figures at the 1 MHz setting come from `python3 -m
+klavo.model` with the parameters in klavo/model_params/, which the run of
+`make model-params` of this revision wrote. Its noise agrees with the
+transistors' within 1 % (144 against 145 uVrms at typ, 181 against 180 uVrms
+at fast_hot). Its HD3 for 500 mVpp at 100 kHz, from the cells' fitted cubic
+term alone, is -62.3 dB at typ against a THD of -63.7 dB on the transistors,
+-56.7 against -56.5 dB at slow_cold and -68.6 against -67.1 dB at fast_hot.
+It is 7 dB worse than the transistors at fast_cold (-54.5 against -61.4 dB)
+and 20 dB better at slow_hot (-81.3 against -61.8 dB), where the 1 MHz code
+(29) sits near the code at which the cells' cubic term changes sign, so what
+is left on the transistors is the even harmonics and the other terms that
+the model leaves out.
 
 .. image:: datasheet_response.png
 
@@ -317,7 +321,8 @@ Each gate is quasi-floating. A weak-inversion pseudo-resistor gives it its
 DC from its bias line, so the filter blocks DC, with a high-pass corner of
 at most 1.54 kHz at fast_hot (limit 5 kHz). The pseudo-resistors' kT/C
 noise adds to the transconductors' own (51 of 145 uVrms at typ, 90 of 180
-uVrms at fast_hot). They recover from a large step only slowly, which is
+uVrms at fast_hot). Both figures are from the extracted core in the CI
+sign-off run of the results table. They recover from a large step only slowly, which is
 why klavo_ctrl's settle pulse switches every gate to its line after
 power-up and after each code load. Under a large signal they also rectify,
 which is described below.
@@ -326,8 +331,9 @@ The cutoff is tuned by the DAC and the replica, not by the supply. The
 bias lines follow the code, and a replica pseudo-resistor on each line
 keeps the gates' corner in a narrow window at every code. The cost is the
 range: g / I falls as the current rises, so 64:1 in current gives about
-17:1 in cutoff (170 kHz to 2.82 MHz at typ), and the code steps are coarse
-at the bottom of the range (13 to 16 % of the cutoff near 400 kHz).
+17:1 in cutoff (170 kHz to 2.82 MHz at typ, extracted core, same run), and
+the code steps are coarse at the bottom of the range (13 to 16 % of the
+cutoff near 400 kHz, from the model).
 
 Trim
 ----
@@ -365,8 +371,9 @@ Rectification in the pseudo-resistors
 At the rated 500 mVpp, a weak-inversion pseudo-resistor with a fixed gate
 conducts more on one half of the swing than on the other, so each gate's
 mean voltage drifts over several milliseconds and the cell's transconductance
-with it. In one cell under a 500 mVpp tone at 100 kHz, g rises by 16 to 31 %
-over the corners once the pseudo-resistors settle, and the cutoff rises with
+with it. In one cell (the schematic of klavo_gm with its bias, in the rectify
+bench of the same CI sign-off run) under a 500 mVpp tone at 100 kHz, g
+rises by 16 to 31 % over the corners once the pseudo-resistors settle, and the cutoff rises with
 it (own row rectified_f0_shift, limit 4 %, not met). THD over the first
 periods of a burst is not affected, since the shift builds over
 milliseconds. Designs that run a large continuous signal through the filter

@@ -247,6 +247,26 @@ first step with "timestep too small", because C / h near 1e18 S swamps the
 matrix. 1 uF is 1.6 Ohm at 100 kHz, against the cell's output resistance of
 about 100 kOhm, and runs cleanly.
 
+The third-order term read at the wrong phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell bench's tone starts 6 us into the transient, after settle has
+released the gates, but the first fit of the cubic term projected the
+current on sin(w t) from t = 0. At 100 kHz that is 0.6 of a period off, so
+the fundamental came out at -0.84 g and the third harmonic was read at the
+wrong phase. The model's HD3 at the 1 MHz setting was -69 dB at typ and
+-65 dB at slow_cold against the transistors' THD of -64 and -57 dB. The fit
+now takes the tone's phase from the fundamental (klavo.measure.harmonics, as
+the THD figure does), a test runs it on a tone that starts at 6 us, and the
+model gives -62.3 and -56.7 dB.
+
+An AC sweep of one point
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The passives deck first asked for `ac lin 2 1meg 2meg` and got a single
+row back, which the reader refused. It now sweeps `ac dec 1 1meg 10meg`
+and reads the 1 MHz point.
+
 The trim can't hold 4 % at 400 kHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -127,13 +127,9 @@ def thd_spectrum(path):
     except spice.SpiceError as error:
         raise DatasheetError(f"{error}: make datasheet runs the thd bench at typ first") from None
     periods, fundamental = 2, 100e3
-    span = periods / fundamental
-    keep = np.concatenate((np.diff(time) > 0, [True]))
-    count = periods * measure.SAMPLES_PER_PERIOD
-    samples = np.interp(time[-1] - span + span * np.arange(count) / count, time[keep], output[keep])
-    spectrum = np.abs(np.fft.rfft(samples)) / count
-    harmonics = np.arange(1, 10)
-    level = 20 * np.log10(spectrum[harmonics * periods] / spectrum[periods])
+    amplitude = np.abs(measure.harmonics(time, output, fundamental, periods))
+    harmonics = np.arange(1, amplitude.size + 1)
+    level = 20 * np.log10(amplitude / amplitude[0])
     thd = measure.thd_db(time, output, fundamental, periods)
     fig, axes = figure()
     axes.bar(harmonics * fundamental / 1e3, level - level.min() + 5, bottom=level.min() - 5, width=30)

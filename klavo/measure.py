@@ -122,8 +122,12 @@ def fit_lowpass(frequency, response, f0=None, low=0.2, high=3.0):
                       gain=float(solution.x[2]), rms_error=rms_error)
 
 
-def thd_db(time, value, fundamental, periods):
-    """THD in dB (harmonics 2 to 9) over the last whole periods of a transient."""
+def harmonics(time, value, fundamental, periods, count=HARMONICS.stop - 1):
+    """Phasors b_1 ... b_count over the last whole periods of a transient.
+
+    A term a sin(k w t + phi) gives b_k = a exp(j phi), with t as the
+    transient's own time.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or value.shape != time.shape or time.size < 4:
@@ -146,17 +150,22 @@ def thd_db(time, value, fundamental, periods):
     # ngspice repeats time points at breakpoints, and the spline needs them unique
     keep = np.concatenate((np.diff(time) > 0, [True]))
     spline = CubicSpline(time[keep], value[keep])
-    count = periods * SAMPLES_PER_PERIOD
-    samples = spline(start + span * np.arange(count) / count)
+    size = periods * SAMPLES_PER_PERIOD
+    spectrum = np.fft.rfft(spline(start + span * np.arange(size) / size)) / size
+    order = np.arange(1, count + 1)
+    # the FFT's phase counts from the window's start, so it is turned back to t = 0
+    return 2j * spectrum[order * periods] * np.exp(-2j * np.pi * order * fundamental * start)
 
-    spectrum = np.abs(np.fft.rfft(samples)) / count
-    fundamental_power = spectrum[periods] ** 2
-    if fundamental_power == 0:
+
+def thd_db(time, value, fundamental, periods):
+    """THD in dB (harmonics 2 to 9) over the last whole periods of a transient."""
+    power = np.abs(harmonics(time, value, fundamental, periods)) ** 2
+    if power[0] == 0:
         raise MeasureError("the transient holds no fundamental")
-    harmonic_power = sum(spectrum[k * periods] ** 2 for k in HARMONICS)
+    harmonic_power = power[1:].sum()
     if harmonic_power == 0:
         return float("-inf")
-    return float(10 * np.log10(harmonic_power / fundamental_power))
+    return float(10 * np.log10(harmonic_power / power[0]))
 
 
 def integrated_noise(frequency, density, f1, f2):

@@ -191,23 +191,21 @@ def cell_noise(frequency, white, flicker, gate, corner):
 
 
 def third_order(time, current, voltage_amplitude, frequency, periods):
-    """g3 of i = g v + g3 v^3 for v = A sin(2 pi f t), from the current's sin(3 w t) term over the last periods."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    span = periods / frequency
-    if time.size < 16 or time[-1] - time[0] < span * (1 - 1e-9):
-        raise ModelError(f"the transient holds less than {periods} periods of {frequency:.4g} Hz")
-    keep = np.concatenate((np.diff(time) > 0, [True]))
-    count = 256 * periods
-    grid = time[-1] - span + span * np.arange(count) / count
-    samples = np.interp(grid, time[keep], current[keep])
-    phase = 2 * np.pi * frequency * grid
-    first = 2 * np.mean(samples * np.sin(phase))
-    third = 2 * np.mean(samples * np.sin(3 * phase))
+    """(g3, g) of i = g v + g3 v^3 for a tone v = A sin(w t + phi) of any phase, over the last periods.
+
+    sin^3 = (3 sin - sin 3) / 4, so the fundamental is (g A + 3 g3 A^3 / 4) at
+    phi and the third harmonic -g3 A^3 / 4 at 3 phi. The tone's phase comes
+    from the fundamental, which g keeps in step with v.
+    """
+    try:
+        first, _, third = measure.harmonics(time, current, frequency, periods, count=3)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
     if first == 0:
         raise ModelError("the transient holds no fundamental")
-    # sin^3 = (3 sin - sin 3) / 4
-    return float(-4 * third / voltage_amplitude ** 3), float(first / voltage_amplitude)
+    turn = first / abs(first)
+    return (float(-4 * (third / turn ** 3).real / voltage_amplitude ** 3),
+            float(abs(first) / voltage_amplitude))
 
 
 # ---- the filter at a code
@@ -257,9 +255,6 @@ class Filter:
             raise ModelError(f"code {code} lies outside 0 to 127")
         base = self.zero_current if zero is None else zero
         return base + sum(weights[k] for k in range(7) if code >> k & 1)
-
-    def g(self, code):
-        return float(gain_law(self.eta, self.itune(code)) * self.gate_ratio)
 
     def biquad(self, code, cells=(1.0, 1.0, 1.0, 1.0), c_a_scale=1.0, c_b_scale=1.0, bits=None, zero=None):
         """The biquad at a code; cells scales each g (Gm1 to Gm4) for a mismatch draw."""

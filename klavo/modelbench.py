@@ -21,7 +21,6 @@ TONE_SIDE_V = 0.125
 TONE_PERIODS = 2
 DRIVE_V = 0.5
 Y_HZ = 1e6
-UNIT_CELLS = 2  # always-on units of the DAC
 MODEL_FIXTURE = Path("benches/model_ac.inc")
 OPTRAN = trim.OPTRAN
 GATE_NET = re.compile(r"xgm\d+_x\d+_g[np]$")
@@ -208,9 +207,9 @@ def read_cell(runner, text, fit_codes=FIT_CODES, tone_codes=TONE_CODES):
             g3, g_tone = model.third_order(time, (current_p - current_n) / 2, TONE_SIDE_V, TONE_HZ, TONE_PERIODS)
         except model.ModelError as error:
             raise BenchError(f"code {code}: {error}") from None
-        row = next(row for row in rows if row["code"] == code) if code in fit_codes else None
-        if row is None:
+        if code not in fit_codes:
             raise BenchError(f"tone code {code} is not among the fitted codes")
+        row = rows[fit_codes.index(code)]
         row["g3"] = g3
         row["g_tone_s"] = g_tone
     return rows

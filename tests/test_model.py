@@ -139,11 +139,13 @@ def test_cell_noise_fit_recovers_its_terms():
     assert corner == pytest.approx(316.0, rel=0.05)
 
 
+# a tone from t = 0, and one that starts 6 us into the transient, as the cell bench's does
+@pytest.mark.parametrize("delay", [0.0, 6e-6])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_third_order_term_and_its_sign(sign):
+def test_third_order_term_and_its_sign(sign, delay):
     frequency, amplitude, g, g3 = 100e3, 0.125, 80e-6, sign * 2e-4
     time = np.linspace(0, 30e-6, 3001)
-    v = amplitude * np.sin(2 * math.pi * frequency * time)
+    v = amplitude * np.sin(2 * math.pi * frequency * (time - delay))
     found, first = model.third_order(time, g * v + g3 * v ** 3, amplitude, frequency, 2)
     assert found == pytest.approx(g3, rel=1e-3)
     assert first == pytest.approx(g + 0.75 * g3 * amplitude ** 2, rel=1e-4)

@@ -88,8 +88,9 @@ with its DAC, bias and CMFB at nine codes, klavo_cap and the ADC's input,
 the wiring read from the extracted core, and eight seeds of mismatch (the
 corner's own models with the kit's mismatch sections, seeds 1 to 8). In the
 same bench run the whole filter's cutoff at codes 0, 64 and 127 is simulated
-and compared. At the 1 MHz setting the model gives 144 uVrms of noise at typ
-and 181 uVrms at fast_hot, within 1 % of the noise bench. Its trim over 200
+on the extracted core and compared. In the model bench of the sign-off run
+above, the model gives 144 uVrms of noise at the 1 MHz setting at typ and
+181 uVrms at fast_hot, within 1 % of the noise bench, and its trim over 200
 mismatch draws holds 4 % at 1 MHz (worst 2.47 %) and at 2 MHz (worst
 0.66 %), but misses 400 kHz in nearly every draw at four corners, because
 the code step there is 13 to 16 % of the cutoff (design notes, "The trim

@@ -376,15 +376,20 @@ def spreads(samples, nominal_bits):
 
 # ---- parameters from the block data
 
-def parameters(corner, temperature_c, rows, passive, wiring, spread, source):
-    rows = sorted(rows, key=lambda row: row["code"])
-    by_code = {row["code"]: row for row in rows}
+def dac_law(rows):
+    """itune at code 0 and what each bit adds, from the cell runs at code 0 and the single-bit codes."""
+    by_code = {row["code"]: row["itune_a"] for row in rows}
     if 0 not in by_code or any(1 << bit not in by_code for bit in range(7)):
         raise BenchError("the DAC's law needs code 0 and every single-bit code")
-    zero = by_code[0]["itune_a"]
-    bits = [by_code[1 << bit]["itune_a"] - zero for bit in range(7)]
+    bits = [by_code[1 << bit] - by_code[0] for bit in range(7)]
     if min(bits) <= 0:
         raise BenchError(f"a DAC bit adds no current: {bits}")
+    return by_code[0], bits
+
+
+def parameters(corner, temperature_c, rows, passive, wiring, spread, source):
+    rows = sorted(rows, key=lambda row: row["code"])
+    zero, bits = dac_law(rows)
 
     current = [row["itune_a"] for row in rows]
     g = [row["g_s"] for row in rows]
@@ -441,9 +446,7 @@ def run_bench(folder, header, netlist, corner, temperature_c, seeds=MISMATCH_SEE
         seeded_header.write_text(mismatch_header(header_text, seed))
         text = seeded.run("spread", spread_deck(), header=seeded_header)
         samples.append(read_spread(runner, text, seed))
-    by_code = {row["code"]: row["itune_a"] for row in rows}
-    bits = [by_code[1 << bit] - by_code[0] for bit in range(7)]
-    spread = spreads(samples, bits)
+    spread = spreads(samples, dac_law(rows)[1])
 
     kind = "the extracted core" if wiring["extracted"] else "the schematic core"
     source = (f"the model bench at {corner}: klavo_gm, klavo_dac, klavo_bias, klavo_cmfb and klavo_cap "

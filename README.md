@@ -28,10 +28,10 @@ sense resistors steers the vbp diode.
 ## Results
 
 Every figure below comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit 87348d5 (verdict SIGNOFF OPEN;
-23.5 minutes and 128 CPU minutes for the whole CI run on 8 cores). Later
-commits change only documents and plots, and the CI run on commit 80d727b
-gave the same figures in 24.9 minutes and 131 CPU minutes. Each bench simulates the
+signoff/klavo.toml` in the CI run on commit ab2ae57 (verdict SIGNOFF OPEN;
+26.1 minutes and 143 CPU minutes for the whole CI run on 8 cores). The
+earlier CI runs on 87348d5 and 80d727b gave the same figures. Later commits
+change only documents. Each bench simulates the
 capacitance-only extraction of the drawn core (klavo_core) with the DAC,
 bias and CMFB as schematics, which is why signoff's own table says "on the
 schematic". The model's row compares the behavioural model with the whole
@@ -280,11 +280,14 @@ own, so two of them must not run in the same folder at once.
 
 ## Bench run times
 
-The CI run on commit 87348d5 took 23.5 minutes on 8 cores and 128 CPU
+The CI run on commit ab2ae57 took 26.1 minutes on 8 cores and 143 CPU
 minutes (`/usr/bin/time` around `bash .ci/run` in a fresh clone), pytest and
-both configurations included. In it, signoff's spec check of
-signoff/klavo.toml took 14.2 minutes and its faults 8.5 minutes, most of it
-the ac bench rerun at every corner under dac_bit6_weight. The minutes below
+both configurations included, and the runs on 87348d5 and 80d727b took 23.5
+and 24.9 minutes with 128 and 131 CPU minutes. The CPU minutes vary from
+run to run with the same benches, and they now sit close to the 150 allowed.
+In the run on 87348d5, signoff's spec check of signoff/klavo.toml took 14.2
+minutes and its faults 8.5 minutes, most of it the ac bench rerun at every
+corner under dac_bit6_weight. The minutes below
 are one run of each bench in that sign-off run, with 8 runs side by side,
 taken from the times of the files in each run folder. The flow uses two
 cores, and every other run one.

@@ -1,14 +1,14 @@
 Klavo rectify: transconductance of one cell after the pseudo-resistors settle under a 500 mVpp tone
-.param code=18
+.param code=18 adc_sw=1
+.include benches/lpf_tb.inc
 
-* one transconductor with the bias block at the typical 1 MHz setting; its
-* outputs are held at mid-supply by the bench, which reads their currents
-XGM inp inn outp outn vbn vbp vprn vprp settle vdd 0 klavo_gm
-XBIAS itune ipr vbn vbp vprn vprp vdd 0 klavo_bias
-VDD vdd 0 {vdd}
-ITUNE vdd itune {62.5n*(2+code)}
-IPR vdd ipr 62.5n
-RSET settle 0 1k
+* one transconductor on the DAC, bias and CMFB at the typical 1 MHz setting;
+* its outputs are held at mid-supply by the bench, which reads their currents,
+* and the CMFB senses them in place of A and B
+XGM inp inn outp outn vbn vbp vprn vprp vprnc vprpc settle vdd 0 klavo_gm
+XDAC iref d0 d1 d2 d3 d4 d5 d6 itune ipr vdd 0 klavo_dac
+XBIAS itune ipr vbn vbp vprn vprp vprnc vprpc vdd 0 klavo_bias
+XCMFB outp outn outp outn vbn vbp vdd 0 klavo_cmfb
 VOP outp 0 {vdd/2}
 VON outn 0 {vdd/2}
 
@@ -18,8 +18,8 @@ VIN sn 0 dc {vdd/2} sin({vdd/2} -125m 100k)
 RIP sp inp 1k
 RIN sn inn 1k
 
-* The pseudo-resistors pass a weak-inversion current, odd only to first
-* order, so the gates' mean moves over a few milliseconds. The cell's
+* A weak-inversion pseudo-resistor conducts evenly only to first order, so
+* the gates' mean can move over a few milliseconds. The cell's
 * transconductance at 100 kHz is compared over the first and the last period.
 .control
 optran 1 1 1 2u 20m 0

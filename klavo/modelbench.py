@@ -43,7 +43,7 @@ VB5 d5 0 {vdd*bit5}
 VB6 d6 0 {vdd*bit6}
 XDAC iref d0 d1 d2 d3 d4 d5 d6 itune_dac ipr vdd 0 klavo_dac
 VIT itune_dac itune 0
-XBIAS itune ipr vbn vbp vprn vprp vdd 0 klavo_bias
+XBIAS itune ipr vbn vbp vprn vprp vprnc vprpc vdd 0 klavo_bias
 """
 
 # The outputs sit on 1 uF to a drive source: free at DC, where the CMFB holds
@@ -56,7 +56,7 @@ VSAN outn san 0
 VSBP outp sbp 0
 VSBN outn sbn 0
 VSET settle 0 dc {vdd*settle_dc} pwl(0 {vdd*settle_dc} 5u {vdd*settle_dc} 5.1u 0)
-XGM inp inn cellp celln vbn vbp vprn vprp settle vdd 0 klavo_gm
+XGM inp inn cellp celln vbn vbp vprn vprp vprnc vprpc settle vdd 0 klavo_gm
 VOP cellp outp 0
 VON celln outn 0
 CDP outp drvp 1u
@@ -303,7 +303,7 @@ def spice_number(word):
 def spread_deck():
     cells = []
     for index in range(1, 5):
-        cells += [f"XGM{index} inp inn cell{index}p cell{index}n vbn vbp vprn vprp settle vdd 0 klavo_gm",
+        cells += [f"XGM{index} inp inn cell{index}p cell{index}n vbn vbp vprn vprp vprnc vprpc settle vdd 0 klavo_gm",
                   f"VOP{index} cell{index}p outp 0", f"VON{index} cell{index}n outn 0"]
     probes = " ".join(f"i(VOP{index}) i(VON{index})" for index in range(1, 5))
     bits = []

@@ -38,7 +38,7 @@ ROW = ["x3", "x4", "x1", "x2", "x5", "x6"]  # left half mirrors the right
 PSEUDO_L = 36.0
 CIN = 20.35
 CUNIT = 12.9
-UNITS = {"ap": 14, "an": 14, "bp": 60, "bn": 60}
+UNITS = {"ap": 10, "an": 10, "bp": 60, "bn": 60}
 
 # the PCell variants, each written once by klayout
 PCELLS = {
@@ -430,7 +430,8 @@ def unit_net(row, column):
     """The net of an active unit; every net is point-symmetric about the array's centre.
 
     The B rows hold one net each, so that unlike plates meet only across a row
-    boundary. The three middle rows share A between its two sides.
+    boundary. The two rows either side of the middle share A between its two
+    sides, and the middle row is dummies, which also keeps A+ off A-.
     """
     last_row, last_column = ACTIVE_ROWS - 1, ACTIVE_COLUMNS - 1
     if row > last_row // 2:
@@ -439,7 +440,7 @@ def unit_net(row, column):
         return "bp" if row % 2 == 0 else "bn"
     if row == 6:
         return "ap" if column < 5 else "an"
-    return {0: "vss", 1: "ap", 2: "ap", 3: "an", 4: "an"}[min(column, last_column - column)]
+    return "vss"
 
 
 def draw_cap(library, devices):

@@ -53,9 +53,10 @@ mc:
 trim:
 	signoff sim signoff/klavo.toml trim --corner $(CORNER) --at target=$(TARGET) -j $(JOBS) --out build/trim/$(CORNER)
 
-# the shortest bench of every block at the crossings of the specification's ranges, on the schematic, outside CI
+# the shortest bench of every block, and Q from the ac bench, at the crossings of the specification's ranges,
+# on the schematic, outside CI
 crossings:
-	status=0; signoff sim design/klavo_crossings.toml dc fg cmfb noise trim --corner $(CROSSINGS) --schematic \
+	status=0; signoff sim design/klavo_crossings.toml dc fg cmfb noise trim ac --corner $(CROSSINGS) --schematic \
 	  -j $(JOBS) --out build/crossings || status=$$?; \
 	$(PYTHON) -m klavo.corners crossings build/crossings && exit $$status
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 UNIT = "w=12.9u l=12.9u"  # 0.25 pF cap_cmim unit
 UNITS_A = 10
-UNITS_B = 60
+UNITS_B = 56
 
 
 def main():

@@ -109,18 +109,12 @@ Rectification in the pseudo-resistors
 A weak-inversion pseudo-resistor with a fixed gate conducts as
 I0 (1 - exp(-v/UT)), so a large gate swing pumps its gate's mean away from
 the bias line. With 500 mVpp at 100 kHz on one transconductor, the NMOS gates
-rise by 22 mV and the PMOS gates fall by 26 mV within 8 ms, and the cell's
-transconductance rises by 23 % (rectify bench, typ; 16 to 31 % over the
-corners in the sign-off run). The trim and AC rows are
-small-signal and the THD bench is too short to see it, so the cutoff at the
-rated input level would be off by about that much. This is not fixed yet.
+rose by 22 mV and the PMOS gates fell by 26 mV within 8 ms, and the cell's
+transconductance rose by 23 % (rectify bench, typ; 16 to 31 % over the
+corners in the sign-off run on the previous revision). The trim and AC rows
+are small-signal and the THD bench is too short to see it.
 
-A complementary NMOS and PMOS pair on each gate would make the current odd,
-but the PMOS device on an NMOS gate needs its gate below ground at low codes,
-where vbn is 0.21 V, and the NMOS device on a PMOS gate needs more than vdd
-at slow corners.
-
-A first attempt, tried on a copy of the cell and not kept, gave each
+The first attempt, tried on a copy of the cell and not kept, gave each
 pseudo-resistor its own gate node, coupled to the floating gate and to its
 bias line through two cap_cmim (98 fF and 65 fF on the NMOS side, 98 fF and
 98 fF on the PMOS side) and held at vprn or vprp at DC through a device at
@@ -129,10 +123,76 @@ current is odd to first order. The rectify bench gave -0.6 % at typ, +2.1 %
 at slow_hot and fast_hot and -5.6 % at fast_cold, but -18.5 % at slow_cold:
 at -20 C the zero-VGS device leaks too little to hold the new gate node, so
 it drifts by tens of millivolts. Its leakage spans four decades over
-temperature, so no single size serves. The next attempt holds that node with
-a pseudo-resistor of its own, whose gate comes from a second replica stacked
-on the first; on the PMOS side that second line runs out of headroom at
-slow_cold and high codes, which has to be solved first.
+temperature, so no single size serves.
+
+The second attempt, which is the cell now, puts a complementary pair on every
+gate. Beside the NMOS device on vprn, each NMOS gate gets a PMOS device of the
+same size in an n-well tied to vbn, with its gate on a new line vprnc, and
+each PMOS gate gets an NMOS device on a new line vprpc beside its PMOS device
+on vprp. Each device carries half of the old current, about 25 pA, so the
+pair conducts 2 (I0/2) sinh(v/UT) and its small-signal conductance, and with
+it the gate corner and the kT/C noise, stays where it was. The bias block
+gains a 200-finger replica for each new device. On each line the two
+replicas' currents go in and out, so the replica diodes still carry itune
+alone. Headroom is short only at the ends of the code. At slow_cold and code
+0, vprnc sits at 9 mV, so its sink leaves saturation and the PMOS halves run
+weak there; at the 1 MHz setting it is 74 mV or more at every corner. vprpc
+stays at least 0.19 V below vdd (fast_cold, code 0). At slow_cold and code
+127 the NMOS replica's drain reaches 1.04 V, 36 mV below vdd, so the NMOS
+halves run weak there too. Both only lower the gate corner at those codes
+(operating points of the whole filter on the schematic, settle held high).
+
+Balancing the two halves took three steps, each run with the rectify bench
+(one cell, now on klavo_dac, klavo_bias and klavo_cmfb, 8 ms) at the five
+corners on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - pair, old ipr mirrors (L 4 um)
+     - 3.67 %
+     - 3.49 %
+     - 2.92 %
+     - 4.35 %
+     - 3.72 %
+   * - NMOS mirrors 60 um long, NMOS replica on a follower
+     - 2.32 %
+     - 1.25 %
+     - 1.36 %
+     - 3.77 %
+     - 3.32 %
+   * - cascoded reference and vprp sink, sources trimmed to 0.85 and 1.2
+     - 1.40 %
+     - 0.15 %
+     - 0.57 %
+     - 2.94 %
+     - 2.86 %
+
+The NMOS mirror outputs of 0.5 um by 4 um rose by half between 0.1 V and
+1 V of drain voltage at 5 nA, and narrow fingers gave 40 % less than their
+width ratio, so the sunk half of each pair (vprnc, vprp) carried about two
+thirds of the sourced half (vprn, vprpc). The mirrors are now 0.3 um fingers
+60 um long with a diode of 12 such fingers, and the reference branch and the
+vprp sink sit under cascodes driven from the mirror's own gate, which hold
+their drains near the 0.1 to 0.2 V that the vprnc sink sees.
+
+At fast_hot the NMOS pseudo-resistor passes its 25 pA at a VGS of a few
+millivolts, so its diode-connected replica ran in triode and set vprn about
+six times too strong. The replica's drain now sits one source-follower VGS
+above its gate, which keeps it saturated. What is left is an NMOS half that
+is still somewhat strong at fast_hot (its gates rise 8.6 mV there) and
+third-order terms, and the last step trims the two sourced currents against
+them. The row rectified_f0_shift is met at every corner, 2.94 % at worst
+(fast_cold). With the pair, the noise and the gate corner went down, because
+the PMOS devices on the NMOS gates are better behaved at fast_hot than the
+NMOS devices they relieve: 168 uVrms and 0.83 kHz at fast_hot on the
+schematic, against 181 uVrms and 1.54 kHz before.
 
 Notes from drawing the core
 ---------------------------

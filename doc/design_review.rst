@@ -97,13 +97,13 @@ Cases from the second reading
        device with a fixed gate only conducts evenly for small signals, so
        the gates' mean moves and every inverter draws more current
      - blocking
-     - Not fixed yet. The ``rectify`` bench shows it on one cell: over 8 ms
-       the NMOS gates rise by 22 mV, the PMOS gates fall by 26 mV and the
-       cell's transconductance rises by 23 % at typ (16 to 31 % over the corners). A complementary pair on
-       each gate needs a PMOS gate below ground at low codes, so the next
-       attempt is a gate that follows the floating gate through a capacitive
-       divider. The row stays pending.
-     - ``rectify.g_shift_pct``, own row ``rectified_f0_shift``
+     - Every gate now has a complementary pair, an NMOS and a PMOS device
+       each at half of the old current, so its DC path conducts
+       2 I0 sinh(v / U_T). The cell's rise fell from 16 to 31 % to at most
+       2.9 % over the corners (design notes, "Rectification in the
+       pseudo-resistors").
+     - ``rectify.g_shift_pct``, own row ``rectified_f0_shift``; the whole
+       filter under the rated tone in ``make rectify-filter``
    * - 8
      - The assembled core is never drawn, checked or extracted
      - a swapped B+ and B- at Gm4's input passes every check on the leaves
@@ -222,3 +222,71 @@ numbers.
        3 % on node A (4.8 %); what that costs each row is in the README
      - q_1mhz, noise and f0_code127 on the schematic (``signoff sim
        --schematic``) and on the extraction (``signoff run``)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With every row of the specification met, the plan for the work beyond it
+(pseudo-resistors at the rated signal, the rest of the filter drawn, and
+master-slave tuning) was reviewed once more by reading and hand
+calculation. Its findings keep the review's own numbers. Parts that are not
+built yet name the step of the plan that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 12
+     - A complementary pair at the full replica current doubles each gate's
+       conductance
+     - 2 I0 sinh(v / U_T) has twice the small-signal conductance of one
+       device, which would put the corner near 3.1 kHz at fast_hot and the
+       noise at the 200 uVrms limit
+     - blocking
+     - each device of the pair carries half of the old current (the ipr
+       mirrors divide by 12 instead of 6), so the pair's conductance stays
+       I0 / U_T
+     - ``rectify``, ``fg`` and ``noise`` at every corner with the pair
+   * - 13
+     - The tuned cutoff's budget does not close with a 7-bit linear DAC
+     - at 400 kHz the code step is 13 to 16 % of the cutoff, and at
+       fast_cold and 1 MHz it is 5 %
+     - blocking for the tuning loop
+     - a range bit that makes every DAC unit a quarter as large; not built
+       yet (the DAC's range bit, the next step of the plan)
+     - to come: the model's trim over 200 draws at 400 kHz, 1 MHz and
+       2 MHz with the band bit, and the tune bench
+   * - 14
+     - The circuit faults stop being caught once the DAC and bias are drawn
+     - replica_fingers and dac_bit6_weight patch only schematics, which the
+       benches no longer read once those blocks have layouts
+     - blocking once those blocks are drawn
+     - not needed yet, because klavo_dac and klavo_bias are still simulated
+       from their schematics; the faults will patch the layout scripts too
+       and rebuild them when the blocks are drawn (next step of the plan)
+     - the faults check of ``signoff run signoff/klavo.toml``, which today
+       still catches both
+   * - 15
+     - The trim row is judged on the core's schematic
+     - the trim bench includes cells/klavo_core.spice itself, so it
+       simulates the schematics of klavo_gm and klavo_cap, not the
+       extraction
+     - blocking for trim_dac; the docs overstated
+     - the README and the datasheet now say that the trim figures come
+       from the core's schematic; the bench moves onto $SIGNOFF_NETLIST
+       when the DAC is drawn (next step of the plan)
+     - ``trim.error_pct``, labelled schematic in the README's results table
+   * - 16
+     - A DAC drawn as unit stacks would not match its schematic
+     - each weight is one stack with ng = k and one middle net, and LVS
+       never merges series devices
+     - major for the DAC's LVS
+     - not built yet; the drawn DAC joins each weight's middle nodes or the
+       schematic is typed out as unit stacks (next step of the plan)
+     - to come: LVS in ``signoff run signoff/klavo_dac.toml``

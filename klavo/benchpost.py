@@ -159,7 +159,7 @@ def cmfb(folder):
 
 
 # device name patterns, first match wins, for the noise breakdown
-NOISE_GROUPS = (("pseudo_resistors", (".xrn.", ".xrp.")), ("transconductors", (".xcore.",)),
+NOISE_GROUPS = (("pseudo_resistors", (".xrn.", ".xrnc.", ".xrp.", ".xrpc.")), ("transconductors", (".xcore.",)),
                 ("cmfb", (".xcmfb.",)), ("bias", (".xbias.",)), ("dac", (".xdac.",)),
                 ("adc switch", (".xadc.",)))
 
@@ -294,7 +294,42 @@ def rectify(folder):
             "gate_p_shift_mv": 1e3 * (np.mean(gate_p[last]) - np.mean(gate_p[early]))}
 
 
-ENTRIES = {"ac": ac, "rectify": rectify, "startup": startup, "noise": noise, "tran": tran, "thd": thd, "fg": fg, "cmfb": cmfb}
+RATED_HZ = 100e3
+WINDOW_S = 200e-6
+EARLY_END_S = 210e-6
+
+
+def rectify_filter(folder):
+    """Cutoff of the whole filter from three tones of one transient, against the small-signal one."""
+    probes = spice.values((folder / "run.log").read_text(), ["probe_low_hz", "probe_high_hz"])
+    tones = np.array([RATED_HZ, probes["probe_low_hz"], probes["probe_high_hz"]])
+    frequency, response = spice.read_ac(folder / "rectify_filter_ac.txt", min_rows=20)
+    time, output, source = spice.read_tran(folder / "rectify_filter.txt", vectors=2, min_rows=1000)
+
+    # small signal: the same three-point fit on the .ac response
+    log_frequency = np.log(frequency)
+    small = np.interp(np.log(tones), log_frequency, response.real) + 1j * np.interp(
+        np.log(tones), log_frequency, response.imag)
+    guess = measure.cutoff(frequency, response)
+    figures = {"f0_small_khz": guess / 1e3}
+    fit = measure.fit_lowpass_points(tones, small, guess)
+    figures["f0_small_fit_khz"] = measure.fitted_cutoff(fit) / 1e3
+    figures["q_small"] = fit.q
+
+    # windows: just after the tones start, half-way, and at the end of the run
+    last = np.floor(time[-1] / WINDOW_S + 1e-9) * WINDOW_S
+    for label, end in (("early", EARLY_END_S), ("mid", np.round(last / 2 / WINDOW_S) * WINDOW_S),
+                       ("rated", last)):
+        transfer = (measure.tone_phasors(time, output, tones, WINDOW_S, end)
+                    / measure.tone_phasors(time, source, tones, WINDOW_S, end))
+        fit = measure.fit_lowpass_points(tones, transfer, guess)
+        figures[f"f0_{label}_khz"] = measure.fitted_cutoff(fit) / 1e3
+        figures[f"q_{label}"] = fit.q
+    figures["f0_shift_pct"] = 100 * (figures["f0_rated_khz"] / figures["f0_small_fit_khz"] - 1)
+    return figures
+
+
+ENTRIES = {"ac": ac, "rectify": rectify, "rectify_filter": rectify_filter, "startup": startup, "noise": noise, "tran": tran, "thd": thd, "fg": fg, "cmfb": cmfb}
 
 
 def main(argv=None):

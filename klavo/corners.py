@@ -174,6 +174,7 @@ CROSSING_COLUMNS = (
     ("node DC (mV)", "node_dc", True),
     ("fg corner (kHz)", "fg_corner", True),
     ("CMFB PM (deg)", "cmfb_pm", True),
+    ("Q, switch open and closed", "q_1mhz", True),
     ("noise (uVrms)", "noise", True),
     ("trim code", "trim_code", False),
     ("trim error (%)", "trim_error", True),
@@ -195,14 +196,22 @@ def crossings(out, config=CROSSINGS, limits_path=LIMITS):
         line = [corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}", corner.passives]
         for label, row, limited in CROSSING_COLUMNS:
             numbers = [value.value for value in of_row(values, row, corner=corner.name)]
-            # only node DC has mismatch samples, and it shows the worst of them
-            if len(numbers) > 1 and row != "node_dc":
-                raise CornerError(f"values.csv holds {len(numbers)} values of the row {row} at {corner.name}, not one")
-            number = worst(numbers, bounds[row]) if limited else numbers[0]
-            text = f"{number:.0f}" if row == "trim_code" else f"{number:.3g}"
-            if limited and misses([number], bounds[row]):
-                text += " (missed)"
+            # node DC shows the worst of its mismatch samples, and Q its two switch states
+            expected = 2 if row == "q_1mhz" else 1
+            if len(numbers) != expected and row != "node_dc":
+                raise CornerError(f"values.csv holds {len(numbers)} values of the row {row} at {corner.name}, "
+                                  f"not {expected}")
+            if row == "q_1mhz":
+                text = f"{min(numbers):.3g} to {max(numbers):.3g}"
+                failing = [number for number in numbers if misses([number], bounds[row])]
+            else:
+                number = worst(numbers, bounds[row]) if limited else numbers[0]
+                text = f"{number:.0f}" if row == "trim_code" else f"{number:.3g}"
+                failing = [number] if limited and misses([number], bounds[row]) else []
+            for number in failing:
                 missed.append(f"{corner.name} {label} {number:.4g}")
+            if failing:
+                text += " (missed)"
             line.append(text)
         table.append(line)
     print(f"Crossings, {netlists(values)}, from {Path(out) / 'spec' / 'values.csv'}")

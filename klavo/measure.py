@@ -168,6 +168,72 @@ def thd_db(time, value, fundamental, periods):
     return float(10 * np.log10(harmonic_power / power[0]))
 
 
+def tone_phasors(time, value, frequencies, span, end):
+    """Phasors of several tones over the window [end - span, end] of a transient.
+
+    The window must hold whole periods of every tone. A term a sin(2 pi f t + phi)
+    gives a exp(j phi), with t as the transient's own time.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape or time.size < 4:
+        raise MeasureError("time and value must be 1-D arrays of the same length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the transient holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the time points run backwards")
+    frequencies = np.asarray(frequencies, dtype=float)
+    if np.any(frequencies <= 0) or span <= 0:
+        raise MeasureError("the tones and the window must be positive")
+    cycles = frequencies * span
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6 * cycles):
+        raise MeasureError(f"a {span:.4g} s window holds no whole number of periods of every tone")
+    start = end - span
+    if start < time[0] - 1e-9 * span or end > time[-1] + 1e-9 * span:
+        raise MeasureError(f"the window {start:.4g} to {end:.4g} s lies outside the transient")
+
+    keep = np.concatenate((np.diff(time) > 0, [True]))
+    spline = CubicSpline(time[keep], value[keep])
+    size = int(np.ceil(frequencies.max() * span)) * 64
+    grid = start + span * np.arange(size) / size
+    samples = spline(grid)
+    return np.array([2j * np.mean(samples * np.exp(-2j * np.pi * f * grid)) for f in frequencies])
+
+
+def fit_lowpass_points(frequency, response, f0_guess):
+    """Fit K w0^2 / (s^2 + s w0/Q + w0^2) to a few complex points, such as tones of a transient."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 2 or response.shape != frequency.shape:
+        raise MeasureError("the fit needs two complex points or more, one a frequency")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasureError("a point of the response is zero or not finite")
+    s = 1j * frequency / f0_guess
+
+    def model(parameters):
+        w = np.exp(parameters[0])
+        return parameters[2] * w**2 / (s**2 + s * w / np.exp(parameters[1]) + w**2)
+
+    def residual(parameters):
+        error = (model(parameters) - response) / np.abs(response)
+        return np.concatenate([error.real, error.imag])
+
+    solution = least_squares(residual, [0.0, np.log(0.7), float(np.abs(response[0]))], method="lm",
+                             xtol=1e-14, ftol=1e-14)
+    if not solution.success:
+        raise MeasureError(f"the second-order fit did not converge: {solution.message}")
+    rms_error = float(np.sqrt(np.mean(np.abs(model(solution.x) - response) ** 2 / np.abs(response) ** 2)))
+    return LowPassFit(f0=float(f0_guess * np.exp(solution.x[0])), q=float(np.exp(solution.x[1])),
+                      gain=float(solution.x[2]), rms_error=rms_error)
+
+
+def fitted_cutoff(fit):
+    """The -3 dB cutoff of a fitted second-order response, taken as cutoff() takes a sweep's."""
+    frequency = fit.f0 * np.logspace(-2.5, 1, 3501)
+    s = 1j * frequency / fit.f0
+    return cutoff(frequency, fit.gain / (s**2 + s / fit.q + 1))
+
+
 def integrated_noise(frequency, density, f1, f2):
     """rms over f1 to f2 of a density in V/sqrt(Hz), by the trapezoid rule on the power density."""
     frequency, density = _sweep(frequency, density)

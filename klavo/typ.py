@@ -1,12 +1,13 @@
 """The whole filter at typical through signoff sim: `make typ`."""
 
 import argparse
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from klavo.corners import CornerError, logged, netlists, one, read_values
+from klavo.corners import CornerError, logged, one, read_values
 
 CONFIG = "signoff/klavo.toml"
 OUT = Path("build/typ")
@@ -38,6 +39,27 @@ def simulate(bench, out=OUT):
         return subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
 
 
+SCHEMATICS = re.compile(r"^Not a sign-off\. Schematic of ([\w, ]+); runs in", re.M)
+DRAWN = ("klavo_core",)
+
+
+def simulated_from(out=OUT):
+    """What the runs simulated, from signoff sim's own closing line in each log: drawn blocks that no
+    log names as a schematic were simulated from their extraction."""
+    schematic = set()
+    for bench in BENCHES:
+        log = out / f"{bench}.log"
+        found = SCHEMATICS.findall(log.read_text(errors="replace")) if log.is_file() else []
+        if not found:
+            raise CornerError(f"{log} does not say which cells were simulated from their schematics")
+        schematic.update(name.strip() for name in found[-1].split(","))
+    extracted = [cell for cell in DRAWN if cell not in schematic]
+    parts = [f"{cell} from its extraction" for cell in extracted]
+    if schematic:
+        parts.append(f"{', '.join(sorted(schematic))} from their schematics")
+    return "; ".join(parts)
+
+
 def table(out=OUT):
     values = {bench: read_values(out / bench) for bench in BENCHES}
     lines = []
@@ -47,8 +69,7 @@ def table(out=OUT):
         else:
             number = logged(out / bench, bench, where, figure)
         lines.append((label, condition, f"{number:.4g}", unit))
-    netlist = netlists([value for found in values.values() for value in found])
-    return netlist, lines
+    return simulated_from(out), lines
 
 
 def main(argv=None):

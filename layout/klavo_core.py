@@ -38,7 +38,7 @@ ROW = ["x3", "x4", "x1", "x2", "x5", "x6"]  # left half mirrors the right
 PSEUDO_L = 36.0
 CIN = 20.35
 CUNIT = 12.9
-UNITS = {"ap": 10, "an": 10, "bp": 60, "bn": 60}
+UNITS = {"ap": 10, "an": 10, "bp": 56, "bn": 56}
 
 # the PCell variants, each written once by klayout
 PCELLS = {
@@ -430,12 +430,15 @@ def unit_net(row, column):
     """The net of an active unit; every net is point-symmetric about the array's centre.
 
     The B rows hold one net each, so that unlike plates meet only across a row
-    boundary. The two rows either side of the middle share A between its two
-    sides, and the middle row is dummies, which also keeps A+ off A-.
+    boundary, and the first two units of the two outer rows are dummies,
+    which trim C_B by four units. The two rows either side of the middle share A between
+    its two sides, and the middle row is dummies.
     """
     last_row, last_column = ACTIVE_ROWS - 1, ACTIVE_COLUMNS - 1
     if row > last_row // 2:
         return unit_net(last_row - row, last_column - column)
+    if row < 2 and column < 2:
+        return "vss"
     if row < 6:
         return "bp" if row % 2 == 0 else "bn"
     if row == 6:

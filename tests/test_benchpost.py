@@ -223,6 +223,18 @@ def test_noise_breakdown_missing_fails(tmp_path):
         benchpost.noise(tmp_path)
 
 
+def test_noise_breakdown_counts_both_devices_of_each_pair(tmp_path):
+    (tmp_path / "noise_breakdown.txt").write_text(
+        "inoise_total = 5.0e-06\n"
+        "inoise_total_n.xdut.xcore.xgm1.x1.xrnc.nsg13_lv_pmos = 2.0e-06\n"
+        "inoise_total_n.xdut.xcore.xgm1.x1.xrpc.nsg13_lv_nmos = 2.0e-06\n"
+        "inoise_total_n.xdut.xcore.xgm1.x1.xrn.nsg13_lv_nmos = 1.0e-06\n"
+        "inoise_total_n.xdut.xcore.xgm1.x1.xmn.nsg13_lv_nmos = 4.0e-06\n")
+    figures = benchpost.noise(tmp_path)
+    assert figures["noise_pseudo_resistors_uvrms"] == pytest.approx(3.0)
+    assert figures["noise_transconductors_uvrms"] == pytest.approx(4.0)
+
+
 def test_noise_breakdown_finds_extracted_pseudo_resistors(tmp_path):
     (tmp_path / "noise_breakdown.txt").write_text(
         "inoise_total = 5.0e-06\n"
@@ -237,3 +249,53 @@ def test_noise_breakdown_finds_extracted_pseudo_resistors(tmp_path):
     figures = benchpost.noise(tmp_path)
     assert figures["noise_pseudo_resistors_uvrms"] == pytest.approx(3.0)
     assert figures["noise_transconductors_uvrms"] == pytest.approx(4.0)
+
+
+# cutoff under the rated tone
+
+def biquad(frequency, f0, q=0.7):
+    s = 1j * frequency / f0
+    return 1 / (s**2 + s / q + 1)
+
+
+def rectify_filter_run(folder, f0_small, f0_rated, probes=(705e3, 1405e3), log=True):
+    """Files of a rectify-filter run whose cutoff steps from f0_small to f0_rated at 1 ms."""
+    tones = np.array([benchpost.RATED_HZ, *probes])
+    amplitudes = np.array([0.25, 0.02, 0.02])
+    frequency = np.logspace(4, np.log10(3e7), 301)
+    h = biquad(frequency, f0_small)
+    np.savetxt(folder / "rectify_filter_ac.txt", np.column_stack([frequency, h.real, h.imag]))
+    time = np.linspace(0, 2e-3, 160001)
+    source = sum(a * np.sin(2 * np.pi * f * time) for a, f in zip(amplitudes, tones))
+    output = np.zeros_like(time)
+    for f0, span in ((f0_small, time < 1e-3), (f0_rated, time >= 1e-3)):
+        gain = biquad(tones, f0)
+        output[span] = sum(a * np.abs(g) * np.sin(2 * np.pi * f * time[span] + np.angle(g))
+                           for a, f, g in zip(amplitudes, tones, gain))
+    np.savetxt(folder / "rectify_filter.txt", np.column_stack([time, output, source]))
+    lines = [f"probe_low_hz = {probes[0]:g}", f"probe_high_hz = {probes[1]:g}"] if log else []
+    (folder / "run.log").write_text("\n".join(["code_1mhz = 17", *lines, ""]))
+
+
+@pytest.mark.parametrize("f0_small, f0_rated", [(1e6, 1.05e6), (1.05e6, 1e6)])
+def test_rectify_filter_shift(tmp_path, f0_small, f0_rated):
+    rectify_filter_run(tmp_path, f0_small, f0_rated)
+    figures = benchpost.rectify_filter(tmp_path)
+    expected = 100 * (f0_rated / f0_small - 1)
+    assert figures["f0_shift_pct"] == pytest.approx(expected, abs=0.05)
+    assert figures["f0_early_khz"] == pytest.approx(figures["f0_small_fit_khz"], rel=1e-3)
+    assert figures["f0_small_khz"] == pytest.approx(figures["f0_small_fit_khz"], rel=2e-3)
+
+
+def test_rectify_filter_needs_its_probes(tmp_path):
+    rectify_filter_run(tmp_path, 1e6, 1e6, log=False)
+    with pytest.raises(spice.SpiceError, match="probe_low_hz is missing"):
+        benchpost.rectify_filter(tmp_path)
+
+
+def test_rectify_filter_truncated_run_fails(tmp_path):
+    rectify_filter_run(tmp_path, 1e6, 1e6)
+    lines = (tmp_path / "rectify_filter.txt").read_text().splitlines()
+    (tmp_path / "rectify_filter.txt").write_text("\n".join(lines[:50]) + "\n")
+    with pytest.raises((spice.SpiceError, measure.MeasureError)):
+        benchpost.rectify_filter(tmp_path)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from klavo import corners
+from klavo import corners, typ
 from klavo.corners import CornerError
 
 ROOT = Path(__file__).parents[1]
@@ -88,8 +88,9 @@ def test_figure_from_a_run_log(tmp_path):
 
 # tables
 
-def crossing_lines(corner, node_mv, error_pct):
+def crossing_lines(corner, node_mv, error_pct, q=(0.70, 0.69)):
     lines = [f"node_dc,{corner} sample {seed},{node_mv - seed},mV,schematic" for seed in range(1, 4)]
+    lines += [f"q_1mhz,{corner} adc_sw={switch},{value},,schematic" for switch, value in enumerate(q)]
     lines += [f"fg_corner,{corner},1.2,kHz,schematic", f"cmfb_pm,{corner},110,deg,schematic",
               f"noise,{corner},150,uVrms,schematic", f"trim_code,{corner},17,,schematic",
               f"trim_error,{corner},{error_pct},%,schematic", f"trim_spread,{corner},12,%,schematic"]
@@ -106,6 +107,17 @@ def test_crossings_table(tmp_path, capsys):
     assert missed == [f"{names[1]} trim error (%) -4.5"]
     printed = capsys.readouterr().out
     assert "39" in printed and "-4.5 (missed)" in printed
+
+
+def test_crossings_table_flags_q_at_either_end(tmp_path, capsys):
+    names = list(corners.load(ROOT / corners.CROSSINGS))
+    lines = []
+    for name, q in zip(names, ((0.70, 0.69), (0.81, 0.79), (0.61, 0.59), (0.65, 0.66))):
+        lines += crossing_lines(name, 40, 1.5, q)
+    out = values_file(tmp_path, HEADER + "\n".join(lines) + "\n")
+    missed = corners.crossings(out, ROOT / corners.CROSSINGS, ROOT / corners.LIMITS)
+    assert missed == [f"{names[1]} Q, switch open and closed 0.81", f"{names[2]} Q, switch open and closed 0.59"]
+    assert "0.65 to 0.66" in capsys.readouterr().out
 
 
 def test_crossings_table_needs_every_row(tmp_path):
@@ -125,3 +137,27 @@ def test_mismatch_table(tmp_path, capsys):
     assert missed == ["node DC (mV): 1 of 4 samples"]
     printed = capsys.readouterr().out
     assert "110" in printed and "-1.5" in printed
+
+
+# what make typ says it simulated
+
+def typ_logs(folder, closing):
+    for bench in typ.BENCHES:
+        (folder / f"{bench}.log").write_text(f"{bench} typ: x=1\n{closing}\n")
+
+
+def test_typ_names_the_extracted_core(tmp_path):
+    typ_logs(tmp_path, "Not a sign-off. Schematic of klavo_dac, klavo_bias, klavo_cmfb; runs in build/typ/x/spec")
+    assert typ.simulated_from(tmp_path) == (
+        "klavo_core from its extraction; klavo_bias, klavo_cmfb, klavo_dac from their schematics")
+
+
+def test_typ_names_a_schematic_core(tmp_path):
+    typ_logs(tmp_path, "Not a sign-off. Schematic of klavo_core, klavo_dac; runs in build/typ/x/spec")
+    assert typ.simulated_from(tmp_path) == "klavo_core, klavo_dac from their schematics"
+
+
+def test_typ_log_without_the_closing_line_fails(tmp_path):
+    typ_logs(tmp_path, "")
+    with pytest.raises(CornerError, match="does not say"):
+        typ.simulated_from(tmp_path)

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from klavo.measure import MeasureError, cutoff, fit_lowpass, integrated_noise, thd_db, worst
+from klavo.measure import (MeasureError, cutoff, fit_lowpass, fit_lowpass_points, fitted_cutoff, integrated_noise,
+                           thd_db, tone_phasors, worst)
 
 SWEEP = np.logspace(4, 8, 401)
 
@@ -200,3 +201,45 @@ def test_worst(values, largest, expected):
 def test_worst_rejects_bad_input(values):
     with pytest.raises(MeasureError):
         worst(values)
+
+
+# tones of a transient and the three-point fit
+
+TONES = np.array([100e3, 705e3, 1405e3])
+
+
+def test_tone_phasors_recover_three_tones():
+    time = np.sort(np.concatenate([np.linspace(0, 1e-3, 40001), [0.5e-3]]))
+    amplitudes, phases = np.array([0.25, 0.02, 0.01]), np.array([0.3, -1.1, 2.0])
+    value = sum(a * np.sin(2 * np.pi * f * time + p) for a, f, p in zip(amplitudes, TONES, phases))
+    for end in (0.4e-3, 1e-3):
+        found = tone_phasors(time, value, TONES, 200e-6, end)
+        assert np.abs(found) == pytest.approx(amplitudes, rel=1e-4)
+        assert np.angle(found) == pytest.approx(phases, abs=1e-4)
+
+
+def test_tone_phasors_need_whole_periods():
+    time = np.linspace(0, 1e-3, 20001)
+    with pytest.raises(MeasureError, match="whole number"):
+        tone_phasors(time, np.sin(2 * np.pi * 1e6 * time), [100e3, 702.5e3], 200e-6, 1e-3)
+
+
+def test_tone_phasors_need_the_window_inside():
+    time = np.linspace(0, 1e-3, 20001)
+    with pytest.raises(MeasureError, match="outside"):
+        tone_phasors(time, np.sin(2 * np.pi * 1e6 * time), TONES, 200e-6, 1.1e-3)
+
+
+@pytest.mark.parametrize("f0, q", [(0.6e6, 0.64), (1e6, 0.7), (1.2e6, 0.76)])
+def test_three_point_fit_gives_the_cutoff(f0, q):
+    fit = fit_lowpass_points(TONES, lowpass(TONES, f0, q, gain=0.95), 1e6)
+    assert fit.f0 == pytest.approx(f0, rel=1e-6)
+    assert fit.q == pytest.approx(q, rel=1e-6)
+    assert fitted_cutoff(fit) == pytest.approx(exact_cutoff(f0, q), rel=2e-4)
+
+
+def test_three_point_fit_needs_the_phase_and_the_points():
+    with pytest.raises(MeasureError, match="zero or not finite"):
+        fit_lowpass_points(TONES, np.array([1.0, np.nan, 0.3]), 1e6)
+    with pytest.raises(MeasureError, match="two complex points"):
+        fit_lowpass_points(TONES[:1], lowpass(TONES[:1], 1e6, 0.7), 1e6)

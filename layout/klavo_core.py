@@ -86,7 +86,7 @@ def write_pcells(path):
 GM_WIDTH = 6 * 46.0
 END = 9.0
 TAPS = [("ptap_row", GM_WIDTH + 2 * END - 1.0, 0.5), ("ntap_row", GM_WIDTH + 2 * END - 2.0, 1.0),
-        ("ntap_vbp", 37.0, 1.0)]
+        ("ntap_pseudo", 37.0, 1.0)]
 
 
 if pya is not None and __name__ == "__main__":
@@ -171,9 +171,11 @@ X_OUT = 12.6
 X_IN = 33.0
 X_PLATE = 5.5
 # The signal buses sit 3 um apart, because at 1.2 um they coupled A+ to A- by 0.1 pF.
-BUS_DEPTH = {"vbn": 11.45, "vprn": 12.65, "settle": 13.85, "inp": 16.2, "inn": 19.2, "outp": 22.2,
-             "outn": 25.2, "settle_b": 27.6, "vprp": 28.8, "vbp": 30.0}
+BUS_DEPTH = {"vbn": 11.45, "vprn": 12.65, "vprnc": 13.85, "settle": 15.05, "inp": 17.4, "inn": 20.4,
+             "outp": 23.4, "outn": 26.4, "settle_b": 28.8, "vprpc": 30.0, "vprp": 31.2, "vbp": 32.4}
 BUS_WIDTH = 0.4
+# the n-well of the XRNC devices, on vbn, under the top bias buses
+VBN_WELL = (BAND - 13.5, BAND - 10.4)
 
 
 def bus_y(name):
@@ -231,9 +233,11 @@ def draw_slice(canvas, devices, inverter):
     m4_to_bus(canvas, X_PLATE, top - 0.6, "vbn")
     plate_tab(canvas, X_PLATE, 0.0, 1)
     m4_to_bus(canvas, X_PLATE, 0.6, "vbp")
-    plate_tab(canvas, X_IN, top, -1)
-    plate_tab(canvas, X_IN, 0.0, 1)
-    canvas.rect("m4", X_IN - 0.2, 0.4, X_IN + 0.2, top - 0.4)
+    # The input plates are joined on Metal5 rather than Metal4, because the riser
+    # crosses every pseudo-resistor gate and the higher layer takes about 4 fF off A.
+    canvas.rect("m5", X_IN - 0.3, 0.0, X_IN + 0.3, top)
+    canvas.box("via4", X_IN, bus_y(bus_in), 0.19)
+    canvas.box("m4", X_IN, bus_y(bus_in), 0.4)
     canvas.box("via3", X_IN, bus_y(bus_in), 0.19)
 
     # inverter NMOS: gate strap above, sources down to the ptap row, drains on M2
@@ -270,13 +274,27 @@ def draw_slice(canvas, devices, inverter):
     canvas.rect("m1", 2.07, top - 9.9, 2.75, top - 9.6)
     canvas.box("via1", 2.5, top - 9.75, 0.19)
     canvas.box("via1", 2.5, top - 2.0, 0.19)
-    m2_line(canvas, 2.5, top - 9.75, top - 2.0)
     canvas.rect("m1", 38.45, top - 9.9, 39.05, top - 9.6)
     m2_to_bus(canvas, 38.9, top - 9.75, "vbn")
     canvas.rect("poly", 29.85, top - 10.42, 30.15, top - 10.06)
     canvas.box("cont", 30.0, top - 10.25, 0.16)
     canvas.box("m1", 30.0, top - 10.25, 0.32)
     m2_to_bus(canvas, 30.0, top - 10.25, "vprn")
+
+    # PMOS pseudo-resistor in the vbn well: drain on gn, source and well on vbn, gate on vprnc
+    canvas.place(devices["pmos_pseudo"], 2.0, top - 11.1)
+    canvas.rect("m1", 2.07, top - 11.1, 2.75, top - 10.8)
+    canvas.box("via1", 2.5, top - 10.95, 0.19)
+    m2_line(canvas, 2.5, top - 10.95, top - 2.0)
+    canvas.rect("m1", 38.45, top - 11.1, 39.05, top - 10.8)
+    canvas.box("via1", 38.9, top - 10.95, 0.19)
+    canvas.place(devices["ntap_pseudo"], 2.5, top - 13.0)
+    canvas.box("via1", 38.9, top - 12.5, 0.19)
+    m2_line(canvas, 38.9, top - 12.5, top - 9.75)
+    canvas.rect("poly", 25.85, top - 11.62, 26.15, top - 11.26)
+    canvas.box("cont", 26.0, top - 11.44, 0.16)
+    canvas.box("m1", 26.0, top - 11.44, 0.32)
+    m2_to_bus(canvas, 26.0, top - 11.44, "vprnc")
 
     # inverter PMOS: gate strap below, sources up to the ntap row, drains on M2
     active_bottom = 4.02
@@ -315,7 +333,7 @@ def draw_slice(canvas, devices, inverter):
     canvas.box("via1", 2.5, 12.25, 0.19)
     canvas.rect("m1", 38.45, 12.1, 39.05, 12.4)
     m2_to_bus(canvas, 38.9, 12.25, "vbp")
-    canvas.place(devices["ntap_vbp"], 2.5, 13.7)
+    canvas.place(devices["ntap_pseudo"], 2.5, 13.7)
     canvas.box("via1", 38.9, 14.2, 0.19)
     canvas.rect("poly", 29.85, 12.56, 30.15, 12.92)
     canvas.box("cont", 30.0, 12.75, 0.16)
@@ -329,11 +347,23 @@ def draw_slice(canvas, devices, inverter):
     canvas.rect("m1", 1.98, 16.2, 2.65, 16.5)
     canvas.box("via1", 2.5, 16.35, 0.19)
     canvas.box("via1", 2.5, 2.0, 0.19)
-    m2_line(canvas, 2.5, 2.0, 16.35)
     canvas.rect("poly", 1.655, 16.66, 1.955, 17.1)
     canvas.box("cont", 1.805, 16.94, 0.16)
     canvas.box("m1", 1.805, 16.94, 0.32)
     m2_to_bus(canvas, 1.8, 16.94, "settle")
+
+    # NMOS pseudo-resistor above the ptap row: drain on gp, source on vbp, gate on vprpc
+    canvas.place(devices["nmos_pseudo"], 2.0, 19.1)
+    canvas.rect("m1", 2.07, 19.1, 2.75, 19.4)
+    canvas.box("via1", 2.5, 19.25, 0.19)
+    m2_line(canvas, 2.5, 2.0, 19.25)
+    canvas.rect("m1", 38.45, 19.1, 39.05, 19.4)
+    canvas.box("via1", 38.9, 19.25, 0.19)
+    m2_line(canvas, 38.9, 12.25, 19.25)
+    canvas.rect("poly", 25.85, 19.57, 26.15, 19.93)
+    canvas.box("cont", 26.0, 19.75, 0.16)
+    canvas.box("m1", 26.0, 19.75, 0.32)
+    m2_to_bus(canvas, 26.0, 19.75, "vprpc")
 
 
 def draw_end(canvas, devices, settle_inverter):
@@ -403,6 +433,7 @@ def draw_gm(library, devices, labels=True):
     whole.place(devices["ntap_row"], left + 1.0, 7.8)
     whole.rect("nwell", left + 0.5, 3.0, right - 0.5, 9.2)
     whole.rect("nwell", 1.2, 11.5, GM_WIDTH - 1.2, 15.3)
+    whole.rect("nwell", 1.2, VBN_WELL[0], GM_WIDTH - 1.2, VBN_WELL[1])
     # each signal bus ends at the last slice that taps it
     reach = {name: right for name in BUS_DEPTH}
     for name in ("inp", "inn", "outp", "outn"):
@@ -496,7 +527,11 @@ X_GM = 228.0
 Y_GM = [25.0 + 97.0 * index for index in range(4)]
 Y_CAP = 68.0
 TRUNKS = {"vss": 182.0, "bp": 186.0, "bn": 190.0, "ap": 194.0, "an": 198.0, "inp": 202.0, "inn": 204.0,
-          "vbn": 206.0, "vprn": 208.0, "settle": 210.0, "vprp": 212.0, "vbp": 214.0, "vdd": 216.0}
+          "vbn": 205.5, "vprn": 207.0, "vprnc": 208.5, "settle": 210.0, "vprpc": 211.5, "vprp": 213.0,
+          "vbp": 214.5, "vdd": 216.0}
+# The gate-bias and settle trunks carry no current. They are drawn half as wide,
+# because every A and B stub crosses them and the crossings load those nodes.
+NARROW_TRUNKS = {"vprn", "vprnc", "settle", "vprpc", "vprp"}
 # (instance, inp, inn, outp, outn) as in cells/klavo_core.spice
 CORE = [("xgm1", "inp", "inn", "ap", "an"), ("xgm3", "an", "ap", "ap", "an"),
         ("xgm2", "ap", "an", "bp", "bn"), ("xgm4", "bn", "bp", "ap", "an")]
@@ -544,7 +579,8 @@ def draw_core(library, gm, cap):
 
     for net, x in TRUNKS.items():
         low, high = min(spans[net]), max(spans[net])
-        canvas.rect("m4", x - 0.5, low - 0.5, x + 0.5, high + 0.5)
+        half = 0.25 if net in NARROW_TRUNKS else 0.5
+        canvas.rect("m4", x - half, low - 0.5, x + half, high + 0.5)
         canvas.label("m4", net, x, high)
     return cell
 

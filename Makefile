@@ -8,7 +8,8 @@ CROSSINGS := slow_cold_1v32,fast_hot_1v08,fast_wcs,slow_bcs
 comma := ,
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables rtl core core-png typ corners mc trim crossings model model-params drift logic flow datasheet \
+.PHONY: all install tables rtl core core-png typ corners mc trim crossings rectify-filter model model-params drift \
+	logic flow datasheet \
 	test signoff check dac-check clean
 
 all: typ
@@ -59,6 +60,11 @@ crossings:
 	status=0; signoff sim design/klavo_crossings.toml dc fg cmfb noise trim ac --corner $(CROSSINGS) --schematic \
 	  -j $(JOBS) --out build/crossings || status=$$?; \
 	$(PYTHON) -m klavo.corners crossings build/crossings && exit $$status
+
+# the whole filter on the extracted core under 500 mVpp at 100 kHz for 8 ms, at typ and slow_cold, outside CI:
+# its cutoff once the gates have settled against the small-signal cutoff at the same code
+rectify-filter: core
+	signoff sim design/klavo_rectify.toml rectify_filter --corner typ,slow_cold -j 2 --out build/rectify-filter
 
 # the model bench at CORNER (commas for several): block runs, the fitted model against the whole filter
 model: core

@@ -18,10 +18,11 @@ RIN sn inn 1k
 VCLK adc_clk 0 {vdd*adc_sw}
 
 .control
-* Newton first; where it and stepping fail, a 20 ms pseudo-transient in 2 us
-* steps, because the floating gates settle through hundreds of MOhm and
-* ngspice's own 10 us default leaves them off their lines
-optran 1 1 1 2u 20m 0
+* Newton, then gmin and source stepping, with the transient op switched off
+* (zero times). Its end state can leave a floating gate off its line and
+* still pass, so an operating point that does not converge must stop the run.
+optran 1 1 1 0 0 0
+echo "operating points: no transient op"
 op
 let adc_now = v(adc_req)
 set adc_asked = "$&adc_now"
@@ -31,7 +32,7 @@ set adc_asked = "$&adc_now"
 foreach edge 0 64 127
   alterparam code = $edge
   reset
-  optran 1 1 1 2u 20m 0
+  optran 1 1 1 0 0 0
   ac dec 25 50k 30Meg
   let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
   let level = h[0] - 3

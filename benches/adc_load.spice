@@ -9,6 +9,11 @@ XSP inp gate sp vss sg13_lv_nmos w=4u l=0.13u
 XSN inn gate sn vss sg13_lv_nmos w=4u l=0.13u
 XCP sp vss cap_cmim w=18.2u l=18.2u
 XCN sn vss cap_cmim w=18.2u l=18.2u
+* 1 TOhm across each hold capacitor, about a real one's leakage. With the
+* switch open the hold node has no other DC path, and at slow_cold neither
+* Newton nor gmin stepping can place it.
+RLEAKP sp vss 1T noisy=0
+RLEAKN sn vss 1T noisy=0
 .ends adc_load
 
 .subckt adc_inv in out vdd vss w=1u

@@ -24,20 +24,21 @@ VBRK vbp vbp_ret dc 0 ac {inj_v}
 IINJ 0 vbp dc 0 ac {inj_i}
 
 .control
-optran 1 1 1 2u 20m 0
+optran 1 1 1 0 0 0
+echo "operating points: no transient op"
 set wr_singlescale
 foreach cm_code 0 127
   alterparam code = $cm_code
   alterparam inj_v = 1
   alterparam inj_i = 0
   reset
-  optran 1 1 1 2u 20m 0
+  optran 1 1 1 0 0 0
   ac dec 20 1 100Meg
   wrdata cmfb-{$cm_code}-v.txt v(vbp_ret) v(vbp) i(vbrk)
   alterparam inj_v = 0
   alterparam inj_i = 1
   reset
-  optran 1 1 1 2u 20m 0
+  optran 1 1 1 0 0 0
   ac dec 20 1 100Meg
   wrdata cmfb-{$cm_code}-i.txt v(vbp_ret) v(vbp) i(vbrk)
 end

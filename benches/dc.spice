@@ -17,12 +17,13 @@ VCLK adc_clk 0 {vdd*adc_sw}
 * operating point, then 20 us of transient from it: a node that is still
 * moving at the end would show a false operating point
 .control
-optran 1 1 1 2u 20m 0
+optran 1 1 1 0 0 0
+echo "operating points: no transient op"
 set node_worst = 0
 foreach dc_code 0 64 127
   alterparam code = $dc_code
   reset
-  optran 1 1 1 2u 20m 0
+  optran 1 1 1 0 0 0
   save v(xdut.ap) v(xdut.an) v(outp) v(outn) v(cm)
   tran 0.1u 20u
   meas tran half find v(cm) at=20u

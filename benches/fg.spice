@@ -24,14 +24,15 @@ VCLK adc_clk 0 {vdd*adc_sw}
 * 1 Hz to 1 MHz; klavo.benchpost fg finds where each ratio falls 3 dB below its
 * 1 MHz value.
 .control
-optran 1 1 1 2u 20m 0
+optran 1 1 1 0 0 0
+echo "operating points: no transient op"
 op
 set adc_asked = 1
 set wr_singlescale
 foreach fg_label 0 127
   alterparam code = $fg_label
   reset
-  optran 1 1 1 2u 20m 0
+  optran 1 1 1 0 0 0
   ac dec 10 1 1Meg
   wrdata fg-{$fg_label}-nodes.txt v(inp) v(inn) v(ap) v(an) v(outp) v(outn)
   * probes typed by benches/gen_probes.py

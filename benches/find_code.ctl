@@ -14,7 +14,7 @@ while $search_hi - $search_lo > 1
   set search_mid = "$&search_mid"
   alterparam code = $search_mid
   reset
-  optran 1 1 1 2u 20m 0
+  optran 1 1 1 0 0 0
   ac dec 25 50k 30Meg
   let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
   let search_level = search_h[0] - 3
@@ -32,7 +32,7 @@ end
 if $search_f_lo < 0
   alterparam code = $search_lo
   reset
-  optran 1 1 1 2u 20m 0
+  optran 1 1 1 0 0 0
   ac dec 25 50k 30Meg
   let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
   let search_level = search_h[0] - 3
@@ -42,7 +42,7 @@ end
 if $search_f_hi < 0
   alterparam code = $search_hi
   reset
-  optran 1 1 1 2u 20m 0
+  optran 1 1 1 0 0 0
   ac dec 25 50k 30Meg
   let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
   let search_level = search_h[0] - 3
@@ -63,5 +63,5 @@ end
 alterparam adc_sw = $adc_asked
 alterparam code = $found_code
 reset
-optran 1 1 1 2u 20m 0
+optran 1 1 1 0 0 0
 .endc

@@ -18,7 +18,8 @@ VCLK clk_s 0 dc {vdd*adc_sw} pulse(0 {vdd} 0 1n 1n 49n 100n)
 RCLK clk_s adc_clk 1k
 
 .control
-optran 1 1 1 2u 20m 0
+optran 1 1 1 0 0 0
+echo "operating points: no transient op"
 op
 let adc_now = v(adc_req)
 set adc_asked = "$&adc_now"
@@ -32,7 +33,7 @@ echo "code_1mhz = $found_code"
 * operating point, released at 5 us
 alterparam settle_dc = 1
 reset
-optran 1 1 1 2u 20m 0
+optran 1 1 1 0 0 0
 save i(VDD)
 tran 2n 10u 0 5n
 * the supply of the IP alone: the clock and the ADC's inverters run on vddb

@@ -16,7 +16,8 @@ RIN cm inn 1k noisy=0
 VCLK adc_clk 0 {vdd}
 
 .control
-optran 1 1 1 2u 20m 0
+optran 1 1 1 0 0 0
+echo "operating points: no transient op"
 op
 set adc_asked = 1
 set target = 1e6

@@ -22,7 +22,8 @@ RIN sn inn 1k
 * order, so the gates' mean moves over a few milliseconds. The cell's
 * transconductance at 100 kHz is compared over the first and the last period.
 .control
-optran 1 1 1 2u 20m 0
+optran 1 1 1 0 0 0
+echo "operating points: no transient op"
 save i(VOP) i(VON) v(inp) v(inn) v(xgm.x1.gn) v(xgm.x1.gp) v(vbn) v(vbp)
 tran 50n 8m 0 100n
 set wr_singlescale

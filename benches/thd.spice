@@ -22,7 +22,8 @@ VCLK clk_s 0 dc {vdd*adc_sw} pulse(0 {vdd} 0 1n 1n 49n 100n)
 RCLK clk_s adc_clk 1k
 
 .control
-optran 1 1 1 2u 20m 0
+optran 1 1 1 0 0 0
+echo "operating points: no transient op"
 op
 let adc_now = v(adc_req)
 set adc_asked = "$&adc_now"
@@ -38,7 +39,7 @@ echo "code_1mhz = $found_code"
 * rectify.
 alterparam settle_dc = 1
 reset
-optran 1 1 1 2u 20m 0
+optran 1 1 1 0 0 0
 save v(outp) v(outn)
 tran 2n 30u 0 5n
 wrdata thd.txt v(outp)-v(outn)

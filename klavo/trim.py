@@ -17,10 +17,10 @@ PROBES = (0, 40, 127)
 MAX_RUNS = 10
 FIXTURE = Path("benches/fixture_ac.inc")
 SWEEP = "ac dec 100 10k 100meg"
-# Newton first; where it and stepping fail, a 20 ms pseudo-transient in 2 us
-# steps. ngspice's own 10 us default would leave the floating gates off their
-# lines behind pseudo-resistors of hundreds of MOhm.
-OPTRAN = "optran 1 1 1 2u 20m 0"
+# Newton, then gmin and source stepping, with the transient op switched off
+# (zero times). Its end state can leave a floating gate off its line and still
+# pass, so an operating point that does not converge must fail the run.
+OPTRAN = "optran 1 1 1 0 0 0"
 
 
 class TrimError(RuntimeError):

@@ -299,33 +299,47 @@ WINDOW_S = 200e-6
 EARLY_END_S = 210e-6
 
 
-def rectify_filter(folder):
-    """Cutoff of the whole filter from three tones of one transient, against the small-signal one."""
-    probes = spice.values((folder / "run.log").read_text(), ["probe_low_hz", "probe_high_hz"])
-    tones = np.array([RATED_HZ, probes["probe_low_hz"], probes["probe_high_hz"]])
-    frequency, response = spice.read_ac(folder / "rectify_filter_ac.txt", min_rows=20)
-    time, output, source = spice.read_tran(folder / "rectify_filter.txt", vectors=2, min_rows=1000)
+def cutoff_over_time(path, probes, guess):
+    """Cutoff and Q from the two probes of a transient, just after they start, half-way and at the end.
 
-    # small signal: the same three-point fit on the .ac response
-    log_frequency = np.log(frequency)
-    small = np.interp(np.log(tones), log_frequency, response.real) + 1j * np.interp(
-        np.log(tones), log_frequency, response.imag)
+    The window holds whole periods of the rated tone too, so the tone does not leak into the probes.
+    """
+    time, output, source = spice.read_tran(path, vectors=2, min_rows=1000)
+    last = np.floor(time[-1] / WINDOW_S + 1e-9) * WINDOW_S
+    found = {}
+    for label, end in (("early", EARLY_END_S), ("mid", np.round(last / 2 / WINDOW_S) * WINDOW_S), ("end", last)):
+        transfer = (measure.tone_phasors(time, output, probes, WINDOW_S, end)
+                    / measure.tone_phasors(time, source, probes, WINDOW_S, end))
+        fit = measure.fit_lowpass_points(probes, transfer, guess)
+        found[label] = (measure.fitted_cutoff(fit), fit.q)
+    return found
+
+
+def rectify_filter(folder):
+    """The whole filter's cutoff under the rated tone, against a run of the probes alone and the .ac response."""
+    printed = spice.values((folder / "run.log").read_text(), ["probe_low_hz", "probe_high_hz"])
+    probes = np.array([printed["probe_low_hz"], printed["probe_high_hz"]])
+    if np.any(np.abs(probes / RATED_HZ - np.round(probes / RATED_HZ)) < 1e-6):
+        raise measure.MeasureError("a probe sits on a harmonic of the rated tone")
+    frequency, response = spice.read_ac(folder / "rectify_filter_ac.txt", min_rows=20)
     guess = measure.cutoff(frequency, response)
     figures = {"f0_small_khz": guess / 1e3}
-    fit = measure.fit_lowpass_points(tones, small, guess)
+
+    # small signal: the same fit on the .ac response at the probes
+    log_frequency = np.log(frequency)
+    small = np.interp(np.log(probes), log_frequency, response.real) + 1j * np.interp(
+        np.log(probes), log_frequency, response.imag)
+    fit = measure.fit_lowpass_points(probes, small, guess)
     figures["f0_small_fit_khz"] = measure.fitted_cutoff(fit) / 1e3
     figures["q_small"] = fit.q
 
-    # windows: just after the tones start, half-way, and at the end of the run
-    last = np.floor(time[-1] / WINDOW_S + 1e-9) * WINDOW_S
-    for label, end in (("early", EARLY_END_S), ("mid", np.round(last / 2 / WINDOW_S) * WINDOW_S),
-                       ("rated", last)):
-        transfer = (measure.tone_phasors(time, output, tones, WINDOW_S, end)
-                    / measure.tone_phasors(time, source, tones, WINDOW_S, end))
-        fit = measure.fit_lowpass_points(tones, transfer, guess)
-        figures[f"f0_{label}_khz"] = measure.fitted_cutoff(fit) / 1e3
-        figures[f"q_{label}"] = fit.q
-    figures["f0_shift_pct"] = 100 * (figures["f0_rated_khz"] / figures["f0_small_fit_khz"] - 1)
+    reference = cutoff_over_time(folder / "rectify_filter_reference.txt", probes, guess)
+    rated = cutoff_over_time(folder / "rectify_filter.txt", probes, guess)
+    figures["f0_reference_khz"], figures["q_reference"] = reference["end"][0] / 1e3, reference["end"][1]
+    for label in ("early", "mid", "end"):
+        figures[f"f0_rated_{label}_khz"], figures[f"q_rated_{label}"] = rated[label][0] / 1e3, rated[label][1]
+    figures["f0_shift_pct"] = 100 * (rated["end"][0] / reference["end"][0] - 1)
+    figures["f0_shift_early_pct"] = 100 * (rated["early"][0] / reference["early"][0] - 1)
     return figures
 
 

@@ -258,21 +258,28 @@ def biquad(frequency, f0, q=0.7):
     return 1 / (s**2 + s / q + 1)
 
 
-def rectify_filter_run(folder, f0_small, f0_rated, probes=(705e3, 1405e3), log=True):
-    """Files of a rectify-filter run whose cutoff steps from f0_small to f0_rated at 1 ms."""
-    tones = np.array([benchpost.RATED_HZ, *probes])
-    amplitudes = np.array([0.25, 0.02, 0.02])
-    frequency = np.logspace(4, np.log10(3e7), 301)
-    h = biquad(frequency, f0_small)
-    np.savetxt(folder / "rectify_filter_ac.txt", np.column_stack([frequency, h.real, h.imag]))
+def tone_run(path, tones, amplitudes, f0_start, f0_end):
+    """Output and source of a filter whose cutoff steps from f0_start to f0_end at 1 ms."""
     time = np.linspace(0, 2e-3, 160001)
     source = sum(a * np.sin(2 * np.pi * f * time) for a, f in zip(amplitudes, tones))
     output = np.zeros_like(time)
-    for f0, span in ((f0_small, time < 1e-3), (f0_rated, time >= 1e-3)):
+    for f0, span in ((f0_start, time < 1e-3), (f0_end, time >= 1e-3)):
         gain = biquad(tones, f0)
         output[span] = sum(a * np.abs(g) * np.sin(2 * np.pi * f * time[span] + np.angle(g))
                            for a, f, g in zip(amplitudes, tones, gain))
-    np.savetxt(folder / "rectify_filter.txt", np.column_stack([time, output, source]))
+    np.savetxt(path, np.column_stack([time, output, source]))
+
+
+def rectify_filter_run(folder, f0_small, f0_rated, f0_reference=None, probes=(705e3, 1405e3), log=True):
+    """Files of a rectify-filter run: .ac at f0_small, probes alone at f0_reference, and the tone's run
+    stepping from f0_small to f0_rated at 1 ms."""
+    tones = np.array([benchpost.RATED_HZ, *probes])
+    frequency = np.logspace(4, np.log10(3e7), 301)
+    h = biquad(frequency, f0_small)
+    np.savetxt(folder / "rectify_filter_ac.txt", np.column_stack([frequency, h.real, h.imag]))
+    reference = f0_small if f0_reference is None else f0_reference
+    tone_run(folder / "rectify_filter_reference.txt", tones, [0.0, 0.02, 0.02], f0_small, reference)
+    tone_run(folder / "rectify_filter.txt", tones, [0.25, 0.02, 0.02], f0_small, f0_rated)
     lines = [f"probe_low_hz = {probes[0]:g}", f"probe_high_hz = {probes[1]:g}"] if log else []
     (folder / "run.log").write_text("\n".join(["code_1mhz = 17", *lines, ""]))
 
@@ -281,10 +288,23 @@ def rectify_filter_run(folder, f0_small, f0_rated, probes=(705e3, 1405e3), log=T
 def test_rectify_filter_shift(tmp_path, f0_small, f0_rated):
     rectify_filter_run(tmp_path, f0_small, f0_rated)
     figures = benchpost.rectify_filter(tmp_path)
-    expected = 100 * (f0_rated / f0_small - 1)
-    assert figures["f0_shift_pct"] == pytest.approx(expected, abs=0.05)
-    assert figures["f0_early_khz"] == pytest.approx(figures["f0_small_fit_khz"], rel=1e-3)
+    assert figures["f0_shift_pct"] == pytest.approx(100 * (f0_rated / f0_small - 1), abs=0.05)
+    assert figures["f0_shift_early_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["f0_rated_early_khz"] == pytest.approx(figures["f0_small_fit_khz"], rel=1e-3)
     assert figures["f0_small_khz"] == pytest.approx(figures["f0_small_fit_khz"], rel=2e-3)
+
+
+def test_rectify_filter_shift_is_taken_against_the_probes_alone(tmp_path):
+    rectify_filter_run(tmp_path, 1e6, 1.06e6, f0_reference=1.02e6)
+    figures = benchpost.rectify_filter(tmp_path)
+    assert figures["f0_shift_pct"] == pytest.approx(100 * (1.06 / 1.02 - 1), abs=0.05)
+    assert figures["f0_reference_khz"] / figures["f0_small_fit_khz"] == pytest.approx(1.02, rel=1e-3)
+
+
+def test_rectify_filter_probe_on_a_harmonic_fails(tmp_path):
+    rectify_filter_run(tmp_path, 1e6, 1e6, probes=(700e3, 1405e3))
+    with pytest.raises(measure.MeasureError, match="harmonic"):
+        benchpost.rectify_filter(tmp_path)
 
 
 def test_rectify_filter_needs_its_probes(tmp_path):

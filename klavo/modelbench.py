@@ -22,9 +22,7 @@ TONE_PERIODS = 2
 DRIVE_V = 0.5
 Y_HZ = 1e6
 MODEL_FIXTURE = Path("benches/model_ac.inc")
-# The block decks keep the 20 ms pseudo-transient in 2 us steps as a last
-# resort until they are checked without it.
-OPTRAN = "optran 1 1 1 2u 20m 0"
+OPTRAN = trim.OPTRAN
 GATE_NET = re.compile(r"xgm\d+_x\d+_g[np]$")
 SIDES = {"a": ("ap", "an"), "b": ("bp", "bn")}
 

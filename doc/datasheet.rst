@@ -22,9 +22,9 @@ conductances G_A and G_B on the nodes,
    H(s) = g^2 / (s^2 C_A C_B + s [C_A G_B + C_B (g + G_A)] + g^2 + G_B (g + G_A))
 
 so f0 = g / (2 pi sqrt(C_A C_B)) and Q = sqrt(C_A / C_B) when G_A = G_B = 0.
-C_A is about 9.4 pF and C_B about 18.2 pF per side, every capacitance on the
-node counted (the array, the cells' own, the wiring and the ADC), which puts
-Q near 0.7.
+C_A is about 8.4 pF and C_B about 17.0 pF per side, every capacitance on
+the node counted (the array, the cells' own, the wiring and the ADC), which
+puts Q near 0.7.
 
 .. code-block:: text
 
@@ -34,7 +34,7 @@ Q near 0.7.
                           |     ^             |     |
                          C_A    '----[Gm4]----'    C_B
 
-    iref --> klavo_dac --itune, ipr--> klavo_bias --vbn, vbp, vprn, vprp--> every Gm cell
+    iref --> klavo_dac --itune, ipr--> klavo_bias --vbn, vbp, vprn, vprp, vprnc, vprpc--> every Gm cell
              d0 ... d6                                 ^ correction into vbp
                                                     klavo_cmfb <-- senses A and B
 
@@ -51,8 +51,8 @@ units and binary units 1 to 64 of 62.5 nA, steered by the code, so
 itune = 62.5 nA (2 + code). A diode-connected replica inverter (klavo_bias)
 turns itune into the bias lines vbn and vbp, from which every gate takes its
 DC, so the cells run at a current set by the code and no tunable supply is
-needed. Two replica pseudo-resistors carrying a fixed fraction of iref set
-vprn and vprp, the gates of the pseudo-resistors. The common-mode loop
+needed. Four replica pseudo-resistors, each carrying a fixed fraction of
+iref, set vprn, vprnc, vprp and vprpc, the gates of the pseudo-resistors. The common-mode loop
 (klavo_cmfb) senses the four integrating nodes through rppd resistors, which
 also carry each node's DC, and steers a correction current into the vbp
 diode.
@@ -317,9 +317,13 @@ and the 96 coupling capacitors take 0.040 mm2 of the core's 0.197 mm2. The
 MIM's bottom plate is placed on the driving node or the bias line, never on
 the gate, so its substrate capacitance loads the drivers only.
 
-Each gate is quasi-floating. A weak-inversion pseudo-resistor gives it its
-DC from its bias line, so the filter blocks DC, with a high-pass corner of
-at most 1.54 kHz at fast_hot (limit 5 kHz). The pseudo-resistors' kT/C
+Each gate is quasi-floating. A complementary pair of weak-inversion
+pseudo-resistors, an NMOS and a PMOS device between the gate and its bias
+line, gives it its DC, so the filter blocks DC, with a high-pass corner of
+at most FGWORST at fast_hot (limit 5 kHz). The pair conducts
+2 (I0/2) sinh(v/UT), which is odd, so a large swing does not move the gate's
+mean. Each NMOS gate's PMOS device sits in an n-well on vbn, and each PMOS
+gate's NMOS device on the substrate. The pseudo-resistors' kT/C
 noise adds to the transconductors' own (51 of 145 uVrms at typ, 90 of 180
 uVrms at fast_hot). Both figures are from the extracted core in the CI
 sign-off run of the results table. They recover from a large step only slowly, which is

@@ -194,6 +194,49 @@ the PMOS devices on the NMOS gates are better behaved at fast_hot than the
 NMOS devices they relieve: 168 uVrms and 0.83 kHz at fast_hot on the
 schematic, against 181 uVrms and 1.54 kHz before.
 
+Q centred
+---------
+
+Q at the 1 MHz setting spanned 0.682 to 0.786 on the extraction, so
+slow_cold with the switch open sat 1.8 % under the upper limit. Q follows
+sqrt(C_A / C_B), so the array moved from 14 to 10 units of C_A a side (the
+middle row of the array is now dummies) and from 60 to 56 units of C_B a
+side (two dummies at the start of each outer row pair), which keeps every
+net in common centroid. Each step was run with the ac bench at the five
+corners on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C_A, C_B (units a side)
+     - Q over the corners, switch open and closed
+   * - 10, 60
+     - 0.627 to 0.727
+   * - 10, 58
+     - 0.632 to 0.731
+   * - 10, 56
+     - 0.637 to 0.743 (0.649 to 0.758 on the extraction)
+
+On the extraction every corner now keeps at least 5 % from both ends, with
+slow_cold (switch open) closest at 0.758. The crossings, run once with `make
+crossings`, add the widest case: fast_hot_1v08 gives 0.623 to 0.633 on the
+schematic, and slow_cold_1v32 0.745 to 0.756. Over corners and crossings Q
+spans 1.21:1, while 5 % at both ends of 0.6 to 0.8 leaves 1.206:1, so no
+ratio of C_A to C_B holds both, and the fast-hot crossing stays 3.8 % above
+0.6 (listed in signoff/pending).
+
+The spread comes from the cells' output conductance against the sense
+conductance and the cross-coupled inverters, not from the sense resistors'
+own tolerance. Scaling the sense conductance by 0.76 moved Q at
+fast_hot_1v08 and slow_cold_1v32 to 0.668 and 0.817 (1.22:1, switch
+closed), and by 1.3 to 0.579 and 0.686 (1.18:1 with the switch closed; the
+open switch, which runs about 0.011 higher, did not converge). The second
+would need C_A about 19 % larger to lift Q back over 0.63, so neither was
+kept. With both of those resistors, the operating
+point of slow_cold_1v32 with the switch open did not converge without the
+transient op, which the decks no longer allow, so a change of the sense
+resistors must be run at that crossing first.
+
 Notes from drawing the core
 ---------------------------
 

@@ -8,7 +8,9 @@ cutoff from below 400 kHz to above 2 MHz, and a trim search sets it to 1 MHz.
 The transconductors are Nauta's six-inverter cells built from floating-gate
 inverters with split NMOS and PMOS gates. Each gate couples to its signal
 through a cap_cmim and to its own bias line through a second one, and finds
-its DC on that line through a weak-inversion MOS pseudo-resistor. A 7-bit
+its DC on that line through a complementary pair of weak-inversion MOS
+pseudo-resistors, whose odd current keeps the gate's mean on its line under
+the rated signal. A 7-bit
 PMOS current DAC feeds a diode-connected replica inverter, which sets the
 bias lines vbn and vbp, so tuning needs no tunable supply. A CMFB with rppd
 sense resistors steers the vbp diode.
@@ -20,8 +22,8 @@ sense resistors steers the vbp diode.
                        |     ^             |     |
                       C_A    '----[Gm4]----'    C_B
 
- iref --> klavo_dac --itune, ipr--> klavo_bias --vbn, vbp, vprn, vprp--> every Gm cell
-          d0 ... d6                    ^ settle    ^ correction into vbp
+ iref --> klavo_dac --itune, ipr--> klavo_bias --vbn, vbp, vprn, vprp, vprnc, vprpc--> every Gm cell
+          d0 ... d6                                ^ correction into vbp
                                                 klavo_cmfb <-- senses A and B
 ```
 

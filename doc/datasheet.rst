@@ -146,13 +146,15 @@ Results
 -------
 
 Every figure in this table comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit ab2ae57, at the five corners
+signoff/klavo.toml` in the CI run on commit ea9d9d4, at the five corners
 (typ; slow_cold and slow_hot: ss, 1.08 V, worst-case passives, -20 and
 85 C; fast_cold and fast_hot: ff, 1.32 V, best-case passives, -20 and
-85 C). "Extracted" means the whole filter with the capacitance-only
-extraction of the drawn core and the DAC, bias and CMFB as schematics.
-"Worst" is the worst corner, over the mismatch samples where the row has
-them.
+85 C). All 22 of its spec rows were met, and the run ended SIGNOFF PASS. "Extracted" means the whole filter
+with the capacitance-only extraction of the drawn core and the DAC, bias and
+CMFB as schematics. "Schematic" means the trim search, which includes the
+core's schematic itself, and the rectify bench, which simulates one klavo_gm
+from its schematic. "Worst" is the worst corner, over the mismatch samples where the row
+has them.
 
 .. list-table::
    :header-rows: 1
@@ -165,48 +167,48 @@ them.
      - source
    * - cutoff at code 0, switch open and closed
      - at most 400 kHz
-     - 170 to 174 kHz
-     - 223 kHz (fast_cold)
+     - 176 to 181 kHz
+     - 228 kHz (fast_cold)
      - extracted
    * - cutoff at code 127, switch open and closed
      - at least 2 MHz
-     - 2.82 to 2.89 MHz
-     - 2.15 MHz (slow_hot)
+     - 2.93 to 3.01 MHz
+     - 2.27 MHz (slow_hot)
      - extracted
    * - Q at the 1 MHz setting, switch open and closed
      - 0.6 to 0.8
-     - 0.728 to 0.737
-     - 0.682 (fast_hot) to 0.786 (slow_cold)
+     - 0.697 to 0.708
+     - 0.649 (fast_hot) to 0.760 (slow_cold)
      - extracted
    * - cutoff error after trim to 1 MHz
      - within 4 %
-     - +0.69 %
-     - +1.33 % (fast_cold)
-     - extracted
+     - +1.45 %
+     - -2.56 % (fast_cold)
+     - schematic
    * - cutoff spread before trim, code 18 (printed)
      - none
-     - +0.69 %
-     - -23.6 % (slow_hot) to +29.8 % (fast_cold)
-     - extracted
+     - +5.2 %
+     - -19.5 % (slow_hot) to +31.8 % (fast_cold)
+     - schematic
    * - THD, 500 mVpp differential at 100 kHz, switch clocked
      - at most -32 dB
-     - -63.7 dB
-     - -56.5 dB (slow_cold)
+     - -63.3 dB
+     - -56.3 dB (slow_cold)
      - extracted
    * - input noise, 10 kHz to 1 MHz, switch closed (.noise)
      - at most 200 uVrms
-     - 145 uVrms
-     - 180 uVrms (fast_hot)
+     - 144 uVrms
+     - 170 uVrms (fast_hot)
      - extracted
    * - supply current at the 1 MHz setting
      - at most 200 uA at typ
-     - 145 uA
+     - 138 uA
      -
      - extracted
    * - gain at 100 kHz over 4 MHz, whole filter in a transient
      - at least 20 dB
-     - 24.1 dB
-     - 23.0 dB (fast_hot)
+     - 23.2 dB
+     - 21.6 dB (fast_hot)
      - extracted
    * - start-up from the supply ramp, 3 samples
      - at most 1 ms
@@ -215,28 +217,28 @@ them.
      - extracted
    * - floating-gate corner, codes 0, 127 and the 1 MHz setting
      - at most 5 kHz
-     - 0.51 kHz
-     - 1.54 kHz (fast_hot)
+     - 0.30 kHz
+     - 0.80 kHz (fast_hot)
      - extracted
    * - integrating nodes' DC against vdd/2, 8 samples
      - within 100 mV
-     - 27 mV
-     - 43.7 mV (slow_hot)
+     - 19 mV
+     - 51.8 mV (fast_hot)
      - extracted
    * - CMFB phase margin, codes 0 and 127
      - at least 45 deg
-     - 118 deg
-     - 113 deg (fast_hot)
+     - 128 deg
+     - 114 deg (fast_hot)
      - extracted
    * - model against transistors, cutoff at codes 0, 64, 127
      - within 3 %
-     - 1.28 %
-     - 1.63 % (slow_hot)
+     - 1.31 %
+     - 1.69 % (slow_hot)
      - model and extracted
    * - model's trim over 200 mismatch draws, draws missing 4 % (printed)
      - none
-     - 197
-     - 0 (slow_hot) to 200
+     - 0
+     - 0 (typ) to 200 (fast_cold)
      - model
    * - klavo_ctrl testbench mismatches, and unknown bits after reset
      - 0 and 0
@@ -251,7 +253,7 @@ them.
    * - gate against its line 20 us after settle falls (own row)
      - at most 5 mV
      - 1.3 mV
-     - 4.4 mV (fast_hot)
+     - 4.6 mV (fast_hot)
      - extracted
    * - settling after a code load (own row)
      - at most 1 ms
@@ -260,32 +262,32 @@ them.
      - extracted
    * - cutoff shift of one cell under 500 mVpp (own row)
      - at most 4 %
-     - 23 %
-     - 30.6 % (slow_cold)
-     - not met, see below
+     - 1.40 %
+     - 2.94 % (fast_cold)
+     - schematic
    * - stretch: THD at typ
      - at most -40 dB
-     - -63.7 dB
+     - -63.3 dB
      -
      - extracted
    * - stretch: range at typ
      - 250 kHz to 3 MHz
-     - 170 kHz to 2.82 MHz
+     - 176 kHz to 2.93 MHz
      -
      - extracted, upper end missed
 
 The model's own figures at the 1 MHz setting come from `python3 -m
 klavo.model` with the parameters in klavo/model_params/, which the run of
-`make model-params` of this revision wrote. Its noise agrees with the
-transistors' within 1 % (144 against 145 uVrms at typ, 181 against 180 uVrms
-at fast_hot). Its HD3 for 500 mVpp at 100 kHz, from the cells' fitted cubic
-term alone, is -62.3 dB at typ against a THD of -63.7 dB on the transistors,
--56.7 against -56.5 dB at slow_cold and -68.6 against -67.1 dB at fast_hot.
-It is 7 dB worse than the transistors at fast_cold (-54.5 against -61.4 dB)
-and 20 dB better at slow_hot (-81.3 against -61.8 dB), where the 1 MHz code
-(29) sits near the code at which the cells' cubic term changes sign, so what
-is left on the transistors is the even harmonics and the other terms that
-the model leaves out.
+`make model-params` on commit 85034af wrote. Its noise agrees with the
+transistors' within 0.5 % (143.9 against 144.4 uVrms at typ, 170.8 against
+170.1 uVrms at fast_hot). Its HD3 for 500 mVpp at 100 kHz, from the cells'
+fitted cubic term alone, is -63.3 dB at typ against a THD of -63.3 dB on the
+transistors, and -57.4 against -56.3 dB at slow_cold. It is 6 dB worse than
+the transistors at fast_cold (-54.9 against -61.1 dB), and better at
+fast_hot (-74.4 against -66.1 dB) and slow_hot (-83.0 against -61.6 dB),
+where the 1 MHz code (23 and 27) sits near the code at which the cells'
+cubic term changes sign, so what is left on the transistors is the even
+harmonics and the other terms that the model leaves out.
 
 .. image:: datasheet_response.png
 
@@ -295,7 +297,7 @@ the model leaves out.
 
 .. image:: datasheet_thd.png
 
-The plots come from `make datasheet`, which reruns `make model-params`, the
+The plots come from one run of `make datasheet` on commit 85034af, which reruns `make model-params`, the
 layout plot (`make core-png`) and the thd bench at typ (`signoff sim
 signoff/klavo.toml thd --corner typ`) and plots them with
 klavo/datasheet.py. The response, the noise density and the
@@ -320,22 +322,22 @@ the gate, so its substrate capacitance loads the drivers only.
 Each gate is quasi-floating. A complementary pair of weak-inversion
 pseudo-resistors, an NMOS and a PMOS device between the gate and its bias
 line, gives it its DC, so the filter blocks DC, with a high-pass corner of
-at most FGWORST at fast_hot (limit 5 kHz). The pair conducts
+at most 0.80 kHz at fast_hot (limit 5 kHz). The pair conducts
 2 (I0/2) sinh(v/UT), which is odd, so a large swing does not move the gate's
 mean. Each NMOS gate's PMOS device sits in an n-well on vbn, and each PMOS
 gate's NMOS device on the substrate. The pseudo-resistors' kT/C
-noise adds to the transconductors' own (51 of 145 uVrms at typ, 90 of 180
-uVrms at fast_hot). Both figures are from the extracted core in the CI
-sign-off run of the results table. They recover from a large step only slowly, which is
+noise adds to the transconductors' own (47 of 144 uVrms at typ, 63 of 170
+uVrms at fast_hot). Both figures are from the extracted core in the sign-off
+run of the results table. They recover from a large step only slowly, which is
 why klavo_ctrl's settle pulse switches every gate to its line after
-power-up and after each code load. Under a large signal they also rectify,
-which is described below.
+power-up and after each code load. What a large signal does to them is
+described below.
 
 The cutoff is tuned by the DAC and the replica, not by the supply. The
 bias lines follow the code, and a replica pseudo-resistor on each line
 keeps the gates' corner in a narrow window at every code. The cost is the
 range: g / I falls as the current rises, so 64:1 in current gives about
-17:1 in cutoff (170 kHz to 2.82 MHz at typ, extracted core, same run), and
+17:1 in cutoff (176 kHz to 2.93 MHz at typ, extracted core, same run), and
 the code steps are coarse at the bottom of the range (13 to 16 % of the
 cutoff near 400 kHz, from the model).
 
@@ -347,14 +349,18 @@ At test, the trim search (klavo/trim.py) measures the cutoff at codes 0,
 its neighbours, and walks toward 1 MHz until the next code on the far side
 is known. It keeps the closest code, which is loaded through klavo_ctrl.
 Settle then holds for 512 clock cycles (51 to 256 us) while the gates
-recover, and the filter is ready. In the CI run the search meets 1 MHz within
-+0.69 % at typ and within -0.96 to +1.33 % over the corners, from a spread
-of -23.6 to +29.8 % at code 18 before trim.
+recover, and the filter is ready. In the sign-off run of the results table
+the search, on the schematic of the core, meets 1 MHz within +1.45 % at typ
+and within -2.56 to +1.80 % over the corners, from a spread of -19.5 to
++31.8 % at code 18 before trim. The trim figures are from the core's
+schematic, because the trim bench includes it itself; it moves onto the
+extraction when the DAC is drawn.
 
 The model repeats the trim over 200 mismatch draws at each corner. It
-holds 4 % at 1 MHz (worst 2.47 %, fast_cold) and at 2 MHz (worst 0.66 %),
-but not at 400 kHz, where the nearest code can be 8 % away at four of the
-five corners (design notes, "The trim can't hold 4 % at 400 kHz").
+holds 4 % at 1 MHz (worst 2.45 %, fast_cold) and at 2 MHz (worst 0.67 %),
+but not everywhere at 400 kHz, where 0 (typ), 3 (slow_cold), 65 (slow_hot),
+200 (fast_cold) and 1 (fast_hot) of the 200 draws miss, because the nearest
+code can be 9 % away (design notes, "The trim can't hold 4 % at 400 kHz").
 
 .. image:: datasheet_trim.png
 
@@ -362,26 +368,54 @@ Cutoff against temperature
 --------------------------
 
 The trim is made once, at 27 C, and the code then stays. At typical devices
-and supply the model, fitted to block runs at -20 C and at 85 C (`make
-drift`), moves the cutoff at the trimmed code (19) from 999 kHz at 27 C to
-1190 kHz at -20 C (+19.1 %) and to 824 kHz at 85 C (-17.5 %). The whole
-filter in the same runs agrees with the model within 1.5 % at codes 0, 64
-and 127. An application that needs the 4 % over temperature must trim again
+and supply the model, fitted to block runs at -20 C and at 85 C (one run of
+`make drift` on commit ea9d9d4), moves the cutoff at the trimmed code (18)
+from 1009 kHz at 27 C to 1212 kHz at -20 C (+20.2 %) and to 817 kHz at 85 C
+(-19.0 %). The whole filter in the same runs agrees with the model within
+1.5 % at codes 0, 64 and 127. An application that needs the 4 % over temperature must trim again
 at its temperature.
 
-Rectification in the pseudo-resistors
--------------------------------------
+The cutoff at the rated signal
+------------------------------
 
-At the rated 500 mVpp, a weak-inversion pseudo-resistor with a fixed gate
-conducts more on one half of the swing than on the other, so each gate's
-mean voltage drifts over several milliseconds and the cell's transconductance
-with it. In one cell (the schematic of klavo_gm with its bias, in the rectify
-bench of the same CI sign-off run) under a 500 mVpp tone at 100 kHz, g
-rises by 16 to 31 % over the corners once the pseudo-resistors settle, and the cutoff rises with
-it (own row rectified_f0_shift, limit 4 %, not met). THD over the first
-periods of a burst is not affected, since the shift builds over
-milliseconds. Designs that run a large continuous signal through the filter
-should expect the cutoff to rise by that much.
+A weak-inversion pseudo-resistor with a fixed gate conducts more on one half
+of a large swing than on the other, so with one device a gate's mean drifts
+over milliseconds under the rated 500 mVpp, and the cell's transconductance
+rose by 16 to 31 % over the corners. Each gate therefore has a complementary
+pair, whose current 2 (I0/2) sinh(v/UT) is odd. In one cell (the schematic
+of klavo_gm on the DAC, bias and CMFB, rectify bench of the results table's
+run) g now rises by 0.15 to 2.94 % over the corners under a 500 mVpp tone at
+100 kHz, against a limit of 4 % of the project's own row.
+
+For the whole filter on the extracted core, `make rectify-filter` runs two
+transients of 6 ms at the 1 MHz setting: two probes of 40 mVpp either side
+of the cutoff alone, and the same probes with the rated tone, and fits the
+cutoff to the probes. From one run on commit 437c45a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - small-signal cutoff (.ac)
+     - probes alone, after 6 ms
+     - with the rated tone, after 6 ms
+     - tone against probes alone
+   * - typ (code 18)
+     - 1010 kHz
+     - 1030 kHz
+     - 1047 kHz
+     - +1.56 %
+   * - slow_cold (code 15)
+     - 1022 kHz
+     - 1050 kHz
+     - 1068 kHz
+     - +1.70 %
+
+So under the rated tone the cutoff sits 3.6 % (typ) and 4.5 % (slow_cold)
+above the .ac figure. The tone's own share appears mostly within the first
+200 us, before the gates can move, so it is the cells' large-signal
+transconductance. The rise with the probes alone over the same 6 ms is not
+explained yet. THD over the first periods of a burst is not affected.
 
 Register timing
 ---------------
@@ -390,7 +424,7 @@ klavo_ctrl loads CODE_RESET (18) in reset and holds settle high through
 reset. settle stays high for exactly N_SETTLE clock cycles after the
 release of rst_n or after a load, and a load while settle is high restarts
 the count. settle comes straight from a flop, so it can't glitch low on the
-gates. In the CI run, klavo_ctrl's self-checking testbench
+gates. In the sign-off run of the results table, klavo_ctrl's self-checking testbench
 (200,000 cycles at N_SETTLE 512 and 20,000 each at 3 and 1, with random loads,
 loads during settle and resets at any point of a cycle) found no mismatch
 against its reference model, and the reset test in Icarus found no unknown
@@ -416,5 +450,6 @@ Layout
 .. image:: klavo_core_layout.png
 
 klavo_core (the four transconductors and the capacitor array) is drawn by
-layout/klavo_core.py. The DAC, bias and CMFB are not drawn yet, and are
-simulated as schematics.
+layout/klavo_core.py, with zero DRC errors and an LVS match in `signoff run
+signoff/klavo_core.toml` (area 0.197 mm2). The DAC, bias and CMFB are not
+drawn yet, and are simulated as schematics.

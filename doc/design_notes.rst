@@ -141,6 +141,13 @@ stays at least 0.19 V below vdd (fast_cold, code 0). At slow_cold and code
 127 the NMOS replica's drain reaches 1.04 V, 36 mV below vdd, so the NMOS
 halves run weak there too. Both only lower the gate corner at those codes
 (operating points of the whole filter on the schematic, settle held high).
+The fg bench now prints the lowest corner of any gate as well: at code 0 it
+is 115 Hz at slow_hot, 119 Hz at slow_cold and 147 Hz at typ, on NMOS gates,
+under the 150 Hz lower end of the noise window, while at the 1 MHz setting
+and code 127 it stays at 157 Hz or more. A lower corner only takes noise out
+of the band, but the pairs at code 0 are less balanced, so rectification is
+less well held there. A PMOS device of half the length would need 0.05 V
+less on the gate line, which is what code 0 lacks.
 
 Balancing the two halves took three steps, each run with the rectify bench
 (one cell, now on klavo_dac, klavo_bias and klavo_cmfb, 8 ms) at the five
@@ -237,6 +244,52 @@ point of slow_cold_1v32 with the switch open did not converge without the
 transient op, which the decks no longer allow, so a change of the sense
 resistors must be run at that crossing first.
 
+Operating points through the transient fallback
+-----------------------------------------------
+
+The ac, tran, thd and idd decks reached some operating points only through
+ngspice's 20 ms pseudo-transient, which made the ac bench take up to 5.8
+minutes a run and could leave a floating gate a few millivolts off its line.
+It happened in the runs with the ADC switch open and in one operating point
+each of thd and idd. With the switch open, the ADC model's hold nodes have
+no DC path, and at slow_cold Newton, gmin stepping and source stepping all
+failed there, even from the exact solution. The ADC model now has 1 TOhm
+across each hold capacitor, and every deck switches the transient op off
+(`optran 1 1 1 0 0 0`), so an operating point that does not converge stops
+the run instead of passing on a pseudo-transient's end state. The figures
+that had used the fallback moved by up to 1.8 % (the cutoff at code 0 at
+slow_cold with the switch open), which is what the fallback had left the
+gates off by.
+
+Measuring the cutoff under the rated tone
+-----------------------------------------
+
+The first rectify-filter deck started its transient with settle held high
+through the operating point and released at 5 us, as the thd deck does.
+Fitted to two probes, the cutoff then came out 3.9 % above the .ac figure in
+the very first window and drifted back over the next millisecond, and the
+same happened with the tone at 0.1 mV. The release kicks every gate by a few
+millivolts, and in near weak inversion a millivolt on a gate is about 3 % of
+an inverter's current. Both transients now start from the operating point
+with settle low, and a run of the probes alone is the reference that the
+tone is measured against.
+
+Planted circuit faults too weak on the new circuit
+--------------------------------------------------
+
+With the complementary pairs and the centred Q, neither circuit fault was
+caught any more. replica_fingers (the NMOS replica with 10 fingers in place
+of 200) raised the gate corner only to 2.7 kHz. It now changes one device of
+each pair, and the corner rose about threefold rather than the tenfold that
+the pair's current suggests, which we have not looked into. dac_bit6_weight (bit 6 with 32 units) left
+the cutoff at code 127 at 2005 kHz at slow_hot, because the smaller C_A and
+C_B raised the whole range by about 6 %. The faults now draw all four
+replicas with 10 fingers, which gives 5.57 kHz at fast_cold, and bit 6 with
+16 units, as if copied from bit 4, which gives 1837 kHz at slow_hot (fg and
+ac benches with each patch applied, outside CI). The PMOS replica alone with
+10 fingers (2.49 kHz) and the ipr mirror diode with one finger in place of
+twelve (3.58 kHz) were not enough either.
+
 Notes from drawing the core
 ---------------------------
 
@@ -280,6 +333,17 @@ which is still over the architecture's 3 %. The rest is mostly capacitance
 to vss from the buses, the input-plate risers and the trunks (about 210 fF)
 and the A+ to A- coupling in the three middle rows of the array (about
 60 fF). What that costs the rows is in the README, section "The drawn core".
+
+The new bias lines next to node A
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout with the pseudo-resistor pairs put about 2 fF from each A
+node onto each of vprnc and vprpc, mostly where the input-plate riser and
+the output riser cross the long pseudo-resistor gates. The input-plate riser
+moved from Metal4 to Metal5, which took about 4 fF off each A node, and the
+trunks of the gate-bias lines, which carry no current, were narrowed to
+0.5 um. The n-well of the PMOS devices on vbn moves about 2.4 fF of A's
+coupling from vss to vbn, both of them AC ground.
 
 Smaller faults on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -88,7 +88,7 @@ def highpass_corner(frequency, gate, node):
 
 def fg(folder):
     figures = {}
-    worst = []
+    worst, lowest = [], []
     for label in ("0", "127", "setting"):
         frequency, *nodes = spice.read_ac(folder / f"fg-{label}-nodes.txt", vectors=len(NODES), min_rows=20)
         corners = []
@@ -103,7 +103,10 @@ def fg(folder):
         value, _ = measure.worst(corners)
         figures[f"corner_{label}_khz"] = value / 1e3
         worst.append(value)
+        lowest.append(measure.worst(corners, largest=False)[0])
     figures["corner_khz"] = measure.worst(worst)[0] / 1e3
+    # the lower end of the window, which noise sets
+    figures["corner_lowest_khz"] = measure.worst(lowest, largest=False)[0] / 1e3
     return figures
 
 

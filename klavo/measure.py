@@ -122,12 +122,8 @@ def fit_lowpass(frequency, response, f0=None, low=0.2, high=3.0):
                       gain=float(solution.x[2]), rms_error=rms_error)
 
 
-def harmonics(time, value, fundamental, periods, count=HARMONICS.stop - 1):
-    """Phasors b_1 ... b_count over the last whole periods of a transient.
-
-    A term a sin(k w t + phi) gives b_k = a exp(j phi), with t as the
-    transient's own time.
-    """
+def _transient(time, value):
+    """Time and value of a transient as float arrays, checked."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or value.shape != time.shape or time.size < 4:
@@ -136,6 +132,16 @@ def harmonics(time, value, fundamental, periods, count=HARMONICS.stop - 1):
         raise MeasureError("the transient holds a value that is not finite")
     if np.any(np.diff(time) < 0):
         raise MeasureError("the time points run backwards")
+    return time, value
+
+
+def harmonics(time, value, fundamental, periods, count=HARMONICS.stop - 1):
+    """Phasors b_1 ... b_count over the last whole periods of a transient.
+
+    A term a sin(k w t + phi) gives b_k = a exp(j phi), with t as the
+    transient's own time.
+    """
+    time, value = _transient(time, value)
     if fundamental <= 0 or periods < 1 or int(periods) != periods:
         raise MeasureError("the fundamental must be positive and the periods a whole number")
     periods = int(periods)
@@ -174,14 +180,7 @@ def tone_phasors(time, value, frequencies, span, end):
     The window must hold whole periods of every tone. A term a sin(2 pi f t + phi)
     gives a exp(j phi), with t as the transient's own time.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or value.shape != time.shape or time.size < 4:
-        raise MeasureError("time and value must be 1-D arrays of the same length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("the transient holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("the time points run backwards")
+    time, value = _transient(time, value)
     frequencies = np.asarray(frequencies, dtype=float)
     if np.any(frequencies <= 0) or span <= 0:
         raise MeasureError("the tones and the window must be positive")

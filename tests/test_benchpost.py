@@ -319,3 +319,30 @@ def test_rectify_filter_truncated_run_fails(tmp_path):
     (tmp_path / "rectify_filter.txt").write_text("\n".join(lines[:50]) + "\n")
     with pytest.raises((spice.SpiceError, measure.MeasureError)):
         benchpost.rectify_filter(tmp_path)
+
+
+def fg_run(folder, corner_hz, high=None, low=None):
+    """fg files in which every gate has corner_hz, one gate high[2] at high[0..1] and one low likewise."""
+    frequency = np.logspace(1, 7, 241)
+    nodes = np.ones((len(benchpost.NODES), frequency.size), dtype=complex)
+    for label in ("0", "127", "setting"):
+        columns = [frequency] + [part for node in nodes for part in (node.real, node.imag)]
+        np.savetxt(folder / f"fg-{label}-nodes.txt", np.column_stack(columns))
+        for cell in benchpost.INPUTS:
+            for inverter in benchpost.INVERTER_INPUT:
+                corners = [corner_hz, corner_hz]
+                for case in (high, low):
+                    if case and (label, cell, inverter) == case[:3]:
+                        corners[0] = case[3]
+                gate_n, gate_p = (highpass(frequency, corner) for corner in corners)
+                np.savetxt(folder / f"fg-{label}-{cell}-{inverter}.txt",
+                           np.column_stack([frequency, gate_n.real, gate_n.imag, gate_p.real, gate_p.imag]))
+
+
+def test_fg_gives_the_highest_and_the_lowest_corner(tmp_path):
+    fg_run(tmp_path, 400.0, high=("127", "xgm2", "x4", 2500.0), low=("0", "xgm4", "x1", 120.0))
+    figures = benchpost.fg(tmp_path)
+    assert figures["corner_khz"] == pytest.approx(2.5, rel=0.02)
+    assert figures["corner_127_khz"] == pytest.approx(2.5, rel=0.02)
+    assert figures["corner_setting_khz"] == pytest.approx(0.4, rel=0.02)
+    assert figures["corner_lowest_khz"] == pytest.approx(0.12, rel=0.02)

@@ -30,74 +30,103 @@ sense resistors steers the vbp diode.
 ## Results
 
 Every figure below comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit ab2ae57 (verdict SIGNOFF OPEN;
-26.1 minutes and 143 CPU minutes for the whole CI run on 8 cores). The
-earlier CI runs on 87348d5 and 80d727b gave the same figures. Later commits
-change only documents. Each bench simulates the
+signoff/klavo.toml` in the CI run on commit ea9d9d4 (verdict SIGNOFF PASS:
+all 22 spec rows met and the three faults caught; 16.4 minutes and 102 CPU
+minutes for the whole CI run on 8 cores). A run by hand on 85034af, which
+has the same cells and benches, gave the same figures. Each bench simulates the
 capacitance-only extraction of the drawn core (klavo_core) with the DAC,
 bias and CMFB as schematics, which is why signoff's own table says "on the
-schematic". The model's row compares the behavioural model with the whole
-filter on that extraction. "Worst" is the worst corner, with the mismatch
-samples where the row has them.
+schematic". Two exceptions: the trim search includes the core's schematic
+itself, and the rectify bench simulates one klavo_gm from its schematic, so
+their figures are from the schematic alone. The model's row compares the behavioural model
+with the whole filter on the extraction. "Worst" is the worst corner, with
+the mismatch samples where the row has them.
 
-| row | limit | typ | worst (where) | status |
-|---|---|---|---|---|
-| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 24.1 dB | 23.0 dB (fast_hot) | met |
-| start-up: supply ramp until every node stays within 100 mV of vdd/2 | at most 1 ms | 0 ms | 0 ms (every corner, 3 samples) | met |
-| cutoff at code 0, switch open and closed | at most 400 kHz | 170 to 174 kHz | 223 kHz (fast_cold, open) | met |
-| cutoff at code 127, switch open and closed | at least 2 MHz | 2.82 to 2.89 MHz | 2.15 MHz (slow_hot, closed) | met |
-| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.728 to 0.737 | 0.682 to 0.786 (slow_cold, open) | met |
-| cutoff error after trim | within 4 % | 0.69 % | +1.33 % (fast_cold) | met |
-| cutoff spread before trim (printed) | none | 0.69 % | -23.6 to +29.8 % | printed |
-| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.7 dB | -56.5 dB (slow_cold) | met |
-| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 145 uVrms | 180 uVrms (fast_hot) | met |
-| supply current at the 1 MHz setting | at most 200 uA (typ) | 145 uA | | met |
-| floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.51 kHz | 1.54 kHz (fast_hot) | met |
-| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 27 mV | 43.7 mV (slow_hot, sample 1) | met |
-| CMFB phase margin, codes 0 and 127 | at least 45 deg | 118 deg | 113 deg (fast_hot) | met |
-| floating-gate corner of the drawn core alone (signoff/klavo_core.toml) | at most 5 kHz | | | open: see the pending list, the row above stands in |
-| model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.28 % | 1.63 % (slow_hot) | met |
-| logic: mismatches against the reference model, klavo_ctrl's testbench | 0 | 0 | | met |
-| logic: unknown output bits after reset, Icarus | 0 | 0 | | met |
-| flow: violations after detailed routing | 0 | 0 | | met |
-| flow: setup slack at 10 MHz, 5 % derate, slow and fast | at least 0 ns | | 78.74 ns (slow) | met |
-| flow: hold slack, 5 % derate, slow and fast | at least 0 ns | | 0.107 ns (fast) | met |
-| stretch: model's trim over 200 mismatch draws at 400 kHz, 1 MHz and 2 MHz, draws that miss 4 % (printed) | none | 197 | 0 to 200 | printed: all misses are at 400 kHz |
-| stretch: THD at typ | at most -40 dB | -63.7 dB | | met |
-| stretch: range at typ | 250 kHz to 3 MHz | 170 kHz to 2.82 MHz | | low end met, high end missed |
-| own: cutoff shift under 500 mVpp (one cell, after the pseudo-resistors settle) | at most 4 % | 23 % | 30.6 % (slow_cold) | pending |
-| own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.4 mV (fast_hot, sample 3) | met |
-| own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2 us (slow_hot) | met |
+| row | limit | typ | worst (where) | simulated on | status |
+|---|---|---|---|---|---|
+| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 23.2 dB | 21.6 dB (fast_hot) | extracted core | met |
+| start-up: supply ramp until every node stays within 100 mV of vdd/2 | at most 1 ms | 0 ms | 0 ms (every corner, 3 samples) | extracted core | met |
+| cutoff at code 0, switch open and closed | at most 400 kHz | 176 to 181 kHz | 228 kHz (fast_cold, open) | extracted core | met |
+| cutoff at code 127, switch open and closed | at least 2 MHz | 2.93 to 3.01 MHz | 2.27 MHz (slow_hot, closed) | extracted core | met |
+| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.697 to 0.708 | 0.649 (fast_hot, closed) to 0.760 (slow_cold, open) | extracted core | met |
+| cutoff error after trim | within 4 % | +1.45 % | -2.56 % (fast_cold) | schematic | met |
+| cutoff spread before trim (printed) | none | +5.2 % | -19.5 to +31.8 % | schematic | printed |
+| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.3 dB | -56.3 dB (slow_cold) | extracted core | met |
+| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 144 uVrms | 170 uVrms (fast_hot) | extracted core | met |
+| supply current at the 1 MHz setting | at most 200 uA (typ) | 138 uA | | extracted core | met |
+| floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted core | met |
+| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 19 mV | 51.8 mV (fast_hot, sample 7) | extracted core | met |
+| CMFB phase margin, codes 0 and 127 | at least 45 deg | 128 deg | 114 deg (fast_hot) | extracted core | met |
+| floating-gate corner of the drawn core alone (signoff/klavo_core.toml) | at most 5 kHz | | | | open: see the pending list, the row above stands in |
+| model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.31 % | 1.69 % (slow_hot) | model and extracted core | met |
+| logic: mismatches against the reference model, klavo_ctrl's testbench | 0 | 0 | | RTL in Icarus | met |
+| logic: unknown output bits after reset, Icarus | 0 | 0 | | RTL in Icarus | met |
+| flow: violations after detailed routing | 0 | 0 | | OpenROAD flow | met |
+| flow: setup slack at 10 MHz, 5 % derate, slow and fast | at least 0 ns | | 78.74 ns (slow) | OpenROAD flow | met |
+| flow: hold slack, 5 % derate, slow and fast | at least 0 ns | | 0.107 ns (fast) | OpenROAD flow | met |
+| stretch: model's trim over 200 mismatch draws at 400 kHz, 1 MHz and 2 MHz, draws that miss 4 % (printed) | none | 0 | 0 to 200 | model | printed: all misses are at 400 kHz |
+| stretch: THD at typ | at most -40 dB | -63.3 dB | | extracted core | met |
+| stretch: range at typ | 250 kHz to 3 MHz | 176 kHz to 2.93 MHz | | extracted core | low end met, high end missed |
+| own: cutoff shift under 500 mVpp (one cell, after the pseudo-resistors settle) | at most 4 % | 1.40 % | 2.94 % (fast_cold) | schematic | met |
+| own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.6 mV (fast_hot, sample 1) | extracted core | met |
+| own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2 us (slow_hot) | extracted core | met |
+
+In the same run the noise bench splits its total by block: at typ the
+transconductors give 136 uVrms and the pseudo-resistor pairs 47 uVrms, at
+fast_hot 157 and 63 uVrms (51 and 90 uVrms from the single pseudo-resistors
+before). The own rows come from the project's design review.
 
 In the same run the ac bench prints the pass-band gain at the ends of the
-tuning range, -1.3 dB at the 400 kHz setting and +0.3 dB at the 2 MHz setting
-at typ, and the noise bench splits its total by block: the transconductors
-give 134 uVrms and the pseudo-resistors 51 uVrms at typ, 155 and 90 uVrms at
-fast_hot. The own rows come from the project's design review.
+tuning range, -1.3 dB at the 400 kHz setting and +0.3 dB at the 2 MHz
+setting at typ. The model's noise at the 1 MHz setting is 144 uVrms at typ
+and 170 uVrms at fast_hot, as the noise bench gives. Its trim over 200
+mismatch draws holds 4 % at 1 MHz (worst 2.45 %, fast_cold) and at 2 MHz
+(worst 0.67 %) at every corner. At 400 kHz it misses in 0 (typ), 3
+(slow_cold), 65 (slow_hot), 200 (fast_cold) and 1 (fast_hot) of 200 draws,
+because the code step there is 13 to 16 % of the cutoff (design notes, "The
+trim can't hold 4 % at 400 kHz").
 
-The four planted faults are caught in the same CI run. replica_fingers (the
-NMOS pseudo-resistor replica with 10 fingers in place of 200) fails
-fg_corner (8.56 kHz at fast_cold). dac_bit6_weight (bit 6 of the DAC drawn
-with 32 units, which moves the model's cutoff at code 127 as it moves the
-transistors') fails f0_code127 (1895 kHz at slow_hot). settle_short (the
-settle count loaded with N_SETTLE - 1) fails logic_failures (14321
-mismatches). gm4_inputs_crossed (B+ and B- swapped at Gm4's input in the
-layout script) fails LVS in `signoff run signoff/klavo_core.toml`.
+The four planted faults are each a patch that sign-off applies to a copy.
+replica_fingers draws all four pseudo-resistor replicas with 10 fingers in
+place of 200 and must fail fg_corner. dac_bit6_weight draws bit 6 of the
+DAC with 16 units, as if copied from bit 4, and must fail f0_code127; the
+model moves with it, because its DAC law is measured bit by bit.
+settle_short loads the settle count with N_SETTLE - 1 and must fail
+logic_failures, and gm4_inputs_crossed swaps B+ and B- at Gm4's input in
+the layout script and must fail LVS in `signoff run
+signoff/klavo_core.toml`. The CI run on ea9d9d4 named under "Bench run
+times" caught all four.
 
-The model (klavo/model.py) is the biquad's equations with parameters fitted
-to block runs at the same corner, which its bench makes itself: one klavo_gm
-with its DAC, bias and CMFB at nine codes, klavo_cap and the ADC's input,
-the wiring read from the extracted core, and eight seeds of mismatch (the
-corner's own models with the kit's mismatch sections, seeds 1 to 8). In the
-same bench run the whole filter's cutoff at codes 0, 64 and 127 is simulated
-on the extracted core and compared. In the model bench of the sign-off run
-above, the model gives 144 uVrms of noise at the 1 MHz setting at typ and
-181 uVrms at fast_hot, within 1 % of the noise bench, and its trim over 200
-mismatch draws holds 4 % at 1 MHz (worst 2.47 %) and at 2 MHz (worst
-0.66 %), but misses 400 kHz in nearly every draw at four corners, because
-the code step there is 13 to 16 % of the cutoff (design notes, "The trim
-can't hold 4 % at 400 kHz"). The datasheet, doc/datasheet.rst, gives the
-figures for an integrator.
+### The cutoff at the rated signal
+
+Each floating gate now finds its DC through a complementary pair, an NMOS
+and a PMOS pseudo-resistor at half of the old current each, so its DC path
+conducts 2 (I0/2) sinh(v/UT) and a large swing no longer pumps its mean
+(design notes, "Rectification in the pseudo-resistors", with the figures of
+each attempt). One cell's transconductance under 500 mVpp at 100 kHz rises
+by at most 2.94 % over the corners, against 16 to 31 % before.
+
+`make rectify-filter` runs the whole filter on the extracted core at typ and
+slow_cold at its 1 MHz setting. After the small-signal response, two
+transients of 6 ms start from the operating point: one with two probes of
+40 mVpp either side of the cutoff, and one with the rated 500 mVpp tone at
+100 kHz added. The cutoff is fitted to the probes over 200 us windows. From
+one run of the target on commit 437c45a (the same cells and benches as the
+results table):
+
+| corner | code | small-signal cutoff (.ac) | probes alone, after 6 ms | under the rated tone, after 6 ms | tone against probes alone |
+|---|---|---|---|---|---|
+| typ | 18 | 1010 kHz | 1030 kHz | 1047 kHz | +1.56 % |
+| slow_cold | 15 | 1022 kHz | 1050 kHz | 1068 kHz | +1.70 % |
+
+Under the rated tone the cutoff sits 3.6 % (typ) and 4.5 % (slow_cold) above
+the small-signal figure. Of that, the tone itself gives 1.6 to 1.7 %, of
+which 1.0 to 1.9 % appears within the first 200 us, before the gates can
+move, so it is the cells' large-signal transconductance rather than
+rectification. The probes alone move the cutoff by 2.0 and 2.7 % from the
+.ac figure over the same 6 ms, which we have not explained yet; the run
+starts from ngspice's operating point with settle low, so a start kick from
+settle is ruled out.
 
 ## The drawn core
 
@@ -107,42 +136,53 @@ placed four times, with the two halves of each cell mirrored about its axis
 and dummy transistors at the row ends; klavo_cap as one array of 12 by 17
 equal units, the outer ring of which is dummies tied to vss; and a channel of
 trunks between them that carries A and B as adjacent pairs. Every floating
-gate sits on the top plates of both of its capacitors. In the CI run,
-`signoff run signoff/klavo_core.toml` found zero DRC errors and an LVS match
-(area 0.197 mm2), and our own check (`python3 -m klavo.rules`, run by `make
-core`) gave a largest LU.b tie distance of 3.8 um (limit 20 um) and a
-smallest wide-metal space 0.2 um above what its width and run need.
+gate sits on the top plates of both of its capacitors. Each slice of
+klavo_gm carries both devices of each gate's pseudo-resistor pair: the PMOS
+devices of the NMOS gates share one n-well on vbn, and the NMOS devices of
+the PMOS gates sit on the substrate. The array holds C_A as 10 units a side
+in the two rows beside its middle row, which is dummies, and C_B as 56 units
+a side. `signoff run signoff/klavo_core.toml` on commit ec8c596 (and in the
+fresh-clone CI run named under "Bench run times") found zero DRC errors and
+an LVS match (area 0.197 mm2), and our own check (`python3 -m klavo.rules`,
+run by `make core`) gave a largest LU.b tie distance of 3.8 um (limit 20 um)
+and a smallest wide-metal space 0.2 um above what its width and run need.
 
 ![klavo_core layout](doc/klavo_core_layout.png)
 
 The extraction's wiring capacitance, from `python3 layout/klavo_core.py
---report` on the extraction of this revision, against the architecture's
+--report` on the extraction of commit ec8c596, against the architecture's
 budget:
 
 | net | extracted | budget | status |
 |---|---|---|---|
-| floating gates | 14.2 to 17.5 fF | 30 fF | within |
-| A+ and A- | 430 fF, 4.8 % of 8.96 pF | 3 % | over |
-| B+ and B- | 421 fF, 2.5 % of 17.0 pF | 3 % | within |
+| floating gates | 14.8 to 17.6 fF | 30 fF | within |
+| A+ and A- | 400 and 406 fF, 5.1 % of 7.96 pF | 3 % | over |
+| B+ and B- | 408 and 410 fF, 2.6 % of 16.0 pF | 3 % | within |
 
-Node A takes more than its share, mostly as capacitance to vss from the gm
-buses, risers and trunks and as A+ to A- coupling in the middle rows of the
-array (design notes, "Signal buses too close together"). What the extraction
-took from the three rows that carry the budget, comparing the extracted run
-above with the schematic (`make typ` on the schematic at typ, and the
-previous sign-off run on the schematic for the worst corners):
+Node A takes more than its share. Its wiring fell from 430 fF, but C_A fell
+by more when Q was centred, so its share rose from 4.8 to 5.1 %. Most of it
+is capacitance to vss from the gm buses, risers and trunks (design notes,
+"Signal buses too close together"), and the routing of the core is to be
+mended once the DAC, bias and CMFB are drawn beside it. What the extraction
+took from the rows that carry the budget, comparing the sign-off run of the
+results table with the same benches on the schematic (`signoff sim
+--schematic` at the five corners, on the same cells):
 
 | row | schematic | extracted | change |
 |---|---|---|---|
-| f0 at code 127, typ, switch closed | 2.93 MHz | 2.82 MHz | -3.9 % |
-| f0 at code 127, slow_hot, switch closed | 2.23 MHz | 2.15 MHz | -3.7 % |
-| Q at the 1 MHz setting, typ, switch closed | 0.715 | 0.728 | +0.013 |
-| Q at the 1 MHz setting, slow_cold, switch open | 0.774 | 0.786 | +0.012 |
-| noise, typ | 144 uVrms | 145 uVrms | +0.4 % |
-| noise, fast_hot | 181 uVrms | 180 uVrms | -0.5 % |
+| f0 at code 127, typ, switch closed | 3.05 MHz | 2.93 MHz | -4.0 % |
+| f0 at code 127, slow_hot, switch closed | 2.35 MHz | 2.27 MHz | -3.6 % |
+| Q at the 1 MHz setting, typ, switch closed | 0.683 | 0.697 | +0.014 |
+| Q at the 1 MHz setting, slow_cold, switch open | 0.743 | 0.760 | +0.017 |
+| noise, typ | 144 uVrms | 144 uVrms | +0.5 % |
+| noise, fast_hot | 168 uVrms | 170 uVrms | +1.0 % |
 
-Every row still holds on the extraction, with Q at slow_cold the closest to
-its limit (0.786 against 0.8).
+Every row still holds on the extraction. Q keeps at least 5 % from both
+ends of its window at every corner there (0.649 to 0.760), with slow_cold
+and the switch open the closest. The schematic figures of Q came from runs
+that still used ngspice's transient fallback for the operating point, which
+moved Q at slow_cold with the switch open by +0.003 (see "Operating
+points").
 
 The rows still open, with their reasons, are in `signoff/pending`, which CI
 prints after every run.
@@ -159,19 +199,24 @@ corners show the passives alone, while the first two already hold the
 extremes of supply and temperature.
 
 The figures below are from the schematic, from one run of `make crossings`
-outside CI (the benches dc, fg, cmfb, noise and trim at these four corners).
-The dc bench ran with its row's 8 mismatch samples, and the table gives the
-worst of them. Every block works at every crossing and meets its row.
+outside CI on commit ec8c596, whose decks still allowed ngspice's transient
+fallback for the operating point (the benches dc, fg, cmfb, noise, trim and
+ac at these four corners). The dc bench ran with its row's 8 mismatch
+samples, and the table gives the worst of them. Every block works at every
+crossing and meets its row. Q keeps 5 % from both ends of 0.6 to 0.8 at
+three crossings, but at fast_hot_1v08 with the switch closed it sits 3.8 %
+above 0.6, which signoff/pending lists (design notes, "Q centred").
 
-| corner | process | vdd | temp | passives | node DC | fg corner | CMFB phase margin | noise | trim code | error after trim | spread before trim |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_1v32 | ss | 1.32 V | -20 C | wcs | 31.4 mV | 0.25 kHz | 126 deg | 124 uVrms | 14 | +1.29 % | +17.2 % |
-| fast_hot_1v08 | ff | 1.08 V | 85 C | bcs | 24.1 mV | 1.54 kHz | 113 deg | 181 uVrms | 23 | -0.95 % | -15.5 % |
-| fast_wcs | ff | 1.2 V | 27 C | wcs | 24.1 mV | 0.96 kHz | 114 deg | 142 uVrms | 20 | +0.23 % | -5.9 % |
-| slow_bcs | ss | 1.2 V | 27 C | bcs | 31.7 mV | 0.31 kHz | 122 deg | 150 uVrms | 16 | -0.98 % | +6.8 % |
+| corner | process | vdd | temp | passives | node DC | fg corner | CMFB phase margin | Q, switch open and closed | noise | trim code | error after trim | spread before trim |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_1v32 | ss | 1.32 V | -20 C | wcs | 32.3 mV | 0.28 kHz | 136 deg | 0.745 to 0.756 | 128 uVrms | 12 | -1.33 % | +25.5 % |
+| fast_hot_1v08 | ff | 1.08 V | 85 C | bcs | 41.4 mV | 0.82 kHz | 112 deg | 0.623 to 0.633 | 171 uVrms | 24 | +0.64 % | -15.8 % |
+| fast_wcs | ff | 1.2 V | 27 C | wcs | 37.8 mV | 0.55 kHz | 123 deg | 0.707 to 0.719 | 139 uVrms | 20 | +0.63 % | -5.5 % |
+| slow_bcs | ss | 1.2 V | 27 C | bcs | 28.6 mV | 0.30 kHz | 130 deg | 0.647 to 0.656 | 152 uVrms | 15 | +0.39 % | +13.2 % |
 
 Mismatch at slow_cold was run once on the schematic, outside CI, with `make
-mc CORNER=slow_cold`: 100 samples (seeds 1 to 100) of the dc bench and of the
+mc CORNER=slow_cold` on the previous revision (single pseudo-resistors, C_A
+of 14 and C_B of 60 units), and has not been rerun since: 100 samples (seeds 1 to 100) of the dc bench and of the
 trim search. `design/klavo_mc.toml` adds the two sampled trim rows, because the
 specification's trim rows have no samples and `signoff sim --samples` resizes
 only rows that have them.
@@ -209,25 +254,27 @@ signoff/klavo.toml BENCH --corner typ`, four at a time (`TYP_JOBS=1` runs
 them one after another). Each run has its own folder build/typ/BENCH, and
 its printout goes to build/typ/BENCH.log. The table that follows is the
 filter as simulated by signoff sim at typ. Signoff decides whether a cell is
-simulated from its schematic or its extraction, and the title line names the
-netlist. The figures come from spec/values.csv in each folder, except the
+simulated from its schematic or its extraction, and the title line says
+which, from signoff sim's own closing line in each log (today klavo_core
+from its extraction, and the DAC, bias and CMFB from their schematics). The figures come from spec/values.csv in each folder, except the
 cutoff at code 64 and the 1 MHz setting, which no row judges and which are
 read from the log of the ac run with the switch closed. A missing file, a
 missing figure or a line that can't be read stops `make typ` with an error.
 
 THD is taken over two periods, from 4 to 24 us into the tone, before the
-pseudo-resistors rectify (the own row rectified_f0_shift covers that). The
+gates could move under the tone (the own row rectified_f0_shift and `make
+rectify-filter` cover that). The
 tone starts at 6 us, after settle has released the gates at 5 us. A tone that
 runs through the release leaves each gate holding an offset, about 70 mV
 differential at slow_cold, which decays only over milliseconds. With this
-deck, `signoff sim signoff/klavo.toml thd --corner slow_cold` gives -56.2 dB
-on the schematic.
+deck, the sign-off run of the results table gives -56.3 dB at slow_cold.
 
 | target | runs |
 |---|---|
 | `make trim TARGET=1e6 CORNER=typ` | the trim search through `signoff sim signoff/klavo.toml trim`, printing the code, the error after trim and the spread before it |
 | `make mc CORNER=slow_cold` | node DC and the trim search over 100 mismatch samples (`SAMPLES`) on the schematic, from design/klavo_mc.toml |
-| `make crossings` | the benches dc, fg, cmfb, noise and trim at the crossings of design/klavo_crossings.toml, on the schematic |
+| `make crossings` | the benches dc, fg, cmfb, noise, trim and ac at the crossings of design/klavo_crossings.toml, on the schematic |
+| `make rectify-filter` | the whole filter on the extracted core at typ and slow_cold under 500 mVpp at 100 kHz, from design/klavo_rectify.toml: its cutoff after 6 ms against a run of the probes alone and against .ac (42 minutes for both corners side by side on a busy machine) |
 | `make core` | draws build/layout/klavo_core.gds, extracts it, prints its wiring capacitance against the budget, and runs our own LU.b and wide-metal check, which fails the target where a rule is broken |
 | `make core-png` | the same, then doc/klavo_core_layout.png |
 | `make corners` | every bench at every corner, as `signoff run signoff/klavo.toml` |
@@ -276,36 +323,78 @@ own, so two of them must not run in the same folder at once.
 | klavo/ | the behavioural model and its bench, measurements, trim search, the logic bench's runner, gm/ID tables, tables of signoff sim runs, post-processing and the datasheet's plots |
 | klavo/model_params/ | the model's parameters at each corner, written by `make model-params` (do not edit) |
 | signoff/ | the locked limits, the configurations of the whole filter (models) and of the drawn core (analog), and the pending list |
-| design/ | configurations for runs outside CI: the crossings and the mismatch run |
+| design/ | configurations for runs outside CI: the crossings, the mismatch run, the drift over temperature and the whole filter under the rated tone |
 | doc/ | the datasheet, the design review table and the design notes |
 | tests/ | pytest tests; their inputs are in tests/cases/, and the planted faults' patches in tests/faults/ |
 
+## Operating points
+
+Every deck now finds its operating point without ngspice's transient
+fallback. Each sets `optran 1 1 1 0 0 0`, which keeps Newton, gmin stepping
+and source stepping and switches the pseudo-transient off, so an operating
+point that does not converge stops the run, and each log says "operating
+points: no transient op". Before, the decks allowed a 20 ms pseudo-transient
+in 2 us steps as the last resort, which was slow and could hand on a state
+with a floating gate a few millivolts off its line. It was reached in the
+runs with the ADC switch open, because the ADC model's hold nodes then had no
+DC path at all. The ADC model (benches/adc_load.spice, a bench part) now has
+1 TOhm across each hold capacitor, and 0.1 TOhm gave the same figures. The
+operating points of the IP itself still come from gmin stepping, which ends
+in a full Newton solve at the real settings. Node sets on the bias lines
+made Newton converge alone at typ and fast_hot but not at slow_cold, so they
+were left out.
+
+The ac figures that had used the fallback moved a little: at slow_cold with
+the switch open the cutoff at code 0 went from 177.0 to 180.2 kHz and Q from
+0.787 to 0.789, and at typ Q went from 0.737 to 0.738 (runs of the ac bench
+on the previous cells before and after the change). Every other figure of
+the ac, tran, thd, idd, dc, fg, noise, cmfb and rectify benches at typ, and
+of ac and thd at slow_cold, agreed within 0.1 %. The minutes a run, from
+`signoff sim` of one bench at one corner on the previous cells, before and
+after:
+
+| bench | corner | before | after |
+|---|---|---|---|
+| ac | typ | 1.8 | 0.5 |
+| ac | slow_cold | 4.4 | 0.7 |
+| tran | typ | 2.7 | 2.5 |
+| thd | typ | 3.9 | 2.9 |
+| thd | slow_cold | 3.2 | 2.8 |
+| idd | typ | 1.7 | 1.1 |
+
 ## Bench run times
 
-The CI run on commit ab2ae57 took 26.1 minutes on 8 cores and 143 CPU
-minutes (`/usr/bin/time` around `bash .ci/run` in a fresh clone), pytest and
-both configurations included, and the runs on 87348d5 and 80d727b took 23.5
-and 24.9 minutes with 128 and 131 CPU minutes. The CPU minutes vary from
-run to run with the same benches, and they now sit close to the 150 allowed.
-In the run on 87348d5, signoff's spec check of signoff/klavo.toml took 14.2
-minutes and its faults 8.5 minutes, most of it the ac bench rerun at every
-corner under dac_bit6_weight. The minutes below
-are one run of each bench in that sign-off run, with 8 runs side by side,
-taken from the times of the files in each run folder. The flow uses two
-cores, and every other run one.
+The CI run on commit ea9d9d4 (`bash .ci/run` in a fresh clone with an empty
+HOME, under `/usr/bin/time`) took 16.4 minutes on 8 cores and 102 CPU
+minutes, pytest and both configurations included. It ended SIGNOFF PASS on
+signoff/klavo.toml (22 spec rows and the three faults caught) and SIGNOFF
+OPEN on signoff/klavo_core.toml (zero DRC errors, an LVS match, the layout
+fault caught, and fg_corner_core open as the pending list says). The CI run
+on ab2ae57, before the operating points were mended, took 26.1 minutes and
+143 CPU minutes. In the new run signoff's spec check of signoff/klavo.toml
+took 12.5 minutes and its faults 3.0 minutes. The minutes below are one run
+of each bench in the two sign-off runs, with 8 runs side by side, taken from
+the times of the files in each run folder. The flow uses two cores, and
+every other run one.
 
-| bench | minutes a run | runs in sign-off | minutes in all |
-|---|---|---|---|
-| startup | 1.7 to 2.0 | 15 (5 corners, 3 samples) | 27.4 |
-| thd | 3.4 to 4.6 | 5 | 20.2 |
-| ac | 0.6 to 5.8 | 11 | 17.4 |
-| tran | 2.8 to 4.0 | 5 | 16.9 |
-| model | 1.4 to 2.6 | 5 | 8.4 |
-| rectify | 1.0 to 1.1 | 5 | 5.2 |
-| dc | 0.1 to 0.2 | 40 (5 corners, 8 samples) | 4.9 |
-| idd | 2.2 | 1 | 2.2 |
-| fg, noise | 0.2 to 0.3 | 5 each | 1.3 each |
-| flow | 1.1 | 1 | 1.1 |
-| trim | 0.2 to 0.3 | 5 | 1.1 |
-| cmfb | 0.1 | 5 | 0.5 |
-| logic | 0.05 | 1 | 0.05 |
+| bench | minutes a run, ab2ae57 | minutes a run, ea9d9d4 | runs in sign-off | minutes in all, ab2ae57 | minutes in all, ea9d9d4 |
+|---|---|---|---|---|---|
+| startup | 1.7 to 2.0 | 1.6 to 1.9 | 15 (5 corners, 3 samples) | 27.4 | 26.7 |
+| thd | 3.4 to 4.6 | 3.3 to 3.8 | 5 | 20.2 | 18.2 |
+| ac | 0.6 to 5.8 | 0.5 to 0.8 | 11 | 17.4 | 7.9 |
+| tran | 2.8 to 4.0 | 2.8 to 3.3 | 5 | 16.9 | 15.6 |
+| model | 1.4 to 2.6 | 1.2 to 1.7 | 5 | 8.4 | 7.7 |
+| rectify | 1.0 to 1.1 | 1.4 to 1.5 | 5 | 5.2 | 7.2 |
+| dc | 0.1 to 0.2 | 0.1 to 0.2 | 40 (5 corners, 8 samples) | 4.9 | 4.7 |
+| idd | 2.2 | 1.5 | 1 | 2.2 | 1.5 |
+| fg | 0.2 to 0.3 | 0.2 to 0.3 | 5 | 1.3 | 1.5 |
+| noise | 0.2 to 0.3 | 0.3 | 5 | 1.3 | 1.4 |
+| flow | 1.1 | 0.9 | 1 | 1.1 | 0.9 |
+| trim | 0.2 to 0.3 | 0.1 to 0.2 | 5 | 1.1 | 0.8 |
+| cmfb | 0.1 | 0.1 | 5 | 0.5 | 0.6 |
+| logic | 0.05 | 0.05 | 1 | 0.05 | 0.1 |
+
+The rectify bench now simulates its cell on the DAC, bias and CMFB rather
+than on ideal currents, which costs 0.4 minutes a run. The whole CI run sits
+2 CPU minutes above the 100 aimed at, and startup, thd and tran are most of
+what is left.

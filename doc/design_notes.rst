@@ -146,8 +146,9 @@ is 115 Hz at slow_hot, 119 Hz at slow_cold and 147 Hz at typ, on NMOS gates,
 under the 150 Hz lower end of the noise window, while at the 1 MHz setting
 and code 127 it stays at 157 Hz or more. A lower corner only takes noise out
 of the band, but the pairs at code 0 are less balanced, so rectification is
-less well held there. A PMOS device of half the length would need 0.05 V
-less on the gate line, which is what code 0 lacks.
+less well held there. Lifting vprnc by the 60 mV that its sink needs at
+code 0 would take a PMOS device about seven times stronger, which would put
+its replica in triode at fast_hot, as happened to the NMOS one.
 
 Balancing the two halves took three steps, each run with the rectify bench
 (one cell, now on klavo_dac, klavo_bias and klavo_cmfb, 8 ms) at the five

@@ -74,7 +74,11 @@ the mismatch samples where the row has them.
 In the same run the noise bench splits its total by block: at typ the
 transconductors give 136 uVrms and the pseudo-resistor pairs 47 uVrms, at
 fast_hot 157 and 63 uVrms (51 and 90 uVrms from the single pseudo-resistors
-before). The own rows come from the project's design review.
+before). The fg bench also prints the lowest corner of any gate, which
+bounds the noise window from below: at code 0 it is 115 Hz at slow_hot and
+147 Hz at typ, under the 150 Hz aimed at, and at the 1 MHz setting and code
+127 it is 157 Hz or more (a run of the fg bench at the five corners on
+ea9d9d4 with that figure added; listed in signoff/pending). The own rows come from the project's design review.
 
 In the same run the ac bench prints the pass-band gain at the ends of the
 tuning range, -1.3 dB at the 400 kHz setting and +0.3 dB at the 2 MHz

@@ -412,9 +412,10 @@ cutoff to the probes. From one run on commit 437c45a:
      - +1.70 %
 
 So under the rated tone the cutoff sits 3.6 % (typ) and 4.5 % (slow_cold)
-above the .ac figure. The tone's own share appears mostly within the first
-200 us, before the gates can move, so it is the cells' large-signal
-transconductance. The rise with the probes alone over the same 6 ms is not
+above the .ac figure. Against the probes alone, the tone raises the cutoff
+by 1.0 % (typ) and 1.9 % (slow_cold) within its first 200 us, before the
+gates can move, and by 1.6 and 1.7 % after 6 ms, so most of it is the cells'
+large-signal transconductance. The rise with the probes alone over the same 6 ms is not
 explained yet. THD over the first periods of a burst is not affected.
 
 Register timing

@@ -57,7 +57,7 @@ the mismatch samples where the row has them.
 | floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted core | met |
 | node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 19 mV | 51.8 mV (fast_hot, sample 7) | extracted core | met |
 | CMFB phase margin, codes 0 and 127 | at least 45 deg | 128 deg | 114 deg (fast_hot) | extracted core | met |
-| floating-gate corner of the drawn core alone (signoff/klavo_core.toml) | at most 5 kHz | | | | open: see the pending list, the row above stands in |
+| floating-gate corner of the drawn core alone (signoff/klavo_core.toml) | at most 5 kHz | | | | open until the DAC, bias and CMFB are drawn (pending list); the row above is the same bench on the extracted core |
 | model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.31 % | 1.69 % (slow_hot) | model and extracted core | met |
 | logic: mismatches against the reference model, klavo_ctrl's testbench | 0 | 0 | | RTL in Icarus | met |
 | logic: unknown output bits after reset, Icarus | 0 | 0 | | RTL in Icarus | met |
@@ -78,9 +78,10 @@ before). The fg bench also prints the lowest corner of any gate, which
 bounds the noise window from below: at code 0 it is 115 Hz at slow_hot and
 147 Hz at typ, under the 150 Hz aimed at, and at the 1 MHz setting and code
 127 it is 157 Hz or more (a run of the fg bench at the five corners on
-ea9d9d4 with that figure added; listed in signoff/pending). The own rows come from the project's design review.
+ea9d9d4 with that figure added; listed in signoff/pending). The own rows come
+from the project's design review.
 
-In the same run the ac bench prints the pass-band gain at the ends of the
+The ac bench of the same run prints the pass-band gain at the ends of the
 tuning range, -1.3 dB at the 400 kHz setting and +0.3 dB at the 2 MHz
 setting at typ. The model's noise at the 1 MHz setting is 144 uVrms at typ
 and 170 uVrms at fast_hot, as the noise bench gives. Its trim over 200
@@ -124,10 +125,10 @@ results table):
 | slow_cold | 15 | 1022 kHz | 1050 kHz | 1068 kHz | +1.70 % |
 
 Under the rated tone the cutoff sits 3.6 % (typ) and 4.5 % (slow_cold) above
-the small-signal figure. Of that, the tone itself gives 1.6 to 1.7 %, of
-which 1.0 to 1.9 % appears within the first 200 us, before the gates can
-move, so it is the cells' large-signal transconductance rather than
-rectification. The probes alone move the cutoff by 2.0 and 2.7 % from the
+the small-signal figure. Against the probes alone, the tone raises the
+cutoff by 1.0 % (typ) and 1.9 % (slow_cold) within its first 200 us, before
+the gates can move, and by 1.6 and 1.7 % after 6 ms, so most of its effect
+is the cells' large-signal transconductance rather than rectification. The probes alone move the cutoff by 2.0 and 2.7 % from the
 .ac figure over the same 6 ms, which we have not explained yet; the run
 starts from ngspice's operating point with settle low, so a start kick from
 settle is ruled out.

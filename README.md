@@ -220,18 +220,17 @@ above 0.6, which signoff/pending lists (design notes, "Q centred").
 | slow_bcs | ss | 1.2 V | 27 C | bcs | 28.6 mV | 0.30 kHz | 130 deg | 0.647 to 0.656 | 152 uVrms | 15 | +0.39 % | +13.2 % |
 
 Mismatch at slow_cold was run once on the schematic, outside CI, with `make
-mc CORNER=slow_cold` on the previous revision (single pseudo-resistors, C_A
-of 14 and C_B of 60 units), and has not been rerun since: 100 samples (seeds 1 to 100) of the dc bench and of the
-trim search. `design/klavo_mc.toml` adds the two sampled trim rows, because the
-specification's trim rows have no samples and `signoff sim --samples` resizes
-only rows that have them.
+mc CORNER=slow_cold JOBS=6` on commit 53edced: 100 samples (seeds 1 to 100)
+of the dc bench and of the trim search. `design/klavo_mc.toml` adds the two
+sampled trim rows, because the specification's trim rows have no samples
+and `signoff sim --samples` resizes only rows that have them.
 
 | figure | min | max | samples that miss |
 |---|---|---|---|
-| node DC against vdd/2 | 17.6 mV | 67.2 mV | 0 of 100 (limit 100 mV) |
-| trim code | 14 | 16 | |
-| error after trim | -1.98 % | +1.90 % | 0 of 100 (limit 4 %) |
-| spread before trim | +5.9 % | +16.3 % | |
+| node DC against vdd/2 | 13.8 mV | 56.3 mV | 0 of 100 (limit 100 mV) |
+| trim code | 12 | 15 | |
+| error after trim | -2.21 % | +2.23 % | 0 of 100 (limit 4 %) |
+| spread before trim | +11.5 % | +24.9 % | |
 
 ## Set-up
 
@@ -371,7 +370,8 @@ after:
 
 The CI run on commit ea9d9d4 (`bash .ci/run` in a fresh clone with an empty
 HOME, under `/usr/bin/time`) took 16.4 minutes on 8 cores and 102 CPU
-minutes, pytest and both configurations included. It ended SIGNOFF PASS on
+minutes (a second one on 53edced, which adds the fg bench's lowest corner,
+took 17.4 minutes and 108 CPU minutes with the same verdicts), pytest and both configurations included. It ended SIGNOFF PASS on
 signoff/klavo.toml (22 spec rows and the three faults caught) and SIGNOFF
 OPEN on signoff/klavo_core.toml (zero DRC errors, an LVS match, the layout
 fault caught, and fg_corner_core open as the pending list says). The CI run

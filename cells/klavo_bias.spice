@@ -25,12 +25,14 @@ XMI4 vprn ipr vss vss sg13_lv_nmos w=0.3u l=60u
 XMC ipr_p ipr ipr_c vss sg13_lv_nmos w=4u l=1u
 XMC1 vprp ipr vprp_c vss sg13_lv_nmos w=4u l=1u
 XMP0 ipr_p ipr_p vdd vdd sg13_lv_pmos w=1u l=4u
+* 0.85 and 1.2 trim the sourced halves against the rectify bench's residue
+* at the five corners (NMOS gates rose, PMOS gates fell with 1 and 1)
 XMP1 vprn_d ipr_p vdd vdd sg13_lv_pmos w=0.85u l=4u
 XMP2 vprpc ipr_p vdd vdd sg13_lv_pmos w=1.2u l=4u
 
 * pseudo-resistor replicas, 200 fingers of the pseudo-resistor device each.
-* On each line one replica takes current in and its complement takes the
-* same current out, so the diodes carry itune alone.
+* On each line one replica takes current in and its complement takes about
+* the same current out, so the diodes carry itune almost alone.
 * The NMOS replica's drain sits one follower VGS above its gate, so it stays
 * saturated at fast_hot, where its VGS falls to a few millivolts.
 XRNR vprn_d vprn vbn vss sg13_lv_nmos w=60u l=36u ng=200

@@ -219,7 +219,7 @@ numbers.
      - each row keeps only the share that the extraction budget needs (Q
        within 0.61 to 0.784, noise at most 196 uVrms, f0 at code 127 at
        least 2.09 MHz on the schematic). The extraction took more than its
-       3 % on node A (4.8 %); what that costs each row is in the README
+       3 % on node A (4.8 %, now 5.1 % with the smaller C_A); what that costs each row is in the README
      - q_1mhz, noise and f0_code127 on the schematic (``signoff sim
        --schematic``) and on the extraction (``signoff run``)
 

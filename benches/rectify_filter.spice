@@ -46,20 +46,28 @@ echo "probe_high_hz = $&high_hz"
 alterparam probe_low = $&low_hz
 alterparam probe_high = $&high_hz
 
-* Both runs start from the operating point with settle low, because the
-* kick of a settle release moves the cutoff by a few percent for a
-* millisecond. The probes alone give the reference, so that whatever the
-* gates still do without the tone cancels.
+* Both runs start from an operating point solved with settle high and
+* release the gates at 5 us, 1 us before the tones start. With settle low
+* the point can't be solved to the current tolerance that the gates need
+* (see benches/rectify.spice); the release's kick and the gates' walk to
+* their quiescent points are over within about 2 ms, so only the last window
+* counts. The probes alone give the reference, so that whatever the gates
+* still do without the tone cancels.
 set wr_singlescale
+alterparam settle_dc = 1
 alterparam tone = 0
 reset
+optran 1 1 1 0 0 0
+option reltol=1e-6 abstol=1e-13
 save v(outp) v(outn) v(inp) v(inn)
-tran 10n 6m 0 20n
+tran 10n 4m 0 20n
 wrdata rectify_filter_reference.txt v(outp)-v(outn) v(inp)-v(inn)
 alterparam tone = 125m
 reset
+optran 1 1 1 0 0 0
+option reltol=1e-6 abstol=1e-13
 save v(outp) v(outn) v(inp) v(inn)
-tran 10n 6m 0 20n
+tran 10n 4m 0 20n
 wrdata rectify_filter.txt v(outp)-v(outn) v(inp)-v(inn)
 .endc
 .end

@@ -21,6 +21,13 @@ def run_folder():
     return Path(folder)
 
 
+def printed(folder, names):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise spice.SpiceError(f"{log} is missing, so the run printed nothing")
+    return spice.values(log.read_text(), names, source=str(log))
+
+
 def ac(folder):
     frequency, response = spice.read_ac(folder / "ac_1mhz.txt", min_rows=20)
     fit = measure.fit_lowpass(frequency, response)
@@ -283,18 +290,20 @@ def startup(folder):
 
 
 def rectify(folder):
+    start = printed(folder, ["tone_start_ms"])["tone_start_ms"] * 1e-3
     time, current, voltage, gate_n, gate_p = spice.read_tran(folder / "rectify.txt", vectors=4, min_rows=1000)
     period = 1 / 100e3
-    early = time <= time[0] + period * 1.05
-    if time[-1] < 20 * period:
-        raise measure.MeasureError("the run is too short to compare a first and a last period")
+    if time[-1] < start + 20 * period:
+        raise measure.MeasureError("the run is too short to compare a first and a last period of the tone")
+    early = (time >= start) & (time <= start + period * 1.05)
     start_g = (tone_amplitude(time[early], current[early], 100e3, 1)
                / tone_amplitude(time[early], voltage[early], 100e3, 1))
     end_g = tone_amplitude(time, current, 100e3, 1) / tone_amplitude(time, voltage, 100e3, 1)
+    first = early & (time >= start + period * 0.05)
     last = time >= time[-1] - period
     return {"g_shift_pct": 100 * (end_g / start_g - 1),
-            "gate_n_shift_mv": 1e3 * (np.mean(gate_n[last]) - np.mean(gate_n[early])),
-            "gate_p_shift_mv": 1e3 * (np.mean(gate_p[last]) - np.mean(gate_p[early]))}
+            "gate_n_shift_mv": 1e3 * (np.mean(gate_n[last]) - np.mean(gate_n[first])),
+            "gate_p_shift_mv": 1e3 * (np.mean(gate_p[last]) - np.mean(gate_p[first]))}
 
 
 RATED_HZ = 100e3
@@ -320,8 +329,8 @@ def cutoff_over_time(path, probes, guess):
 
 def rectify_filter(folder):
     """The whole filter's cutoff under the rated tone, against a run of the probes alone and the .ac response."""
-    printed = spice.values((folder / "run.log").read_text(), ["probe_low_hz", "probe_high_hz"])
-    probes = np.array([printed["probe_low_hz"], printed["probe_high_hz"]])
+    found = printed(folder, ["probe_low_hz", "probe_high_hz"])
+    probes = np.array([found["probe_low_hz"], found["probe_high_hz"]])
     if np.any(np.abs(probes / RATED_HZ - np.round(probes / RATED_HZ)) < 1e-6):
         raise measure.MeasureError("a probe sits on a harmonic of the rated tone")
     frequency, response = spice.read_ac(folder / "rectify_filter_ac.txt", min_rows=20)

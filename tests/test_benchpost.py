@@ -251,6 +251,44 @@ def test_noise_breakdown_finds_extracted_pseudo_resistors(tmp_path):
     assert figures["noise_transconductors_uvrms"] == pytest.approx(4.0)
 
 
+# one cell under the rated tone
+
+def rectify_run(folder, shift, start=3e-3, stop=8e-3, log=True):
+    """rectify.txt of a cell whose g rises by the fraction shift after the tone starts, with its gates
+    walking 5 mV to their quiescent point before it, and run.log with the tone's start."""
+    time = np.linspace(0, stop, int(stop / 25e-9) + 1)
+    on = time >= start
+    voltage = np.where(on, 0.5 * np.sin(2 * np.pi * 100e3 * (time - start)), 0.0)
+    rise = np.where(on, 1 - np.exp(-(time - start) / 0.5e-3), 0.0)
+    current = 40e-6 * (1 + shift * rise) * voltage
+    walk = -5e-3 * (1 - np.exp(-time / 0.5e-3))
+    np.savetxt(folder / "rectify.txt", np.column_stack([time, current, voltage, walk + 2e-3 * rise,
+                                                         -walk - 1e-3 * rise]))
+    if log:
+        (folder / "run.log").write_text(f"tone_start_ms = {start * 1e3:g}\n")
+
+
+@pytest.mark.parametrize("shift", [0.03, -0.02])
+def test_rectify_shift_from_the_tone_start(tmp_path, shift):
+    rectify_run(tmp_path, shift)
+    figures = benchpost.rectify(tmp_path)
+    assert figures["g_shift_pct"] == pytest.approx(100 * shift, abs=0.05)
+    assert figures["gate_n_shift_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["gate_p_shift_mv"] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_rectify_needs_the_tone_start(tmp_path):
+    rectify_run(tmp_path, 0.03, log=False)
+    with pytest.raises(spice.SpiceError):
+        benchpost.rectify(tmp_path)
+
+
+def test_rectify_tone_too_short_fails(tmp_path):
+    rectify_run(tmp_path, 0.03, start=3e-3, stop=3.1e-3)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        benchpost.rectify(tmp_path)
+
+
 # cutoff under the rated tone
 
 def biquad(frequency, f0, q=0.7):

@@ -4,7 +4,7 @@ CORNER ?= typ
 SAMPLES ?= 100
 JOBS ?= 3
 TYP_JOBS ?= 4
-CROSSINGS := slow_cold_1v32,fast_hot_1v08,fast_wcs,slow_bcs
+CROSSINGS := slow_cold_1v32,fast_hot_1v08,fast_wcs,slow_bcs,slow_cold_1v32_bcs,slowfast_cold_1v08
 comma := ,
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -57,7 +57,7 @@ trim:
 # the shortest bench of every block, and Q from the ac bench, at the crossings of the specification's ranges,
 # on the schematic, outside CI
 crossings:
-	status=0; signoff sim design/klavo_crossings.toml dc fg cmfb noise trim ac --corner $(CROSSINGS) --schematic \
+	status=0; signoff sim design/klavo_crossings.toml dc fg cmfb noise trim ac op --corner $(CROSSINGS) --schematic \
 	  -j $(JOBS) --out build/crossings || status=$$?; \
 	$(PYTHON) -m klavo.corners crossings build/crossings && exit $$status
 

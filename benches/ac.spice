@@ -21,11 +21,20 @@ VCLK adc_clk 0 {vdd*adc_sw}
 * Newton, then gmin and source stepping, with the transient op switched off
 * (zero times). Its end state can leave a floating gate off its line and
 * still pass, so an operating point that does not converge must stop the run.
+* A failed analysis leaves the vectors of the one before it in place, so
+* every analysis starts with no plot but const, and the deck prints nothing
+* and quits where it made none (a missing vector reads as false in an if).
 optran 1 1 1 0 0 0
 echo "operating points: no transient op"
+destroy all
 op
-let adc_now = v(adc_req)
-set adc_asked = "$&adc_now"
+if length(v(adc_req)) > 0
+  let adc_now = v(adc_req)
+  set adc_asked = "$&adc_now"
+else
+  echo "error: the first operating point did not converge, so the deck stops"
+  quit 1
+end
 
 * range, and the middle of the code; a measure that fails voids the run, so
 * no code can inherit the one before it
@@ -33,12 +42,20 @@ foreach edge 0 64 127
   alterparam code = $edge
   reset
   optran 1 1 1 0 0 0
+  destroy all
   ac dec 25 50k 30Meg
-  let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  let level = h[0] - 3
-  meas ac f0_edge when h=$&level fall=1
-  let f0_khz = f0_edge / 1e3
-  echo "f0_code{$edge}_khz = $&f0_khz"
+  if length(v(outp)) > 0
+    let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+    let level = h[0] - 3
+    meas ac f0_edge when h=$&level fall=1
+  end
+  if length(f0_edge) > 0
+    let f0_khz = f0_edge / 1e3
+    echo "f0_code{$edge}_khz = $&f0_khz"
+  else
+    echo "error: the ac analysis or its cutoff at code $edge failed, so the deck stops"
+    quit 1
+  end
 end
 .endc
 
@@ -49,9 +66,15 @@ set target = 1e6
 .include benches/find_code.ctl
 .control
 echo "code_1mhz = $found_code"
+destroy all
 ac dec 50 10k 30Meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-wrdata ac_1mhz.txt h
+if length(v(outp)) > 0
+  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  wrdata ac_1mhz.txt h
+else
+  echo "error: the ac analysis at the 1 MHz setting did not run, so the deck stops"
+  quit 1
+end
 .endc
 
 * pass-band gain at the ends of the tuning range
@@ -60,17 +83,29 @@ set target = 400e3
 .endc
 .include benches/find_code.ctl
 .control
+destroy all
 ac lin 1 50k 50k
-let gain_400khz_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-echo "code_400khz = $found_code"
-echo "gain_400khz_db = $&gain_400khz_db"
+if length(v(outp)) = 1
+  let gain_400khz_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  echo "code_400khz = $found_code"
+  echo "gain_400khz_db = $&gain_400khz_db"
+else
+  echo "error: the ac analysis at the 400 kHz setting did not run, so the deck stops"
+  quit 1
+end
 set target = 2e6
 .endc
 .include benches/find_code.ctl
 .control
+destroy all
 ac lin 1 50k 50k
-let gain_2mhz_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-echo "code_2mhz = $found_code"
-echo "gain_2mhz_db = $&gain_2mhz_db"
+if length(v(outp)) = 1
+  let gain_2mhz_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  echo "code_2mhz = $found_code"
+  echo "gain_2mhz_db = $&gain_2mhz_db"
+else
+  echo "error: the ac analysis at the 2 MHz setting did not run, so the deck stops"
+  quit 1
+end
 .endc
 .end

@@ -7,8 +7,16 @@ XI1 clk clk_b vdd vss adc_inv w=0.5u
 XI2 clk_b gate vdd vss adc_inv w=2u
 XSP inp gate sp vss sg13_lv_nmos w=4u l=0.13u
 XSN inn gate sn vss sg13_lv_nmos w=4u l=0.13u
-XCP sp vss cap_cmim w=18.2u l=18.2u
-XCN sn vss cap_cmim w=18.2u l=18.2u
+* Hold capacitors from the kit's MIM model card itself (the same capacitance,
+* corners and temperature law as cap_cmim), without the 55 mOhm series
+* resistor of the kit's subcircuit. With the switch open the hold node's DC
+* conductance is a few pS, and beside 18 S the elimination kept only about
+* three of its digits: the node's solution moved by tens of microvolts from
+* one Newton step to the next, so no operating point converged at ss, 1.32 V,
+* -20 C (design notes, "Hold capacitors that stopped the operating point").
+* The resistor acts only above 5 THz.
+CP sp vss cmim_core l=18.2 w=18.2 scale=1
+CN sn vss cmim_core l=18.2 w=18.2 scale=1
 * 1 TOhm across each hold capacitor, about a real one's leakage. With the
 * switch open the hold node has no other DC path, and at slow_cold neither
 * Newton nor gmin stepping can place it.

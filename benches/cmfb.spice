@@ -26,6 +26,8 @@ IINJ 0 vbp dc 0 ac {inj_i}
 .control
 optran 1 1 1 0 0 0
 echo "operating points: no transient op"
+* a failed analysis leaves the vectors of the one before it, so each starts
+* with no plot but const and is checked before anything is written
 set wr_singlescale
 foreach cm_code 0 127
   alterparam code = $cm_code
@@ -33,13 +35,25 @@ foreach cm_code 0 127
   alterparam inj_i = 0
   reset
   optran 1 1 1 0 0 0
+  destroy all
   ac dec 20 1 100Meg
+  if length(v(vbp)) > 0
+  else
+    echo "error: the ac analysis of run v at code $cm_code did not run, so the deck stops"
+    quit 1
+  end
   wrdata cmfb-{$cm_code}-v.txt v(vbp_ret) v(vbp) i(vbrk)
   alterparam inj_v = 0
   alterparam inj_i = 1
   reset
   optran 1 1 1 0 0 0
+  destroy all
   ac dec 20 1 100Meg
+  if length(v(vbp)) > 0
+  else
+    echo "error: the ac analysis of run i at code $cm_code did not run, so the deck stops"
+    quit 1
+  end
   wrdata cmfb-{$cm_code}-i.txt v(vbp_ret) v(vbp) i(vbrk)
 end
 .endc

@@ -19,18 +19,31 @@ VCLK adc_clk 0 {vdd*adc_sw}
 .control
 optran 1 1 1 0 0 0
 echo "operating points: no transient op"
+* a failed analysis leaves the vectors and measures of the one before it, so
+* each starts with no plot but const and is checked before anything is printed
 set node_worst = 0
 foreach dc_code 0 64 127
   alterparam code = $dc_code
   reset
   optran 1 1 1 0 0 0
   save v(xdut.ap) v(xdut.an) v(outp) v(outn) v(cm)
+  destroy all
   tran 0.1u 20u
+  if length(time) > 0
+  else
+    echo "error: the transient at code $dc_code did not run, so the deck stops"
+    quit 1
+  end
   meas tran half find v(cm) at=20u
   meas tran node_ap find v(xdut.ap) at=20u
   meas tran node_an find v(xdut.an) at=20u
   meas tran node_bp find v(outp) at=20u
   meas tran node_bn find v(outn) at=20u
+  if length(half) + length(node_ap) + length(node_an) + length(node_bp) + length(node_bn) = 5
+  else
+    echo "error: a node's measure at code $dc_code failed, so the deck stops"
+    quit 1
+  end
   let dev_ap = abs(node_ap - half)
   let dev_an = abs(node_an - half)
   let dev_bp = abs(node_bp - half)

@@ -26,14 +26,28 @@ VCLK adc_clk 0 {vdd*adc_sw}
 .control
 optran 1 1 1 0 0 0
 echo "operating points: no transient op"
+* a failed analysis leaves the vectors of the one before it, so each starts
+* with no plot but const and is checked before anything is written
+destroy all
 op
+if length(v(outp)) > 0
+else
+  echo "error: the first operating point did not converge, so the deck stops"
+  quit 1
+end
 set adc_asked = 1
 set wr_singlescale
 foreach fg_label 0 127
   alterparam code = $fg_label
   reset
   optran 1 1 1 0 0 0
+  destroy all
   ac dec 10 1 1Meg
+  if length(v(outp)) > 0
+  else
+    echo "error: the ac analysis at code $fg_label did not run, so the deck stops"
+    quit 1
+  end
   wrdata fg-{$fg_label}-nodes.txt v(inp) v(inn) v(ap) v(an) v(outp) v(outn)
   * probes typed by benches/gen_probes.py
   wrdata fg-{$fg_label}-xgm1-x1.txt v(xcore.xgm1.x1.gn) v(xcore.xgm1.x1.gp)
@@ -68,7 +82,13 @@ set target = 1e6
 .control
 echo "code_1mhz = $found_code"
 set fg_label = setting
+destroy all
 ac dec 10 1 1Meg
+if length(v(outp)) > 0
+else
+  echo "error: the ac analysis at the 1 MHz setting did not run, so the deck stops"
+  quit 1
+end
 wrdata fg-{$fg_label}-nodes.txt v(inp) v(inn) v(ap) v(an) v(outp) v(outn)
 * probes typed by benches/gen_probes.py
 wrdata fg-{$fg_label}-xgm1-x1.txt v(xcore.xgm1.x1.gn) v(xcore.xgm1.x1.gp)

@@ -3,6 +3,9 @@
 * that it wants afterwards); the search leaves found_code and found_f0, and
 * the circuit reset at found_code. Results live in variables, because every
 * ac run opens a new plot and the vectors of the old one go out of scope.
+* Each ac run starts with no plot but const, so a run that fails leaves no
+* vector behind; the search then stops the deck rather than go on from the
+* figure of the step before.
 .control
 alterparam adc_sw = 1
 set search_lo = 0
@@ -15,10 +18,18 @@ while $search_hi - $search_lo > 1
   alterparam code = $search_mid
   reset
   optran 1 1 1 0 0 0
+  destroy all
   ac dec 25 50k 30Meg
-  let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  let search_level = search_h[0] - 3
-  meas ac search_f0 when search_h=$&search_level fall=1
+  if length(v(outp)) > 0
+    let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+    let search_level = search_h[0] - 3
+    meas ac search_f0 when search_h=$&search_level fall=1
+  end
+  if length(search_f0) > 0
+  else
+    echo "error: the ac analysis or its cutoff failed in the code search, so the deck stops"
+    quit 1
+  end
   if search_f0 < $target
     set search_lo = $search_mid
     set search_f_lo = "$&search_f0"
@@ -33,20 +44,36 @@ if $search_f_lo < 0
   alterparam code = $search_lo
   reset
   optran 1 1 1 0 0 0
+  destroy all
   ac dec 25 50k 30Meg
-  let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  let search_level = search_h[0] - 3
-  meas ac search_f0 when search_h=$&search_level fall=1
+  if length(v(outp)) > 0
+    let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+    let search_level = search_h[0] - 3
+    meas ac search_f0 when search_h=$&search_level fall=1
+  end
+  if length(search_f0) > 0
+  else
+    echo "error: the ac analysis or its cutoff failed in the code search, so the deck stops"
+    quit 1
+  end
   set search_f_lo = "$&search_f0"
 end
 if $search_f_hi < 0
   alterparam code = $search_hi
   reset
   optran 1 1 1 0 0 0
+  destroy all
   ac dec 25 50k 30Meg
-  let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  let search_level = search_h[0] - 3
-  meas ac search_f0 when search_h=$&search_level fall=1
+  if length(v(outp)) > 0
+    let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+    let search_level = search_h[0] - 3
+    meas ac search_f0 when search_h=$&search_level fall=1
+  end
+  if length(search_f0) > 0
+  else
+    echo "error: the ac analysis or its cutoff failed in the code search, so the deck stops"
+    quit 1
+  end
   set search_f_hi = "$&search_f0"
 end
 

@@ -20,9 +20,17 @@ RCLK clk_s adc_clk 1k
 .control
 optran 1 1 1 0 0 0
 echo "operating points: no transient op"
+* a failed analysis leaves the vectors of the one before it, so each starts
+* with no plot but const and is checked before anything is printed
+destroy all
 op
-let adc_now = v(adc_req)
-set adc_asked = "$&adc_now"
+if length(v(adc_req)) > 0
+  let adc_now = v(adc_req)
+  set adc_asked = "$&adc_now"
+else
+  echo "error: the first operating point did not converge, so the deck stops"
+  quit 1
+end
 set target = 1e6
 .endc
 .include benches/find_code.ctl
@@ -35,10 +43,16 @@ alterparam settle_dc = 1
 reset
 optran 1 1 1 0 0 0
 save i(VDD)
+destroy all
 tran 2n 10u 0 5n
 * the supply of the IP alone: the clock and the ADC's inverters run on vddb
 meas tran supply avg i(VDD) from=6u to=10u
-let idd_ua = -supply * 1e6
-echo "idd_ua = $&idd_ua"
+if length(supply) > 0
+  let idd_ua = -supply * 1e6
+  echo "idd_ua = $&idd_ua"
+else
+  echo "error: the transient or its mean current failed, so the deck stops"
+  quit 1
+end
 .endc
 .end

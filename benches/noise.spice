@@ -18,18 +18,32 @@ VCLK adc_clk 0 {vdd}
 .control
 optran 1 1 1 0 0 0
 echo "operating points: no transient op"
+* a failed analysis leaves the vectors of the one before it, so each starts
+* with no plot but const and is checked before anything is printed
+destroy all
 op
+if length(v(outp)) > 0
+else
+  echo "error: the first operating point did not converge, so the deck stops"
+  quit 1
+end
 set adc_asked = 1
 set target = 1e6
 .endc
 .include benches/find_code.ctl
 .control
 echo "code_1mhz = $found_code"
+destroy all
 noise v(outp, outn) VIP dec 20 10k 1Meg 1
 
 * the integrated plot is current now: the total and each device's share
-let in_uvrms = inoise_total * 1e6
-echo "in_uvrms = $&in_uvrms"
-print all > noise_breakdown.txt
+if length(inoise_total) = 1
+  let in_uvrms = inoise_total * 1e6
+  echo "in_uvrms = $&in_uvrms"
+  print all > noise_breakdown.txt
+else
+  echo "error: the noise analysis did not run, so the deck stops"
+  quit 1
+end
 .endc
 .end

@@ -24,9 +24,17 @@ RCLK clk_s adc_clk 1k
 .control
 optran 1 1 1 0 0 0
 echo "operating points: no transient op"
+* a failed analysis leaves the vectors of the one before it, so each starts
+* with no plot but const and is checked before anything is printed
+destroy all
 op
-let adc_now = v(adc_req)
-set adc_asked = "$&adc_now"
+if length(v(adc_req)) > 0
+  let adc_now = v(adc_req)
+  set adc_asked = "$&adc_now"
+else
+  echo "error: the first operating point did not converge, so the deck stops"
+  quit 1
+end
 set target = 1e6
 .endc
 .include benches/find_code.ctl
@@ -41,7 +49,13 @@ alterparam settle_dc = 1
 reset
 optran 1 1 1 0 0 0
 save v(outp) v(outn)
+destroy all
 tran 2n 30u 0 5n
-wrdata thd.txt v(outp)-v(outn)
+if length(time) > 0
+  wrdata thd.txt v(outp)-v(outn)
+else
+  echo "error: the transient did not run, so the deck stops"
+  quit 1
+end
 .endc
 .end

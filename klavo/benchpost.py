@@ -2,7 +2,9 @@
 
 Each entry reads the wrdata files that its deck wrote in $SIGNOFF_DIR and
 prints "name = value" lines. Anything missing or garbled raises, so a broken
-run never prints a figure.
+run never prints a figure. The deck's own log comes first: where an analysis
+failed, the files may hold what the analysis before it left, so no figure is
+printed from that run at all.
 """
 
 import os
@@ -355,7 +357,9 @@ def main(argv=None):
         print(f"usage: python3 -m klavo.benchpost {{{','.join(ENTRIES)}}}", file=sys.stderr)
         return 2
     try:
-        figures = ENTRIES[argv[0]](run_folder())
+        folder = run_folder()
+        spice.check_log(folder / "run.log")
+        figures = ENTRIES[argv[0]](folder)
     except (spice.SpiceError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

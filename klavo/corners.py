@@ -179,6 +179,7 @@ CROSSING_COLUMNS = (
     ("trim code", "trim_code", False),
     ("trim error (%)", "trim_error", True),
     ("spread (%)", "trim_spread", False),
+    ("operating points", "op_converged", False),
 )
 
 

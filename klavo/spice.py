@@ -15,6 +15,8 @@ class SpiceError(RuntimeError):
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 WRDATA_NUMBER = re.compile(r"[-+]?\d\.\d+e[-+]\d{2,3}", re.I)
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+# a printed figure, also where echo kept the quotes around a whole vector
+PRINTED_LINE = re.compile(r'^\s*"?([A-Za-z_]\w*)\s*=')
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
 ERROR_LINE = re.compile(
     r"^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)"
@@ -22,6 +24,18 @@ ERROR_LINE = re.compile(
     r"|is not a valid .* line, ignored|^\s*Undefined parameter|Unable to open input file"
     r"|could not find a valid modelname|unknown subckt|^\s*Too (?:few|many) parameters for subcircuit"
     r"|no simulations run")
+
+# What ngspice 45 prints where an analysis failed: the operating point that
+# did not converge ("Error: The operating point could not be simulated
+# successfully.", then "DC solution failed -", "AC operating point failed -",
+# "Transient solution failed -" or "NOISE operating point failed -"), the
+# transient op's own failure, and then "doAnalyses: ..." and "<analysis>
+# simulation(s) aborted". The analysis leaves no plot (ac, noise) or one of
+# empty vectors (op, dc, tran), so every vector and measure of the analysis
+# before it stays in reach, and a later echo prints that.
+FAILED_ANALYSIS = re.compile(
+    r"^\s*doAnalyses:|simulation\(s\) aborted|operating point could not be simulated"
+    r"|^\s*(?:DC|AC|NOISE|Transient) (?:solution|operating point) failed|Transient op failed", re.I)
 
 TIMEOUT_S = 600
 
@@ -82,18 +96,60 @@ def _text(stream):
 
 
 def errors(text):
-    """Lines of a log that void its results, failed measures included."""
+    """Lines of a log that void its results, failed measures and failed analyses included."""
     found = []
     for line in text.splitlines():
         if FAILED_MEASURE.match(line):
             found.append(f"a measure failed: {line.strip()}")
+        elif FAILED_ANALYSIS.search(line):
+            found.append(f"an analysis failed: {line.strip()}")
         elif ERROR_LINE.search(line):
             found.append(line.strip())
     return found
 
 
+def failed_analyses(text):
+    """(index, line) of each line of a log that says that an analysis failed."""
+    return [(index, line.strip()) for index, line in enumerate(text.splitlines()) if FAILED_ANALYSIS.search(line)]
+
+
+def check_analyses(text, source="the log"):
+    """Refuse a log in which an analysis failed, naming the figures that were printed after it.
+
+    Such figures come from whatever the analysis before the failed one left,
+    so no figure of the log can be trusted.
+    """
+    failed = failed_analyses(text)
+    if not failed:
+        return
+    first, line = failed[0]
+    after = [match[1] for match in map(PRINTED_LINE.match, text.splitlines()[first + 1:]) if match]
+    message = f"an analysis failed in {source} ({line!r})"
+    if after:
+        shown = ", ".join(after[:3]) + (f" and {len(after) - 3} more" if len(after) > 3 else "")
+        message += f", and {len(after)} figures were printed after it ({shown}) from the analysis before it"
+    raise SpiceError(message)
+
+
+def check_log(path):
+    """Refuse the log of a deck's run that is missing, or where an analysis, a measure or anything else failed."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} does not exist, so the run that the figures come from can't be checked")
+    text = path.read_text(errors="replace")
+    check_analyses(text, path.name)
+    found = errors(text)
+    if found:
+        raise SpiceError(f"{path.name} reports: {found[0]}")
+    return text
+
+
 def values(text, names, source="the log"):
-    """{name: float} for each requested "name = value" line, the last one where a name repeats."""
+    """{name: float} for each requested "name = value" line, the last one where a name repeats.
+
+    A log in which an analysis failed gives no figure at all.
+    """
+    check_analyses(text, source)
     failed = {(match[1] or match[2]).lower() for match in map(FAILED_MEASURE.match, text.splitlines()) if match}
     printed = {}
     for line in text.splitlines():

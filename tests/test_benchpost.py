@@ -346,3 +346,17 @@ def test_fg_gives_the_highest_and_the_lowest_corner(tmp_path):
     assert figures["corner_127_khz"] == pytest.approx(2.5, rel=0.02)
     assert figures["corner_setting_khz"] == pytest.approx(0.4, rel=0.02)
     assert figures["corner_lowest_khz"] == pytest.approx(0.12, rel=0.02)
+
+
+def test_post_refuses_a_run_whose_analysis_failed(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text((CASES / "ngspice_failed_analysis.log").read_text())
+    assert benchpost.main(["ac"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and "analysis failed" in printed.err
+
+
+def test_post_needs_the_log_of_its_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["ac"]) == 1
+    assert "run.log does not exist" in capsys.readouterr().err

@@ -36,7 +36,8 @@ def test_unknown_corner_fails():
 def test_crossings_are_defined():
     crossings = corners.load(ROOT / corners.CROSSINGS)
     assert [(corner.process, corner.vdd, corner.temp, corner.passives) for corner in crossings.values()] == [
-        ("ss", 1.32, -20, "wcs"), ("ff", 1.08, 85, "bcs"), ("ff", 1.2, 27, "wcs"), ("ss", 1.2, 27, "bcs")]
+        ("ss", 1.32, -20, "wcs"), ("ff", 1.08, 85, "bcs"), ("ff", 1.2, 27, "wcs"), ("ss", 1.2, 27, "bcs"),
+        ("ss", 1.32, -20, "bcs"), ("sf", 1.08, -20, "wcs")]
 
 
 # values.csv
@@ -93,14 +94,15 @@ def crossing_lines(corner, node_mv, error_pct, q=(0.70, 0.69)):
     lines += [f"q_1mhz,{corner} adc_sw={switch},{value},,schematic" for switch, value in enumerate(q)]
     lines += [f"fg_corner,{corner},1.2,kHz,schematic", f"cmfb_pm,{corner},110,deg,schematic",
               f"noise,{corner},150,uVrms,schematic", f"trim_code,{corner},17,,schematic",
-              f"trim_error,{corner},{error_pct},%,schematic", f"trim_spread,{corner},12,%,schematic"]
+              f"trim_error,{corner},{error_pct},%,schematic", f"trim_spread,{corner},12,%,schematic",
+              f"op_converged,{corner},12,,schematic"]
     return lines
 
 
 def test_crossings_table(tmp_path, capsys):
     names = list(corners.load(ROOT / corners.CROSSINGS))
     lines = []
-    for name, error_pct in zip(names, (1.5, -4.5, 0.2, 2.0)):
+    for name, error_pct in zip(names, (1.5, -4.5, 0.2, 2.0, 1.0, -1.0), strict=True):
         lines += crossing_lines(name, 40, error_pct)
     out = values_file(tmp_path, HEADER + "\n".join(lines) + "\n")
     missed = corners.crossings(out, ROOT / corners.CROSSINGS, ROOT / corners.LIMITS)
@@ -112,7 +114,8 @@ def test_crossings_table(tmp_path, capsys):
 def test_crossings_table_flags_q_at_either_end(tmp_path, capsys):
     names = list(corners.load(ROOT / corners.CROSSINGS))
     lines = []
-    for name, q in zip(names, ((0.70, 0.69), (0.81, 0.79), (0.61, 0.59), (0.65, 0.66))):
+    for name, q in zip(names, ((0.70, 0.69), (0.81, 0.79), (0.61, 0.59), (0.65, 0.66), (0.70, 0.71), (0.72, 0.73)),
+                       strict=True):
         lines += crossing_lines(name, 40, 1.5, q)
     out = values_file(tmp_path, HEADER + "\n".join(lines) + "\n")
     missed = corners.crossings(out, ROOT / corners.CROSSINGS, ROOT / corners.LIMITS)

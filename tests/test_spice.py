@@ -40,6 +40,34 @@ def test_failed_measure_fails():
     assert any("measure failed" in line for line in spice.errors(text))
 
 
+def test_figures_after_a_failed_analysis_are_refused():
+    # written by spice.run from ngspice_failed_analysis.spice: the second ac
+    # aborts, and its echo prints the first setting's cutoff again
+    text = log("ngspice_failed_analysis.log")
+    assert "f0_setting1_khz = 158.778" in text
+    with pytest.raises(SpiceError, match=r"analysis failed.*figures were printed after it \(f3db, f0_setting1_khz\)"):
+        spice.values(text, ["f0_setting0_khz"])
+    assert any(line.startswith("an analysis failed") for line in spice.errors(text))
+
+
+def test_failed_analysis_lines_of_ngspice():
+    for line in ("doAnalyses: Too many iterations without convergence", "tran simulation(s) aborted",
+                 "Error: The operating point could not be simulated successfully.", "DC solution failed -",
+                 "NOISE operating point failed -", "Error: Transient op failed, timestep too small"):
+        assert spice.failed_analyses(f"x = 1\n{line}\n") == [(1, line)]
+    assert spice.failed_analyses(log("ngspice_ac.log")) == []
+
+
+def test_log_of_a_run_is_checked(tmp_path):
+    with pytest.raises(SpiceError, match="does not exist"):
+        spice.check_log(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text(log("ngspice_failed_analysis.log"))
+    with pytest.raises(SpiceError, match="analysis failed"):
+        spice.check_log(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text(log("ngspice_ac.log"))
+    assert "trim_points" in spice.check_log(tmp_path / "run.log")
+
+
 def test_error_lines_are_found():
     found = spice.errors(log("ngspice_error.log"))
     assert found and "unknown subckt" in found[0]
@@ -153,3 +181,13 @@ def test_ngspice_rc_lowpass(tmp_path):
     level = 10 ** (-3 / 20) / np.sqrt(1 + (50e3 / corner) ** 2)
     expected = corner * np.sqrt(1 / level**2 - 1)
     assert cutoff(frequency, response) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.ngspice
+def test_ngspice_failed_analysis_fails(tmp_path):
+    spice.write_spiceinit(tmp_path)
+    deck = tmp_path / "failed.sp"
+    deck.write_text((CASES / "ngspice_failed_analysis.spice").read_text())
+    with pytest.raises(SpiceError, match="an analysis failed"):
+        spice.run(deck, timeout=60)
+    assert "f0_setting1_khz" in (tmp_path / "failed.log").read_text()

@@ -11,9 +11,10 @@ XSN inn gate sn vss sg13_lv_nmos w=4u l=0.13u
 * corners and temperature law as cap_cmim), without the 55 mOhm series
 * resistor of the kit's subcircuit. With the switch open the hold node's DC
 * conductance is a few pS, and beside 18 S the elimination kept only about
-* three of its digits: the node's solution moved by tens of microvolts from
-* one Newton step to the next, so no operating point converged at ss, 1.32 V,
-* -20 C (design notes, "Hold capacitors that stopped the operating point").
+* three of its digits: the node's solution carried an error of tens of
+* microvolts against a 5 uV tolerance, so no operating point converged at
+* ss, 1.32 V, -20 C (design notes, "Hold capacitors that stopped the
+* operating point").
 * The resistor acts only above 5 THz.
 CP sp vss cmim_core l=18.2 w=18.2 scale=1
 CN sn vss cmim_core l=18.2 w=18.2 scale=1

@@ -262,6 +262,83 @@ that had used the fallback moved by up to 1.8 % (the cutoff at code 0 at
 slow_cold with the switch open), which is what the fallback had left the
 gates off by.
 
+Hold capacitors that stopped the operating point
+------------------------------------------------
+
+At two crossings outside the project's set, ss at 1.32 V and -20 C with
+best-case passives and sf at 1.08 V and -20 C with worst-case passives, the
+ac deck's operating point failed with the ADC switch open: Newton, gmin
+stepping and source stepping all failed. On the schematic of the first, every
+point with the switch open failed (the first op and codes 0, 64 and 127); on
+the extraction of the second, only the point at the 400 kHz setting after
+the code search. In runs by hand at the first crossing, the same circuit
+converged with the switch closed, without the ADC model, and with 1 GOhm in
+place of the 1 TOhm across each hold capacitor, so the hold node was the
+cause, not the IP.
+
+The kit's cap_cmim puts 55 mOhm in series with its capacitor, on an inner
+node. With the switch open, the hold node sits at about 40 mV at that
+crossing, held by the 1 TOhm and the open switch's leakage, a DC conductance
+of a few pS: 13 decades below the 18 S beside it. Eliminating the inner node
+leaves the hold node's pivot as 18 S + 2 pS - 18 S, of which double
+precision keeps about three digits, so the node's solution carries an error
+of tens of microvolts, while ngspice asks for 5 uV there (reltol 1e-4 of
+40 mV, plus 1 uV). Whether a corner converged was a matter of rounding:
+slow_cold passed, these two crossings did not. The failure at
+slow_cold_1v32 with the sense resistors tried in "Q centred" had the same
+form, but it was not run again. The design deck benches/design/adc_hold_check.spice runs the ADC
+model alone at the first crossing with the series resistance as a
+parameter: at 55 mOhm Newton alone fails, and gmin stepping ends after 144
+iterations at 39.703 mV, 37 uV off; at 55 Ohm and 55 kOhm Newton alone
+converges at 39.666 mV.
+
+The ADC model now takes its hold capacitors from the kit's MIM card
+(cmim_core) itself, with the same capacitance per area, corners and
+temperature law as cap_cmim (0.450 pF at best-case passives and -20 C,
+0.550 pF at worst-case passives and 85 C, in both forms), but without the
+55 mOhm, which acts only above 6 THz. The 1 TOhm stays. The card takes no
+mismatch draw, where cap_cmim would under sampling; the hold capacitors are
+the ADC's, not the IP's, and no figure of the filter rests on their
+matching. The floating gates of the IP use cap_cmim too, but their
+pseudo-resistor pairs give each about 2 nS, which by the same estimate
+leaves five digits: a few microvolts of rounding against a tolerance near
+60 uV.
+
+With the change, `make crossings` on commit 7e3fc01 (schematic) found every
+operating point at the six crossings, switch open and closed, and the op
+bench below converged at all twelve of its points at the five corners and
+the six crossings, on the schematic and on the extraction. At typ the ac,
+tran, thd, idd, noise, fg and cmfb benches on the extraction give the typ
+figures of the README's results table to their printed digits, and the dc
+bench's worst sample moved from 29.811 to 29.815 mV against the previous
+commit (`signoff sim signoff/klavo.toml` at typ).
+
+Figures printed after a failed analysis
+---------------------------------------
+
+After the failed operating point above, the ac deck still printed figures
+from the analysis before: f0_code64_khz with the code-0 value in the run
+that found the failure, and gain_400khz_db as a whole vector of the code
+search's last step (again on the extraction at the second crossing).
+A failed ac or noise analysis makes no plot, and a failed op, dc or tran
+makes one of empty vectors, so every vector and measure of the analysis
+before stays in reach, and a measure on it even succeeds. Only ngspice's own
+error line kept those figures out of the row. Every deck now starts each
+analysis with no plot but const (`destroy all`), tests a vector that the
+analysis must have made (a missing one reads as false in an if) before it
+prints or writes anything, and otherwise prints an error line and quits.
+With the old hold capacitors put back on commit 7e3fc01, the ac deck with
+the switch open now stops at its first operating point at the first
+crossing (schematic) and at the 400 kHz setting at the second (extraction),
+and prints no figure after either. klavo.spice refuses a log in which an
+analysis failed and names the figures printed after it, and klavo.benchpost
+checks its deck's log before it reads any file (tests/cases/ngspice_failed_analysis.log, written by ngspice 45
+from the deck beside it). The op bench (benches/op.spice, in
+design/klavo_crossings.toml alone) finds the shared circuit's operating
+point at codes 0, 64 and 127, switch open and closed, settle low and high,
+prints each point's largest node distance from vdd/2, and stops with an
+error unless all twelve converge.
+
 Measuring the cutoff under the rated tone
 -----------------------------------------
 

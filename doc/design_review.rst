@@ -290,3 +290,42 @@ built yet name the step of the plan that will cover them.
      - not built yet; the drawn DAC joins each weight's middle nodes or the
        schematic is typed out as unit stacks (next step of the plan)
      - to come: LVS in ``signoff run signoff/klavo_dac.toml``
+
+Findings from runs at the crossings
+-----------------------------------
+
+Failures met when the benches ran at crossings outside the project's set.
+The numbers go on after findings 17 to 21 of the review of a sense
+conductance that follows the setting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 22
+     - With the ADC switch open, the operating point can fail at a skewed
+       crossing, and the ac deck then printed figures of the analysis
+       before
+     - ss at 1.32 V and -20 C with best-case passives (schematic: the first
+       op and codes 0, 64 and 127) and sf at 1.08 V and -20 C with
+       worst-case passives (extraction: the 400 kHz setting): Newton, gmin
+       and source stepping all failed at the hold node, whose few pS sat
+       beside the 18 S of cap_cmim's series resistor; f0_code64_khz came
+       out as the code-0 value and gain_400khz_db as a whole vector
+     - blocking for every row with the switch open at those crossings
+     - the ADC model's hold capacitors come from the kit's MIM card without
+       the series resistor; every deck checks that each analysis ran before
+       it prints and stops otherwise, and klavo.spice and klavo.benchpost
+       refuse a log with a failed analysis (design notes, "Hold capacitors
+       that stopped the operating point" and "Figures printed after a failed
+       analysis")
+     - ``make crossings`` (both crossings added, with the op bench);
+       ``signoff sim design/klavo_crossings.toml op`` at the five corners
+       and six crossings; tests/cases/ngspice_failed_analysis.log in the
+       tests of klavo.spice and klavo.benchpost

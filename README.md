@@ -197,27 +197,46 @@ prints after every run.
 Before the corners count as closed, the specification asks for each block's
 shortest bench to run once, outside CI, at the crossings that its ranges
 allow. `design/klavo_crossings.toml` includes the sign-off configuration and
-adds four corners: slow and cold at high supply, fast and hot at low supply,
-and fast and slow transistors against worst-case and best-case passives.
-Passives against transistors are taken at 27 C and 1.2 V, so that those two
-corners show the passives alone, while the first two already hold the
-extremes of supply and temperature.
+adds six corners: slow and cold at high supply, fast and hot at low supply,
+fast and slow transistors against worst-case and best-case passives, and two
+skewed crossings at which the ac deck's operating point once failed with the
+ADC switch open (ss at 1.32 V and -20 C with best-case passives, and sf at
+1.08 V and -20 C with worst-case passives; design notes, "Hold capacitors
+that stopped the operating point"). Passives against transistors are taken
+at 27 C and 1.2 V, so that those two corners show the passives alone, while
+the others hold the extremes of supply and temperature. The same file holds
+the op bench and its printed row, which the sign-off configuration leaves
+out to keep CI short.
 
 The figures below are from the schematic, from one run of `make crossings`
-outside CI on commit ec8c596, whose decks still allowed ngspice's transient
-fallback for the operating point (the benches dc, fg, cmfb, noise, trim and
-ac at these four corners). The dc bench ran with its row's 8 mismatch
-samples, and the table gives the worst of them. Every block works at every
-crossing and meets its row. Q keeps 5 % from both ends of 0.6 to 0.8 at
-three crossings, but at fast_hot_1v08 with the switch closed it sits 3.8 %
-above 0.6, which signoff/pending lists (design notes, "Q centred").
+outside CI on commit 7e3fc01 (the benches dc, fg, cmfb, noise, trim, ac and
+op at these six corners; 5.9 minutes on 3 cores, 16.7 CPU minutes, exit
+status 0), with no transient op in any deck. The dc bench ran with its row's
+8 mismatch samples, and the table gives the worst of them. Every block works
+at every crossing and meets its row, and the op bench found all 12 of its
+operating points at each. At the four crossings of the earlier run on
+ec8c596, whose decks still allowed the transient fallback, every figure is
+the same to the digits printed then, but for node DC at fast_wcs (37.8 then,
+37.9 mV now) and the upper Q at slow_cold_1v32 and slow_bcs (0.756 and 0.656
+then, 0.757 and 0.657 now). Q keeps 5 % from both ends of 0.6 to 0.8 at five
+crossings, but at fast_hot_1v08 with the switch closed it sits 3.8 % above
+0.6, which signoff/pending lists (design notes, "Q centred"). The trim holds
+4 % at every crossing, with slow_cold_1v32_bcs closest at -2.82 %, where the
+1 MHz code is 10 and the cutoff before trim sits 40.6 % high.
 
-| corner | process | vdd | temp | passives | node DC | fg corner | CMFB phase margin | Q, switch open and closed | noise | trim code | error after trim | spread before trim |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_1v32 | ss | 1.32 V | -20 C | wcs | 32.3 mV | 0.28 kHz | 136 deg | 0.745 to 0.756 | 128 uVrms | 12 | -1.33 % | +25.5 % |
-| fast_hot_1v08 | ff | 1.08 V | 85 C | bcs | 41.4 mV | 0.82 kHz | 112 deg | 0.623 to 0.633 | 171 uVrms | 24 | +0.64 % | -15.8 % |
-| fast_wcs | ff | 1.2 V | 27 C | wcs | 37.8 mV | 0.55 kHz | 123 deg | 0.707 to 0.719 | 139 uVrms | 20 | +0.63 % | -5.5 % |
-| slow_bcs | ss | 1.2 V | 27 C | bcs | 28.6 mV | 0.30 kHz | 130 deg | 0.647 to 0.656 | 152 uVrms | 15 | +0.39 % | +13.2 % |
+| corner | process | vdd | temp | passives | node DC | fg corner | CMFB phase margin | Q, switch open and closed | noise | trim code | error after trim | spread before trim | operating points |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_1v32 | ss | 1.32 V | -20 C | wcs | 32.3 mV | 0.277 kHz | 136 deg | 0.745 to 0.757 | 128 uVrms | 12 | -1.33 % | +25.5 % | 12 of 12 |
+| fast_hot_1v08 | ff | 1.08 V | 85 C | bcs | 41.4 mV | 0.819 kHz | 112 deg | 0.623 to 0.633 | 171 uVrms | 24 | +0.64 % | -15.8 % | 12 of 12 |
+| fast_wcs | ff | 1.2 V | 27 C | wcs | 37.9 mV | 0.550 kHz | 123 deg | 0.707 to 0.719 | 139 uVrms | 20 | +0.63 % | -5.5 % | 12 of 12 |
+| slow_bcs | ss | 1.2 V | 27 C | bcs | 28.6 mV | 0.295 kHz | 130 deg | 0.647 to 0.657 | 152 uVrms | 15 | +0.39 % | +13.2 % | 12 of 12 |
+| slow_cold_1v32_bcs | ss | 1.32 V | -20 C | bcs | 30.5 mV | 0.334 kHz | 133 deg | 0.657 to 0.668 | 139 uVrms | 10 | -2.82 % | +40.6 % | 12 of 12 |
+| slowfast_cold_1v08 | sf | 1.08 V | -20 C | wcs | 31.8 mV | 0.340 kHz | 124 deg | 0.722 to 0.735 | 126 uVrms | 14 | +1.05 % | +17.6 % | 12 of 12 |
+
+The ac bench of the same run gives the range at the two new crossings, switch
+closed and open: 234 and 241 kHz at code 0 and 4.17 and 4.28 MHz at code 127
+at slow_cold_1v32_bcs, 189 and 194 kHz and 3.33 and 3.43 MHz at
+slowfast_cold_1v08.
 
 Mismatch at slow_cold was run once on the schematic, outside CI, with `make
 mc CORNER=slow_cold JOBS=6` on commit 53edced: 100 samples (seeds 1 to 100)
@@ -277,7 +296,7 @@ deck, the sign-off run of the results table gives -56.3 dB at slow_cold.
 |---|---|
 | `make trim TARGET=1e6 CORNER=typ` | the trim search through `signoff sim signoff/klavo.toml trim`, printing the code, the error after trim and the spread before it |
 | `make mc CORNER=slow_cold` | node DC and the trim search over 100 mismatch samples (`SAMPLES`) on the schematic, from design/klavo_mc.toml |
-| `make crossings` | the benches dc, fg, cmfb, noise, trim and ac at the crossings of design/klavo_crossings.toml, on the schematic |
+| `make crossings` | the benches dc, fg, cmfb, noise, trim, ac and op at the crossings of design/klavo_crossings.toml, on the schematic |
 | `make rectify-filter` | the whole filter on the extracted core at typ and slow_cold under 500 mVpp at 100 kHz, from design/klavo_rectify.toml: its cutoff after 6 ms against a run of the probes alone and against .ac (42 minutes for both corners side by side on a busy machine) |
 | `make core` | draws build/layout/klavo_core.gds, extracts it, prints its wiring capacitance against the budget, and runs our own LU.b and wide-metal check, which fails the target where a rule is broken |
 | `make core-png` | the same, then doc/klavo_core_layout.png |
@@ -347,6 +366,34 @@ operating points of the IP itself still come from gmin stepping, which ends
 in a full Newton solve at the real settings. Node sets on the bias lines
 made Newton converge alone at typ and fast_hot but not at slow_cold, so they
 were left out.
+
+At two skewed crossings (ss at 1.32 V and -20 C with best-case passives, sf
+at 1.08 V and -20 C with worst-case passives) the operating point still
+failed with the switch open, because the kit's cap_cmim puts 55 mOhm in
+series with each hold capacitor, 13 decades above the hold node's own DC
+conductance, and the solve kept only about three digits of that node. The
+ADC model now takes its hold capacitors from the kit's MIM card itself,
+without that resistor (design notes, "Hold capacitors that stopped the
+operating point"). The op bench (benches/op.spice, run by `make crossings`
+and listed in design/klavo_crossings.toml alone) solves the circuit that
+every deck of the whole filter shares at codes 0, 64 and 127, switch open
+and closed, settle low and high. On commit 7e3fc01 all 12 points converged,
+each through gmin stepping and none through source stepping, at the five
+corners and the six crossings on the extraction (`signoff sim
+design/klavo_crossings.toml op --corner ...`, 1.0 minute on 3 cores for all
+eleven), and at the five corners on the schematic; the largest distance of
+an integrating node from vdd/2 at any point was 27.9 mV (slow_hot, code 127,
+settle high).
+
+A failed analysis leaves the vectors and measures of the one before it in
+reach, so after the failure above the ac deck still printed f0_code64_khz
+with the code-0 value and gain_400khz_db as a whole vector. Each deck now
+starts every analysis with no plot but const, checks that the analysis made
+its vectors before it prints or writes anything, and otherwise prints an
+error line and quits. klavo.spice refuses a log in which an analysis failed
+and names the figures printed after it, and klavo.benchpost checks the
+deck's log before it reads any file (design notes, "Figures printed after a
+failed analysis").
 
 The ac figures that had used the fallback moved a little: at slow_cold with
 the switch open the cutoff at code 0 went from 177.0 to 180.2 kHz and Q from

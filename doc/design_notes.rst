@@ -296,7 +296,7 @@ The ADC model now takes its hold capacitors from the kit's MIM card
 (cmim_core) itself, with the same capacitance per area, corners and
 temperature law as cap_cmim (0.450 pF at best-case passives and -20 C,
 0.550 pF at worst-case passives and 85 C, in both forms), but without the
-55 mOhm, which acts only above 6 THz. The 1 TOhm stays. The card takes no
+55 mOhm, which acts only above 5 THz. The 1 TOhm stays. The card takes no
 mismatch draw, where cap_cmim would under sampling; the hold capacitors are
 the ADC's, not the IP's, and no figure of the filter rests on their
 matching. The floating gates of the IP use cap_cmim too, but their

@@ -24,10 +24,7 @@ def run_folder():
 
 
 def printed(folder, names):
-    log = folder / "run.log"
-    if not log.is_file():
-        raise spice.SpiceError(f"{log} is missing, so the run printed nothing")
-    return spice.values(log.read_text(), names, source=str(log))
+    return spice.values(spice.check_log(folder / "run.log"), names, source="run.log")
 
 
 def ac(folder):

@@ -8,7 +8,7 @@ CROSSINGS := slow_cold_1v32,fast_hot_1v08,fast_wcs,slow_bcs,slow_cold_1v32_bcs,s
 comma := ,
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables rtl core core-png typ corners mc trim crossings rectify-filter model model-params drift \
+.PHONY: all install tables rtl core core-png typ corners mc trim crossings rectify-filter rectify-mc model model-params drift \
 	logic flow datasheet \
 	test signoff check dac-check clean
 
@@ -65,6 +65,10 @@ crossings:
 # its cutoff once the gates have settled against the small-signal cutoff at the same code
 rectify-filter: core
 	signoff sim design/klavo_rectify.toml rectify_filter --corner typ,slow_cold -j 2 --out build/rectify-filter
+
+# one cell under the rated tone over 20 mismatch samples at fast_cold, its worst corner, outside CI
+rectify-mc:
+	signoff sim design/klavo_rectify.toml rectify --corner fast_cold --samples 20 -j $(JOBS) --out build/rectify-mc
 
 # the model bench at CORNER (commas for several): block runs, the fitted model against the whole filter
 model: core

@@ -255,15 +255,20 @@ def test_noise_breakdown_finds_extracted_pseudo_resistors(tmp_path):
 
 def rectify_run(folder, shift, start=3e-3, stop=8e-3, log=True):
     """rectify.txt of a cell whose g rises by the fraction shift after the tone starts, with its gates
-    walking 5 mV to their quiescent point before it, and run.log with the tone's start."""
-    time = np.linspace(0, stop, int(stop / 25e-9) + 1)
+    walking 5 mV to their quiescent point before it, and run.log with the tone's start. Over the last
+    millisecond the samples crowd on the rising half of each period, as a solver's time steps can."""
+    coarse = np.arange(0, stop, 100e-9)
+    rising = (np.sin(2 * np.pi * 100e3 * coarse) > 0) & (coarse > stop - 1e-3)
+    crowded = coarse[rising][:, None] + np.arange(1, 10)[None, :] * 10e-9
+    time = np.unique(np.concatenate((coarse, crowded.ravel(), [stop])))
     on = time >= start
     voltage = np.where(on, 0.5 * np.sin(2 * np.pi * 100e3 * (time - start)), 0.0)
     rise = np.where(on, 1 - np.exp(-(time - start) / 0.5e-3), 0.0)
+    swing = 0.02 * np.sin(2 * np.pi * 100e3 * time)
     current = 40e-6 * (1 + shift * rise) * voltage
     walk = -5e-3 * (1 - np.exp(-time / 0.5e-3))
-    np.savetxt(folder / "rectify.txt", np.column_stack([time, current, voltage, walk + 2e-3 * rise,
-                                                         -walk - 1e-3 * rise]))
+    np.savetxt(folder / "rectify.txt", np.column_stack([time, current, voltage, walk + 2e-3 * rise + swing,
+                                                         -walk - 1e-3 * rise - swing]))
     if log:
         (folder / "run.log").write_text(f"tone_start_ms = {start * 1e3:g}\n")
 

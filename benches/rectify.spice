@@ -41,9 +41,15 @@ reset
 optran 1 1 1 0 0 0
 option reltol=1e-6 abstol=1e-13
 save i(VOP) i(VON) v(inp) v(inn) v(xgm.x1.gn) v(xgm.x1.gp) v(vbn) v(vbp)
+destroy all
 tran 50n 8m 0 100n
-echo "tone_start_ms = 3"
-set wr_singlescale
-wrdata rectify.txt i(VON)-i(VOP) v(inp)-v(inn) v(xgm.x1.gn)-v(vbn) v(xgm.x1.gp)-v(vbp)
+if length(time) > 0
+  echo "tone_start_ms = 3"
+  set wr_singlescale
+  wrdata rectify.txt i(VON)-i(VOP) v(inp)-v(inn) v(xgm.x1.gn)-v(vbn) v(xgm.x1.gp)-v(vbp)
+else
+  echo "error: the transient did not run, so the deck stops"
+  quit 1
+end
 .endc
 .end

@@ -23,9 +23,15 @@ RIN sn inn 1k
 .control
 optran 1 1 1 0 0 0
 echo "operating points: no transient op"
+destroy all
 op
-let adc_now = v(adc_req)
-set adc_asked = "$&adc_now"
+if length(v(adc_req)) > 0
+  let adc_now = v(adc_req)
+  set adc_asked = "$&adc_now"
+else
+  echo "error: the first operating point did not converge, so the deck stops"
+  quit 1
+end
 set target = 1e6
 .endc
 .include benches/find_code.ctl
@@ -33,9 +39,15 @@ set target = 1e6
 echo "code_1mhz = $found_code"
 
 * small-signal response at the same code
+destroy all
 ac dec 50 10k 30Meg
-let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-wrdata rectify_filter_ac.txt h
+if length(v(outp)) > 0
+  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  wrdata rectify_filter_ac.txt h
+else
+  echo "error: the ac analysis at the 1 MHz setting did not run, so the deck stops"
+  quit 1
+end
 
 * Probes on a 5 kHz grid, off every harmonic of 100 kHz, so a 200 us window
 * holds whole periods of all three tones and no harmonic lands on a probe.
@@ -60,14 +72,26 @@ reset
 optran 1 1 1 0 0 0
 option reltol=1e-6 abstol=1e-13
 save v(outp) v(outn) v(inp) v(inn)
+destroy all
 tran 10n 4m 0 20n
-wrdata rectify_filter_reference.txt v(outp)-v(outn) v(inp)-v(inn)
+if length(time) > 0
+  wrdata rectify_filter_reference.txt v(outp)-v(outn) v(inp)-v(inn)
+else
+  echo "error: the transient did not run, so the deck stops"
+  quit 1
+end
 alterparam tone = 125m
 reset
 optran 1 1 1 0 0 0
 option reltol=1e-6 abstol=1e-13
 save v(outp) v(outn) v(inp) v(inn)
+destroy all
 tran 10n 4m 0 20n
-wrdata rectify_filter.txt v(outp)-v(outn) v(inp)-v(inn)
+if length(time) > 0
+  wrdata rectify_filter.txt v(outp)-v(outn) v(inp)-v(inn)
+else
+  echo "error: the transient did not run, so the deck stops"
+  quit 1
+end
 .endc
 .end

@@ -71,7 +71,13 @@ end
 * The max step of 25 ns puts a time point strictly inside every clock half
 * period, so the bridge misses no edge of the triangle. With 50 ns the time
 * points can land on the crossings alone, and a whole burst goes uncounted.
+destroy all
 tran 0.5u 420u 0 25n
+if length(time) > 0
+else
+  echo "error: the transient did not run, so the deck stops"
+  quit 1
+end
 
 * on a 0.5 us grid: the nodes, and every floating gate with its own bias line
 linearize

@@ -339,6 +339,128 @@ point at codes 0, 64 and 127, switch open and closed, settle low and high,
 prints each point's largest node distance from vdd/2, and stops with an
 error unless all twelve converge.
 
+Long transients at the floating gates
+-------------------------------------
+
+The figures that rest on the gates over a long transient moved with the
+simulator's settings. With the probes alone, `make rectify-filter` showed
+the cutoff rising 2.0 % (typ) and 2.7 % (slow_cold) over 6 ms, and the
+rectify bench at fast_cold gave 2.94 % at its own settings (100 ns steps,
+reltol 1e-4), 2.50 % at reltol 1e-6, and 2.59, 2.88 and 2.67 % at 50, 25 and
+12.5 ns. The figure did not converge as the step shrank, and below reltol
+1e-6 reltol no longer mattered.
+
+The cause is the current tolerance. Every deck ran with abstol = 1 nA, which
+the operating point with the kit's rppd needed (see "The operating point
+needs a looser current tolerance"). ngspice takes a Newton iterate once each
+device's current has moved by less than reltol |I| + abstol, and each
+pseudo-resistor carries about 25 pA, so its current was never checked. What
+is left of it at each time step stays on the gate as charge, and how much
+depends on the step. In runs by hand of the rectify deck's netlist at
+fast_cold (one cell, reltol 1e-6, 100 us from a settle release), the NMOS
+gate of inverter 1 against vbn over the last 10 us was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - abstol
+     - 100 ns
+     - 50 ns
+     - 25 ns
+     - 3.125 ns
+   * - 1 nA
+     - -1.341 mV
+     -
+     - -1.135 mV
+     - -1.478 mV
+   * - 1 pA
+     - -1.540 mV
+     -
+     -
+     -
+   * - 0.1 pA
+     - -1.528 mV
+     - -1.521 mV
+     - -1.520 mV
+     -
+   * - 0.01 pA
+     - -1.519 mV
+     -
+     - -1.520 mV
+     - -1.519 mV
+
+vntol at 1 nV instead of 1 uV changed the 25 ns figure by 0.2 uV. So the
+long-transient decks converge device currents to 0.1 pA (abstol 1e-13) at
+reltol 1e-6.
+
+That tolerance can't be met at an operating point with settle low. The
+kit's cap_cmim has 55 mOhm in series with its capacitor, and beside those
+18 S a gate's 2 nS keeps only about six digits, so Newton leaves the gates
+and the nodes A and B jittering by a few microvolts between iterations, and
+the inverters' currents with them. With settle high each gate sees its
+switch's microsiemens, and the point converges at reltol 1e-6 and abstol
+1e-13, for one cell and for the whole filter (and at reltol 1e-7 with abstol
+1e-13). The long-transient decks therefore solve their operating point with
+settle high and release the gates at 5 us. The gates then walk to their
+quiescent points, a few millivolts from their lines, with a time constant of
+about 0.8 ms at typ, so the rectify bench starts its tone at 3 ms. Starting
+it at 5 ms instead moved the figure by +0.034 % at typ and +0.013 % at
+fast_cold.
+
+The rectify bench at its new settings and with the step halved and the
+tolerances tightened (`signoff sim` of copies of the deck, on the schematic;
+CPU minutes of the fast_cold run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step, reltol, abstol
+     - typ
+     - fast_cold
+     - CPU minutes
+   * - 100 ns, 1e-6, 0.1 pA (the deck)
+     - 0.735 %
+     - 2.451 %
+     - 2.1
+   * - 50 ns, 1e-7, 0.1 pA
+     - 0.735 %
+     - 2.451 %
+     - 4.2
+   * - 25 ns, 1e-7, 0.1 pA
+     - 0.735 %
+     - 2.451 %
+     - 7.3
+   * - 100 ns, 1e-6, 0.01 pA
+     - 0.735 %
+     - 2.450 %
+     - 7.5
+   * - old deck: 100 ns, 1e-4, 1 nA, from settle low
+     - 1.40 %
+     - 2.94 %
+     - 1.6
+
+Halving the step and tightening reltol moves the figure by less than
+0.001 %, where a tenth of its margin to 4 % is 0.33 % at typ and 0.15 % at
+fast_cold. The old deck's typ figure is from the sign-off run on ea9d9d4.
+
+The start-up bench's rows look at the gates 20 us after each release and at
+the nodes after each load, within 420 us of a supply ramp from 0 V, where
+the operating point is trivial. Its deck keeps its 25 ns steps, which the
+clock bursts need, with reltol 1e-4 and abstol 1 nA. At fast_hot, the worst
+corner of gate_release, mismatch sample 1 gives 4.635 mV as the deck stands,
+4.639 mV at reltol 1e-6 and abstol 0.1 pA, and 4.638 mV at 12.5 ns, reltol
+1e-7 and abstol 0.1 pA, against a tenth of the margin of 0.036 mV. At typ
+the two tighter settings both give 1.321 mV, and the nodes settle 1.5 us
+after a load at every setting. So the deck stays as it is, because the
+tighter settings cost 1.4 and 2.2 times the CPU time (`signoff sim` of
+copies of the deck with two mismatch samples).
+
+RECTIFY_FILTER_PARAGRAPH
+
+The drift of the cutoff over temperature comes from the model bench, whose
+only transient is 30 us of one cell for its third-order term, so no gate
+moves there.
+
 Measuring the cutoff under the rated tone
 -----------------------------------------
 

@@ -291,11 +291,12 @@ built yet name the step of the plan that will cover them.
        schematic is typed out as unit stacks (next step of the plan)
      - to come: LVS in ``signoff run signoff/klavo_dac.toml``
 
-Findings from runs at the crossings
------------------------------------
+Findings from later runs
+------------------------
 
-Failures met when the benches ran at crossings outside the project's set.
-The numbers go on after findings 17 to 21 of the review of a sense
+Failures met when the benches ran at crossings outside the project's set,
+and when their long transients were run again at tighter simulator
+settings. The numbers go on after findings 17 to 21 of the review of a sense
 conductance that follows the setting.
 
 .. list-table::
@@ -329,3 +330,22 @@ conductance that follows the setting.
        ``signoff sim design/klavo_crossings.toml op`` at the five corners
        and six crossings; tests/cases/ngspice_failed_analysis.log in the
        tests of klavo.spice and klavo.benchpost
+   * - 23
+     - The gates' drift in a long transient was set by the simulator, not
+       the circuit
+     - with the probes alone the whole filter's cutoff rose 2.0 % (typ) and
+       2.7 % (slow_cold) over 6 ms; the rectify figure at fast_cold read
+       2.94, 2.50, 2.59, 2.88 and 2.67 % as reltol and the step changed.
+       With abstol at 1 nA a pseudo-resistor's 25 pA was never checked by
+       Newton, and what was left of it at each step stayed on the gate
+     - major: the rectify row and the README's figures under the rated tone
+       were not converged
+     - the long-transient decks converge device currents to 0.1 pA at
+       reltol 1e-6, from an operating point solved with settle high, which
+       is the only one that converges that tightly (design notes, "Long
+       transients at the floating gates"); the start-up deck was shown
+       converged as it stands
+     - rectify at typ and fast_cold with the step halved and the tolerances
+       tightened; ``make rectify-filter`` likewise at typ and slow_cold;
+       startup at typ and fast_hot; ``make rectify-mc`` (20 samples at
+       fast_cold)

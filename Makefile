@@ -61,7 +61,7 @@ crossings:
 	  -j $(JOBS) --out build/crossings || status=$$?; \
 	$(PYTHON) -m klavo.corners crossings build/crossings && exit $$status
 
-# the whole filter on the extracted core under 500 mVpp at 100 kHz for 8 ms, at typ and slow_cold, outside CI:
+# the whole filter on the extracted core under 500 mVpp at 100 kHz for 4 ms, at typ and slow_cold, outside CI:
 # its cutoff once the gates have settled against the small-signal cutoff at the same code
 rectify-filter: core
 	signoff sim design/klavo_rectify.toml rectify_filter --corner typ,slow_cold -j 2 --out build/rectify-filter

@@ -146,7 +146,7 @@ Results
 -------
 
 Every figure in this table comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit ea9d9d4, at the five corners
+signoff/klavo.toml` in the CI run on commit bc43e44, at the five corners
 (typ; slow_cold and slow_hot: ss, 1.08 V, worst-case passives, -20 and
 85 C; fast_cold and fast_hot: ff, 1.32 V, best-case passives, -20 and
 85 C). All 22 of its spec rows were met, and the run ended SIGNOFF PASS. "Extracted" means the whole filter
@@ -222,7 +222,7 @@ has them.
      - extracted
    * - integrating nodes' DC against vdd/2, 8 samples
      - within 100 mV
-     - 19 mV
+     - 9.7 to 29.8 mV
      - 51.8 mV (fast_hot)
      - extracted
    * - CMFB phase margin, codes 0 and 127
@@ -260,10 +260,10 @@ has them.
      - 1.5 us
      - 2 us (slow_hot)
      - extracted
-   * - cutoff shift of one cell under 500 mVpp (own row)
-     - at most 4 %
-     - 1.40 %
-     - 2.94 % (fast_cold)
+   * - cutoff change of one cell under 500 mVpp (own row)
+     - within 4 % either way
+     - +0.74 %
+     - +2.45 % (fast_cold), -0.38 % (slow_hot)
      - schematic
    * - stretch: THD at typ
      - at most -40 dB
@@ -384,39 +384,42 @@ over milliseconds under the rated 500 mVpp, and the cell's transconductance
 rose by 16 to 31 % over the corners. Each gate therefore has a complementary
 pair, whose current 2 (I0/2) sinh(v/UT) is odd. In one cell (the schematic
 of klavo_gm on the DAC, bias and CMFB, rectify bench of the results table's
-run) g now rises by 0.15 to 2.94 % over the corners under a 500 mVpp tone at
-100 kHz, against a limit of 4 % of the project's own row.
+run) g now changes by -0.38 % (slow_hot) to +2.45 % (fast_cold) over the corners under a 500 mVpp tone
+at 100 kHz, against 4 % either way in the project's own row, and by 2.11 to
+2.82 % over 20 mismatch samples at fast_cold (`make rectify-mc` on commit
+c4ca3cb).
 
 For the whole filter on the extracted core, `make rectify-filter` runs two
-transients of 6 ms at the 1 MHz setting: two probes of 40 mVpp either side
+transients of 4 ms at the 1 MHz setting: two probes of 40 mVpp either side
 of the cutoff alone, and the same probes with the rated tone, and fits the
-cutoff to the probes. From one run on commit 437c45a:
+cutoff to the probes. Both start with settle high and release the gates at
+5 us. From runs of the deck of commit efe91c1, with its two transients run
+as separate jobs:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - small-signal cutoff (.ac)
-     - probes alone, after 6 ms
-     - with the rated tone, after 6 ms
+     - probes alone, after 4 ms
+     - with the rated tone, after 4 ms
      - tone against probes alone
    * - typ (code 18)
-     - 1010 kHz
-     - 1030 kHz
-     - 1047 kHz
-     - +1.56 %
+     - 1010.3 kHz
+     - 1013.0 kHz
+     - 1027.3 kHz
+     - +1.42 %
    * - slow_cold (code 15)
-     - 1022 kHz
-     - 1050 kHz
-     - 1068 kHz
-     - +1.70 %
+     - 1021.8 kHz
+     - 1023.0 kHz
+     - 1041.8 kHz
+     - +1.83 %
 
-So under the rated tone the cutoff sits 3.6 % (typ) and 4.5 % (slow_cold)
-above the .ac figure. Against the probes alone, the tone raises the cutoff
-by 1.0 % (typ) and 1.9 % (slow_cold) within its first 200 us, before the
-gates can move, and by 1.6 and 1.7 % after 6 ms, so most of it is the cells'
-large-signal transconductance. The rise with the probes alone over the same 6 ms is not
-explained yet. THD over the first periods of a burst is not affected.
+So under the rated tone the cutoff sits 1.7 % (typ) and 2.0 % (slow_cold)
+above the .ac figure, and 1.4 and 1.8 % above the probes alone, once the
+gates have settled. These figures move by at most 0.06 % when the step is
+halved and reltol tightened. THD over the first periods of a burst is not
+affected.
 
 Register timing
 ---------------

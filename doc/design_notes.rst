@@ -455,7 +455,60 @@ after a load at every setting. So the deck stays as it is, because the
 tighter settings cost 1.4 and 2.2 times the CPU time (`signoff sim` of
 copies of the deck with two mismatch samples).
 
-RECTIFY_FILTER_PARAGRAPH
+The whole filter under the rated tone (`make rectify-filter`) needs steps of
+20 ns for its probes at 0.7 and 1.4 times the cutoff. At the old settings
+(reltol 1e-4, abstol 1 nA, from settle low), 1.2 ms with the probes alone at
+typ moved the gate of Gm1's inverter 1 (NMOS) from -4.05 to -2.19 mV against
+vbn between 0.2 and 1.2 ms, and the fitted cutoff from 1015.2 to 1024.4 kHz.
+At 10 ns and reltol 1e-5 the run ended at -3.28 mV and 1018.2 kHz, and at
+5 ns and reltol 1e-5 at -3.83 mV and 1014.9 kHz, still drifting (runs by
+hand of copies of the deck). The deck now converges currents to 0.1 pA at
+reltol 1e-6 from a point with settle high, and runs 4 ms. Its two transients
+at these settings and with the step halved and reltol at 1e-7, each run as a
+job of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, setting
+     - probes alone, after 4 ms
+     - with the rated tone, after 4 ms
+     - tone against probes alone
+     - gate, probes alone
+     - CPU minutes a transient
+   * - typ, 20 ns, reltol 1e-6 (the deck)
+     - 1013.0 kHz
+     - 1027.3 kHz
+     - +1.42 %
+     - -4.359 mV
+     - 36 to 38
+   * - typ, 10 ns, reltol 1e-7
+     - 1012.4 kHz
+     - 1027.0 kHz
+     - +1.44 %
+     - -4.360 mV
+     - 70 to 74
+   * - slow_cold, 20 ns, reltol 1e-6 (the deck)
+     - 1023.0 kHz
+     - 1041.8 kHz
+     - +1.83 %
+     - -1.333 mV
+     - 39 to 40
+   * - slow_cold, 10 ns, reltol 1e-7
+     - 1022.4 kHz
+     - 1041.3 kHz
+     - +1.85 %
+     - -1.334 mV
+     - 75 to 78
+
+The gate is the same to a microvolt at both settings, and what moves is the
+fit to the probes, by the step's own error at 1.4 MHz: at most 0.06 % of
+the cutoff, where a tenth of the margin of the cutoff under the tone to 4 %
+is 0.23 % at typ and 0.20 % at slow_cold. The small-signal cutoff is
+1010.3 kHz at typ and 1021.8 kHz at slow_cold, so the probes alone now end
+0.27 and 0.12 % above it, where they ended 2.0 and 2.7 % above it over 6 ms
+at the old settings. At typ the probes alone are still falling by 0.4 kHz in
+the last 0.8 ms, the tail of the gates' walk from their lines.
 
 The drift of the cutoff over temperature comes from the model bench, whose
 only transient is 30 us of one cell for its third-order term, so no gate

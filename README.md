@@ -30,10 +30,10 @@ sense resistors steers the vbp diode.
 ## Results
 
 Every figure below comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit ea9d9d4 (verdict SIGNOFF PASS:
-all 22 spec rows met and the three faults caught; 16.4 minutes and 102 CPU
-minutes for the whole CI run on 8 cores). A run by hand on 85034af, which
-has the same cells and benches, gave the same figures. Each bench simulates the
+signoff/klavo.toml` in the CI run on commit bc43e44 (verdict SIGNOFF PASS:
+all 22 spec rows met and the three faults caught). Every row but the
+rectify row gave the same figures as the CI run on ea9d9d4, before the
+ADC model's hold capacitors and the long-transient settings changed. Each bench simulates the
 capacitance-only extraction of the drawn core (klavo_core) with the DAC,
 bias and CMFB as schematics, which is why signoff's own table says "on the
 schematic". Two exceptions: the trim search includes the core's schematic
@@ -55,7 +55,7 @@ the mismatch samples where the row has them.
 | input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 144 uVrms | 170 uVrms (fast_hot) | extracted core | met |
 | supply current at the 1 MHz setting | at most 200 uA (typ) | 138 uA | | extracted core | met |
 | floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted core | met |
-| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 19 mV | 51.8 mV (fast_hot, sample 7) | extracted core | met |
+| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 9.7 to 29.8 mV | 51.8 mV (fast_hot, sample 7) | extracted core | met |
 | CMFB phase margin, codes 0 and 127 | at least 45 deg | 128 deg | 114 deg (fast_hot) | extracted core | met |
 | floating-gate corner of the drawn core alone (signoff/klavo_core.toml) | at most 5 kHz | | | | open until the DAC, bias and CMFB are drawn (pending list); the row above is the same bench on the extracted core |
 | model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.31 % | 1.69 % (slow_hot) | model and extracted core | met |
@@ -67,7 +67,7 @@ the mismatch samples where the row has them.
 | stretch: model's trim over 200 mismatch draws at 400 kHz, 1 MHz and 2 MHz, draws that miss 4 % (printed) | none | 0 | 0 to 200 | model | printed: all misses are at 400 kHz |
 | stretch: THD at typ | at most -40 dB | -63.3 dB | | extracted core | met |
 | stretch: range at typ | 250 kHz to 3 MHz | 176 kHz to 2.93 MHz | | extracted core | low end met, high end missed |
-| own: cutoff shift under 500 mVpp (one cell, after the pseudo-resistors settle) | at most 4 % | 1.40 % | 2.94 % (fast_cold) | schematic | met |
+| own: cutoff change under 500 mVpp (one cell, after the pseudo-resistors settle) | within 4 % either way | +0.74 % | +2.45 % (fast_cold), -0.38 % (slow_hot) | schematic | met |
 | own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.6 mV (fast_hot, sample 1) | extracted core | met |
 | own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2 us (slow_hot) | extracted core | met |
 
@@ -108,30 +108,46 @@ Each floating gate now finds its DC through a complementary pair, an NMOS
 and a PMOS pseudo-resistor at half of the old current each, so its DC path
 conducts 2 (I0/2) sinh(v/UT) and a large swing no longer pumps its mean
 (design notes, "Rectification in the pseudo-resistors", with the figures of
-each attempt). One cell's transconductance under 500 mVpp at 100 kHz rises
-by at most 2.94 % over the corners, against 16 to 31 % before.
+each attempt). One cell's transconductance under 500 mVpp at 100 kHz changes
+by -0.38 % (slow_hot) to +2.45 % (fast_cold) over the corners, against 16 to 31 % before. Over 20
+mismatch samples at fast_cold, its worst corner, it rises by 2.11 to 2.82 %
+(sigma 0.24 %), against 2.45 % without mismatch (`make rectify-mc` on commit
+c4ca3cb, on the schematic, 21 minutes on 3 cores), so the row needs no
+samples in CI.
+
+The figures that rest on the gates over a long transient are taken at
+settings shown to converge: halving the step and tightening reltol moves
+each by less than a tenth of its margin (design notes, "Long transients at
+the floating gates", with the study and its minutes). The rectify bench and
+`make rectify-filter` converge device currents to 0.1 pA, which only an
+operating point with settle high allows, so both release the gates at 5 us
+and measure after they have settled.
 
 `make rectify-filter` runs the whole filter on the extracted core at typ and
 slow_cold at its 1 MHz setting. After the small-signal response, two
-transients of 6 ms start from the operating point: one with two probes of
+transients of 4 ms start from the operating point: one with two probes of
 40 mVpp either side of the cutoff, and one with the rated 500 mVpp tone at
 100 kHz added. The cutoff is fitted to the probes over 200 us windows. From
-one run of the target on commit 437c45a (the same cells and benches as the
-results table):
+runs of the deck of commit efe91c1 (20 ns steps, reltol 1e-6, abstol
+0.1 pA), with its two transients run as separate jobs:
 
-| corner | code | small-signal cutoff (.ac) | probes alone, after 6 ms | under the rated tone, after 6 ms | tone against probes alone |
+| corner | code | small-signal cutoff (.ac) | probes alone, after 4 ms | under the rated tone, after 4 ms | tone against probes alone |
 |---|---|---|---|---|---|
-| typ | 18 | 1010 kHz | 1030 kHz | 1047 kHz | +1.56 % |
-| slow_cold | 15 | 1022 kHz | 1050 kHz | 1068 kHz | +1.70 % |
+| typ | 18 | 1010.3 kHz | 1013.0 kHz | 1027.3 kHz | +1.42 % |
+| slow_cold | 15 | 1021.8 kHz | 1023.0 kHz | 1041.8 kHz | +1.83 % |
 
-Under the rated tone the cutoff sits 3.6 % (typ) and 4.5 % (slow_cold) above
-the small-signal figure. Against the probes alone, the tone raises the
-cutoff by 1.0 % (typ) and 1.9 % (slow_cold) within its first 200 us, before
-the gates can move, and by 1.6 and 1.7 % after 6 ms, so most of its effect
-is the cells' large-signal transconductance rather than rectification. The probes alone move the cutoff by 2.0 and 2.7 % from the
-.ac figure over the same 6 ms, which we have not explained yet; the run
-starts from ngspice's operating point with settle low, so a start kick from
-settle is ruled out.
+Under the rated tone the cutoff sits 1.7 % (typ) and 2.0 % (slow_cold)
+above the small-signal figure. Against the probes alone, the tone raises the
+cutoff by 0.4 % (typ) and 1.4 % (slow_cold) within its first 200 us, while
+the gates are still walking from their lines after the release, and by 1.4
+and 1.8 % once they have settled. The 2.0 and 2.7 % by which the probes
+alone used to move the cutoff came from the simulator: with the current
+tolerance at 1 nA each gate drifted. The probes alone now end 0.27 % (typ)
+and 0.12 % (slow_cold) above the .ac figure, and at typ they are still
+falling by 0.4 kHz in the last 0.8 ms. Runs at 10 ns and reltol 1e-7 moved
+every cutoff of the table by at most 0.06 % and the shift by at most
+0.03 %, and the rectify bench at 50 and 25 ns and reltol 1e-7 moved by less
+than 0.001 %.
 
 ## The drawn core
 
@@ -238,6 +254,14 @@ closed and open: 234 and 241 kHz at code 0 and 4.17 and 4.28 MHz at code 127
 at slow_cold_1v32_bcs, 189 and 194 kHz and 3.33 and 3.43 MHz at
 slowfast_cold_1v08.
 
+The rectify bench solves its operating point at the tolerances of the long
+transients, with settle high (design notes, "Long transients at the
+floating gates"), so it ran at the six crossings as well, with `signoff sim
+design/klavo_crossings.toml rectify --corner ... --schematic` on commit
+bc43e44. Every point converged, and one cell's transconductance changed by
+-0.21 % (slow_bcs) to +2.60 % (fast_wcs) under the rated tone, against 4 %
+either way.
+
 Mismatch at slow_cold was run once on the schematic, outside CI, with `make
 mc CORNER=slow_cold JOBS=6` on commit 53edced: 100 samples (seeds 1 to 100)
 of the dc bench and of the trim search. `design/klavo_mc.toml` adds the two
@@ -297,7 +321,8 @@ deck, the sign-off run of the results table gives -56.3 dB at slow_cold.
 | `make trim TARGET=1e6 CORNER=typ` | the trim search through `signoff sim signoff/klavo.toml trim`, printing the code, the error after trim and the spread before it |
 | `make mc CORNER=slow_cold` | node DC and the trim search over 100 mismatch samples (`SAMPLES`) on the schematic, from design/klavo_mc.toml |
 | `make crossings` | the benches dc, fg, cmfb, noise, trim, ac and op at the crossings of design/klavo_crossings.toml, on the schematic |
-| `make rectify-filter` | the whole filter on the extracted core at typ and slow_cold under 500 mVpp at 100 kHz, from design/klavo_rectify.toml: its cutoff after 6 ms against a run of the probes alone and against .ac (42 minutes for both corners side by side on a busy machine) |
+| `make rectify-filter` | the whole filter on the extracted core at typ and slow_cold under 500 mVpp at 100 kHz, from design/klavo_rectify.toml: its cutoff after 4 ms against a run of the probes alone and against .ac (each transient about 36 CPU minutes) |
+| `make rectify-mc` | the rectify bench over 20 mismatch samples at fast_cold on the schematic, from design/klavo_rectify.toml |
 | `make core` | draws build/layout/klavo_core.gds, extracts it, prints its wiring capacitance against the budget, and runs our own LU.b and wide-metal check, which fails the target where a rule is broken |
 | `make core-png` | the same, then doc/klavo_core_layout.png |
 | `make corners` | every bench at every corner, as `signoff run signoff/klavo.toml` |
@@ -394,6 +419,13 @@ error line and quits. klavo.spice refuses a log in which an analysis failed
 and names the figures printed after it, and klavo.benchpost checks the
 deck's log before it reads any file (design notes, "Figures printed after a
 failed analysis").
+
+The long-transient decks (rectify, rectify-filter) converge device currents
+to 0.1 pA at reltol 1e-6, which an operating point with settle low can't
+meet, so they solve theirs with settle high and release the gates at 5 us
+(design notes, "Long transients at the floating gates"). The rectify
+bench's point converged at the five corners and the six crossings, and the
+rectify-filter deck's at typ and slow_cold, where it runs.
 
 The ac figures that had used the fallback moved a little: at slow_cold with
 the switch open the cutoff at code 0 went from 177.0 to 180.2 kHz and Q from

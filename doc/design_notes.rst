@@ -369,8 +369,8 @@ gate of inverter 1 against vbn over the last 10 us was:
      - 25 ns
      - 3.125 ns
    * - 1 nA
-     - -1.341 mV
-     -
+     - -1.335 mV
+     - -1.262 mV
      - -1.135 mV
      - -1.478 mV
    * - 1 pA

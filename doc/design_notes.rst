@@ -442,6 +442,16 @@ CPU minutes of the fast_cold run):
 Halving the step and tightening reltol moves the figure by less than
 0.001 %, where a tenth of its margin to 4 % is 0.33 % at typ and 0.15 % at
 fast_cold. The old deck's typ figure is from the sign-off run on ea9d9d4.
+At the slow corners the converged figure is negative (-0.30 % at slow_cold
+and -0.38 % at slow_hot), and signoff does not pass a figure that meets a
+lone maximum only by being negative, so the row now holds the change within
+4 % both ways.
+
+The gate shifts that the rectify bench prints were plain means of the
+samples over the first and the last period. With the current tolerance at
+0.1 pA, ngspice crowds its time points on part of some periods, and a plain
+mean then read a 1.6 mV step where the gate had not moved. They are now
+means over time.
 
 The start-up bench's rows look at the gates 20 us after each release and at
 the nodes after each load, within 420 us of a supply ramp from 0 V, where

@@ -448,10 +448,10 @@ lone maximum only by being negative, so the row now holds the change within
 4 % both ways.
 
 The gate shifts that the rectify bench prints were plain means of the
-samples over the first and the last period. With the current tolerance at
-0.1 pA, ngspice crowds its time points on part of some periods, and a plain
-mean then read a 1.6 mV step where the gate had not moved. They are now
-means over time.
+samples over the first and the last period. In the run with the current
+tolerance at 0.01 pA, ngspice crowded its time points on part of some
+periods, and a plain mean read a 1.6 mV step where the gate had not moved.
+They are now means over time.
 
 The start-up bench's rows look at the gates 20 us after each release and at
 the nodes after each load, within 420 us of a supply ramp from 0 V, where

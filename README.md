@@ -99,7 +99,7 @@ model moves with it, because its DAC law is measured bit by bit.
 settle_short loads the settle count with N_SETTLE - 1 and must fail
 logic_failures, and gm4_inputs_crossed swaps B+ and B- at Gm4's input in
 the layout script and must fail LVS in `signoff run
-signoff/klavo_core.toml`. The CI run on ea9d9d4 named under "Bench run
+signoff/klavo_core.toml`. The CI run on 4b82461 named under "Bench run
 times" caught all four.
 
 ### The cutoff at the rated signal
@@ -447,38 +447,37 @@ after:
 
 ## Bench run times
 
-The CI run on commit ea9d9d4 (`bash .ci/run` in a fresh clone with an empty
-HOME, under `/usr/bin/time`) took 16.4 minutes on 8 cores and 102 CPU
-minutes (a second one on 53edced, which adds the fg bench's lowest corner,
-took 17.4 minutes and 108 CPU minutes with the same verdicts), pytest and both configurations included. It ended SIGNOFF PASS on
-signoff/klavo.toml (22 spec rows and the three faults caught) and SIGNOFF
-OPEN on signoff/klavo_core.toml (zero DRC errors, an LVS match, the layout
-fault caught, and fg_corner_core open as the pending list says). The CI run
-on ab2ae57, before the operating points were mended, took 26.1 minutes and
-143 CPU minutes. In the new run signoff's spec check of signoff/klavo.toml
-took 12.5 minutes and its faults 3.0 minutes. The minutes below are one run
-of each bench in the two sign-off runs, with 8 runs side by side, taken from
-the times of the files in each run folder. The flow uses two cores, and
-every other run one.
+The CI run on commit 4b82461 (`bash .ci/run` in a fresh clone with an empty
+HOME, under `/usr/bin/time`, with nothing else running) took 15.5 minutes
+on 8 cores and 96 CPU minutes, pytest and both configurations included. It
+ended SIGNOFF PASS on signoff/klavo.toml (22 spec rows and the three faults
+caught) and SIGNOFF OPEN on signoff/klavo_core.toml (zero DRC errors, an LVS
+match, the layout fault caught, and fg_corner_core open as the pending list
+says), with the same figures as the run on bc43e44 of the results table.
+signoff's spec check of signoff/klavo.toml took 11.9 minutes and its faults
+2.8 minutes. The CI run on ea9d9d4 took 16.4 minutes and 102 CPU minutes.
+The minutes below are one run of each bench in the two sign-off runs, with 8
+runs side by side, taken from the times of the files in each run folder. The
+flow uses two cores, and every other run one.
 
-| bench | minutes a run, ab2ae57 | minutes a run, ea9d9d4 | runs in sign-off | minutes in all, ab2ae57 | minutes in all, ea9d9d4 |
+| bench | minutes a run, ea9d9d4 | minutes a run, 4b82461 | runs in sign-off | minutes in all, ea9d9d4 | minutes in all, 4b82461 |
 |---|---|---|---|---|---|
-| startup | 1.7 to 2.0 | 1.6 to 1.9 | 15 (5 corners, 3 samples) | 27.4 | 26.7 |
-| thd | 3.4 to 4.6 | 3.3 to 3.8 | 5 | 20.2 | 18.2 |
-| ac | 0.6 to 5.8 | 0.5 to 0.8 | 11 | 17.4 | 7.9 |
-| tran | 2.8 to 4.0 | 2.8 to 3.3 | 5 | 16.9 | 15.6 |
-| model | 1.4 to 2.6 | 1.2 to 1.7 | 5 | 8.4 | 7.7 |
-| rectify | 1.0 to 1.1 | 1.4 to 1.5 | 5 | 5.2 | 7.2 |
-| dc | 0.1 to 0.2 | 0.1 to 0.2 | 40 (5 corners, 8 samples) | 4.9 | 4.7 |
-| idd | 2.2 | 1.5 | 1 | 2.2 | 1.5 |
-| fg | 0.2 to 0.3 | 0.2 to 0.3 | 5 | 1.3 | 1.5 |
-| noise | 0.2 to 0.3 | 0.3 | 5 | 1.3 | 1.4 |
-| flow | 1.1 | 0.9 | 1 | 1.1 | 0.9 |
-| trim | 0.2 to 0.3 | 0.1 to 0.2 | 5 | 1.1 | 0.8 |
-| cmfb | 0.1 | 0.1 | 5 | 0.5 | 0.6 |
-| logic | 0.05 | 0.05 | 1 | 0.05 | 0.1 |
+| startup | 1.6 to 1.9 | 1.3 to 1.6 | 15 (5 corners, 3 samples) | 26.7 | 21.5 |
+| thd | 3.3 to 3.8 | 3.2 to 3.7 | 5 | 18.2 | 17.3 |
+| tran | 2.8 to 3.3 | 2.4 to 2.9 | 5 | 15.6 | 13.5 |
+| rectify | 1.4 to 1.5 | 1.8 to 2.1 | 5 | 7.2 | 9.8 |
+| model | 1.2 to 1.7 | 1.3 to 1.7 | 5 | 7.7 | 7.7 |
+| ac | 0.5 to 0.8 | 0.5 to 0.7 | 11 | 7.9 | 7.0 |
+| dc | 0.1 to 0.2 | 0.1 | 40 (5 corners, 8 samples) | 4.7 | 4.8 |
+| idd | 1.5 | 1.3 | 1 | 1.5 | 1.3 |
+| noise | 0.3 | 0.2 to 0.3 | 5 | 1.4 | 1.3 |
+| fg | 0.2 to 0.3 | 0.2 to 0.3 | 5 | 1.5 | 1.1 |
+| flow | 0.9 | 0.9 | 1 | 0.9 | 0.9 |
+| trim | 0.1 to 0.2 | 0.1 to 0.2 | 5 | 0.8 | 0.8 |
+| cmfb | 0.1 | 0.1 to 0.2 | 5 | 0.6 | 0.7 |
+| logic | 0.05 | 0.04 | 1 | 0.1 | 0.04 |
 
-The rectify bench now simulates its cell on the DAC, bias and CMFB rather
-than on ideal currents, which costs 0.4 minutes a run. The whole CI run sits
-2 CPU minutes above the 100 aimed at, and startup, thd and tran are most of
-what is left.
+The rectify bench now converges its device currents to 0.1 pA and runs a
+3 ms settling of the gates before its tone, which costs about 0.5 minutes a
+run. The other benches ran a little faster than in the run on ea9d9d4 on
+this machine, with unchanged settings.

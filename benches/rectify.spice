@@ -13,7 +13,8 @@ VOP outp 0 {vdd/2}
 VON outn 0 {vdd/2}
 
 * 500 mVpp differential at 100 kHz, the rated input, through 1 kOhm a side,
-* from tone_start on
+* from tone_start on. The control block prints the same start as
+* tone_start_ms for the post-processing, so change both together.
 .param tone_start=3m
 VIP sp 0 dc {vdd/2} sin({vdd/2} 125m 100k {tone_start})
 VIN sn 0 dc {vdd/2} sin({vdd/2} -125m 100k {tone_start})

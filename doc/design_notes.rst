@@ -463,7 +463,7 @@ corner of gate_release, mismatch sample 1 gives 4.635 mV as the deck stands,
 the two tighter settings both give 1.321 mV, and the nodes settle 1.5 us
 after a load at every setting. So the deck stays as it is, because the
 tighter settings cost 1.4 and 2.2 times the CPU time (`signoff sim` of
-copies of the deck with two mismatch samples).
+copies of the deck on the extracted core, with two mismatch samples).
 
 The whole filter under the rated tone (`make rectify-filter`) needs steps of
 20 ns for its probes at 0.7 and 1.4 times the cutoff. At the old settings
@@ -474,8 +474,8 @@ At 10 ns and reltol 1e-5 the run ended at -3.28 mV and 1018.2 kHz, and at
 5 ns and reltol 1e-5 at -3.83 mV and 1014.9 kHz, still drifting (runs by
 hand of copies of the deck). The deck now converges currents to 0.1 pA at
 reltol 1e-6 from a point with settle high, and runs 4 ms. Its two transients
-at these settings and with the step halved and reltol at 1e-7, each run as a
-job of its own:
+on the extracted core, at these settings and with the step halved and reltol
+at 1e-7, each run as a job of its own:
 
 .. list-table::
    :header-rows: 1

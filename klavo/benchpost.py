@@ -288,15 +288,6 @@ def startup(folder):
     return figures
 
 
-def span_mean(time, value, start, stop):
-    """Mean of value over [start, stop] in time, whatever the spacing of the samples."""
-    if start < time[0] or stop > time[-1]:
-        raise measure.MeasureError(f"{start:.6g} to {stop:.6g} s is outside the run")
-    keep = np.concatenate((np.diff(time) > 0, [True]))
-    grid = np.linspace(start, stop, 1025)
-    return float(np.mean(np.interp(grid, time[keep], value[keep])))
-
-
 def rectify(folder):
     start = printed(folder, ["tone_start_ms"])["tone_start_ms"] * 1e-3
     time, current, voltage, gate_n, gate_p = spice.read_tran(folder / "rectify.txt", vectors=4, min_rows=1000)
@@ -309,9 +300,11 @@ def rectify(folder):
     end_g = tone_amplitude(time, current, 100e3, 1) / tone_amplitude(time, voltage, 100e3, 1)
     first = (start + 0.05 * period, start + 1.05 * period)
     last = (time[-1] - period, time[-1])
-    return {"g_shift_pct": 100 * (end_g / start_g - 1),
-            "gate_n_shift_mv": 1e3 * (span_mean(time, gate_n, *last) - span_mean(time, gate_n, *first)),
-            "gate_p_shift_mv": 1e3 * (span_mean(time, gate_p, *last) - span_mean(time, gate_p, *first))}
+    figures = {"g_shift_pct": 100 * (end_g / start_g - 1)}
+    for name, gate in (("gate_n", gate_n), ("gate_p", gate_p)):
+        figures[f"{name}_shift_mv"] = 1e3 * (measure.window_mean(time, gate, *last)
+                                             - measure.window_mean(time, gate, *first))
+    return figures
 
 
 RATED_HZ = 100e3

@@ -199,6 +199,18 @@ def tone_phasors(time, value, frequencies, span, end):
     return np.array([2j * np.mean(samples * np.exp(-2j * np.pi * f * grid)) for f in frequencies])
 
 
+def window_mean(time, value, start, stop):
+    """Mean of a transient over [start, stop] in time, however its time points are spread."""
+    time, value = _transient(time, value)
+    if stop <= start:
+        raise MeasureError("the window must end after it starts")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the transient")
+    keep = np.concatenate((np.diff(time) > 0, [True]))
+    grid = np.linspace(start, stop, 1025)
+    return float(np.mean(np.interp(grid, time[keep], value[keep])))
+
+
 def fit_lowpass_points(frequency, response, f0_guess):
     """Fit K w0^2 / (s^2 + s w0/Q + w0^2) to a few complex points, such as tones of a transient."""
     frequency = np.asarray(frequency, dtype=float)

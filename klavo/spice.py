@@ -20,7 +20,7 @@ PRINTED_LINE = re.compile(r'^\s*"?([A-Za-z_]\w*)\s*=')
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
 ERROR_LINE = re.compile(
     r"^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)"
-    r"|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command"
+    r"|interrupted due to error|Timestep too small|no such command"
     r"|is not a valid .* line, ignored|^\s*Undefined parameter|Unable to open input file"
     r"|could not find a valid modelname|unknown subckt|^\s*Too (?:few|many) parameters for subcircuit"
     r"|no simulations run")

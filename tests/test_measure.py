@@ -3,7 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from klavo.measure import (MeasureError, cutoff, fit_lowpass, fit_lowpass_points, fitted_cutoff, integrated_noise,
-                           thd_db, tone_phasors, worst)
+                           thd_db, tone_phasors, window_mean, worst)
 
 SWEEP = np.logspace(4, 8, 401)
 
@@ -228,6 +228,26 @@ def test_tone_phasors_need_the_window_inside():
     time = np.linspace(0, 1e-3, 20001)
     with pytest.raises(MeasureError, match="outside"):
         tone_phasors(time, np.sin(2 * np.pi * 1e6 * time), TONES, 200e-6, 1.1e-3)
+
+
+# mean over a window
+
+def test_window_mean_weighs_by_time():
+    # samples ten times denser on the positive half of each period
+    coarse = np.arange(0, 100e-6, 100e-9)
+    dense = (coarse[np.sin(2 * np.pi * 100e3 * coarse) > 0][:, None] + np.arange(1, 10) * 10e-9).ravel()
+    time = np.unique(np.concatenate((coarse, dense, [100e-6])))
+    value = 2e-3 + 0.05 * np.sin(2 * np.pi * 100e3 * time)
+    assert window_mean(time, value, 50e-6, 100e-6) == pytest.approx(2e-3, abs=1e-5)
+    assert np.mean(value[time >= 50e-6]) > 10e-3
+
+
+def test_window_mean_needs_the_window_inside():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(MeasureError, match="outside"):
+        window_mean(time, np.zeros_like(time), 0.5e-3, 1.1e-3)
+    with pytest.raises(MeasureError, match="end after"):
+        window_mean(time, np.zeros_like(time), 0.5e-3, 0.4e-3)
 
 
 @pytest.mark.parametrize("f0, q", [(0.6e6, 0.64), (1e6, 0.7), (1.2e6, 0.76)])

@@ -1,10 +1,10 @@
-Klavo ac: cutoff at codes 0, 64 and 127, Q and pass-band gain at the tuned settings
+Klavo ac: cutoff at codes 0, 64 and 127 in band 0, Q and pass-band gain at the 400 kHz, 1 MHz and 2 MHz settings
 .include cells/klavo_core.spice
 .include cells/klavo_lpf.spice
-.param code=0 adc_sw=1
+.param code=0 band=0 adc_sw=1
 .include benches/lpf_tb.inc
 
-XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
+XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 band settle vdd 0 klavo_lpf
 * ADC model on the output; adc_clk high closes the switch
 XADC outp outn adc_clk vddb 0 adc_load
 
@@ -36,9 +36,10 @@ else
   quit 1
 end
 
-* range, and the middle of the code; a measure that fails voids the run, so
-* no code can inherit the one before it
+* range in band 0, and the middle of the code; a measure that fails voids the
+* run, so no code can inherit the one before it
 foreach edge 0 64 127
+  alterparam band = 0
   alterparam code = $edge
   reset
   optran 1 1 1 0 0 0
@@ -59,12 +60,13 @@ foreach edge 0 64 127
 end
 .endc
 
-* the 1 MHz setting: response for the Q fit
+* the three settings: band, code and the response for the Q fit and the gain
 .control
 set target = 1e6
 .endc
 .include benches/find_code.ctl
 .control
+echo "band_1mhz = $found_band"
 echo "code_1mhz = $found_code"
 destroy all
 ac dec 50 10k 30Meg
@@ -75,20 +77,17 @@ else
   echo "error: the ac analysis at the 1 MHz setting did not run, so the deck stops"
   quit 1
 end
-.endc
-
-* pass-band gain at the ends of the tuning range
-.control
 set target = 400e3
 .endc
 .include benches/find_code.ctl
 .control
+echo "band_400khz = $found_band"
+echo "code_400khz = $found_code"
 destroy all
-ac lin 1 50k 50k
-if length(v(outp)) = 1
-  let gain_400khz_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  echo "code_400khz = $found_code"
-  echo "gain_400khz_db = $&gain_400khz_db"
+ac dec 50 10k 30Meg
+if length(v(outp)) > 0
+  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  wrdata ac_400khz.txt h
 else
   echo "error: the ac analysis at the 400 kHz setting did not run, so the deck stops"
   quit 1
@@ -97,12 +96,13 @@ set target = 2e6
 .endc
 .include benches/find_code.ctl
 .control
+echo "band_2mhz = $found_band"
+echo "code_2mhz = $found_code"
 destroy all
-ac lin 1 50k 50k
-if length(v(outp)) = 1
-  let gain_2mhz_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  echo "code_2mhz = $found_code"
-  echo "gain_2mhz_db = $&gain_2mhz_db"
+ac dec 50 10k 30Meg
+if length(v(outp)) > 0
+  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  wrdata ac_2mhz.txt h
 else
   echo "error: the ac analysis at the 2 MHz setting did not run, so the deck stops"
   quit 1

@@ -1,12 +1,12 @@
 Klavo fg: high-pass corner of every floating gate at codes 0, 127 and the 1 MHz setting
 .include cells/klavo_core.spice
-.param code=0 adc_sw=1
+.param code=0 band=0 adc_sw=1
 .include benches/lpf_tb.inc
 
 * klavo_lpf's blocks placed one by one, so that every gate probe reaches the
 * core's extraction
 XCORE inp inn ap an outp outn vbn vbp vprn vprp vprnc vprpc settle vdd 0 klavo_core
-XDAC iref d0 d1 d2 d3 d4 d5 d6 itune ipr vdd 0 klavo_dac
+XDAC iref d0 d1 d2 d3 d4 d5 d6 band itune ipr vdd 0 klavo_dac
 XBIAS itune ipr vbn vbp vprn vprp vprnc vprpc vdd 0 klavo_bias
 XCMFB ap an outp outn vbn vbp vdd 0 klavo_cmfb
 XWIT itune 0 cparasitic c=20f

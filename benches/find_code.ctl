@@ -1,17 +1,45 @@
-* Code search: the code whose cutoff is nearest to $target (Hz), with the ADC
-* switch closed. The deck sets the variables target and adc_asked (the switch
-* that it wants afterwards); the search leaves found_code and found_f0, and
-* the circuit reset at found_code. Results live in variables, because every
-* ac run opens a new plot and the vectors of the old one go out of scope.
-* Each ac run starts with no plot but const, so a run that fails leaves no
-* vector behind; the search then stops the deck rather than go on from the
-* figure of the step before.
+* Code search: the band and code whose cutoff is nearest to $target (Hz), with
+* the ADC switch closed. The low band (band 1) is taken wherever the target
+* lies at or below its top, the cutoff at band 1 and code 127, and band 0
+* above that. The deck sets the variables target and adc_asked (the switch
+* that it wants afterwards); the search leaves found_band, found_code and
+* found_f0, and the circuit reset at that setting. Results live in variables,
+* because every ac run opens a new plot and the vectors of the old one go out
+* of scope. Each ac run starts with no plot but const, so a run that fails
+* leaves no vector behind; the search then stops the deck rather than go on
+* from the figure of the step before.
 .control
 alterparam adc_sw = 1
+
+* top of the low band
+alterparam band = 1
+alterparam code = 127
+reset
+optran 1 1 1 0 0 0
+destroy all
+ac dec 25 50k 30Meg
+if length(v(outp)) > 0
+  let search_h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let search_level = search_h[0] - 3
+  meas ac search_f0 when search_h=$&search_level fall=1
+end
+if length(search_f0) > 0
+else
+  echo "error: the ac analysis or its cutoff failed at the top of the low band, so the deck stops"
+  quit 1
+end
 set search_lo = 0
 set search_hi = 127
 set search_f_lo = -1
 set search_f_hi = -1
+if search_f0 < $target
+  set found_band = 0
+else
+  set found_band = 1
+  set search_f_hi = "$&search_f0"
+end
+alterparam band = $found_band
+
 while $search_hi - $search_lo > 1
   let search_mid = floor(($search_lo + $search_hi) / 2)
   set search_mid = "$&search_mid"
@@ -88,6 +116,7 @@ else
   set found_f0 = $search_f_lo
 end
 alterparam adc_sw = $adc_asked
+alterparam band = $found_band
 alterparam code = $found_code
 reset
 optran 1 1 1 0 0 0

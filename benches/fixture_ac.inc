@@ -1,11 +1,11 @@
 * Whole-filter AC fixture for the trim search: 1 V differential through
 * 1 kOhm a side, the ADC load with its switch held by adc_sw. The caller sets
-* .param code and adc_sw.
+* .param code, band and adc_sw.
 .include cells/klavo_core.spice
 .include cells/klavo_lpf.spice
 .include benches/lpf_tb.inc
 
-XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
+XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 band settle vdd 0 klavo_lpf
 XADC outp outn adc_clk vddb 0 adc_load
 VCLK adc_clk 0 {vdd*adc_sw}
 

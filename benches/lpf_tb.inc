@@ -1,6 +1,6 @@
-* Klavo testbench parts: supplies, static code pins, reference and settle.
-* The deck sets .param code and adc_sw, and places the filter, its source and
-* the ADC load itself.
+* Klavo testbench parts: supplies, static code and band pins, reference and settle.
+* The deck sets .param code, band and adc_sw, and places the filter, its source
+* and the ADC load itself.
 .include benches/adc_load.spice
 
 * supplies: the IP alone on vdd, bench logic on vddb
@@ -9,7 +9,7 @@ VDDB vddb 0 {vdd}
 VCM cm 0 {vdd/2}
 VREQ adc_req 0 {adc_sw}
 
-* code pins, static, through 1 kOhm
+* code and band pins, static, through 1 kOhm
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
@@ -28,6 +28,8 @@ RB3 b3 d3 1k
 RB4 b4 d4 1k
 RB5 b5 d5 1k
 RB6 b6 d6 1k
+VBAND band_s 0 {vdd*band}
+RBAND band_s band 1k
 * settle low, or, with settle_dc = 1, high through the operating point and
 * the first 5 us of a transient (a transient's operating point converges
 * with every gate switched to its line)

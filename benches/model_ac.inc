@@ -3,7 +3,7 @@
 .include cells/klavo_lpf.spice
 .include benches/lpf_tb.inc
 
-XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
+XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 band settle vdd 0 klavo_lpf
 XADC outp outn adc_clk vddb 0 adc_load
 VCLK adc_clk 0 {vdd*adc_sw}
 

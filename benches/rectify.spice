@@ -1,12 +1,12 @@
 Klavo rectify: transconductance of one cell after the pseudo-resistors settle under a 500 mVpp tone
-.param code=18 adc_sw=1
+.param code=18 band=0 adc_sw=1
 .include benches/lpf_tb.inc
 
 * one transconductor on the DAC, bias and CMFB at the typical 1 MHz setting;
 * its outputs are held at mid-supply by the bench, which reads their currents,
 * and the CMFB senses them in place of A and B
 XGM inp inn outp outn vbn vbp vprn vprp vprnc vprpc settle vdd 0 klavo_gm
-XDAC iref d0 d1 d2 d3 d4 d5 d6 itune ipr vdd 0 klavo_dac
+XDAC iref d0 d1 d2 d3 d4 d5 d6 band itune ipr vdd 0 klavo_dac
 XBIAS itune ipr vbn vbp vprn vprp vprnc vprpc vdd 0 klavo_bias
 XCMFB outp outn outp outn vbn vbp vdd 0 klavo_cmfb
 VOP outp 0 {vdd/2}

@@ -1,10 +1,10 @@
 Klavo rectify-filter: the whole filter's cutoff after its gates settle under the rated tone
 .include cells/klavo_core.spice
 .include cells/klavo_lpf.spice
-.param code=0 adc_sw=1 tone=125m probe_low=700k probe_high=1.4Meg
+.param code=0 band=0 adc_sw=1 tone=125m probe_low=700k probe_high=1.4Meg
 .include benches/lpf_tb.inc
 
-XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
+XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 band settle vdd 0 klavo_lpf
 * ADC model with its switch held closed, so the run needs no clock edges
 XADC outp outn adc_clk vddb 0 adc_load
 VCLK adc_clk 0 {vdd*adc_sw}

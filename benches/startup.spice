@@ -13,7 +13,7 @@ IREF iref 0 1u
 * klavo_lpf's blocks placed one by one, so that every gate probe reaches the
 * core's extraction
 XCORE inp inn ap an outp outn vbn vbp vprn vprp vprnc vprpc settle vdd 0 klavo_core
-XDAC iref d0 d1 d2 d3 d4 d5 d6 itune ipr vdd 0 klavo_dac
+XDAC iref d0 d1 d2 d3 d4 d5 d6 band itune ipr vdd 0 klavo_dac
 XBIAS itune ipr vbn vbp vprn vprp vprnc vprpc vdd 0 klavo_bias
 XCMFB ap an outp outn vbn vbp vdd 0 klavo_cmfb
 XWIT itune 0 cparasitic c=20f

@@ -1,10 +1,10 @@
 Klavo tran: 100 kHz and 4 MHz tones through the filter at the 1 MHz setting
 .include cells/klavo_core.spice
 .include cells/klavo_lpf.spice
-.param code=0 adc_sw=1
+.param code=0 band=0 adc_sw=1
 .include benches/lpf_tb.inc
 
-XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 settle vdd 0 klavo_lpf
+XDUT inp inn outp outn iref d0 d1 d2 d3 d4 d5 d6 band settle vdd 0 klavo_lpf
 * ADC model on the output; adc_clk high closes the switch
 XADC outp outn adc_clk vddb 0 adc_load
 

@@ -1,6 +1,6 @@
 * klavo_dac: 7-bit binary PMOS current-steering DAC
 
-.subckt klavo_dac iref d0 d1 d2 d3 d4 d5 d6 itune ipr vdd vss
+.subckt klavo_dac iref d0 d1 d2 d3 d4 d5 d6 band itune ipr vdd vss
 
 * A unit is two 1u/10u PMOS in series (W/L 1/20, gm/ID 11 at 62.5 nA), and weight
 * k is the same stack at w = k um with ng = k. Pelgrom with A_VT = 2.2 mV um over
@@ -19,6 +19,15 @@
 XREFA refmid iref vdd vdd sg13_lv_pmos w=16u l=10u ng=16
 XREFB iref iref refmid vdd sg13_lv_pmos w=16u l=10u ng=16
 
+* low band: 48 more diode units switched in, so that every unit carries a
+* quarter of its band 0 current. The switch sits at the bottom of the stack,
+* where it only adds a few millivolts of VSD to the diode's own.
+XLOWA lowmid iref vdd vdd sg13_lv_pmos w=48u l=10u ng=48
+XLOWB lowsteer iref lowmid vdd sg13_lv_pmos w=48u l=10u ng=48
+XLOWON iref band_n lowsteer vdd sg13_lv_pmos w=24u l=0.5u ng=48
+XINVPB band_n band vdd vdd sg13_lv_pmos w=1u l=0.5u
+XINVNB band_n band vss vss sg13_lv_nmos w=0.5u l=0.5u
+
 * always-on base, 2 units (125 nA)
 XBASEA basemid iref vdd vdd sg13_lv_pmos w=2u l=10u ng=2
 XBASEB basesteer iref basemid vdd sg13_lv_pmos w=2u l=10u ng=2
@@ -28,6 +37,12 @@ XBASEON itune vss basesteer vdd sg13_lv_pmos w=1u l=0.5u ng=2
 XPRA prmid iref vdd vdd sg13_lv_pmos w=1u l=10u
 XPRB prsteer iref prmid vdd sg13_lv_pmos w=1u l=10u
 XPRON ipr vss prsteer vdd sg13_lv_pmos w=0.5u l=0.5u
+
+* three more units into ipr in the low band, so ipr keeps 62.5 nA and the
+* pseudo-resistors do not move with the band
+XPRLA prlowmid iref vdd vdd sg13_lv_pmos w=3u l=10u ng=3
+XPRLB prlowsteer iref prlowmid vdd sg13_lv_pmos w=3u l=10u ng=3
+XPRLON ipr band_n prlowsteer vdd sg13_lv_pmos w=1.5u l=0.5u ng=3
 
 * Switches are 0.5u/0.5u a unit (gm/ID 26 at 62.5 nA when saturated). The
 * inverters are logic, with 0.5 um channels to keep leakage out of the supply.

@@ -41,7 +41,8 @@ VB3 d3 0 {vdd*bit3}
 VB4 d4 0 {vdd*bit4}
 VB5 d5 0 {vdd*bit5}
 VB6 d6 0 {vdd*bit6}
-XDAC iref d0 d1 d2 d3 d4 d5 d6 itune_dac ipr vdd 0 klavo_dac
+VBAND band 0 {vdd*band}
+XDAC iref d0 d1 d2 d3 d4 d5 d6 band itune_dac ipr vdd 0 klavo_dac
 VIT itune_dac itune 0
 XBIAS itune ipr vbn vbp vprn vprp vprnc vprpc vdd 0 klavo_bias
 """
@@ -122,7 +123,7 @@ class Runner:
 # ---- one cell with its DAC, bias and CMFB
 
 def cell_deck(fit_codes=FIT_CODES, tone_codes=TONE_CODES):
-    lines = [".param code=0 settle_dc=0 tone=0", BIAS, CELL, ".control", "set wr_singlescale", OPTRAN]
+    lines = [".param code=0 band=0 settle_dc=0 tone=0", BIAS, CELL, ".control", "set wr_singlescale", OPTRAN]
     for code in fit_codes:
         lines += [f"alterparam code = {code}", "reset", "op",
                   f"let itune_{code} = i(VIT)", f'echo "itune_{code} = $&itune_{code}"',
@@ -312,7 +313,7 @@ def spread_deck():
         bits += [f"alterparam code = {code}", "reset", "op",
                  f"let itune_{code} = i(VIT)", f'echo "itune_{code} = $&itune_{code}"']
     return "\n".join([
-        f".param code={MISMATCH_CODE}", BIAS,
+        f".param code={MISMATCH_CODE} band=0", BIAS,
         "XCMFB outp outn outp outn vbn vbp vdd 0 klavo_cmfb",
         "VSET settle 0 0",
         *cells,

@@ -163,7 +163,7 @@ class AcBench:
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
             f'.include "{self.fixture}"',
-            f".param code={code} adc_sw={self.adc_sw}",
+            f".param code={code} band=0 adc_sw={self.adc_sw}",
             ".control",
             OPTRAN,
             SWEEP,

@@ -1,4 +1,4 @@
-klavo_dac design check: transfer, compliance, settling and supply current
+klavo_dac design check: transfer in both bands, compliance, settling and supply current
 
 * Run from any folder with DAC_HEADER naming a corner header (models, .temp,
 * .param vdd and, for mismatch, .option seed).
@@ -32,7 +32,11 @@ rcode4 code4 d4 1k
 rcode5 code5 d5 1k
 rcode6 code6 d6 1k
 
-xdac iref d0 d1 d2 d3 d4 d5 d6 itune ipr vdd 0 klavo_dac
+* range bit, low for band 0 and high for the low band
+vband bandpin 0 0
+rband bandpin band 1k
+
+xdac iref d0 d1 d2 d3 d4 d5 d6 band itune ipr vdd 0 klavo_dac
 
 * bias block stand-in: 5 pF (at typ) and a 4u/2u NMOS diode on itune, a 1u/2u
 * diode on ipr
@@ -88,7 +92,12 @@ alter vcode4 dc = 0
 alter vcode5 dc = 0
 alter vcode6 dc = 0
 
-* transfer: one code per tcode, sampled at 90 % of each code
+* transfer: one code per tcode, sampled at 90 % of each code, in band 0 and
+* then in the low band, whose figures carry the prefix low_
+set prefix = ""
+set unit_scale = 1
+foreach band_level 0 $supply
+alter vband dc = $band_level
 let step = 0.1 * tcode
 let stop = 128 * tcode
 save i(vtune) i(vpr) i(vdd) v(iref)
@@ -104,7 +113,7 @@ while code < 128
   let code = code + 1
 end
 
-let unit = 1u / 16
+let unit = 1u / 16 / $unit_scale
 let lsb = (current[127] - current[0]) / 127
 let dnl = (current[1,127] - current[0,126]) / lsb - 1
 let codes = vector(128)
@@ -122,20 +131,20 @@ let code = 0
 while code < 128
   let value = current[code] * 1e9
   set number = "$&code"
-  set name = itune_code{$number}_na
+  set name = {$prefix}itune_code{$number}_na
   echo "$name = $&value"
   let code = code + 1
 end
 let lsb_na = lsb * 1e9
-echo "lsb_na = $&lsb_na"
-echo "dnl_max_lsb = $&dnl_max"
-echo "dnl_min_lsb = $&dnl_min"
-echo "inl_max_lsb = $&inl_max"
-echo "monotonic = $&monotonic"
-echo "gain_error_pct = $&gain_error"
-echo "offset_error_pct = $&offset_error"
-echo "ipr_na = $&ipr_value"
-echo "ipr_spread_pct = $&ipr_spread"
+echo "{$prefix}lsb_na = $&lsb_na"
+echo "{$prefix}dnl_max_lsb = $&dnl_max"
+echo "{$prefix}dnl_min_lsb = $&dnl_min"
+echo "{$prefix}inl_max_lsb = $&inl_max"
+echo "{$prefix}monotonic = $&monotonic"
+echo "{$prefix}gain_error_pct = $&gain_error"
+echo "{$prefix}offset_error_pct = $&offset_error"
+echo "{$prefix}ipr_na = $&ipr_value"
+echo "{$prefix}ipr_spread_pct = $&ipr_spread"
 
 * supply current at code 18, with itune and ipr taken out
 let window = (time ge 18.5 * tcode) * (time le 18.95 * tcode)
@@ -144,8 +153,13 @@ let tune_current = mean(window * i(vtune)) / mean(window)
 let replica_current = mean(window * i(vpr)) / mean(window)
 let idd = (supply_current - tune_current - replica_current) * 1e6
 let reference_pin = mean(window * v(iref)) / mean(window)
-echo "idd_code18_ua = $&idd"
-echo "iref_pin_v = $&reference_pin"
+echo "{$prefix}idd_code18_ua = $&idd"
+echo "{$prefix}iref_pin_v = $&reference_pin"
+
+set prefix = low_
+set unit_scale = 4
+end
+alter vband dc = 0
 
 * settling, code 0 to 127 at 20 us and back at 60 us
 let width = 40u - tedge

@@ -1,4 +1,5 @@
-// Reset test of klavo_ctrl: no output bit may be x or z once rst_n has been asserted
+// Reset test of klavo_ctrl: no output bit may be x or z once rst_n has been asserted,
+// and band and code hold their reset values until the first load
 
 `timescale 1ns / 1ps
 
@@ -6,25 +7,30 @@ module klavo_ctrl_reset_tb;
 
     localparam int unsigned SPEC_SETTLE = 512;
 
+    localparam logic SPEC_BAND = 1'b0;
+    localparam logic [6:0] SPEC_CODE = 7'd18;
+
     parameter int unsigned N_SETTLE = SPEC_SETTLE;
 
     // every input starts unknown
     logic       clk;
     logic       rst_n;
     logic       load;
+    logic       band_in;
     logic [6:0] code_in;
+    wire        band;
     wire  [6:0] code;
     wire        settle;
 
     if (N_SETTLE == SPEC_SETTLE) begin : dut_default
         klavo_ctrl dut (
-            .clk(clk), .rst_n(rst_n), .load(load), .code_in(code_in),
-            .code(code), .settle(settle)
+            .clk(clk), .rst_n(rst_n), .load(load), .band_in(band_in), .code_in(code_in),
+            .band(band), .code(code), .settle(settle)
         );
     end else begin : dut_short
         klavo_ctrl #(.N_SETTLE(N_SETTLE)) dut (
-            .clk(clk), .rst_n(rst_n), .load(load), .code_in(code_in),
-            .code(code), .settle(settle)
+            .clk(clk), .rst_n(rst_n), .load(load), .band_in(band_in), .code_in(code_in),
+            .band(band), .code(code), .settle(settle)
         );
     end
 
@@ -35,19 +41,26 @@ module klavo_ctrl_reset_tb;
         #50 clk = ~clk;
     end
 
-    int unsigned samples, unknowns;
+    // The register holds its reset values from reset to the next load.
+    bit reset_values;
+    int unsigned samples, unknowns, mismatches;
 
     task automatic sample(input string where);
-        logic [7:0] outputs;
+        logic [8:0] outputs;
         int unsigned bad;
-        outputs = {settle, code};
+        outputs = {settle, band, code};
         bad = 0;
-        for (int bit_index = 0; bit_index < 8; bit_index++)
+        for (int bit_index = 0; bit_index < 9; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) bad++;
         samples++;
         unknowns += bad;
         if (bad != 0)
-            $display("unknown output at %0.1f ns (%s): code %b settle %b", $realtime, where, code, settle);
+            $display("unknown output at %0.1f ns (%s): band %b code %b settle %b", $realtime, where, band, code, settle);
+        if (reset_values && (band !== SPEC_BAND || code !== SPEC_CODE)) begin
+            mismatches++;
+            $display("mismatch at %0.1f ns (%s): band %b code %b, expected the reset values band %b code %b",
+                     $realtime, where, band, code, SPEC_BAND, SPEC_CODE);
+        end
     endtask
 
     task automatic run_cycles(input int unsigned count, input string where);
@@ -60,6 +73,7 @@ module klavo_ctrl_reset_tb;
     initial begin
         // reset with the clock still unknown
         #7 rst_n = 1'b0;
+        reset_values = 1;
         #1 sample("reset, no clock edge yet");
 
         // clock edges in reset, load and code_in unknown
@@ -67,23 +81,32 @@ module klavo_ctrl_reset_tb;
         clock_on = 1;
         run_cycles(4, "reset, inputs unknown");
 
-        // release with code_in still unknown
+        // release with band_in and code_in still unknown
         @(negedge clk) load = 1'b0;
         #10 rst_n = 1'b1;
         #1 sample("just released");
         run_cycles(N_SETTLE + 4, "after release");
 
-        // a load, then a second reset while settle is high
+        // a load of band 1, then a second reset while settle is high
         @(negedge clk) begin
             load = 1'b1;
+            band_in = 1'b1;
             code_in = 7'd100;
         end
         @(negedge clk) begin
             load = 1'b0;
+            band_in = 1'bx;
             code_in = 7'bx;
         end
+        reset_values = 0;
         run_cycles(1, "after a load");
+        if (band !== 1'b1 || code !== 7'd100) begin
+            mismatches++;
+            $display("mismatch at %0.1f ns (after a load): band %b code %b, expected band 1 code 1100100",
+                     $realtime, band, code);
+        end
         #10 rst_n = 1'b0;
+        reset_values = 1;
         load = 1'bx;
         #1 sample("second reset");
 
@@ -100,7 +123,8 @@ module klavo_ctrl_reset_tb;
         #1 sample("released again");
         run_cycles(N_SETTLE + 4, "after the second release");
 
-        $display("summary klavo_ctrl_reset_tb n_settle %0d samples %0d unknowns %0d", N_SETTLE, samples, unknowns);
+        $display("summary klavo_ctrl_reset_tb n_settle %0d samples %0d unknowns %0d mismatches %0d",
+                 N_SETTLE, samples, unknowns, mismatches);
         $finish;
     end
 

@@ -5,6 +5,7 @@
 module klavo_ctrl_tb;
 
     localparam int unsigned SPEC_SETTLE = 512;
+    localparam logic SPEC_BAND = 1'b0;
     localparam logic [6:0] SPEC_CODE = 7'd18;
     localparam int MAX_REPORTS = 20;
 
@@ -15,7 +16,9 @@ module klavo_ctrl_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       load = 1'b0;
+    logic       band_in = 1'b0;
     logic [6:0] code_in = '0;
+    wire        band;
     wire  [6:0] code;
     wire        settle;
 
@@ -23,13 +26,13 @@ module klavo_ctrl_tb;
     // wrong default shows up here as well.
     if (N_SETTLE == SPEC_SETTLE) begin : dut_default
         klavo_ctrl dut (
-            .clk(clk), .rst_n(rst_n), .load(load), .code_in(code_in),
-            .code(code), .settle(settle)
+            .clk(clk), .rst_n(rst_n), .load(load), .band_in(band_in), .code_in(code_in),
+            .band(band), .code(code), .settle(settle)
         );
     end else begin : dut_short
         klavo_ctrl #(.N_SETTLE(N_SETTLE)) dut (
-            .clk(clk), .rst_n(rst_n), .load(load), .code_in(code_in),
-            .code(code), .settle(settle)
+            .clk(clk), .rst_n(rst_n), .load(load), .band_in(band_in), .code_in(code_in),
+            .band(band), .code(code), .settle(settle)
         );
     end
 
@@ -39,6 +42,7 @@ module klavo_ctrl_tb;
     // reference model
     // age counts the clock edges since the release of rst_n or the last
     // load taken, and settle is high while in reset or while age < N_SETTLE.
+    logic        model_band;
     logic [6:0]  model_code;
     int unsigned model_age;
     bit          model_in_reset;
@@ -52,6 +56,7 @@ module klavo_ctrl_tb;
     int unsigned loads, restarts, loads_at_fall, loads_after_fall, loads_after_release;
     int unsigned loads_in_reset, resets, resets_in_settle, resets_in_load, resets_at_edge;
     int unsigned pulses, falls;
+    int unsigned band_low_loads, band_high_loads, band_changes, band_holds, band_resets;
     int unsigned holes;
 
     task automatic require(input int unsigned count, input string what);
@@ -72,11 +77,18 @@ module klavo_ctrl_tb;
             if (model_age == N_SETTLE - 1) loads_at_fall++;
             if (model_age >= N_SETTLE) loads_after_fall++;
             if (model_fresh) loads_after_release++;
+            if (band_in) band_high_loads++;
+            else band_low_loads++;
+            if (band_in != model_band) band_changes++;
+            model_band = band_in;
             model_code = code_in;
             model_age = 0;
-        end else if (model_age < N_SETTLE) begin
-            model_age++;
-            if (model_age == N_SETTLE) falls++;
+        end else begin
+            if (band_in != model_band) band_holds++;
+            if (model_age < N_SETTLE) begin
+                model_age++;
+                if (model_age == N_SETTLE) falls++;
+            end
         end
         if (!model_in_reset) model_fresh = 0;
     endfunction
@@ -86,7 +98,9 @@ module klavo_ctrl_tb;
         if (model_settle()) resets_in_settle++;
         if (load) resets_in_load++;
         if (at_edge) resets_at_edge++;
+        if (model_band != SPEC_BAND) band_resets++;
         model_in_reset = 1;
+        model_band = SPEC_BAND;
         model_code = SPEC_CODE;
         model_age = 0;
     endfunction
@@ -103,11 +117,11 @@ module klavo_ctrl_tb;
 
     task automatic check(input string where);
         checks++;
-        if (code !== model_code || settle !== model_settle()) begin
+        if (band !== model_band || code !== model_code || settle !== model_settle()) begin
             failures++;
             if (failures <= MAX_REPORTS)
-                $display("mismatch at %0.1f ns, cycle %0d (%s): code %h settle %b, expected code %h settle %b",
-                         $realtime, cycle, where, code, settle, model_code, model_settle());
+                $display("mismatch at %0.1f ns, cycle %0d (%s): band %b code %h settle %b, expected band %b code %h settle %b",
+                         $realtime, cycle, where, band, code, settle, model_band, model_code, model_settle());
         end
     endtask
 
@@ -212,6 +226,7 @@ module klavo_ctrl_tb;
                 begin
                     #50;
                     load = next_load;
+                    band_in = draw(0, 1);
                     code_in = draw(0, 127);
                 end
                 if (assert_at >= 0) begin
@@ -244,10 +259,15 @@ module klavo_ctrl_tb;
         require(resets_at_edge, "resets on a load edge");
         require(pulses, "resets with no clock edge");
         require(falls, "settle falls");
+        require(band_low_loads, "loads of band 0");
+        require(band_high_loads, "loads of band 1");
+        require(band_changes, "loads that change band");
+        require(band_holds, "edges without a load where band_in differs from band");
+        require(band_resets, "resets with band 1 held");
 
-        $display("summary klavo_ctrl_tb n_settle %0d cycles %0d loads %0d restarts %0d loads_at_fall %0d resets %0d resets_in_settle %0d resets_in_load %0d checks %0d failures %0d holes %0d",
-                 N_SETTLE, cycle, loads, restarts, loads_at_fall, resets, resets_in_settle, resets_in_load,
-                 checks, failures, holes);
+        $display("summary klavo_ctrl_tb n_settle %0d cycles %0d loads %0d restarts %0d loads_at_fall %0d band_high_loads %0d band_changes %0d resets %0d resets_in_settle %0d resets_in_load %0d band_resets %0d checks %0d failures %0d holes %0d",
+                 N_SETTLE, cycle, loads, restarts, loads_at_fall, band_high_loads, band_changes, resets,
+                 resets_in_settle, resets_in_load, band_resets, checks, failures, holes);
         $finish;
     end
 

@@ -8,10 +8,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 # Drivers and loads
 # The host drives every input through a buffer of its own. settle fans out
-# to the switches of all 48 floating gates, code to the DAC's switches.
+# to the switches of all 48 floating gates, band and code to the DAC's switches.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.1 [get_ports settle]
-set_load 0.02 [get_ports {code[*]}]
+set_load 0.02 [get_ports {band code[*]}]
 
 # Port budgets
 # The delays count from the mean clock arrival at the registers once the

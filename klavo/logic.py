@@ -24,7 +24,7 @@ SEED = 1
 TIMEOUT_S = 600
 
 CHECK_KEYS = ("n_settle", "cycles", "checks", "failures", "holes")
-RESET_KEYS = ("n_settle", "samples", "unknowns")
+RESET_KEYS = ("n_settle", "samples", "unknowns", "mismatches")
 
 
 class LogicError(RuntimeError):
@@ -135,8 +135,9 @@ def main(argv=None):
             if reset["samples"] == 0:
                 raise LogicError(f"{RESET_TOP} (N_SETTLE {n_settle}) took no samples")
             print(f"N_SETTLE {n_settle}: {cycles} cycles, {check['checks']} checks, {check['failures']} failures; "
-                  f"reset test {reset['samples']} samples, {reset['unknowns']} unknown bits")
-            failures += check["failures"]
+                  f"reset test {reset['samples']} samples, {reset['unknowns']} unknown bits, "
+                  f"{reset['mismatches']} wrong reset values")
+            failures += check["failures"] + reset["mismatches"]
             unknowns += reset["unknowns"]
     except LogicError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)

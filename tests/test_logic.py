@@ -18,13 +18,19 @@ def case(name):
 
 def test_check_summary_counts():
     summary = logic.parse_summary(case("logic_check_known.txt"), logic.CHECK_TOP, logic.CHECK_KEYS)
-    assert (summary["n_settle"], summary["cycles"], summary["checks"]) == (3, 12, 16)
-    assert (summary["failures"], summary["holes"]) == (3, 4)
+    assert (summary["n_settle"], summary["cycles"], summary["checks"]) == (3, 12, 14)
+    assert (summary["failures"], summary["holes"]) == (2, 6)
 
 
 def test_reset_summary_counts():
     summary = logic.parse_summary(case("logic_reset_known.txt"), logic.RESET_TOP, logic.RESET_KEYS)
-    assert (summary["samples"], summary["unknowns"]) == (27, 6)
+    assert (summary["samples"], summary["unknowns"], summary["mismatches"]) == (27, 6, 26)
+
+
+def test_reset_summary_without_reset_values_fails():
+    text = "summary klavo_ctrl_reset_tb n_settle 3 samples 27 unknowns 6\n"
+    with pytest.raises(logic.LogicError, match="lacks mismatches"):
+        logic.parse_summary(text, logic.RESET_TOP, logic.RESET_KEYS)
 
 
 def test_summary_of_the_other_bench_is_not_taken():

@@ -1,4 +1,4 @@
-klavo_ctrl through d_cosim: settle time and code after reset and two loads
+klavo_ctrl through d_cosim: settle time, band and code after reset and two loads
 
 .include $ROOT/benches/ctrl.inc
 .model klavo_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/klavo_ctrl.vvp"]
@@ -14,6 +14,7 @@ vload load_source 0 pwl(0 0 70.025u 0 70.027u {vdd} 70.125u {vdd} 70.127u 0
 + 140.025u 0 140.027u {vdd} 140.125u {vdd} 140.127u 0)
 rload load_source load 1k
 vcode code_source 0 pwl(0 0 100u 0 100.002u {vdd})
+rband code_source band_in 1k
 rcode0 code_source code_in0 1k
 rcode1 code_source code_in1 1k
 rcode2 code_source code_in2 1k
@@ -22,11 +23,12 @@ rcode4 code_source code_in4 1k
 rcode5 code_source code_in5 1k
 rcode6 code_source code_in6 1k
 
-xctrl clk rst_n load code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
-+ code0 code1 code2 code3 code4 code5 code6 settle vdd 0 klavo_ctrl_tb
+xctrl clk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
++ band code0 code1 code2 code3 code4 code5 code6 settle vdd 0 klavo_ctrl_tb
 
 * pin loads
 csettle settle 0 20f
+cband band 0 20f
 ccode0 code0 0 20f
 ccode1 code1 0 20f
 ccode2 code2 0 20f
@@ -48,7 +50,7 @@ if $compiled = 0
   quit 1
 end
 
-save v(vdd) v(rst_n) v(load) v(settle) v(value)
+save v(vdd) v(rst_n) v(load) v(settle) v(band) v(value)
 tran 10n 220u
 
 * figures
@@ -63,6 +65,9 @@ meas tran end_full when v(settle) = $&half fall = 3
 meas tran code_reset find v(value) at = 60u
 meas tran code_after_zero find v(value) at = 130u
 meas tran code_after_full find v(value) at = 210u
+meas tran band_reset find v(band) at = 60u
+meas tran band_after_zero find v(band) at = 130u
+meas tran band_after_full find v(band) at = 210u
 let settle_reset_us = (end_reset - release) * 1e6
 let settle_zero_us = (end_zero - load_zero) * 1e6
 let settle_full_us = (end_full - load_full) * 1e6

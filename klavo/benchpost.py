@@ -27,10 +27,22 @@ def printed(folder, names):
     return spice.values(spice.check_log(folder / "run.log"), names, source="run.log")
 
 
+AC_SETTINGS = ("1mhz", "400khz", "2mhz")
+
+
 def ac(folder):
-    frequency, response = spice.read_ac(folder / "ac_1mhz.txt", min_rows=20)
-    fit = measure.fit_lowpass(frequency, response)
-    return {"q_1mhz": fit.q, "f0_fit_1mhz_khz": fit.f0 / 1e3, "fit_error_pct": 100 * fit.rms_error}
+    figures = {}
+    for label in AC_SETTINGS:
+        frequency, response = spice.read_ac(folder / f"ac_{label}.txt", min_rows=20)
+        fit = measure.fit_lowpass(frequency, response)
+        figures[f"q_{label}"] = fit.q
+        figures[f"f0_fit_{label}_khz"] = fit.f0 / 1e3
+        figures[f"gain_{label}_db"] = measure.level_db(frequency, response)
+        if label == "1mhz":
+            figures["fit_error_pct"] = 100 * fit.rms_error
+        else:
+            figures[f"fit_error_{label}_pct"] = 100 * fit.rms_error
+    return figures
 
 
 def tone_amplitude(time, value, frequency, periods):

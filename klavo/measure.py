@@ -76,6 +76,18 @@ def cutoff(frequency, response, reference=REFERENCE_HZ, drop_db=3.0):
     return float(10 ** crossing)
 
 
+def level_db(frequency, response, reference=REFERENCE_HZ):
+    """|H| in dB at the reference frequency, interpolated in dB against log frequency."""
+    frequency, response = _sweep(frequency, response)
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise MeasureError("the response is exactly zero at some frequency")
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise MeasureError(f"the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not reach "
+                           f"the {reference:.4g} Hz reference")
+    return float(np.interp(np.log10(reference), np.log10(frequency), 20 * np.log10(magnitude)))
+
+
 def fit_lowpass(frequency, response, f0=None, low=0.2, high=3.0):
     """Fit K w0^2 / (s^2 + s w0/Q + w0^2) to a complex response between low*f0 and high*f0.
 

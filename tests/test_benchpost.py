@@ -391,6 +391,33 @@ def test_fg_gives_the_highest_and_the_lowest_corner(tmp_path):
     assert figures["corner_lowest_khz"] == pytest.approx(0.12, rel=0.02)
 
 
+def ac_run(folder, settings):
+    frequency = np.logspace(4, np.log10(30e6), 300)
+    for label, (f0, q, gain) in settings.items():
+        s = 1j * frequency / f0
+        h = gain / (s**2 + s / q + 1)
+        np.savetxt(folder / f"ac_{label}.txt", np.column_stack([frequency, h.real, h.imag]))
+
+
+def test_ac_gives_q_and_gain_at_each_setting(tmp_path):
+    ac_run(tmp_path, {"1mhz": (1e6, 0.70, 1.0), "400khz": (4e5, 0.53, 0.86), "2mhz": (2e6, 0.79, 1.04)})
+    figures = benchpost.ac(tmp_path)
+    assert figures["q_1mhz"] == pytest.approx(0.70, rel=1e-3)
+    assert figures["q_400khz"] == pytest.approx(0.53, rel=1e-3)
+    assert figures["q_2mhz"] == pytest.approx(0.79, rel=1e-3)
+    # |H| at the 50 kHz reference, where the 400 kHz response has begun to fall
+    at_reference = lambda f0, q, gain: 20 * np.log10(abs(gain / (1 - (50e3 / f0) ** 2 + 1j * 50e3 / f0 / q)))
+    assert figures["gain_400khz_db"] == pytest.approx(at_reference(4e5, 0.53, 0.86), abs=0.01)
+    assert figures["gain_2mhz_db"] == pytest.approx(at_reference(2e6, 0.79, 1.04), abs=0.01)
+    assert figures["f0_fit_400khz_khz"] == pytest.approx(400, rel=1e-3)
+
+
+def test_ac_needs_every_setting(tmp_path):
+    ac_run(tmp_path, {"1mhz": (1e6, 0.70, 1.0), "400khz": (4e5, 0.53, 0.86)})
+    with pytest.raises(spice.SpiceError):
+        benchpost.ac(tmp_path)
+
+
 def test_post_refuses_a_run_whose_analysis_failed(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "run.log").write_text((CASES / "ngspice_failed_analysis.log").read_text())

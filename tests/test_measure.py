@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from klavo.measure import (MeasureError, cutoff, fit_lowpass, fit_lowpass_points, fitted_cutoff, integrated_noise,
+from klavo.measure import (MeasureError, cutoff, fit_lowpass, level_db, fit_lowpass_points, fitted_cutoff, integrated_noise,
                            thd_db, tone_phasors, window_mean, worst)
 
 SWEEP = np.logspace(4, 8, 401)
@@ -49,6 +49,30 @@ def test_cutoff_of_highpass_fails():
     s = 1j * SWEEP / 1e6
     with pytest.raises(MeasureError, match="never falls"):
         cutoff(SWEEP, s**2 / (s**2 + s / 0.7 + 1))
+
+
+# pass-band level
+
+@pytest.mark.parametrize("gain", [0.5, 1.0, 2.0])
+def test_level_of_a_known_gain(gain):
+    level = level_db(SWEEP, lowpass(SWEEP, 1e6, 0.7, gain=gain))
+    assert level == pytest.approx(20 * np.log10(np.abs(lowpass(np.array([50e3]), 1e6, 0.7, gain=gain))[0]),
+                                  abs=1e-3)
+
+
+def test_level_tells_loss_from_gain():
+    assert level_db(SWEEP, lowpass(SWEEP, 1e6, 0.7, gain=0.5)) == pytest.approx(-6.02, abs=0.02)
+    assert level_db(SWEEP, lowpass(SWEEP, 1e6, 0.7, gain=2.0)) == pytest.approx(6.02, abs=0.02)
+
+
+def test_level_needs_the_reference():
+    with pytest.raises(MeasureError):
+        level_db(np.logspace(5, 8, 101), lowpass(np.logspace(5, 8, 101), 1e6, 0.7))
+
+
+def test_level_of_a_garbled_sweep_fails():
+    with pytest.raises(MeasureError):
+        level_db(SWEEP[::-1], lowpass(SWEEP, 1e6, 0.7))
 
 
 def test_cutoff_needs_the_reference():

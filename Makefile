@@ -5,10 +5,11 @@ SAMPLES ?= 100
 JOBS ?= 3
 TYP_JOBS ?= 4
 CROSSINGS := slow_cold_1v32,fast_hot_1v08,fast_wcs,slow_bcs,slow_cold_1v32_bcs,slowfast_cold_1v08
+CROSSINGS := $(CROSSINGS),fast_hot_1v08_wcs,slowfast_hot_1v08_wcs,fastslow_hot_1v08_wcs
 comma := ,
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables rtl core core-png typ corners mc trim crossings rectify-filter rectify-mc model model-params drift \
+.PHONY: all install tables rtl core core-png typ corners mc trim crossings shape rectify-filter rectify-mc model model-params drift \
 	logic flow datasheet \
 	test signoff check dac-check clean
 
@@ -60,6 +61,11 @@ crossings:
 	status=0; signoff sim design/klavo_crossings.toml dc fg cmfb noise trim ac op --corner $(CROSSINGS) --schematic \
 	  -j $(JOBS) --out build/crossings || status=$$?; \
 	$(PYTHON) -m klavo.corners crossings build/crossings && exit $$status
+
+# Q and pass-band gain at every eighth code of both bands, at the five corners, for the datasheet
+SHAPE_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
+shape: rtl core
+	signoff sim design/klavo_shape.toml shape --corner $(SHAPE_CORNERS) -j $(JOBS) --out build/shape
 
 # the whole filter on the extracted core under 500 mVpp at 100 kHz for 4 ms, at typ and slow_cold, outside CI:
 # its cutoff once the gates have settled against the small-signal cutoff at the same code

@@ -69,7 +69,7 @@ set target = 1e6
 echo "band_1mhz = $found_band"
 echo "code_1mhz = $found_code"
 destroy all
-ac dec 50 10k 30Meg
+ac dec 50 5k 30Meg
 if length(v(outp)) > 0
   let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
   wrdata ac_1mhz.txt h
@@ -84,7 +84,7 @@ set target = 400e3
 echo "band_400khz = $found_band"
 echo "code_400khz = $found_code"
 destroy all
-ac dec 50 10k 30Meg
+ac dec 50 5k 30Meg
 if length(v(outp)) > 0
   let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
   wrdata ac_400khz.txt h
@@ -99,7 +99,7 @@ set target = 2e6
 echo "band_2mhz = $found_band"
 echo "code_2mhz = $found_code"
 destroy all
-ac dec 50 10k 30Meg
+ac dec 50 5k 30Meg
 if length(v(outp)) > 0
   let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
   wrdata ac_2mhz.txt h

@@ -2,7 +2,8 @@ Klavo rectify: transconductance of one cell after the pseudo-resistors settle un
 .param code=18 band=0 adc_sw=1
 .include benches/lpf_tb.inc
 
-* one transconductor on the DAC, bias and CMFB at the typical 1 MHz setting;
+* one transconductor on the DAC, bias and CMFB at the typical 1 MHz current
+* (code 18 in band 0 draws the 1.25 uA of code 78 in band 1);
 * its outputs are held at mid-supply by the bench, which reads their currents,
 * and the CMFB senses them in place of A and B
 XGM inp inn outp outn vbn vbp vprn vprp vprnc vprpc settle vdd 0 klavo_gm

@@ -46,7 +46,8 @@ VLOAD load_source 0 pwl(0 0 120.05u 0 120.052u {vdd} 120.15u {vdd} 120.152u 0
 + 220.05u 0 220.052u {vdd} 220.15u {vdd} 220.152u 0 320.05u 0 320.052u {vdd} 320.15u {vdd} 320.152u 0)
 RLOAD load_source load 1k
 
-* code_in: 0 for the first load, 127 for the second, 18 for the third
+* code_in: 0 for the first load, 127 for the second, 18 for the third, all in band 0
+RBANDIN 0 band_in 1k
 VONE one_source 0 pwl(0 0 200u 0 200.002u {vdd})
 VPART part_source 0 pwl(0 0 200u 0 200.002u {vdd} 300u {vdd} 300.002u 0)
 RC0 part_source code_in0 1k
@@ -57,8 +58,8 @@ RC4 one_source code_in4 1k
 RC5 part_source code_in5 1k
 RC6 part_source code_in6 1k
 
-XCTRL clk rst_n load code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
-+ d0 d1 d2 d3 d4 d5 d6 settle vddb 0 klavo_ctrl_tb
+XCTRL clk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
++ band d0 d1 d2 d3 d4 d5 d6 settle vddb 0 klavo_ctrl_tb
 
 .control
 * A missing file would leave d_cosim waiting forever, so stop here instead.

@@ -28,6 +28,11 @@ def printed(folder, names):
 
 
 AC_SETTINGS = ("1mhz", "400khz", "2mhz")
+# pass-band gain is read at 10 kHz, far above the gates' corner and below every setting's cutoff
+PASSBAND_HZ = 10e3
+SHAPE_BANDS = (1, 0)
+SHAPE_CODES = (*range(0, 121, 8), 127)
+SHAPE_RANGE_HZ = (400e3, 2e6)
 
 
 def ac(folder):
@@ -37,12 +42,42 @@ def ac(folder):
         fit = measure.fit_lowpass(frequency, response)
         figures[f"q_{label}"] = fit.q
         figures[f"f0_fit_{label}_khz"] = fit.f0 / 1e3
-        figures[f"gain_{label}_db"] = measure.level_db(frequency, response)
+        figures[f"gain_{label}_db"] = measure.level_db(frequency, response, PASSBAND_HZ)
         if label == "1mhz":
             figures["fit_error_pct"] = 100 * fit.rms_error
         else:
             figures[f"fit_error_{label}_pct"] = 100 * fit.rms_error
     return figures
+
+
+def shape_table(folder):
+    """[(band, code, cutoff, Q, pass-band gain in dB)] of every setting of a shape run.
+
+    The cutoff is taken 3 dB below the 10 kHz level here, because the low
+    band's lowest settings lie near the 50 kHz reference of the ac bench.
+    """
+    rows = []
+    for band in SHAPE_BANDS:
+        for code in SHAPE_CODES:
+            frequency, response = spice.read_ac(folder / f"shape_band{band}_code{code}.txt", min_rows=20)
+            f0 = measure.cutoff(frequency, response, reference=PASSBAND_HZ)
+            fit = measure.fit_lowpass(frequency, response, f0=f0)
+            rows.append((band, code, f0, fit.q, measure.level_db(frequency, response, PASSBAND_HZ)))
+    return rows
+
+
+def shape(folder):
+    rows = shape_table(folder)
+    with open(folder / "shape.csv", "w") as table:
+        table.write("band,code,f0_hz,q,gain_db\n")
+        for band, code, f0, q, gain in rows:
+            table.write(f"{band},{code},{f0:.6g},{q:.5f},{gain:.4f}\n")
+    inside = [row for row in rows if SHAPE_RANGE_HZ[0] <= row[2] <= SHAPE_RANGE_HZ[1]]
+    if not inside:
+        raise measure.MeasureError("no setting of the shape run lies between 400 kHz and 2 MHz")
+    return {"settings_inside": len(inside),
+            "q_min": min(row[3] for row in inside), "q_max": max(row[3] for row in inside),
+            "gain_min_db": min(row[4] for row in inside), "gain_max_db": max(row[4] for row in inside)}
 
 
 def tone_amplitude(time, value, frequency, periods):
@@ -368,7 +403,7 @@ def rectify_filter(folder):
     return figures
 
 
-ENTRIES = {"ac": ac, "rectify": rectify, "rectify_filter": rectify_filter, "startup": startup, "noise": noise, "tran": tran, "thd": thd, "fg": fg, "cmfb": cmfb}
+ENTRIES = {"ac": ac, "rectify": rectify, "rectify_filter": rectify_filter, "startup": startup, "noise": noise, "tran": tran, "thd": thd, "fg": fg, "cmfb": cmfb, "shape": shape}
 
 
 def main(argv=None):

@@ -392,7 +392,7 @@ def test_fg_gives_the_highest_and_the_lowest_corner(tmp_path):
 
 
 def ac_run(folder, settings):
-    frequency = np.logspace(4, np.log10(30e6), 300)
+    frequency = np.logspace(np.log10(5e3), np.log10(30e6), 300)
     for label, (f0, q, gain) in settings.items():
         s = 1j * frequency / f0
         h = gain / (s**2 + s / q + 1)
@@ -405,8 +405,8 @@ def test_ac_gives_q_and_gain_at_each_setting(tmp_path):
     assert figures["q_1mhz"] == pytest.approx(0.70, rel=1e-3)
     assert figures["q_400khz"] == pytest.approx(0.53, rel=1e-3)
     assert figures["q_2mhz"] == pytest.approx(0.79, rel=1e-3)
-    # |H| at the 50 kHz reference, where the 400 kHz response has begun to fall
-    at_reference = lambda f0, q, gain: 20 * np.log10(abs(gain / (1 - (50e3 / f0) ** 2 + 1j * 50e3 / f0 / q)))
+    # |H| at 10 kHz, where the 400 kHz response has barely begun to fall
+    at_reference = lambda f0, q, gain: 20 * np.log10(abs(gain / (1 - (10e3 / f0) ** 2 + 1j * 10e3 / f0 / q)))
     assert figures["gain_400khz_db"] == pytest.approx(at_reference(4e5, 0.53, 0.86), abs=0.01)
     assert figures["gain_2mhz_db"] == pytest.approx(at_reference(2e6, 0.79, 1.04), abs=0.01)
     assert figures["f0_fit_400khz_khz"] == pytest.approx(400, rel=1e-3)
@@ -416,6 +416,41 @@ def test_ac_needs_every_setting(tmp_path):
     ac_run(tmp_path, {"1mhz": (1e6, 0.70, 1.0), "400khz": (4e5, 0.53, 0.86)})
     with pytest.raises(spice.SpiceError):
         benchpost.ac(tmp_path)
+
+
+def shape_run(folder, law):
+    frequency = np.logspace(np.log10(5e3), np.log10(30e6), 300)
+    for band in benchpost.SHAPE_BANDS:
+        for code in benchpost.SHAPE_CODES:
+            f0, q, gain = law(band, code)
+            s = 1j * frequency / f0
+            h = gain / (s**2 + s / q + 1)
+            np.savetxt(folder / f"shape_band{band}_code{code}.txt", np.column_stack([frequency, h.real, h.imag]))
+
+
+def shape_law(band, code):
+    # cutoff rises with the code, four times the current in band 0; Q and gain follow the cutoff
+    f0 = 60e3 * ((2 + code) * (4 if band == 0 else 1) / 2) ** 0.7
+    return f0, 0.5 + 0.1 * np.log10(f0 / 400e3), 10 ** ((-1.5 + 2.5 * np.log10(f0 / 400e3)) / 20)
+
+
+def test_shape_finds_the_extremes_inside_the_range(tmp_path):
+    shape_run(tmp_path, shape_law)
+    figures = benchpost.shape(tmp_path)
+    rows = [line.split(",") for line in (tmp_path / "shape.csv").read_text().splitlines()[1:]]
+    inside = [(float(q), float(gain)) for _, _, f0, q, gain in rows if 400e3 <= float(f0) <= 2e6]
+    assert figures["settings_inside"] == len(inside) > 4
+    assert figures["q_min"] == pytest.approx(min(q for q, _ in inside), rel=1e-4)
+    assert figures["q_max"] == pytest.approx(max(q for q, _ in inside), rel=1e-4)
+    assert figures["q_min"] < 0.52 < 0.55 < figures["q_max"]
+    assert figures["gain_min_db"] < -1.0 < 0 < figures["gain_max_db"]
+
+
+def test_shape_needs_every_setting(tmp_path):
+    shape_run(tmp_path, shape_law)
+    (tmp_path / "shape_band0_code64.txt").unlink()
+    with pytest.raises(spice.SpiceError):
+        benchpost.shape(tmp_path)
 
 
 def test_post_refuses_a_run_whose_analysis_failed(tmp_path, monkeypatch, capsys):

@@ -33,8 +33,9 @@ XMP2 vprpc ipr_p vdd vdd sg13_lv_pmos w=1.2u l=4u
 * pseudo-resistor replicas, 200 fingers of the pseudo-resistor device each.
 * On each line one replica takes current in and its complement takes about
 * the same current out, so the diodes carry itune almost alone.
-* The NMOS replica's drain sits one follower VGS above its gate, so it stays
-* saturated at fast_hot, where its VGS falls to a few millivolts.
+* The NMOS replica's drain sits one follower VGS above its gate, to keep its
+* VDS positive at fast_hot, where its VGS falls to a few millivolts. It is
+* still short of saturation there (8 mV at code 0, 63 mV at code 127).
 XRNR vprn_d vprn vbn vss sg13_lv_nmos w=60u l=36u ng=200
 XMF vdd vprn_d vprn vss sg13_lv_nmos w=1u l=10u
 XRNCR vprnc vprnc vbn vbn sg13_lv_pmos w=60u l=36u ng=200

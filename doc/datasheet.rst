@@ -5,9 +5,10 @@ Klavo is a second-order, fully differential Gm-C low-pass filter for IHP
 SG13G2 at 1.2 V. It band-limits the echo channel of an ultrasonic ranging
 chip ahead of the chip's sampling ADC, and drives that ADC's 0.5 pF sampling
 capacitors directly. A 7-bit code tunes the cutoff from below 400 kHz to
-above 2 MHz, and a trim at test sets it to 1 MHz. A small register,
-klavo_ctrl, holds the code and the settle pulse that the filter needs after
-power-up and after every code change.
+above 2 MHz, a range bit gives a second band with four times finer steps
+below about 1.4 MHz, and a trim at test sets the cutoff to 1 MHz. A small
+register, klavo_ctrl, holds the band, the code and the settle pulse that
+the filter needs after power-up and after every load.
 
 Design
 ------
@@ -35,10 +36,10 @@ puts Q near 0.7.
                          C_A    '----[Gm4]----'    C_B
 
     iref --> klavo_dac --itune, ipr--> klavo_bias --vbn, vbp, vprn, vprp, vprnc, vprpc--> every Gm cell
-             d0 ... d6                                 ^ correction into vbp
+             d0 ... d6, band                           ^ correction into vbp
                                                     klavo_cmfb <-- senses A and B
 
-    clk, rst_n, load, code_in --> klavo_ctrl --> d0 ... d6, settle
+    clk, rst_n, load, band_in, code_in --> klavo_ctrl --> band, d0 ... d6, settle
 
 Each transconductor is Nauta's cell of six inverters (two convert, two load
 their own output, two are cross-coupled), built here from floating-gate
@@ -48,7 +49,11 @@ cell cancels its share of its node's DC conductance.
 
 The current DAC (klavo_dac) mirrors the 1 uA reference into two always-on
 units and binary units 1 to 64 of 62.5 nA, steered by the code, so
-itune = 62.5 nA (2 + code). A diode-connected replica inverter (klavo_bias)
+itune = 62.5 nA (2 + code) in band 0. In band 1, the low band, 48 more
+diode units are switched into the reference, so every unit carries a
+quarter as much and itune = 15.6 nA (2 + code), the current of band 0 from
+0.5 to 32.25 units in steps of a quarter unit. The pseudo-resistor current ipr
+takes three more units in band 1 and stays at 62.5 nA in both. A diode-connected replica inverter (klavo_bias)
 turns itune into the bias lines vbn and vbp, from which every gate takes its
 DC, so the cells run at a current set by the code and no tunable supply is
 needed. Four replica pseudo-resistors, each carrying a fixed fraction of
@@ -84,6 +89,10 @@ The IP is the subcircuit klavo_lpf (cells/klavo_lpf.spice).
    * - d0 ... d6
      - in
      - tuning code, from klavo_ctrl's code[6:0]
+   * - band
+     - in
+     - range bit, from klavo_ctrl's band. Low is band 0 (the full range),
+       high is band 1, where every DAC unit is a quarter as large
    * - settle
      - in
      - high ties every floating gate to its bias line, from klavo_ctrl
@@ -109,13 +118,20 @@ The register is the SystemVerilog module klavo_ctrl (rtl/klavo_ctrl.sv).
        with clk, since there is no reset synchroniser
    * - load
      - in
-     - high at a rising clock edge takes code_in into the register
+     - high at a rising clock edge takes band_in and code_in into the
+       register
+   * - band_in
+     - in
+     - the band to load
    * - code_in[6:0]
      - in
      - the code to load
+   * - band
+     - out
+     - the register's band, to the band pin
    * - code[6:0]
      - out
-     - the register, to d0 ... d6
+     - the register's code, to d0 ... d6
    * - settle
      - out
      - high through reset and for N_SETTLE (512) clock cycles after the
@@ -424,8 +440,8 @@ affected.
 Register timing
 ---------------
 
-klavo_ctrl loads CODE_RESET (18) in reset and holds settle high through
-reset. settle stays high for exactly N_SETTLE clock cycles after the
+klavo_ctrl loads band 0 and CODE_RESET (18) in reset and holds settle high
+through reset. A load takes the band and the code on the same edge. settle stays high for exactly N_SETTLE clock cycles after the
 release of rst_n or after a load, and a load while settle is high restarts
 the count. settle comes straight from a flop, so it can't glitch low on the
 gates. In the sign-off run of the results table, klavo_ctrl's self-checking testbench

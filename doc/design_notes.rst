@@ -193,7 +193,10 @@ their drains near the 0.1 to 0.2 V that the vprnc sink sees.
 At fast_hot the NMOS pseudo-resistor passes its 25 pA at a VGS of a few
 millivolts, so its diode-connected replica ran in triode and set vprn about
 six times too strong. The replica's drain now sits one source-follower VGS
-above its gate, which keeps it saturated. What is left is an NMOS half that
+above its gate, which was meant to keep it saturated. It does not quite: at
+fast_hot its VDS is 8 mV at code 0 and 63 mV at code 127 (note "The top of
+the range against the headroom at slow_cold"), so the NMOS halves there are
+still stronger than the replica's current says. What is left is an NMOS half that
 is still somewhat strong at fast_hot (its gates rise 8.6 mV there) and
 third-order terms, and the last step trims the two sourced currents against
 them. The row rectified_f0_shift is met at every corner, 2.94 % at worst
@@ -552,6 +555,67 @@ replicas with 10 fingers, which gives 5.57 kHz at fast_cold, and bit 6 with
 ac benches with each patch applied, outside CI). The PMOS replica alone with
 10 fingers (2.49 kHz) and the ipr mirror diode with one finger in place of
 twelve (3.58 kHz) were not enough either.
+
+The top of the range against the headroom at slow_cold
+------------------------------------------------------
+
+With the low band carrying the fine steps, band 0 was to reach higher: at
+least 2.2 MHz at code 127 at every corner and crossing, 3 MHz at typ, and
+code 0 at most 360 kHz, without leaving the headroom at slow_cold and code
+127. Today's unit gives 2041 kHz at ff, 1.08 V and 85 C with worst-case
+passives, 2095 kHz with fast NMOS and slow PMOS there, and 2923 kHz at typ
+(switch closed), so the aim is missed at those two crossings and at typ.
+
+The headroom was already gone before any change. At slow_cold and code 127
+vbp sits at 0.33 V, and the PMOS pseudo-resistor replica needs 0.30 V of VSG,
+so vprp is 27 mV from ground and its cascoded sink runs in triode. The PMOS
+source that feeds the NMOS replica's drain (vprn_d) has 36 mV across it. In
+weak inversion at -20 C either needs about 90 mV, so both replicas carry
+less than their share of ipr at that one setting. The same runs showed the
+NMOS replica at fast_hot with only 8 mV across it at code 0 and 63 mV at
+code 127, against about 120 mV for saturation at 85 C, because its
+follower's VGS falls to 38 mV there.
+
+Three attempts, each run with a study deck on the extracted core that
+scales iref (and with it ipr) and prints the cutoff at codes 0 and 127
+with the bias lines, at the five corners and nine crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - lowest cutoff at code 127
+     - typ at code 127
+     - highest at code 0
+     - slow_cold, code 127: across the vprn_d source, vprp
+   * - today's unit
+     - 2041 kHz (ff, 1.08 V, 85 C, worst-case passives)
+     - 2923 kHz
+     - 225 kHz (ss, 1.32 V, -20 C, best-case passives)
+     - 36 mV, 27 mV
+   * - unit 10 % larger
+     - 2122 kHz (same crossing)
+     - 3066 kHz
+     - 241 kHz (same crossing)
+     - 22 mV, 18 mV
+   * - unit 23 % larger
+     - 2247 kHz (same crossing)
+     - 3241 kHz
+     - 261 kHz (same crossing)
+     - 11 mV, 10 mV
+
+A unit 23 % larger meets every figure of the aim but takes both replicas
+further out of their region at slow_cold, so it was not kept. The third
+attempt was to win the headroom back in the bias block, and it failed on
+paper from the same runs. The follower that sets vprn_d spans 38 mV of VGS
+at fast_hot and code 0 to 301 mV at slow_cold and code 127. A wider
+follower would give slow_cold its headroom back only by taking VDS from the
+NMOS replica at fast_hot, where it is already short, and a narrower one does
+the reverse, so no size serves both ends. vprp is pinned by vbp, which is set by the cells'
+PMOS devices carrying the code's current at 1.08 V. Only wider PMOS in the
+inverters, which lowers their VSG, or a larger g for the same current would
+widen it, and both change the drawn core. The aim stays on the pending list
+with today's figures, and the unit is unchanged.
 
 Notes from drawing the core
 ---------------------------

@@ -291,13 +291,82 @@ built yet name the step of the plan that will cover them.
        schematic is typed out as unit stacks (next step of the plan)
      - to come: LVS in ``signoff run signoff/klavo_dac.toml``
 
+A sense conductance that follows the setting
+--------------------------------------------
+
+The sense resistors are fixed, so the filter is a Butterworth section at
+the 1 MHz setting alone, and Q and the pass-band gain follow the code. A
+plan to switch the sense resistors in octave steps decoded from the code
+was reviewed by hand and with the behavioural model at each corner's
+fitted parameters, with no transistor runs. None of it is built. Q and the
+gain over the range are stated in the datasheet instead, and the stepped
+sense stays a later option under the constraints below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 17
+     - The plan's Q formula was half as sensitive as the circuit
+     - node A carries three cells' sense conductance, so G_A = 3 eps g and
+       Q = 0.70 sqrt(1 + eps + 3 eps^2) / (1 + 3.49 eps). The -1.3 dB at
+       the 400 kHz setting gives eps = 0.119 and Q = 0.53, as measured,
+       where the old formula gave 0.58. A residual of 0.05 spans Q 0.61 to
+       0.83 at typ
+     - would block any Q row over the range
+     - not built. The plan carries the corrected formula, and a stepped
+       sense would have to hold eps within about -0.017 to +0.026 of each
+       corner's 1 MHz value
+     - ``ac.q_400khz``, ``q_2mhz``, ``gain_400khz_db`` and
+       ``gain_2mhz_db`` at every corner, and ``make shape`` for the
+       datasheet's plot
+   * - 18
+     - Octave steps of itune do not follow g, and the 1 MHz setting falls
+       in different steps at different corners
+     - g rises 1.42 to 1.49 times per octave of current, and the 1 MHz
+       current spans 14 (fast_cold) to 29 (slow_hot) band 0 units, across
+       a power of two. At fast_cold no code meets both the trim and Q
+     - would block q_1mhz or trim_error
+     - not built. A selector, if built, is a register field chosen from
+       the target, never decoded from the code
+     - none, nothing is built
+   * - 19
+     - A selector decoded from the code makes the code law non-monotonic
+     - at each step edge the cutoff falls (typ, code 13 to 14: 985 to
+       861 kHz), so the bisection of find_code.ctl, the trim fit and the
+       loop's successive approximation land in the wrong step (slow_hot,
+       code 39, Q 0.585)
+     - would block q_1mhz, trim_error and the loop
+     - not built. A selector would be held during every code search
+     - none, nothing is built
+   * - 20
+     - Doubling the sense at the top shrinks the range
+     - at code 127 the cutoff falls 9 to 15 % (slow_hot, 2264 to
+       1998 kHz), and the segments' own capacitance takes it to 1965 kHz
+     - would block f0_code127
+     - not built. The range rows would keep the setting that they are
+       measured at
+     - ``ac.f0_code127_khz`` at every corner
+   * - 21
+     - The model keeps one sense conductance for every code
+     - modelbench.py averages G_s over its fit codes, so against a stepped
+       circuit the model's cutoff would be 10 to 39 % off
+     - would block model_f0
+     - not built. The model would learn G_s per step
+     - ``model.f0_error_pct`` at every corner
+
 Findings from later runs
 ------------------------
 
 Failures met when the benches ran at crossings outside the project's set,
 and when their long transients were run again at tighter simulator
-settings. The numbers go on after findings 17 to 21 of the review of a sense
-conductance that follows the setting.
+settings.
 
 .. list-table::
    :header-rows: 1

@@ -133,16 +133,20 @@ def one(values, row, where):
 
 
 def logged(out, bench, where, name):
-    """A figure that no row judges, from the log of one run: it must be printed exactly once."""
+    """A figure that no row judges, from the logs of one run (the deck's and its post-processing's):
+    it must be printed exactly once."""
     # signoff names a run's folder after its conditions, with anything but letters, digits and . + - as _
     folder = Path(out) / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
     log = folder / "run.log"
     if not log.is_file():
         present = sorted(path.name for path in folder.parent.glob("*")) if folder.parent.is_dir() else []
         raise CornerError(f"{log} does not exist (runs there: {', '.join(present) or 'none'})")
-    numbers = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"))
+    text = log.read_text(errors="replace")
+    if (folder / "post.log").is_file():
+        text += "\n" + (folder / "post.log").read_text(errors="replace")
+    numbers = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
     if len(numbers) != 1:
-        raise CornerError(f"{log} prints {name} {len(numbers)} times, not once")
+        raise CornerError(f"{log} and its post.log print {name} {len(numbers)} times, not once")
     try:
         value = float(numbers[0])
     except ValueError:

@@ -37,7 +37,8 @@ def test_crossings_are_defined():
     crossings = corners.load(ROOT / corners.CROSSINGS)
     assert [(corner.process, corner.vdd, corner.temp, corner.passives) for corner in crossings.values()] == [
         ("ss", 1.32, -20, "wcs"), ("ff", 1.08, 85, "bcs"), ("ff", 1.2, 27, "wcs"), ("ss", 1.2, 27, "bcs"),
-        ("ss", 1.32, -20, "bcs"), ("sf", 1.08, -20, "wcs")]
+        ("ss", 1.32, -20, "bcs"), ("sf", 1.08, -20, "wcs"), ("ff", 1.08, 85, "wcs"), ("sf", 1.08, 85, "wcs"),
+        ("fs", 1.08, 85, "wcs")]
 
 
 # values.csv
@@ -81,8 +82,12 @@ def test_figure_from_a_run_log(tmp_path):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("f0_edge = 1.2e6\nf0_code64_khz = 1234.5\ncode_1mhz = 18\n")
     assert corners.logged(tmp_path, "ac", "typ adc_sw=1", "f0_code64_khz") == 1234.5
-    with pytest.raises(CornerError, match="prints f0_code0_khz 0 times"):
+    with pytest.raises(CornerError, match="print f0_code0_khz 0 times"):
         corners.logged(tmp_path, "ac", "typ adc_sw=1", "f0_code0_khz")
+    (folder / "post.log").write_text("q_400khz = 0.538\nf0_code64_khz = 1234.5\n")
+    assert corners.logged(tmp_path, "ac", "typ adc_sw=1", "q_400khz") == 0.538
+    with pytest.raises(CornerError, match="print f0_code64_khz 2 times"):
+        corners.logged(tmp_path, "ac", "typ adc_sw=1", "f0_code64_khz")
     with pytest.raises(CornerError, match="does not exist .runs there: typ_adc_sw_1"):
         corners.logged(tmp_path, "ac", "typ adc_sw=0", "code_1mhz")
 
@@ -102,7 +107,7 @@ def crossing_lines(corner, node_mv, error_pct, q=(0.70, 0.69)):
 def test_crossings_table(tmp_path, capsys):
     names = list(corners.load(ROOT / corners.CROSSINGS))
     lines = []
-    for name, error_pct in zip(names, (1.5, -4.5, 0.2, 2.0, 1.0, -1.0), strict=True):
+    for name, error_pct in zip(names, (1.5, -4.5, 0.2, 2.0, 1.0, -1.0, 0.4, -0.6, 3.9), strict=True):
         lines += crossing_lines(name, 40, error_pct)
     out = values_file(tmp_path, HEADER + "\n".join(lines) + "\n")
     missed = corners.crossings(out, ROOT / corners.CROSSINGS, ROOT / corners.LIMITS)
@@ -114,7 +119,8 @@ def test_crossings_table(tmp_path, capsys):
 def test_crossings_table_flags_q_at_either_end(tmp_path, capsys):
     names = list(corners.load(ROOT / corners.CROSSINGS))
     lines = []
-    for name, q in zip(names, ((0.70, 0.69), (0.81, 0.79), (0.61, 0.59), (0.65, 0.66), (0.70, 0.71), (0.72, 0.73)),
+    for name, q in zip(names, ((0.70, 0.69), (0.81, 0.79), (0.61, 0.59), (0.65, 0.66), (0.70, 0.71), (0.72, 0.73),
+                                     (0.62, 0.63), (0.68, 0.67), (0.78, 0.79)),
                        strict=True):
         lines += crossing_lines(name, 40, 1.5, q)
     out = values_file(tmp_path, HEADER + "\n".join(lines) + "\n")

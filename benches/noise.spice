@@ -32,6 +32,7 @@ set target = 1e6
 .endc
 .include benches/find_code.ctl
 .control
+echo "band_1mhz = $found_band"
 echo "code_1mhz = $found_code"
 destroy all
 noise v(outp, outn) VIP dec 20 10k 1Meg 1

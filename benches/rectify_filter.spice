@@ -36,6 +36,7 @@ set target = 1e6
 .endc
 .include benches/find_code.ctl
 .control
+echo "band_1mhz = $found_band"
 echo "code_1mhz = $found_code"
 
 * small-signal response at the same code

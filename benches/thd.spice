@@ -39,6 +39,7 @@ set target = 1e6
 .endc
 .include benches/find_code.ctl
 .control
+echo "band_1mhz = $found_band"
 echo "code_1mhz = $found_code"
 
 * the transient starts from the settled state: settle high through its

@@ -1,4 +1,4 @@
-"""The datasheet's plots, from the committed model parameters and one THD run on transistors."""
+"""The datasheet's plots, from the committed model parameters, one THD run and the shape runs on transistors."""
 
 import argparse
 import sys
@@ -15,6 +15,7 @@ from klavo import measure, model, spice  # noqa: E402
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 RESPONSE_CODES = (0, 8, 20, 64, 127)
 THD_RUN = Path("build/datasheet/thd/spec/thd/typ/thd.txt")
+SHAPE_RUN = Path("build/shape/spec/shape")
 OUT = Path("doc")
 SIZE = (6.4, 4.0)
 DPI = 90
@@ -140,6 +141,50 @@ def thd_spectrum(path):
     save(fig, "datasheet_thd.png")
 
 
+def read_shape(path):
+    """(band, code, f0, Q, gain) rows of one corner's shape.csv, as klavo.benchpost shape writes it."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} does not exist: make shape runs the shape bench at the five corners")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != "band,code,f0_hz,q,gain_db":
+        raise DatasheetError(f"{path} does not begin with the shape bench's columns")
+    rows = []
+    for line in lines[1:]:
+        try:
+            band, code, f0, q, gain = line.split(",")
+            rows.append((int(band), int(code), float(f0), float(q), float(gain)))
+        except ValueError:
+            raise DatasheetError(f"{path}: {line!r} is not a row of the shape table") from None
+    if not rows:
+        raise DatasheetError(f"{path} holds no setting")
+    return rows
+
+
+def shape(folder):
+    fig, (q_axes, gain_axes) = plt.subplots(2, 1, figsize=(SIZE[0], 5.6), dpi=DPI, sharex=True)
+    for axes in (q_axes, gain_axes):
+        axes.grid(True, which="both", alpha=0.3)
+        for edge in (400, 2000):
+            axes.axvline(edge, color="black", linestyle="--", linewidth=0.8)
+    for corner in CORNERS:
+        rows = read_shape(folder / corner / "shape.csv")
+        color = None
+        for band, style in ((1, "-"), (0, ":")):
+            chosen = sorted((row for row in rows if row[0] == band), key=lambda row: row[2])
+            f0 = [row[2] / 1e3 for row in chosen]
+            line, = q_axes.semilogx(f0, [row[3] for row in chosen], style, color=color, marker=".",
+                                    label=corner if band == 1 else None)
+            color = line.get_color()
+            gain_axes.semilogx(f0, [row[4] for row in chosen], style, color=color, marker=".")
+    q_axes.set_ylabel("Q")
+    gain_axes.set_ylabel("gain at 10 kHz (dB)")
+    gain_axes.set_xlabel("cutoff of the setting (kHz)")
+    q_axes.set_title("Q and pass-band gain over the settings: band 1 solid, band 0 dotted\n"
+                     "(extracted core, switch closed)", fontsize=10)
+    q_axes.legend(fontsize=8)
+    save(fig, "datasheet_shape.png")
+
+
 def drift(params, folder):
     """The cutoff at -20 and 85 C at the code trimmed to 1 MHz at 27 C, typical devices and supply."""
     try:
@@ -163,6 +208,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m klavo.datasheet", description=__doc__)
     parser.add_argument("--params", type=Path, default=model.PARAMS)
     parser.add_argument("--thd", type=Path, default=THD_RUN, help="thd.txt of a thd run at typ")
+    parser.add_argument("--shape", type=Path, default=SHAPE_RUN, help="folder of a shape run at the five corners")
     parser.add_argument("--drift", type=Path, help="parameters at typ_cold and typ_hot: print the drift and stop")
     arguments = parser.parse_args(argv)
     try:
@@ -175,6 +221,7 @@ def main(argv=None):
         trim_spread(models)
         noise_density(models)
         thd_spectrum(arguments.thd)
+        shape(arguments.shape)
     except (DatasheetError, model.ModelError, measure.MeasureError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1

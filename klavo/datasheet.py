@@ -87,7 +87,7 @@ def trim_spread(models):
     for position, (corner, filter_model) in enumerate(models.items()):
         results = model.trim_across_band(filter_model)
         for offset, target in zip((-0.25, 0, 0.25), model.TRIM_TARGETS_HZ):
-            errors = [error for _, aimed, _, error in results if aimed == target]
+            errors = [error for _, aimed, *_, error in results if aimed == target]
             jitter = generator.uniform(-0.08, 0.08, len(errors))
             axes.plot(position + offset + jitter, errors, ".", markersize=2,
                       color={400e3: "tab:red", 1e6: "tab:blue", 2e6: "tab:green"}[target],
@@ -106,14 +106,14 @@ def noise_density(models):
     frequency = np.logspace(4, 6, 200)
     for corner in ("typ", "fast_hot"):
         filter_model = models[corner]
-        code, _ = filter_model.trim(1e6)
-        biquad = filter_model.biquad(code)
-        white, flicker, gate, corner_hz = filter_model.noise_terms_at(filter_model.itune(code))
+        band, code, _ = filter_model.trim(1e6)
+        biquad = filter_model.biquad(code, band)
+        white, flicker, gate, corner_hz = filter_model.noise_terms_at(filter_model.itune(code, band))
         density = model.cell_noise(frequency, white, flicker, gate, corner_hz)
         total = biquad.input_noise_density(frequency, density, filter_model.sense_a, filter_model.sense_b,
                                            filter_model.temperature_k)
         axes.loglog(frequency, 1e9 * np.sqrt(total),
-                    label=f"{corner}, code {code}: {filter_model.noise_uvrms(code):.0f} uVrms")
+                    label=f"{corner}, band {band}, code {code}: {filter_model.noise_uvrms(code, band):.0f} uVrms")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.set_title("Input-referred noise at the 1 MHz setting (model)")
@@ -147,12 +147,12 @@ def drift(params, folder):
         ends = {name: model.Filter(model.load(folder / f"{name}.json")) for name in ("typ_cold", "typ_hot")}
     except model.ModelError as error:
         raise DatasheetError(str(error)) from None
-    code, error = typical.trim(1e6)
-    print(f"# trimmed at typ, 27 C: code {code}, {typical.f0(code) / 1e3:.1f} kHz ({error:+.2f} %)")
+    band, code, error = typical.trim(1e6)
+    print(f"# trimmed at typ, 27 C: band {band}, code {code}, {typical.f0(code, band) / 1e3:.1f} kHz ({error:+.2f} %)")
     for name, filter_model in ends.items():
-        f0 = filter_model.f0(code)
+        f0 = filter_model.f0(code, band)
         print(f"{name}: {filter_model.temperature_k - 273.15:g} C, model f0 {f0 / 1e3:.1f} kHz, "
-              f"{100 * (f0 / typical.f0(code) - 1):+.2f} % from 27 C")
+              f"{100 * (f0 / typical.f0(code, band) - 1):+.2f} % from 27 C")
         compare = filter_model.compare or {}
         for index, at in enumerate(compare.get("codes", [])):
             model_khz = compare["model_khz"][index]

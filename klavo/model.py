@@ -13,6 +13,7 @@ from klavo import measure, trim
 
 BOLTZMANN = 1.380649e-23
 CODES = np.arange(128)
+BANDS = (0, 1)
 NOISE_BAND_HZ = (10e3, 1e6)
 TRIM_TARGETS_HZ = (400e3, 1e6, 2e6)
 TRIM_TOLERANCE_PCT = 4.0
@@ -218,11 +219,14 @@ class Filter:
             self.corner = params["corner"]
             self.temperature_k = float(params["temperature_c"]) + 273.15
             dac = params["dac"]
-            self.zero_current = float(dac["zero_a"])
-            self.bit_currents = np.array(dac["bits_a"], dtype=float)
+            if "band1" not in dac:
+                raise ModelError("the parameters hold no band-1 DAC law (dac.band1), so they predate the range bit: "
+                                 "make model-params writes them again")
+            self.dac = {band: (float(dac[f"band{band}"]["zero_a"]), np.array(dac[f"band{band}"]["bits_a"], dtype=float))
+                        for band in BANDS}
             law = params["law"]
             self.eta = [float(c) for c in law["g_over_i"]]
-            self.output_g = law["output_conductance"]
+            self.output_g_ratio = law["output_conductance_over_g"]
             self.input_c = law["input_capacitance"]
             self.output_c = law["output_capacitance"]
             self.reverse_c = law["reverse_capacitance"]
@@ -240,27 +244,36 @@ class Filter:
             self.gate_ratio = float(nodes["gate_ratio"])
             self.mismatch = params.get("mismatch", {})
             self.compare = params.get("compare")
+        except ModelError:
+            raise
         except (KeyError, TypeError, ValueError) as error:
             raise ModelError(f"the parameters lack or garble {error}") from None
-        if self.bit_currents.shape != (7,):
-            raise ModelError("the DAC needs seven bit currents")
+        for band, (zero, bits) in self.dac.items():
+            if bits.shape != (7,):
+                raise ModelError(f"the DAC needs seven bit currents in band {band}")
+            if zero <= 0 or np.any(bits <= 0):
+                raise ModelError(f"the DAC's currents in band {band} must be positive")
         if self.noise_terms.shape != (self.noise_codes.size, 4) or self.noise_codes.size < 1:
             raise ModelError("the noise law needs four terms at each of its currents")
 
-    def itune(self, code, bits=None, zero=None):
-        """The DAC's law: the always-on current plus each set bit's own current."""
-        weights = self.bit_currents if bits is None else bits
+    def itune(self, code, band=0, dac=None):
+        """The DAC's law in a band: the always-on current plus each set bit's own current.
+
+        dac maps a band to (zero, bits) where a mismatch draw replaces the nominal law.
+        """
+        if band not in BANDS:
+            raise ModelError(f"band {band} is neither 0 nor 1")
         code = int(code)
         if not 0 <= code <= 127:
             raise ModelError(f"code {code} lies outside 0 to 127")
-        base = self.zero_current if zero is None else zero
-        return base + sum(weights[k] for k in range(7) if code >> k & 1)
+        zero, bits = (dac or self.dac)[band]
+        return zero + sum(bits[k] for k in range(7) if code >> k & 1)
 
-    def biquad(self, code, cells=(1.0, 1.0, 1.0, 1.0), c_a_scale=1.0, c_b_scale=1.0, bits=None, zero=None):
-        """The biquad at a code; cells scales each g (Gm1 to Gm4) for a mismatch draw."""
-        current = self.itune(code, bits, zero)
+    def biquad(self, code, band=0, cells=(1.0, 1.0, 1.0, 1.0), c_a_scale=1.0, c_b_scale=1.0, dac=None):
+        """The biquad at a setting; cells scales each g (Gm1 to Gm4) for a mismatch draw."""
+        current = self.itune(code, band, dac)
         g = float(gain_law(self.eta, current)) * self.gate_ratio
-        g_out = float(poly(self.output_g, current)) * self.gate_ratio
+        g_out = float(poly(self.output_g_ratio, current)) * g
         c_in = float(poly(self.input_c, current))
         c_out = float(poly(self.output_c, current))
         c_reverse = float(poly(self.reverse_c, current))
@@ -271,12 +284,12 @@ class Filter:
         return Biquad(g1=g1, g2=g2, g3=g3, g4=g4, c_a=c_a, c_b=c_b, g_a=3 * g_out + self.sense_a,
                       g_b=g_out + self.sense_b, c_reverse=c_reverse)
 
-    def f0(self, code, **draw):
-        return self.biquad(code, **draw).f0()
+    def f0(self, code, band=0, **draw):
+        return self.biquad(code, band, **draw).f0()
 
-    def hd3_db(self, code, frequency, vpp):
-        biquad = self.biquad(code)
-        g3 = float(poly(self.third, self.itune(code))) * biquad.g1
+    def hd3_db(self, code, frequency, vpp, band=0):
+        biquad = self.biquad(code, band)
+        g3 = float(poly(self.third, self.itune(code, band))) * biquad.g1
         # vpp is differential peak to peak, so a side holds a quarter of it as amplitude
         return biquad.hd3(frequency, vpp / 4, g3)
 
@@ -292,57 +305,76 @@ class Filter:
         corner = float(np.interp(np.log(current), log_i, terms[:, 3]))
         return (*here, corner)
 
-    def noise_uvrms(self, code, band=NOISE_BAND_HZ):
-        biquad = self.biquad(code)
-        white, flicker, gate, corner = self.noise_terms_at(self.itune(code))
-        frequency = np.logspace(np.log10(band[0]), np.log10(band[1]), 401)
+    def noise_uvrms(self, code, band=0, span=NOISE_BAND_HZ):
+        biquad = self.biquad(code, band)
+        white, flicker, gate, corner = self.noise_terms_at(self.itune(code, band))
+        frequency = np.logspace(np.log10(span[0]), np.log10(span[1]), 401)
         density = cell_noise(frequency, white, flicker, gate, corner)
         total = biquad.input_noise_density(frequency, density, self.sense_a, self.sense_b, self.temperature_k)
         return 1e6 * float(np.sqrt(np.trapezoid(total, frequency)))
 
-    def trim(self, target, **draw):
-        result = trim.search(lambda code: self.f0(code, **draw), target)
-        return result.code, result.error_pct
+    def trim(self, target, probes=trim.PROBES, **draw):
+        """(band, code, error_pct) of the trim search on the model, with the search's own band rule."""
+        result = trim.search(lambda band, code: self.f0(code, band, **draw), target, probes=probes)
+        return result.band, result.code, result.error_pct
 
 
 # ---- mismatch draws and the trim across the band
 
 def draws(model, count=DRAWS, seed=DRAW_SEED):
-    """Fixed-seed draws of the cells, the array and the DAC, with the spreads of the block runs."""
+    """Fixed-seed draws of the cells, the array and the DAC in both bands, with the spreads of the block runs.
+
+    Each band's units are drawn on their own with that band's spread, which
+    is larger in band 1, where a unit runs at a quarter of the current. A trim
+    within a band sees that band's law alone.
+    """
     spread = model.mismatch
     try:
         sigma_g = float(spread["g_rel"])
-        sigma_unit = float(spread["dac_unit_rel"])
         sigma_a = float(spread["c_a_rel"])
         sigma_b = float(spread["c_b_rel"])
-        unit = float(spread["dac_unit_a"])
+        units = spread["dac"]
+        if "band1" not in units:
+            raise ModelError("the mismatch spreads hold no band-1 DAC unit (mismatch.dac.band1): "
+                             "make model-params writes them again")
+        unit_spread = {band: (float(units[f"band{band}"]["unit_rel"]), float(units[f"band{band}"]["unit_a"]))
+                       for band in BANDS}
+    except ModelError:
+        raise
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"the mismatch spreads lack or garble {error}") from None
     generator = np.random.default_rng(seed)
-    units = np.maximum(model.bit_currents / unit, 1.0)
-    zero_units = max(model.zero_current / unit, 1.0)
     for _ in range(count):
-        yield {
+        draw = {
             "cells": tuple(1 + sigma_g * generator.standard_normal(4)),
             "c_a_scale": 1 + sigma_a * generator.standard_normal(),
             "c_b_scale": 1 + sigma_b * generator.standard_normal(),
-            "bits": model.bit_currents * (1 + sigma_unit / np.sqrt(units) * generator.standard_normal(7)),
-            "zero": model.zero_current * (1 + sigma_unit / np.sqrt(zero_units) * generator.standard_normal()),
+            "dac": {},
         }
+        for band in BANDS:
+            zero, bits = model.dac[band]
+            sigma_unit, unit = unit_spread[band]
+            units_in_bit = np.maximum(bits / unit, 1.0)
+            units_in_zero = max(zero / unit, 1.0)
+            draw["dac"][band] = (
+                zero * (1 + sigma_unit / np.sqrt(units_in_zero) * generator.standard_normal()),
+                bits * (1 + sigma_unit / np.sqrt(units_in_bit) * generator.standard_normal(7)),
+            )
+        yield draw
 
 
 def trim_across_band(model, targets=TRIM_TARGETS_HZ, count=DRAWS, seed=DRAW_SEED):
-    """[(draw, target, code, error_pct)] of every draw and target."""
+    """[(draw, target, band, code, error_pct)] of every draw and target."""
     results = []
     for index, draw in enumerate(draws(model, count, seed)):
         for target in targets:
-            code, error = model.trim(target, **draw)
-            results.append((index, target, code, error))
+            band, code, error = model.trim(target, **draw)
+            results.append((index, target, band, code, error))
     return results
 
 
 def misses(results, tolerance=TRIM_TOLERANCE_PCT):
-    return sorted({index for index, _, _, error in results if abs(error) > tolerance})
+    return sorted({index for index, *_, error in results if abs(error) > tolerance})
 
 
 # ---- parameter files
@@ -360,6 +392,7 @@ def load(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m klavo.model", description=__doc__)
     parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--band", type=int, default=0, choices=BANDS, help="range bit, 1 for the low band (default 0)")
     parser.add_argument("--fin", type=float, default=100e3, help="tone frequency for HD3, Hz")
     parser.add_argument("--vpp", type=float, default=0.5, help="differential tone, V peak to peak")
     parser.add_argument("--corner", default="typ")
@@ -372,17 +405,17 @@ def main(argv=None):
         model = Filter(params)
         if model.corner != arguments.corner and arguments.params is None:
             raise ModelError(f"{path} holds corner {model.corner}, not {arguments.corner}")
-        biquad = model.biquad(arguments.code)
+        biquad = model.biquad(arguments.code, arguments.band)
         f0 = biquad.f0()
         q = biquad.q()
-        hd3 = model.hd3_db(arguments.code, arguments.fin, arguments.vpp)
-        noise = model.noise_uvrms(arguments.code)
+        hd3 = model.hd3_db(arguments.code, arguments.fin, arguments.vpp, arguments.band)
+        noise = model.noise_uvrms(arguments.code, arguments.band)
     except ModelError as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
 
     source = params.get("source", "unknown run")
-    print(f"# model of klavo at {model.corner}, code {arguments.code}, parameters from {source}")
+    print(f"# model of klavo at {model.corner}, band {arguments.band}, code {arguments.code}, parameters from {source}")
     print(f"f0_khz = {f0 / 1e3:.4g}    (model)")
     print(f"q = {q:.4g}    (model)")
     print(f"hd3_db = {hd3:.4g}    (model, {arguments.vpp:g} Vpp differential at {arguments.fin / 1e3:g} kHz)")

@@ -11,8 +11,11 @@ import numpy as np
 
 from klavo import measure, model, spice, trim
 
-FIT_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
-TONE_CODES = (0, 16, 64, 127)
+# (band, code): band 0 across its range, and band 1's two lowest currents (31 and 62 nA nominal) below it
+FIT_SETTINGS = tuple((0, code) for code in (0, 1, 2, 4, 8, 16, 32, 64, 127)) + ((1, 0), (1, 2))
+TONE_SETTINGS = ((1, 0), (0, 0), (0, 16), (0, 64), (0, 127))
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64)
+DAC_SETTINGS = tuple((band, code) for band in model.BANDS for code in DAC_CODES)
 COMPARE_CODES = (0, 64, 127)
 MISMATCH_CODE = 20
 MISMATCH_SEEDS = tuple(range(1, 9))
@@ -122,31 +125,49 @@ class Runner:
 
 # ---- one cell with its DAC, bias and CMFB
 
-def cell_deck(fit_codes=FIT_CODES, tone_codes=TONE_CODES):
+def label(band, code):
+    return f"{code}" if band == 0 else f"band{band}_{code}"
+
+
+def operating_point(band, code):
+    """Lines that set a band and code and print the DAC's itune at its operating point."""
+    name = label(band, code)
+    return [f"alterparam band = {band}", f"alterparam code = {code}", "reset", "op",
+            f"let itune_{name} = i(VIT)", f'echo "itune_{name} = $&itune_{name}"']
+
+
+def cell_deck(fit=FIT_SETTINGS, tone=TONE_SETTINGS, dac=DAC_SETTINGS):
     lines = [".param code=0 band=0 settle_dc=0 tone=0", BIAS, CELL, ".control", "set wr_singlescale", OPTRAN]
-    for code in fit_codes:
-        lines += [f"alterparam code = {code}", "reset", "op",
-                  f"let itune_{code} = i(VIT)", f'echo "itune_{code} = $&itune_{code}"',
-                  SWEEP,
-                  f"wrdata cell_in_{code}.ac i(VOP) i(VON) i(VINP) i(VINN) v(xgm.x1.gn)",
+    for band, code in fit:
+        name = label(band, code)
+        lines += operating_point(band, code)
+        lines += [SWEEP,
+                  f"wrdata cell_in_{name}.ac i(VOP) i(VON) i(VINP) i(VINN) v(xgm.x1.gn)",
                   "alter @VINP[acmag] = 0", "alter @VINN[acmag] = 0",
                   "alter @VDRVP[acmag] = 0.5", "alter @VDRVN[acmag] = 0.5", "alter @VDRVN[acphase] = 180",
                   SWEEP,
-                  f"wrdata cell_out_{code}.ac i(VOP) i(VON) i(VINP) i(VINN) i(VSAP) i(VSAN) i(VSBP) i(VSBN)",
+                  f"wrdata cell_out_{name}.ac i(VOP) i(VON) i(VINP) i(VINN) i(VSAP) i(VSAN) i(VSBP) i(VSBN)",
                   "alter @VINP[acmag] = 0.5", "alter @VINN[acmag] = 0.5",
                   "alter @VDRVP[acmag] = 0", "alter @VDRVN[acmag] = 0",
                   "noise v(noisep, noisen) VINP dec 10 1k 10meg",
                   "setplot previous",
-                  f"wrdata cell_noise_{code}.txt onoise_spectrum",
-                  f"let noise_points_{code} = length(frequency)",
-                  f'echo "noise_points_{code} = $&noise_points_{code}"']
+                  f"wrdata cell_noise_{name}.txt onoise_spectrum",
+                  f"let noise_points_{name} = length(frequency)",
+                  f'echo "noise_points_{name} = $&noise_points_{name}"']
+
+    # the DAC's law: code 0 and the single-bit codes of each band that no fit run took
+    for band, code in dac:
+        if (band, code) not in fit:
+            lines += operating_point(band, code)
+
     lines += ["alterparam settle_dc = 1", f"alterparam tone = {TONE_SIDE_V}"]
-    for code in tone_codes:
-        lines += [f"alterparam code = {code}", "reset",
+    for band, code in tone:
+        name = label(band, code)
+        lines += [f"alterparam band = {band}", f"alterparam code = {code}", "reset",
                   "tran 20n 30u 0 20n",
-                  f"wrdata cell_tone_{code}.tran i(VOP) i(VON)",
-                  f"let tone_points_{code} = length(time)",
-                  f'echo "tone_points_{code} = $&tone_points_{code}"']
+                  f"wrdata cell_tone_{name}.tran i(VOP) i(VON)",
+                  f"let tone_points_{name} = length(time)",
+                  f'echo "tone_points_{name} = $&tone_points_{name}"']
     lines += [".endc"]
     return "\n".join(lines)
 
@@ -156,24 +177,36 @@ def at_frequency(frequency, *responses, target=Y_HZ):
     return 2 * np.pi * frequency[index], [response[index] for response in responses]
 
 
-def read_cell(runner, text, fit_codes=FIT_CODES, tone_codes=TONE_CODES):
-    """Per code: itune, g, output conductance, capacitances, coupling ratio, sense conductances, noise and g3."""
-    names = [f"itune_{code}" for code in fit_codes] + [f"noise_points_{code}" for code in fit_codes]
-    names += [f"tone_points_{code}" for code in tone_codes]
+def read_cell(runner, text, fit=FIT_SETTINGS, tone=TONE_SETTINGS, dac=DAC_SETTINGS):
+    """(rows, currents) of the cell run.
+
+    A row a fitted setting holds itune, g, output conductance, capacitances,
+    coupling ratio, sense conductances, noise and g3; currents maps every
+    (band, code) that was run to its itune, the DAC's law among them.
+    """
+    missing = [setting for setting in tone if setting not in fit]
+    if missing:
+        raise BenchError(f"tone settings {missing} are not among the fitted settings")
+    names = [f"itune_{label(*setting)}" for setting in dict.fromkeys([*fit, *dac])]
+    names += [f"noise_points_{label(*setting)}" for setting in fit]
+    names += [f"tone_points_{label(*setting)}" for setting in tone]
     try:
         printed = spice.values(text, names, source="the cell run")
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
+    currents = {setting: printed[f"itune_{label(*setting)}"] for setting in dict.fromkeys([*fit, *dac])}
+    for (band, code), current in currents.items():
+        if current <= 0:
+            raise BenchError(f"band {band}, code {code}: the DAC gives {current:.4g} A into the bias")
 
     rows = []
-    for code in fit_codes:
-        if printed[f"itune_{code}"] <= 0:
-            raise BenchError(f"code {code}: the DAC gives {printed[f'itune_{code}']:.4g} A into the bias")
+    for band, code in fit:
+        name = label(band, code)
         try:
-            frequency, *drive_in = spice.read_ac(runner.path(f"cell_in_{code}.ac"), vectors=5)
-            frequency_out, *drive_out = spice.read_ac(runner.path(f"cell_out_{code}.ac"), vectors=8)
-            noise = spice.read_wrdata(runner.path(f"cell_noise_{code}.txt"), 2,
-                                      min_rows=int(printed[f"noise_points_{code}"]))
+            frequency, *drive_in = spice.read_ac(runner.path(f"cell_in_{name}.ac"), vectors=5)
+            frequency_out, *drive_out = spice.read_ac(runner.path(f"cell_out_{name}.ac"), vectors=8)
+            noise = spice.read_wrdata(runner.path(f"cell_noise_{name}.txt"), 2,
+                                      min_rows=int(printed[f"noise_points_{name}"]))
         except spice.SpiceError as error:
             raise BenchError(str(error)) from None
         omega, (out_p, out_n, in_p, in_n, gate) = at_frequency(frequency, *drive_in)
@@ -185,8 +218,9 @@ def read_cell(runner, text, fit_codes=FIT_CODES, tone_codes=TONE_CODES):
         output_admittance = -(back_p - back_n) / 2 / DRIVE_V
         reverse_admittance = -(into_p - into_n) / 2 / DRIVE_V
         rows.append({
+            "band": band,
             "code": code,
-            "itune_a": printed[f"itune_{code}"],
+            "itune_a": currents[band, code],
             "g_s": float(g),
             "output_conductance_s": float(output_admittance.real),
             "input_capacitance_f": float(input_admittance.imag / omega),
@@ -198,22 +232,21 @@ def read_cell(runner, text, fit_codes=FIT_CODES, tone_codes=TONE_CODES):
             "noise": model.fit_cell_noise(noise[:, 0], noise[:, 1] ** 2),
         })
 
-    for code in tone_codes:
+    for band, code in tone:
+        name = label(band, code)
         try:
-            time, current_p, current_n = spice.read_tran(runner.path(f"cell_tone_{code}.tran"), vectors=2,
-                                                         min_rows=int(printed[f"tone_points_{code}"]))
+            time, current_p, current_n = spice.read_tran(runner.path(f"cell_tone_{name}.tran"), vectors=2,
+                                                         min_rows=int(printed[f"tone_points_{name}"]))
         except spice.SpiceError as error:
             raise BenchError(str(error)) from None
         try:
             g3, g_tone = model.third_order(time, (current_p - current_n) / 2, TONE_SIDE_V, TONE_HZ, TONE_PERIODS)
         except model.ModelError as error:
-            raise BenchError(f"code {code}: {error}") from None
-        if code not in fit_codes:
-            raise BenchError(f"tone code {code} is not among the fitted codes")
-        row = rows[fit_codes.index(code)]
+            raise BenchError(f"band {band}, code {code}: {error}") from None
+        row = rows[fit.index((band, code))]
         row["g3"] = g3
         row["g_tone_s"] = g_tone
-    return rows
+    return rows, currents
 
 
 # ---- passives: the array, one coupling capacitor and the ADC's input
@@ -307,11 +340,6 @@ def spread_deck():
         cells += [f"XGM{index} inp inn cell{index}p cell{index}n vbn vbp vprn vprp vprnc vprpc settle vdd 0 klavo_gm",
                   f"VOP{index} cell{index}p outp 0", f"VON{index} cell{index}n outn 0"]
     probes = " ".join(f"i(VOP{index}) i(VON{index})" for index in range(1, 5))
-    bits = []
-    for bit in range(8):
-        code = 0 if bit == 7 else 1 << bit
-        bits += [f"alterparam code = {code}", "reset", "op",
-                 f"let itune_{code} = i(VIT)", f'echo "itune_{code} = $&itune_{code}"']
     return "\n".join([
         f".param code={MISMATCH_CODE} band=0", BIAS,
         "XCMFB outp outn outp outn vbn vbp vdd 0 klavo_cmfb",
@@ -325,14 +353,27 @@ def spread_deck():
         ".control", "set wr_singlescale", OPTRAN,
         "ac dec 1 1meg 10meg",
         f"wrdata spread.ac {probes} i(VAP) i(VAN) i(VBP) i(VBN)",
-        *bits,
         ".endc"])
 
 
-def read_spread(runner, text, seed):
-    codes = [0] + [1 << bit for bit in range(7)]
+def dac_spread_deck():
+    """The DAC's operating points at each seed, in both bands, on the DAC and bias block alone.
+
+    An operating point of the four cells' deck takes about a second, here a
+    tenth of that. XDAC comes first in both decks, so at one seed it gets the
+    same draws in each.
+    """
+    lines = [".param code=0 band=0", BIAS, ".control", OPTRAN]
+    for band, code in DAC_SETTINGS:
+        lines += operating_point(band, code)
+    return "\n".join([*lines, ".endc"])
+
+
+def read_spread(runner, text, dac_text, seed):
     try:
-        printed = spice.values(text, [f"itune_{code}" for code in codes], source=f"the mismatch run of seed {seed}")
+        printed = spice.values(dac_text, [f"itune_{label(*setting)}" for setting in DAC_SETTINGS],
+                               source=f"the DAC's mismatch run of seed {seed}")
+        spice.check_analyses(text, f"the mismatch run of seed {seed}")
         frequency, *currents = spice.read_ac(runner.path(f"seed_{seed}/spread.ac"), vectors=12)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
@@ -340,13 +381,30 @@ def read_spread(runner, text, seed):
     g = [float(((currents[2 * k][0] - currents[2 * k + 1][0]) / 2 / DRIVE_V).real) for k in range(4)]
     c_a = float((-(currents[8][0] - currents[9][0]) / 2 / DRIVE_V).imag / omega)
     c_b = float((-(currents[10][0] - currents[11][0]) / 2 / DRIVE_V).imag / omega)
-    itune = {code: abs(printed[f"itune_{code}"]) for code in codes}
-    bits = [itune[1 << bit] - itune[0] for bit in range(7)]
-    return {"g_s": g, "c_a_f": c_a, "c_b_f": c_b, "zero_a": itune[0], "bits_a": bits}
+    itune = {setting: abs(printed[f"itune_{label(*setting)}"]) for setting in DAC_SETTINGS}
+    dac = {}
+    for band in model.BANDS:
+        zero, bits = dac_law(itune, band)
+        dac[band] = {"zero_a": zero, "bits_a": bits}
+    return {"g_s": g, "c_a_f": c_a, "c_b_f": c_b, "dac": dac}
+
+
+def unit_spread(samples, band, nominal_bits):
+    """Relative sigma of one DAC unit of a band, and the unit's current, from the seeded runs."""
+    unit = nominal_bits[0]
+    scaled = []
+    for sample in samples:
+        for bit, current in enumerate(sample["dac"][band]["bits_a"]):
+            units = nominal_bits[bit] / unit
+            scaled.append((current / nominal_bits[bit] - 1) * np.sqrt(units))
+    return {"unit_rel": float(np.sqrt(np.mean(np.square(scaled)))), "unit_a": float(unit)}
 
 
 def spreads(samples, nominal_bits):
-    """Relative sigmas of a cell's g, of C_A and C_B, and of one DAC unit, from the seeded runs."""
+    """Relative sigmas of a cell's g, of C_A and C_B, and of one DAC unit in each band, from the seeded runs.
+
+    nominal_bits maps each band to its bit currents without mismatch.
+    """
     if len(samples) < 3:
         raise BenchError("the spreads need three mismatch seeds or more")
     deviations = []
@@ -358,39 +416,35 @@ def spreads(samples, nominal_bits):
     c_a = np.array([sample["c_a_f"] for sample in samples])
     c_b = np.array([sample["c_b_f"] for sample in samples])
     ratio = c_a / c_b
-    unit = nominal_bits[0]
-    scaled = []
-    for sample in samples:
-        for bit, current in enumerate(sample["bits_a"]):
-            units = nominal_bits[bit] / unit
-            scaled.append((current / nominal_bits[bit] - 1) * np.sqrt(units))
     return {
         "seeds": len(samples),
         "g_rel": g_rel,
         "c_a_rel": float(np.std(c_a / c_a.mean(), ddof=1)),
         "c_b_rel": float(np.std(c_b / c_b.mean(), ddof=1)),
         "c_ratio_rel": float(np.std(ratio / ratio.mean(), ddof=1)),
-        "dac_unit_rel": float(np.sqrt(np.mean(np.square(scaled)))),
-        "dac_unit_a": float(unit),
+        "dac": {f"band{band}": unit_spread(samples, band, nominal_bits[band]) for band in model.BANDS},
     }
 
 
 # ---- parameters from the block data
 
-def dac_law(rows):
-    """itune at code 0 and what each bit adds, from the cell runs at code 0 and the single-bit codes."""
-    by_code = {row["code"]: row["itune_a"] for row in rows}
-    if 0 not in by_code or any(1 << bit not in by_code for bit in range(7)):
-        raise BenchError("the DAC's law needs code 0 and every single-bit code")
-    bits = [by_code[1 << bit] - by_code[0] for bit in range(7)]
+def dac_law(currents, band):
+    """A band's itune at code 0 and what each bit adds, from {(band, code): itune} of the single-bit codes."""
+    if (band, 0) not in currents or any((band, 1 << bit) not in currents for bit in range(7)):
+        raise BenchError(f"the DAC's law in band {band} needs code 0 and every single-bit code")
+    zero = currents[band, 0]
+    bits = [currents[band, 1 << bit] - zero for bit in range(7)]
     if min(bits) <= 0:
-        raise BenchError(f"a DAC bit adds no current: {bits}")
-    return by_code[0], bits
+        raise BenchError(f"a DAC bit adds no current in band {band}: {bits}")
+    return zero, bits
 
 
-def parameters(corner, temperature_c, rows, passive, wiring, spread, source):
-    rows = sorted(rows, key=lambda row: row["code"])
-    zero, bits = dac_law(rows)
+def parameters(corner, temperature_c, rows, currents, passive, wiring, spread, source):
+    rows = sorted(rows, key=lambda row: row["itune_a"])
+    dac = {}
+    for band in model.BANDS:
+        zero, bits = dac_law(currents, band)
+        dac[f"band{band}"] = {"zero_a": zero, "bits_a": bits}
 
     current = [row["itune_a"] for row in rows]
     g = [row["g_s"] for row in rows]
@@ -401,15 +455,17 @@ def parameters(corner, temperature_c, rows, passive, wiring, spread, source):
         "corner": corner,
         "temperature_c": temperature_c,
         "source": source,
-        "dac": {"zero_a": zero, "bits_a": bits},
+        "dac": dac,
         "law": {
             "g_over_i": model.fit_gain_law(current, g),
-            "output_conductance": model.fit_poly(current, [row["output_conductance_s"] for row in rows]),
+            # a cell's output conductance follows its g, so their ratio fits the range from 31 nA to 8 uA
+            # better than the conductance itself
+            "output_conductance_over_g": model.fit_poly(current, [row["output_conductance_s"] / row["g_s"]
+                                                                  for row in rows]),
             "input_capacitance": model.fit_poly(current, [row["input_capacitance_f"] for row in rows]),
             "output_capacitance": model.fit_poly(current, [row["output_capacitance_f"] for row in rows]),
             "reverse_capacitance": model.fit_poly(current, [row["reverse_capacitance_f"] for row in rows]),
-            "g3_over_g": model.fit_poly([row["itune_a"] for row in tones], [row["g3"] / row["g_s"] for row in tones],
-                                        degree=2),
+            "g3_over_g": model.fit_poly([row["itune_a"] for row in tones], [row["g3"] / row["g_s"] for row in tones]),
             "noise": {"itune_a": current, "terms": [list(row["noise"]) for row in rows]},
         },
         "nodes": {
@@ -434,7 +490,7 @@ def parameters(corner, temperature_c, rows, passive, wiring, spread, source):
 def run_bench(folder, header, netlist, corner, temperature_c, seeds=MISMATCH_SEEDS):
     runner = Runner(folder, header, netlist)
     text = runner.run("cell", cell_deck())
-    rows = read_cell(runner, text)
+    rows, currents = read_cell(runner, text)
     runner.run("passive", passive_deck())
     passive = read_passive(runner)
     wiring = core_wiring(netlist)
@@ -446,18 +502,19 @@ def run_bench(folder, header, netlist, corner, temperature_c, seeds=MISMATCH_SEE
         seeded_header = seeded.folder / "header_mismatch.spice"
         seeded_header.write_text(mismatch_header(header_text, seed))
         text = seeded.run("spread", spread_deck(), header=seeded_header)
-        samples.append(read_spread(runner, text, seed))
-    spread = spreads(samples, dac_law(rows)[1])
+        dac_text = seeded.run("dac_spread", dac_spread_deck(), header=seeded_header)
+        samples.append(read_spread(runner, text, dac_text, seed))
+    spread = spreads(samples, {band: dac_law(currents, band)[1] for band in model.BANDS})
 
     kind = "the extracted core" if wiring["extracted"] else "the schematic core"
     source = (f"the model bench at {corner}: klavo_gm, klavo_dac, klavo_bias, klavo_cmfb and klavo_cap "
               f"as schematics, wiring from {kind}")
-    params = parameters(corner, temperature_c, rows, passive, wiring, spread, source)
+    params = parameters(corner, temperature_c, rows, currents, passive, wiring, spread, source)
     filter_model = model.Filter(params)
     bench = trim.AcBench(runner.folder / "filter", header, netlist, fixture=MODEL_FIXTURE)
     figures = {}
     for code in COMPARE_CODES:
-        figures[f"f0_code{code}_khz"] = bench(code) / 1e3
+        figures[f"f0_code{code}_khz"] = bench(0, code) / 1e3
         figures[f"model_f0_code{code}_khz"] = filter_model.f0(code) / 1e3
     figures["f0_error_pct"], _ = f0_error_pct([figures[f"model_f0_code{code}_khz"] for code in COMPARE_CODES],
                                               [figures[f"f0_code{code}_khz"] for code in COMPARE_CODES])
@@ -502,20 +559,24 @@ def report(filter_model, figures, kind):
         print(f"model_f0_code{code}_khz = {figures[f'model_f0_code{code}_khz']:.6g}")
     print(f"f0_error_pct = {figures['f0_error_pct']:.4f}")
 
-    code, error = filter_model.trim(1e6)
-    biquad = filter_model.biquad(code)
+    band, code, _ = filter_model.trim(1e6)
+    biquad = filter_model.biquad(code, band)
+    print(f"model_band_1mhz = {band}")
     print(f"model_code_1mhz = {code}")
     print(f"model_q_1mhz = {biquad.q():.4f}")
-    print(f"model_hd3_db = {filter_model.hd3_db(code, TONE_HZ, 0.5):.2f}")
-    print(f"model_noise_uvrms = {filter_model.noise_uvrms(code):.2f}")
+    print(f"model_hd3_db = {filter_model.hd3_db(code, TONE_HZ, 0.5, band):.2f}")
+    print(f"model_noise_uvrms = {filter_model.noise_uvrms(code, band):.2f}")
 
+    # the band of each target without mismatch, and how many draws took the low band
     results = model.trim_across_band(filter_model)
     for target in model.TRIM_TARGETS_HZ:
-        errors = [(index, code, error) for index, aimed, code, error in results if aimed == target]
+        errors = [(index, band, error) for index, aimed, band, _, error in results if aimed == target]
         missed = [f"{index} ({error:+.1f} %)" for index, _, error in errors if abs(error) > model.TRIM_TOLERANCE_PCT]
-        label = f"{target / 1e3:g}khz"
-        print(f"model_trim_{label}_worst_pct = {max(abs(error) for *_, error in errors):.3f}")
-        print(f"model_trim_{label}_misses = {len(missed)}")
+        name = f"model_trim_{target / 1e3:g}khz"
+        print(f"{name}_worst_pct = {max(abs(error) for *_, error in errors):.3f}")
+        print(f"{name}_misses = {len(missed)}")
+        print(f"{name}_band = {filter_model.trim(target)[0]}")
+        print(f"{name}_low_band_draws = {sum(band == 1 for _, band, _ in errors)}")
         if missed:
             print(f"# draws that miss {target / 1e3:g} kHz by more than {model.TRIM_TOLERANCE_PCT:g} %: {', '.join(missed)}")
     print(f"mc_misses = {len(model.misses(results))}")

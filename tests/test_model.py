@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from klavo import model, modelbench
+from klavo import model, modelbench, trim
 from klavo.model import Biquad, Filter, ModelError
 from klavo.modelbench import BenchError
 
@@ -172,15 +172,51 @@ def test_filter_from_known_parameters():
     assert filter_model.f0(14) == pytest.approx(f0 * BUTTERWORTH_3DB, rel=1e-5)
 
 
-def test_filter_refuses_a_code_outside_the_register():
+def test_low_band_dac_law():
+    filter_model = Filter(params())
+    assert filter_model.itune(0, band=1) == pytest.approx(31.25e-9)
+    assert filter_model.itune(5, band=1) == pytest.approx(31.25e-9 + 15.625e-9 + 62.5e-9)
+    assert filter_model.itune(127, band=1) == pytest.approx(129 * 15.625e-9)
+    # band 1's code 62 draws the 1 uA of band 0's code 14, and a quarter of it at code 14
+    assert filter_model.f0(62, band=1) == pytest.approx(filter_model.f0(14), rel=1e-9)
+    assert filter_model.biquad(14, band=1).g1 == pytest.approx(60e-6 / 4, rel=1e-9)
+
+
+def test_output_conductance_follows_g():
+    ratio = params()
+    ratio["law"]["output_conductance_over_g"] = [-0.1]
+    filter_model = Filter(ratio)
+    for band, code, g in ((0, 14, 60e-6), (1, 14, 15e-6), (1, 62, 60e-6)):
+        biquad = filter_model.biquad(code, band)
+        assert biquad.g_b == pytest.approx(-0.1 * g, rel=1e-9)
+        assert biquad.g_a == pytest.approx(-0.3 * g, rel=1e-9)
+
+
+@pytest.mark.parametrize("band, code", [(0, 128), (0, -1), (1, 128), (2, 0), (-1, 0)])
+def test_filter_refuses_a_setting_outside_the_register(band, code):
     with pytest.raises(ModelError):
-        Filter(params()).itune(128)
+        Filter(params()).itune(code, band)
 
 
 @pytest.mark.parametrize("name", ["model_params_no_dac.json", "model_params_truncated.json", "missing.json"])
 def test_missing_or_garbled_parameters_fail(name):
     with pytest.raises(ModelError):
         Filter(model.load(CASES / name))
+
+
+def test_parameters_without_the_low_band_fail():
+    with pytest.raises(ModelError, match="^the parameters hold no band-1 DAC law"):
+        Filter(model.load(CASES / "model_params_no_band1.json"))
+    filter_model = Filter(model.load(CASES / "model_params_no_band1_spread.json"))
+    with pytest.raises(ModelError, match="^the mismatch spreads hold no band-1 DAC unit"):
+        next(model.draws(filter_model))
+
+
+def test_low_band_needs_seven_bit_currents():
+    broken = params()
+    broken["dac"]["band1"]["bits_a"] = broken["dac"]["band1"]["bits_a"][:6]
+    with pytest.raises(ModelError, match="band 1"):
+        Filter(broken)
 
 
 def test_draws_repeat_with_their_seed():
@@ -191,18 +227,69 @@ def test_draws_repeat_with_their_seed():
     assert len({cells for cells in first}) == 3
 
 
+def test_draws_spread_each_band_with_its_own_unit():
+    filter_model = Filter(params())
+    spread = {0: [], 1: []}
+    for draw in model.draws(filter_model, count=400):
+        for band in (0, 1):
+            _, bits = draw["dac"][band]
+            spread[band].append(bits[0] / filter_model.dac[band][1][0] - 1)
+    # bit 0 is a single unit: 1 % in band 0 and 2 % in band 1
+    assert np.std(spread[0]) == pytest.approx(0.01, rel=0.15)
+    assert np.std(spread[1]) == pytest.approx(0.02, rel=0.15)
+
+
 @pytest.mark.parametrize("results, expected", [
-    ([(0, 1e6, 20, 0.5), (1, 1e6, 21, -4.5), (1, 2e6, 64, 0.1), (2, 4e5, 4, 4.2)], [1, 2]),
-    ([(2, 4e5, 4, 4.2), (1, 2e6, 64, 0.1), (1, 1e6, 21, -4.5), (0, 1e6, 20, 0.5)], [1, 2]),
+    ([(0, 1e6, 1, 20, 0.5), (1, 1e6, 1, 21, -4.5), (1, 2e6, 0, 64, 0.1), (2, 4e5, 1, 4, 4.2)], [1, 2]),
+    ([(2, 4e5, 1, 4, 4.2), (1, 2e6, 0, 64, 0.1), (1, 1e6, 1, 21, -4.5), (0, 1e6, 1, 20, 0.5)], [1, 2]),
 ])
 def test_misses_in_both_orders(results, expected):
     assert model.misses(results) == expected
 
 
 def test_trim_of_the_ideal_filter_meets_one_megahertz():
-    code, error = Filter(params()).trim(1e6)
+    band, code, error = Filter(params()).trim(1e6)
+    assert band == 1
     assert abs(error) < 4
-    assert Filter(params()).f0(code) == pytest.approx(1e6 * (1 + error / 100), rel=1e-9)
+    assert Filter(params()).f0(code, band) == pytest.approx(1e6 * (1 + error / 100), rel=1e-9)
+
+
+@pytest.mark.parametrize("scale, band", [(1 - 1e-9, 1), (1.0, 1), (1 + 1e-9, 0)])
+@pytest.mark.parametrize("probes", [(0, 40, 127), (127, 40, 0)])
+def test_trim_band_at_the_top_of_the_low_band(scale, band, probes):
+    filter_model = Filter(params())
+    top = filter_model.f0(127, band=1)
+    chosen, code, _ = filter_model.trim(top * scale, probes=probes)
+    assert chosen == band
+    if band == 1:
+        assert code == 127
+
+
+def exact_tie(filter_model, band, codes):
+    """A code and a target exactly halfway between its cutoff and the next code's, in floating point too."""
+    for code in codes:
+        low, high = filter_model.f0(code, band), filter_model.f0(code + 1, band)
+        target = (low + high) / 2
+        if target - low == high - target:
+            return code, target
+    raise AssertionError("no pair of codes has an exact midpoint")
+
+
+@pytest.mark.parametrize("band, codes", [(1, range(40, 90)), (0, range(30, 60))])
+def test_trim_tie_goes_to_the_lower_code_in_both_orders(band, codes):
+    filter_model = Filter(params())
+    code, target = exact_tie(filter_model, band, codes)
+    assert trim.choose_band(filter_model.f0(127, band=1), target) == band
+    assert filter_model.trim(target, probes=(0, 40, 127))[:2] == (band, code)
+    assert filter_model.trim(target, probes=(127, 40, 0))[:2] == (band, code)
+
+
+def test_trim_across_band_names_the_band_of_each_target():
+    results = model.trim_across_band(Filter(params()), count=3)
+    bands = {target: {band for _, aimed, band, _, _ in results if aimed == target} for target in model.TRIM_TARGETS_HZ}
+    assert bands == {400e3: {1}, 1e6: {1}, 2e6: {0}}
+    assert len(results) == 9
+    assert all(abs(error) < 4 for *_, error in results)
 
 
 def test_command_line_prints_four_figures(capsys):
@@ -211,6 +298,20 @@ def test_command_line_prints_four_figures(capsys):
     for name in ("f0_khz", "q", "hd3_db", "noise_uvrms"):
         assert f"\n{name} = " in printed
     assert printed.count("(model") == 4
+    assert "band 0, code 14" in printed
+
+
+def test_command_line_takes_the_band(capsys):
+    assert model.main(["--code", "62", "--band", "1", "--params", str(CASES / "model_params_ideal.json")]) == 0
+    low_band = capsys.readouterr().out
+    assert model.main(["--code", "14", "--params", str(CASES / "model_params_ideal.json")]) == 0
+    band_0 = capsys.readouterr().out
+    f0 = [float(line.split()[2]) for text in (low_band, band_0) for line in text.splitlines()
+          if line.startswith("f0_khz")]
+    assert len(f0) == 2 and f0[0] == pytest.approx(f0[1])
+    assert "band 1, code 62" in low_band
+    with pytest.raises(SystemExit):
+        model.main(["--code", "14", "--band", "2", "--params", str(CASES / "model_params_ideal.json")])
 
 
 def test_command_line_fails_without_parameters(capsys, tmp_path):
@@ -277,6 +378,70 @@ def test_garbled_or_missing_block_runs_fail(tmp_path):
         modelbench.read_passive(runner)
     text = "itune_0 = 1.25e-07\nnoise_points_0 = 41\ntone_points_0 = 1501\n"
     with pytest.raises(BenchError):
-        modelbench.read_cell(runner, text, fit_codes=(0,), tone_codes=(0,))
+        modelbench.read_cell(runner, text, fit=((0, 0),), tone=((0, 0),), dac=())
     with pytest.raises(BenchError):
-        modelbench.read_cell(runner, "itune_0 = 1.25e-07\n", fit_codes=(0,), tone_codes=(0,))
+        modelbench.read_cell(runner, "itune_0 = 1.25e-07\n", fit=((0, 0),), tone=((0, 0),), dac=())
+    # the low band's DAC readings are needed as well
+    text += "itune_band1_0 = 3.125e-08\n"
+    with pytest.raises(BenchError, match="itune_band1_4 is missing"):
+        modelbench.read_cell(runner, text, fit=((0, 0),), tone=((0, 0),), dac=((1, 0), (1, 4)))
+
+
+# the DAC's law in each band
+
+def dac_readings(zero, unit):
+    readings = {}
+    for band, scale in ((0, 1.0), (1, 0.25)):
+        readings[band, 0] = zero * scale
+        readings.update({(band, 1 << bit): (zero + unit * (1 << bit)) * scale for bit in range(7)})
+    return readings
+
+
+def test_dac_law_of_each_band():
+    readings = dac_readings(125e-9, 62.5e-9)
+    zero, bits = modelbench.dac_law(readings, 1)
+    assert zero == pytest.approx(31.25e-9)
+    assert bits == pytest.approx([15.625e-9 * (1 << bit) for bit in range(7)])
+    assert modelbench.dac_law(readings, 0)[1][6] == pytest.approx(4e-6)
+
+
+def test_dac_law_needs_every_bit_of_the_band():
+    readings = dac_readings(125e-9, 62.5e-9)
+    del readings[1, 16]
+    modelbench.dac_law(readings, 0)
+    with pytest.raises(BenchError, match="band 1"):
+        modelbench.dac_law(readings, 1)
+    readings = dac_readings(125e-9, 62.5e-9)
+    readings[1, 8] = readings[1, 0]
+    with pytest.raises(BenchError, match="adds no current in band 1"):
+        modelbench.dac_law(readings, 1)
+
+
+def test_unit_spread_of_each_band():
+    readings = dac_readings(125e-9, 62.5e-9)
+    nominal = {band: modelbench.dac_law(readings, band)[1] for band in (0, 1)}
+    samples = []
+    for sign in (1, -1, 1, -1):
+        sample = {"g_s": [1.0, 1.0, 1.0, 1.0], "c_a_f": 1.0, "c_b_f": 2.0, "dac": {}}
+        for band, relative in ((0, 0.01), (1, 0.03)):
+            # each bit off by the unit's spread over the square root of its units
+            bits = [current * (1 + sign * relative / math.sqrt(1 << bit)) for bit, current in enumerate(nominal[band])]
+            sample["dac"][band] = {"zero_a": readings[band, 0], "bits_a": bits}
+        samples.append(sample)
+    spread = modelbench.spreads(samples, nominal)
+    assert spread["dac"]["band0"] == {"unit_rel": pytest.approx(0.01), "unit_a": pytest.approx(62.5e-9)}
+    assert spread["dac"]["band1"] == {"unit_rel": pytest.approx(0.03), "unit_a": pytest.approx(15.625e-9)}
+
+
+def test_block_decks_run_the_low_band():
+    deck = modelbench.cell_deck()
+    assert "wrdata cell_in_band1_0.ac" in deck and "wrdata cell_noise_band1_2.txt" in deck
+    # every band-1 DAC code gets one operating point, the fitted ones from their fit run
+    for code in (0, 1, 2, 4, 8, 16, 32, 64):
+        assert deck.count(f'echo "itune_band1_{code} = ') == 1
+    assert "wrdata cell_tone_band1_0.tran" in deck
+    # two fit runs, six operating points and one tone
+    assert deck.count("alterparam band = 1") == 2 + 6 + 1
+    spread = modelbench.dac_spread_deck()
+    for code in (0, 1, 2, 4, 8, 16, 32, 64):
+        assert f'echo "itune_band1_{code} = ' in spread and f'echo "itune_{code} = ' in spread

@@ -74,10 +74,12 @@ rectify-mc:
 model: core
 	signoff sim signoff/klavo.toml model --corner $(CORNER) -j $(JOBS) --out build/model/$(subst $(comma),_,$(CORNER))
 
-# the model bench at the five corners, and its fitted parameters into klavo/model_params/ for python -m klavo.model
+# the model bench at the five corners, MODEL_JOBS at a time, and its fitted parameters into klavo/model_params/
+# for python -m klavo.model
 MODEL_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
+MODEL_JOBS ?= 5
 model-params: core
-	signoff sim signoff/klavo.toml model --corner $(MODEL_CORNERS) -j 5 --out build/model-params
+	signoff sim signoff/klavo.toml model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out build/model-params
 	$(PYTHON) -m klavo.modelbench --collect build/model-params/spec/model --into klavo/model_params
 
 # the model bench at typical devices and supply, -20 and 85 C, for the cutoff's drift after a trim at 27 C

@@ -21,10 +21,13 @@ XREFB iref iref refmid vdd sg13_lv_pmos w=16u l=10u ng=16
 
 * low band: 48 more diode units switched in, so that every unit carries a
 * quarter of its band 0 current. The switch sits at the bottom of the stack,
-* where it only adds a few millivolts of VSD to the diode's own.
+* where it only adds a few millivolts of VSD to the diode's own. It is small
+* and long because its leakage in band 0 is taken from the diode: a 24u/0.5u
+* switch cost 1.3 % of itune at fast_hot, this one 0.45 %, most of which is
+* the extra units' gate leakage.
 XLOWA lowmid iref vdd vdd sg13_lv_pmos w=48u l=10u ng=48
 XLOWB lowsteer iref lowmid vdd sg13_lv_pmos w=48u l=10u ng=48
-XLOWON iref band_n lowsteer vdd sg13_lv_pmos w=24u l=0.5u ng=48
+XLOWON iref band_n lowsteer vdd sg13_lv_pmos w=4u l=2u ng=4
 XINVPB band_n band vdd vdd sg13_lv_pmos w=1u l=0.5u
 XINVNB band_n band vss vss sg13_lv_nmos w=0.5u l=0.5u
 
@@ -42,7 +45,7 @@ XPRON ipr vss prsteer vdd sg13_lv_pmos w=0.5u l=0.5u
 * pseudo-resistors do not move with the band
 XPRLA prlowmid iref vdd vdd sg13_lv_pmos w=3u l=10u ng=3
 XPRLB prlowsteer iref prlowmid vdd sg13_lv_pmos w=3u l=10u ng=3
-XPRLON ipr band_n prlowsteer vdd sg13_lv_pmos w=1.5u l=0.5u ng=3
+XPRLON ipr band_n prlowsteer vdd sg13_lv_pmos w=0.5u l=2u
 
 * Switches are 0.5u/0.5u a unit (gm/ID 26 at 62.5 nA when saturated). The
 * inverters are logic, with 0.5 um channels to keep leakage out of the supply.

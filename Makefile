@@ -103,7 +103,7 @@ flow:
 	signoff sim signoff/klavo.toml flow --out build/flow-sim
 
 # the datasheet's plots, from the runs that doc/datasheet.rst names
-datasheet: model-params core-png
+datasheet: model-params core-png shape
 	signoff sim signoff/klavo.toml thd --corner typ --out build/datasheet/thd
 	$(PYTHON) -m klavo.datasheet
 

@@ -313,12 +313,13 @@ harmonics and the other terms that the model leaves out.
 
 .. image:: datasheet_thd.png
 
-The plots come from one run of `make datasheet` on commit 85034af, which reruns `make model-params`, the
-layout plot (`make core-png`) and the thd bench at typ (`signoff sim
-signoff/klavo.toml thd --corner typ`) and plots them with
-klavo/datasheet.py. The response, the noise density and the
-lines of the cutoff plot are the model's. The dots of the cutoff plot and
-the THD spectrum are simulations of the whole filter on the extracted core.
+The plots come from the runs that `make datasheet` makes, each on commit
+449f348: `make model-params`, the layout plot (`make core-png`), `make
+shape` and the thd bench at typ (`signoff sim signoff/klavo.toml thd
+--corner typ`), plotted with klavo/datasheet.py. The response, the noise
+density and the lines of the cutoff plot are the model's. The dots of the
+cutoff plot, the THD spectrum and the plot of Q and gain over the settings
+are simulations of the whole filter on the extracted core.
 
 Changes from Nauta's transconductor
 -----------------------------------
@@ -353,30 +354,71 @@ The cutoff is tuned by the DAC and the replica, not by the supply. The
 bias lines follow the code, and a replica pseudo-resistor on each line
 keeps the gates' corner in a narrow window at every code. The cost is the
 range: g / I falls as the current rises, so 64:1 in current gives about
-17:1 in cutoff (176 kHz to 2.93 MHz at typ, extracted core, same run), and
-the code steps are coarse at the bottom of the range (13 to 16 % of the
-cutoff near 400 kHz, from the model).
+17:1 in cutoff (RANGE_TYP at typ, extracted core, same run). A linear DAC's
+step is coarse at the bottom of the range, 9 to 17 % of the cutoff near
+400 kHz in band 0, which is why the low band exists. There the step is
+2.4 to 4.5 % of the cutoff near 400 kHz (model, parameters of commit
+449f348).
+
+Response over the tuning range
+------------------------------
+
+The sense resistors are fixed, so the filter is a Butterworth section at
+the 1 MHz setting alone. Inverters 4 and 5 cancel each node's sense
+conductance there, but their surplus follows the DAC current while the
+resistors do not. Below 1 MHz the nodes keep a net loss, which lowers Q
+and the pass-band gain, and above it a small net gain raises Q. Node A
+carries three cells' share and node B one, so with eps the net conductance
+as a fraction of g, Q = 0.70 sqrt(1 + eps + 3 eps^2) / (1 + 3.49 eps) and
+the gain is 1 / (1 + eps (1 + 3 eps)). The specification binds Q at the
+1 MHz setting only, and the figures below state the shape elsewhere.
+
+.. image:: datasheet_shape.png
+
+The plot comes from one run of `make shape` on commit 449f348 (every
+eighth code of both bands, extracted core, switch closed). The cutoff there
+is taken 3 dB below the 10 kHz level, and the gain is read at 10 kHz.
+Between the 400 kHz and the 2 MHz setting, Q spans 0.52 (fast_hot) to 0.83
+(slow_cold) over the five corners and the gain -1.49 dB (fast_hot) to
++0.38 dB (slow_cold). The gain stays within 3 dB of 0 dB down to about
+280 kHz at every corner. Below that it falls quickly, to -19 dB at band 1
+and code 0 at fast_hot, because g there is far below the sense
+conductance, so the low band is meant for settings from about 300 kHz up. At the same current both bands give the same response, which
+is where the two lines meet.
+
+SHAPE_TABLE
 
 Trim
 ----
 
-At test, the trim search (klavo/trim.py) measures the cutoff at codes 0,
-40, 127 and 18, fits f0 = a (code + b)^p, measures the predicted code and
-its neighbours, and walks toward 1 MHz until the next code on the far side
-is known. It keeps the closest code, which is loaded through klavo_ctrl.
-Settle then holds for 512 clock cycles (51 to 256 us) while the gates
-recover, and the filter is ready. In the sign-off run of the results table
-the search, on the schematic of the core, meets 1 MHz within +1.45 % at typ
-and within -2.56 to +1.80 % over the corners, from a spread of -19.5 to
-+31.8 % at code 18 before trim. The trim figures are from the core's
-schematic, because the trim bench includes it itself; it moves onto the
-extraction when the DAC is drawn.
+The low band is used wherever it reaches the target, because its step is
+four times finer. At test, the trim search (klavo/trim.py) first measures
+the cutoff at band 1 and code 127, the top of the low band. If the target
+lies at or below it, the search stays in band 1, and otherwise it takes
+band 0. Within that band it measures codes 0, 40, 127 and the band's
+typical code (18 in band 0, 78 in band 1), fits f0 = a (code + b)^p,
+measures the predicted code and its neighbours, and walks toward the
+target until the next code on the far side is known. It keeps the closest
+code, and the band and code are loaded through klavo_ctrl. Settle then
+holds for 512 clock cycles (51 to 256 us) while the gates recover, and the
+filter is ready. The spread before trim is still taken at band 0 and code
+18, the register's reset. The benches find the 400 kHz, 1 MHz and 2 MHz
+settings with the same band rule (benches/find_code.ctl).
 
-The model repeats the trim over 200 mismatch draws at each corner. It
-holds 4 % at 1 MHz (worst 2.45 %, fast_cold) and at 2 MHz (worst 0.67 %),
-but not everywhere at 400 kHz, where 0 (typ), 3 (slow_cold), 65 (slow_hot),
-200 (fast_cold) and 1 (fast_hot) of the 200 draws miss, because the nearest
-code can be 9 % away (design notes, "The trim can't hold 4 % at 400 kHz").
+For example, at typ the top of the low band is about 1.39 MHz, so 1 MHz
+and 400 kHz are trimmed in band 1 (codes 77 and 22) and 2 MHz in band 0
+(code 58). At ff, 1.08 V and 85 C with worst-case passives the low band
+tops out just above 1 MHz, and the 1 MHz setting is band 1 and code 126.
+
+TRIM_RESULTS
+
+The model repeats the trim over 200 mismatch draws at each corner, with
+the DAC's unit spread measured in each band. In `make model-params` on
+commit 449f348 every draw holds 4 % at 400 kHz, 1 MHz and 2 MHz at every
+corner. The worst errors are 2.21 % at 400 kHz, 0.68 % at 1 MHz and 0.68 %
+at 2 MHz, all at fast_cold. Before the range bit the trim missed 4 % at
+400 kHz in up to all 200 draws, because one code step there was 13 to 16 %
+of the cutoff (design notes, "The trim can't hold 4 % at 400 kHz").
 
 .. image:: datasheet_trim.png
 

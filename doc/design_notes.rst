@@ -604,6 +604,12 @@ with the bias lines, at the five corners and nine crossings:
      - 261 kHz (same crossing)
      - 11 mV, 10 mV
 
+These runs were made on the DAC before the range bit. With the range bit
+in place, the ac bench at the crossings on commit 449f348 gives 2036 kHz
+and 2093 kHz at the two hot crossings, because the low band's 48 extra
+diode units load the reference with their gate leakage in band 0 (0.45 %
+of itune at fast_hot, see the DAC's netlist).
+
 A unit 23 % larger meets every figure of the aim but takes both replicas
 further out of their region at slow_cold, so it was not kept. The third
 attempt was to win the headroom back in the bias block, and it failed on
@@ -776,6 +782,12 @@ fails, and the stretch row model_mc_misses prints the count. Holding 4 % at
 400 kHz would take a finer step at low codes, for example eight always-on
 units of a quarter of today's unit with one more bit, which we have not
 tried.
+
+The range bit has since made the step four times finer below about 1.4 MHz
+(band 1, in which every DAC unit is a quarter as large). In `make
+model-params` on commit 449f348 every one of the 200 draws holds 4 % at all
+three targets at every corner, with the worst error 2.21 % at 400 kHz
+(fast_cold), 0.68 % at 1 MHz and 0.68 % at 2 MHz, where band 0 is used.
 
 The planted circuit fault and the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

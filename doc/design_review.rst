@@ -258,10 +258,15 @@ built yet name the step of the plan that will cover them.
      - at 400 kHz the code step is 13 to 16 % of the cutoff, and at
        fast_cold and 1 MHz it is 5 %
      - blocking for the tuning loop
-     - a range bit that makes every DAC unit a quarter as large; not built
-       yet (the DAC's range bit, the next step of the plan)
-     - to come: the model's trim over 200 draws at 400 kHz, 1 MHz and
-       2 MHz with the band bit, and the tune bench
+     - the range bit band makes every DAC unit a quarter as large, and
+       the trim search and the benches' code search take the low band
+       wherever its top reaches the target. The 1 MHz setting is in the low
+       band at every corner and crossing. A last comparison that centres the
+       error and the tune bench come with the tuning loop
+     - the model's trim over 200 draws at 400 kHz, 1 MHz and 2 MHz
+       (``model.mc_misses``, 0 at every corner, worst 2.21 % at 400 kHz at
+       fast_cold in ``make model-params`` on commit 449f348); ``trim.error_pct``
+       at every corner
    * - 14
      - The circuit faults stop being caught once the DAC and bias are drawn
      - replica_fingers and dac_bit6_weight patch only schematics, which the

@@ -56,7 +56,7 @@ def response(models):
     for code in RESPONSE_CODES:
         biquad = filter_model.biquad(code)
         axes.semilogx(frequency, 20 * np.log10(np.abs(biquad.response(frequency))),
-                      label=f"code {code}, f0 {biquad.f0() / 1e3:.0f} kHz")
+                      label=f"band 0, code {code}, f0 {biquad.f0() / 1e3:.0f} kHz")
     axes.set_ylim(-40, 6)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
@@ -70,6 +70,8 @@ def cutoff_against_code(models):
     for corner, filter_model in models.items():
         f0 = [filter_model.f0(code) / 1e3 for code in model.CODES]
         line, = axes.semilogy(model.CODES, f0, label=corner)
+        low = [filter_model.f0(code, band=1) / 1e3 for code in model.CODES]
+        axes.semilogy(model.CODES, low, ":", color=line.get_color())
         compare = filter_model.compare
         if compare:
             axes.semilogy(compare["codes"], compare["transistors_khz"], "o", color=line.get_color(), markersize=5)
@@ -77,7 +79,7 @@ def cutoff_against_code(models):
     axes.axhline(2000, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("code")
     axes.set_ylabel("f0 (kHz)")
-    axes.set_title("Cutoff against code: model (lines) and extracted core (dots)")
+    axes.set_title("Cutoff against code, band 0 solid and band 1 dotted:\nmodel (lines) and extracted core (dots, band 0)", fontsize=10)
     axes.legend(fontsize=8)
     save(fig, "datasheet_f0_code.png")
 

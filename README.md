@@ -3,7 +3,8 @@
 Klavo is a trimmable second-order Gm-C low-pass filter for IHP SG13G2 at
 1.2 V (1.08 to 1.32 V, -20 to 85 C). It band-limits the echo channel of an
 ultrasonic ranging chip ahead of that chip's ADC. A 7-bit code tunes its
-cutoff from below 400 kHz to above 2 MHz, and a trim search sets it to 1 MHz.
+cutoff from below 400 kHz to above 2 MHz, a range bit gives a low band with
+four times finer steps, and a trim search sets the cutoff to 1 MHz.
 
 The transconductors are Nauta's six-inverter cells built from floating-gate
 inverters with split NMOS and PMOS gates. Each gate couples to its signal
@@ -23,7 +24,7 @@ sense resistors steers the vbp diode.
                       C_A    '----[Gm4]----'    C_B
 
  iref --> klavo_dac --itune, ipr--> klavo_bias --vbn, vbp, vprn, vprp, vprnc, vprpc--> every Gm cell
-          d0 ... d6                                ^ correction into vbp
+          d0 ... d6, band                          ^ correction into vbp
                                                 klavo_cmfb <-- senses A and B
 ```
 
@@ -148,6 +149,58 @@ falling by 0.4 kHz in the last 0.8 ms. Runs at 10 ns and reltol 1e-7 moved
 every cutoff of the table by at most 0.06 % and the shift by at most
 0.03 %, and the rectify bench at 50 and 25 ns and reltol 1e-7 moved by less
 than 0.001 %.
+
+## The range bit
+
+The DAC is linear in current, so its step is coarse at low codes: 9 to
+17 % of the cutoff near 400 kHz in band 0. The range bit band (band 1, the
+low band) switches 48 more diode units into the DAC's reference, so every
+unit carries a quarter of its band 0 current and the low band spans 0.5 to
+32.25 band 0 units in quarter steps. The pseudo-resistor current ipr takes
+three more units in band 1 and stays at 62.5 nA, so the gates' corner does
+not move with the band. klavo_ctrl holds the band beside the code and
+resets to band 0 and code 18, and a load takes both on one edge.
+
+The trim search, and the code search of every bench, take the low band
+wherever its top (band 1, code 127) reaches the target, and band 0 above
+it. So the 400 kHz and 1 MHz settings are in band 1 and the 2 MHz setting in
+band 0 at every corner and at the nine crossings. The specification's rows
+at codes 0 and 127 stay in band 0. The model learns the band from operating
+points of the DAC in both bands and two fit codes in band 1, and its trim
+over 200 mismatch draws holds 4 % in every draw at 400 kHz, 1 MHz and
+2 MHz at every corner (`make model-params` on commit 449f348; worst 2.21 %
+at 400 kHz, fast_cold), where before up to all 200 draws missed at
+400 kHz. Q and the pass-band gain over the tuning range are in the
+datasheet, from `make shape` (Q 0.52 to 0.83 and gain -1.49 to +0.38 dB
+between the 400 kHz and 2 MHz settings over the five corners).
+
+The top of the range was to gain margin with the fine steps in the low
+band: at least 2.2 MHz at code 127 at every corner and crossing and 3 MHz
+at typ, with code 0 at most 360 kHz, within the headroom at slow_cold and
+code 127. It is not met, and it stands on the pending list. Three attempts,
+a DAC unit 10 % and 23 % larger and a resized replica follower, are in the
+design notes ("The top of the range against the headroom at slow_cold").
+The 23 % unit met every figure of the aim, but the headroom at slow_cold
+and code 127 was already used up (vprp 27 mV from ground, 36 mV across
+the source on the NMOS replica's drain), so the unit was kept. The ac bench
+at the crossings, on the extracted core (`signoff sim
+design/klavo_crossings.toml ac` on commit 449f348, switch closed and open):
+
+| corner | process | vdd | temp | passives | code 0 | code 127 | 1 MHz setting (band, code) |
+|---|---|---|---|---|---|---|---|
+| slow_cold_1v32 | ss | 1.32 V | -20 C | wcs | 198 to 204 kHz | 3.45 to 3.53 MHz | 1, 58 |
+| fast_hot_1v08 | ff | 1.08 V | 85 C | bcs | 172 to 176 kHz | 2.31 to 2.38 MHz | 1, 107 |
+| fast_wcs | ff | 1.2 V | 27 C | wcs | 162 to 166 kHz | 2.56 to 2.63 MHz | 1, 90 |
+| slow_bcs | ss | 1.2 V | 27 C | bcs | 193 to 198 kHz | 3.28 to 3.37 MHz | 1, 70 |
+| slow_cold_1v32_bcs | ss | 1.32 V | -20 C | bcs | 225 to 232 kHz | 3.97 to 4.07 MHz | 1, 51 |
+| slowfast_cold_1v08 | sf | 1.08 V | -20 C | wcs | 183 to 188 kHz | 3.20 to 3.29 MHz | 1, 64 |
+| fast_hot_1v08_wcs | ff | 1.08 V | 85 C | wcs | 143 to 146 kHz | 2.04 to 2.09 MHz | 1, 126 |
+| slowfast_hot_1v08_wcs | sf | 1.08 V | 85 C | wcs | 141 to 145 kHz | 2.22 to 2.29 MHz | 1, 114 |
+| fastslow_hot_1v08_wcs | fs | 1.08 V | 85 C | wcs | 142 to 146 kHz | 2.09 to 2.15 MHz | 1, 123 |
+
+At the last three, which the crossings gained with this work because the
+cutoff at code 127 is lowest there, the low band only just reaches 1 MHz
+(code 126 at fast_hot_1v08_wcs).
 
 ## The drawn core
 
@@ -321,6 +374,7 @@ deck, the sign-off run of the results table gives -56.3 dB at slow_cold.
 | `make trim TARGET=1e6 CORNER=typ` | the trim search through `signoff sim signoff/klavo.toml trim`, printing the code, the error after trim and the spread before it |
 | `make mc CORNER=slow_cold` | node DC and the trim search over 100 mismatch samples (`SAMPLES`) on the schematic, from design/klavo_mc.toml |
 | `make crossings` | the benches dc, fg, cmfb, noise, trim, ac and op at the crossings of design/klavo_crossings.toml, on the schematic |
+| `make shape` | the response at every eighth code of both bands at the five corners on the extracted core (design/klavo_shape.toml), with Q and the pass-band gain of each setting in build/shape/spec/shape/CORNER/shape.csv |
 | `make rectify-filter` | the whole filter on the extracted core at typ and slow_cold under 500 mVpp at 100 kHz, from design/klavo_rectify.toml: its cutoff after 4 ms against a run of the probes alone and against .ac (each transient about 36 CPU minutes) |
 | `make rectify-mc` | the rectify bench over 20 mismatch samples at fast_cold on the schematic, from design/klavo_rectify.toml |
 | `make core` | draws build/layout/klavo_core.gds, extracts it, prints its wiring capacitance against the budget, and runs our own LU.b and wide-metal check, which fails the target where a rule is broken |
@@ -332,7 +386,7 @@ deck, the sign-off run of the results table gives -56.3 dB at slow_cold.
 | `make drift` | the model bench at typical devices and supply at -20 and 85 C (design/klavo_drift.toml), and the cutoff's drift after a trim at 27 C |
 | `make logic` | klavo_ctrl's self-checking testbench and reset test in Icarus, at N_SETTLE 512, 3 and 1 |
 | `make flow` | klavo_ctrl through the kit's stock OpenROAD flow (flow/), with the slack at the slow and fast corners |
-| `make datasheet` | `make model-params`, `make core-png`, the thd bench at typ, then the datasheet's plots in doc/ |
+| `make datasheet` | `make model-params`, `make core-png`, `make shape`, the thd bench at typ, then the datasheet's plots in doc/ |
 | `make rtl`, `make dac-check` | the trim register, and the DAC's own design deck |
 
 CORNER can name several corners with commas between them. `make trim` hands
@@ -371,7 +425,7 @@ own, so two of them must not run in the same folder at once.
 | klavo/ | the behavioural model and its bench, measurements, trim search, the logic bench's runner, gm/ID tables, tables of signoff sim runs, post-processing and the datasheet's plots |
 | klavo/model_params/ | the model's parameters at each corner, written by `make model-params` (do not edit) |
 | signoff/ | the locked limits, the configurations of the whole filter (models) and of the drawn core (analog), and the pending list |
-| design/ | configurations for runs outside CI: the crossings, the mismatch run, the drift over temperature and the whole filter under the rated tone |
+| design/ | configurations for runs outside CI: the crossings, the mismatch run, the drift over temperature, the whole filter under the rated tone and the response over both bands |
 | doc/ | the datasheet, the design review table and the design notes |
 | tests/ | pytest tests; their inputs are in tests/cases/, and the planted faults' patches in tests/faults/ |
 

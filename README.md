@@ -266,46 +266,48 @@ prints after every run.
 Before the corners count as closed, the specification asks for each block's
 shortest bench to run once, outside CI, at the crossings that its ranges
 allow. `design/klavo_crossings.toml` includes the sign-off configuration and
-adds six corners: slow and cold at high supply, fast and hot at low supply,
-fast and slow transistors against worst-case and best-case passives, and two
+adds nine corners: slow and cold at high supply, fast and hot at low supply,
+fast and slow transistors against worst-case and best-case passives, two
 skewed crossings at which the ac deck's operating point once failed with the
 ADC switch open (ss at 1.32 V and -20 C with best-case passives, and sf at
 1.08 V and -20 C with worst-case passives; design notes, "Hold capacitors
-that stopped the operating point"). Passives against transistors are taken
-at 27 C and 1.2 V, so that those two corners show the passives alone, while
-the others hold the extremes of supply and temperature. The same file holds
-the op bench and its printed row, which the sign-off configuration leaves
-out to keep CI short.
+that stopped the operating point"), and three hot crossings at low supply
+with worst-case passives (ff, sf and fs), where the cutoff at code 127 is
+lowest. Passives against transistors are taken at 27 C and 1.2 V, so that
+those two corners show the passives alone, while the others hold the
+extremes of supply and temperature. The same file holds the op bench and
+its printed row, which the sign-off configuration leaves out to keep CI
+short.
 
-The figures below are from the schematic, from one run of `make crossings`
-outside CI on commit 7e3fc01 (the benches dc, fg, cmfb, noise, trim, ac and
-op at these six corners; 5.9 minutes on 3 cores, 16.7 CPU minutes, exit
-status 0), with no transient op in any deck. The dc bench ran with its row's
-8 mismatch samples, and the table gives the worst of them. Every block works
+The figures below are from the schematic, from one run of `make crossings
+JOBS=7` outside CI on commit 449f348 (the benches dc, fg, cmfb, noise, trim,
+ac and op at these nine corners; 4.1 minutes on 7 cores, exit status 0),
+with no transient op in any deck. The dc bench ran with its row's 8
+mismatch samples, and the table gives the worst of them. Every block works
 at every crossing and meets its row, and the op bench found all 12 of its
-operating points at each. At the four crossings of the earlier run on
-ec8c596, whose decks still allowed the transient fallback, every figure is
-the same to the digits printed then, but for node DC at fast_wcs (37.8 then,
-37.9 mV now) and the upper Q at slow_cold_1v32 and slow_bcs (0.756 and 0.656
-then, 0.757 and 0.657 now). Q keeps 5 % from both ends of 0.6 to 0.8 at five
-crossings, but at fast_hot_1v08 with the switch closed it sits 3.8 % above
-0.6, which signoff/pending lists (design notes, "Q centred"). The trim holds
-4 % at every crossing, with slow_cold_1v32_bcs closest at -2.82 %, where the
-1 MHz code is 10 and the cutoff before trim sits 40.6 % high.
+operating points at each. The trim search chose the low band at every
+crossing, whose top lies between 1043 kHz (fast_hot_1v08_wcs) and 1927 kHz
+(slow_cold_1v32_bcs), and holds 1 MHz within 0.54 %. Q keeps 5 % from both
+ends of 0.6 to 0.8 at seven crossings. At fast_hot_1v08 with the switch
+closed it sits 3.8 % above 0.6, and at slow_cold_1v32 with the switch open
+it is 0.7601, just short of 5 % from 0.8, up from 0.757 because the finer
+step now trims that crossing to +0.03 % rather than -1.33 %. Both are on
+signoff/pending (design notes, "Q centred").
 
-| corner | process | vdd | temp | passives | node DC | fg corner | CMFB phase margin | Q, switch open and closed | noise | trim code | error after trim | spread before trim | operating points |
+| corner | process | vdd | temp | passives | node DC | fg corner | CMFB phase margin | Q, switch open and closed | noise | trim (band, code) | error after trim | spread before trim | operating points |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_1v32 | ss | 1.32 V | -20 C | wcs | 32.3 mV | 0.277 kHz | 136 deg | 0.745 to 0.757 | 128 uVrms | 12 | -1.33 % | +25.5 % | 12 of 12 |
-| fast_hot_1v08 | ff | 1.08 V | 85 C | bcs | 41.4 mV | 0.819 kHz | 112 deg | 0.623 to 0.633 | 171 uVrms | 24 | +0.64 % | -15.8 % | 12 of 12 |
-| fast_wcs | ff | 1.2 V | 27 C | wcs | 37.9 mV | 0.550 kHz | 123 deg | 0.707 to 0.719 | 139 uVrms | 20 | +0.63 % | -5.5 % | 12 of 12 |
-| slow_bcs | ss | 1.2 V | 27 C | bcs | 28.6 mV | 0.295 kHz | 130 deg | 0.647 to 0.657 | 152 uVrms | 15 | +0.39 % | +13.2 % | 12 of 12 |
-| slow_cold_1v32_bcs | ss | 1.32 V | -20 C | bcs | 30.5 mV | 0.334 kHz | 133 deg | 0.657 to 0.668 | 139 uVrms | 10 | -2.82 % | +40.6 % | 12 of 12 |
-| slowfast_cold_1v08 | sf | 1.08 V | -20 C | wcs | 31.8 mV | 0.340 kHz | 124 deg | 0.722 to 0.735 | 126 uVrms | 14 | +1.05 % | +17.6 % | 12 of 12 |
+| slow_cold_1v32 | ss | 1.32 V | -20 C | wcs | 37.0 mV | 0.276 kHz | 136 deg | 0.748 to 0.760 | 128 uVrms | 1, 55 | +0.03 % | +25.5 % | 12 of 12 |
+| fast_hot_1v08 | ff | 1.08 V | 85 C | bcs | 43.2 mV | 0.815 kHz | 112 deg | 0.623 to 0.633 | 171 uVrms | 1, 100 | -0.27 % | -16.1 % | 12 of 12 |
+| fast_wcs | ff | 1.2 V | 27 C | wcs | 39.5 mV | 0.548 kHz | 123 deg | 0.707 to 0.718 | 139 uVrms | 1, 85 | +0.22 % | -5.7 % | 12 of 12 |
+| slow_bcs | ss | 1.2 V | 27 C | bcs | 33.3 mV | 0.295 kHz | 130 deg | 0.647 to 0.658 | 152 uVrms | 1, 66 | +0.54 % | +13.1 % | 12 of 12 |
+| slow_cold_1v32_bcs | ss | 1.32 V | -20 C | bcs | 35.2 mV | 0.334 kHz | 133 deg | 0.663 to 0.674 | 138 uVrms | 1, 48 | +0.38 % | +40.5 % | 12 of 12 |
+| slowfast_cold_1v08 | sf | 1.08 V | -20 C | wcs | 36.3 mV | 0.339 kHz | 124 deg | 0.721 to 0.734 | 126 uVrms | 1, 61 | +0.18 % | +17.5 % | 12 of 12 |
+| fast_hot_1v08_wcs | ff | 1.08 V | 85 C | wcs | 44.6 mV | 0.679 kHz | 113 deg | 0.689 to 0.700 | 158 uVrms | 1, 118 | -0.20 % | -23.7 % | 12 of 12 |
+| slowfast_hot_1v08_wcs | sf | 1.08 V | 85 C | wcs | 30.6 mV | 0.342 kHz | 124 deg | 0.695 to 0.707 | 157 uVrms | 1, 108 | +0.02 % | -20.2 % | 12 of 12 |
+| fastslow_hot_1v08_wcs | fs | 1.08 V | 85 C | wcs | 36.0 mV | 0.451 kHz | 121 deg | 0.694 to 0.705 | 159 uVrms | 1, 116 | -0.00 % | -23.1 % | 12 of 12 |
 
-The ac bench of the same run gives the range at the two new crossings, switch
-closed and open: 234 and 241 kHz at code 0 and 4.17 and 4.28 MHz at code 127
-at slow_cold_1v32_bcs, 189 and 194 kHz and 3.33 and 3.43 MHz at
-slowfast_cold_1v08.
+The cutoff at codes 0 and 127 at the crossings, on the extracted core, is in
+the table of "The range bit".
 
 The rectify bench solves its operating point at the tolerances of the long
 transients, with settle high (design notes, "Long transients at the

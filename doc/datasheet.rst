@@ -162,7 +162,7 @@ Results
 -------
 
 Every figure in this table comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit bc43e44, at the five corners
+signoff/klavo.toml` in the CI run on commit b20eafb, at the five corners
 (typ; slow_cold and slow_hot: ss, 1.08 V, worst-case passives, -20 and
 85 C; fast_cold and fast_hot: ff, 1.32 V, best-case passives, -20 and
 85 C). All 22 of its spec rows were met, and the run ended SIGNOFF PASS. "Extracted" means the whole filter
@@ -170,7 +170,8 @@ with the capacitance-only extraction of the drawn core and the DAC, bias and
 CMFB as schematics. "Schematic" means the trim search, which includes the
 core's schematic itself, and the rectify bench, which simulates one klavo_gm
 from its schematic. "Worst" is the worst corner, over the mismatch samples where the row
-has them.
+has them. Codes 0 and 127 are in band 0, and the 1 MHz setting is in band 1
+at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -183,48 +184,48 @@ has them.
      - source
    * - cutoff at code 0, switch open and closed
      - at most 400 kHz
-     - 176 to 181 kHz
+     - 176 to 180 kHz
      - 228 kHz (fast_cold)
      - extracted
    * - cutoff at code 127, switch open and closed
      - at least 2 MHz
-     - 2.93 to 3.01 MHz
+     - 2.92 to 3.00 MHz
      - 2.27 MHz (slow_hot)
      - extracted
    * - Q at the 1 MHz setting, switch open and closed
      - 0.6 to 0.8
-     - 0.697 to 0.708
-     - 0.649 (fast_hot) to 0.760 (slow_cold)
+     - 0.696 to 0.707
+     - 0.650 (fast_hot) to 0.756 (slow_cold)
      - extracted
    * - cutoff error after trim to 1 MHz
      - within 4 %
-     - +1.45 %
-     - -2.56 % (fast_cold)
+     - -0.24 %
+     - +0.46 % (fast_cold)
      - schematic
-   * - cutoff spread before trim, code 18 (printed)
+   * - cutoff spread before trim, band 0 and code 18 (printed)
      - none
-     - +5.2 %
-     - -19.5 % (slow_hot) to +31.8 % (fast_cold)
+     - +5.0 %
+     - -19.6 % (slow_hot) to +31.6 % (fast_cold)
      - schematic
    * - THD, 500 mVpp differential at 100 kHz, switch clocked
      - at most -32 dB
-     - -63.3 dB
-     - -56.3 dB (slow_cold)
+     - -63.2 dB
+     - -56.0 dB (slow_cold)
      - extracted
    * - input noise, 10 kHz to 1 MHz, switch closed (.noise)
      - at most 200 uVrms
-     - 144 uVrms
+     - 145 uVrms
      - 170 uVrms (fast_hot)
      - extracted
    * - supply current at the 1 MHz setting
      - at most 200 uA at typ
-     - 138 uA
+     - 131 uA
      -
      - extracted
    * - gain at 100 kHz over 4 MHz, whole filter in a transient
      - at least 20 dB
-     - 23.2 dB
-     - 21.6 dB (fast_hot)
+     - 23.3 dB
+     - 21.5 dB (fast_hot)
      - extracted
    * - start-up from the supply ramp, 3 samples
      - at most 1 ms
@@ -238,8 +239,8 @@ has them.
      - extracted
    * - integrating nodes' DC against vdd/2, 8 samples
      - within 100 mV
-     - 9.7 to 29.8 mV
-     - 51.8 mV (fast_hot)
+     - 8.0 to 31.4 mV
+     - 54.3 mV (fast_hot)
      - extracted
    * - CMFB phase margin, codes 0 and 127
      - at least 45 deg
@@ -248,13 +249,13 @@ has them.
      - extracted
    * - model against transistors, cutoff at codes 0, 64, 127
      - within 3 %
-     - 1.31 %
-     - 1.69 % (slow_hot)
+     - 1.29 %
+     - 1.62 % (slow_hot)
      - model and extracted
    * - model's trim over 200 mismatch draws, draws missing 4 % (printed)
      - none
      - 0
-     - 0 (typ) to 200 (fast_cold)
+     - 0 (every corner)
      - model
    * - klavo_ctrl testbench mismatches, and unknown bits after reset
      - 0 and 0
@@ -264,7 +265,7 @@ has them.
    * - klavo_ctrl routing violations, setup and hold slack at 10 MHz with 5 % derate
      - 0, at least 0 ns
      - 0
-     - setup 78.74 ns (slow), hold 0.107 ns (fast)
+     - setup 78.60 ns (slow), hold 0.110 ns (fast)
      - OpenROAD flow
    * - gate against its line 20 us after settle falls (own row)
      - at most 5 mV
@@ -274,7 +275,7 @@ has them.
    * - settling after a code load (own row)
      - at most 1 ms
      - 1.5 us
-     - 2 us (slow_hot)
+     - 2.5 us (slow_hot)
      - extracted
    * - cutoff change of one cell under 500 mVpp (own row)
      - within 4 % either way
@@ -283,27 +284,27 @@ has them.
      - schematic
    * - stretch: THD at typ
      - at most -40 dB
-     - -63.3 dB
+     - -63.2 dB
      -
      - extracted
    * - stretch: range at typ
      - 250 kHz to 3 MHz
-     - 176 kHz to 2.93 MHz
+     - 176 kHz to 2.92 MHz
      -
      - extracted, upper end missed
 
 The model's own figures at the 1 MHz setting come from `python3 -m
 klavo.model` with the parameters in klavo/model_params/, which the run of
-`make model-params` on commit 85034af wrote. Its noise agrees with the
-transistors' within 0.5 % (143.9 against 144.4 uVrms at typ, 170.8 against
-170.1 uVrms at fast_hot). Its HD3 for 500 mVpp at 100 kHz, from the cells'
-fitted cubic term alone, is -63.3 dB at typ against a THD of -63.3 dB on the
-transistors, and -57.4 against -56.3 dB at slow_cold. It is 6 dB worse than
-the transistors at fast_cold (-54.9 against -61.1 dB), and better at
-fast_hot (-74.4 against -66.1 dB) and slow_hot (-83.0 against -61.6 dB),
-where the 1 MHz code (23 and 27) sits near the code at which the cells'
-cubic term changes sign, so what is left on the transistors is the even
-harmonics and the other terms that the model leaves out.
+`make model-params` on commit 449f348 wrote. Its noise agrees with the
+transistors' within 0.3 % (144.2 against 144.6 uVrms at typ, 169.9 against
+170.0 uVrms at fast_hot). Its HD3 for 500 mVpp at 100 kHz, from the cells'
+fitted cubic term alone, is -65.9 dB at typ against a THD of -63.2 dB on
+the transistors, -61.4 against -56.0 dB at slow_cold and -60.9 against
+-61.4 dB at fast_cold. It is better than the transistors at fast_hot
+(-73.4 against -66.1 dB) and slow_hot (-73.5 against -61.6 dB), where the
+1 MHz current sits near the one at which the cells' cubic term changes
+sign, so what is left on the transistors is the even harmonics and the
+other terms that the model leaves out.
 
 .. image:: datasheet_response.png
 
@@ -343,7 +344,7 @@ at most 0.80 kHz at fast_hot (limit 5 kHz). The pair conducts
 2 (I0/2) sinh(v/UT), which is odd, so a large swing does not move the gate's
 mean. Each NMOS gate's PMOS device sits in an n-well on vbn, and each PMOS
 gate's NMOS device on the substrate. The pseudo-resistors' kT/C
-noise adds to the transconductors' own (47 of 144 uVrms at typ, 63 of 170
+noise adds to the transconductors' own (48 of 145 uVrms at typ, 63 of 170
 uVrms at fast_hot). Both figures are from the extracted core in the sign-off
 run of the results table. They recover from a large step only slowly, which is
 why klavo_ctrl's settle pulse switches every gate to its line after
@@ -354,7 +355,7 @@ The cutoff is tuned by the DAC and the replica, not by the supply. The
 bias lines follow the code, and a replica pseudo-resistor on each line
 keeps the gates' corner in a narrow window at every code. The cost is the
 range: g / I falls as the current rises, so 64:1 in current gives about
-17:1 in cutoff (RANGE_TYP at typ, extracted core, same run). A linear DAC's
+17:1 in cutoff (176 kHz to 2.92 MHz at typ, extracted core, same run). A linear DAC's
 step is coarse at the bottom of the range, 9 to 17 % of the cutoff near
 400 kHz in band 0, which is why the low band exists. There the step is
 2.4 to 4.5 % of the cutoff near 400 kHz (model, parameters of commit
@@ -386,7 +387,36 @@ and code 0 at fast_hot, because g there is far below the sense
 conductance, so the low band is meant for settings from about 300 kHz up. At the same current both bands give the same response, which
 is where the two lines meet.
 
-SHAPE_TABLE
+At the three settings that the benches search for, the ac bench of the
+sign-off run gives, with the switch closed and open (gain at 10 kHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 400 kHz setting
+     - 1 MHz setting
+     - 2 MHz setting
+   * - typ
+     - band 1, code 22: Q 0.538 to 0.546, -1.24 dB
+     - band 1, code 77: Q 0.696 to 0.707, -0.03 dB
+     - band 0, code 58: Q 0.800 to 0.813, +0.30 dB
+   * - slow_cold
+     - band 1, code 18: Q 0.577 to 0.586, -0.77 dB
+     - band 1, code 64: Q 0.743 to 0.756, +0.16 dB
+     - band 0, code 48: Q 0.841 to 0.860, +0.40 dB
+   * - slow_hot
+     - band 1, code 32: Q 0.564 to 0.572, -0.92 dB
+     - band 1, code 113: Q 0.714 to 0.725, +0.05 dB
+     - band 0, code 95: Q 0.777 to 0.791, +0.25 dB
+   * - fast_cold
+     - band 1, code 16: Q 0.510 to 0.518, -1.69 dB
+     - band 1, code 55: Q 0.663 to 0.673, -0.20 dB
+     - band 0, code 40: Q 0.781 to 0.794, +0.24 dB
+   * - fast_hot
+     - band 1, code 27: Q 0.505 to 0.512, -1.81 dB
+     - band 1, code 98: Q 0.650 to 0.660, -0.28 dB
+     - band 0, code 82: Q 0.751 to 0.763, +0.15 dB
 
 Trim
 ----
@@ -410,7 +440,14 @@ and 400 kHz are trimmed in band 1 (codes 77 and 22) and 2 MHz in band 0
 (code 58). At ff, 1.08 V and 85 C with worst-case passives the low band
 tops out just above 1 MHz, and the 1 MHz setting is band 1 and code 126.
 
-TRIM_RESULTS
+In the sign-off run of the results table the search, on the schematic of the
+core, chooses band 1 at every corner (codes 52 at fast_cold to 107 at
+slow_hot) and meets 1 MHz within -0.24 % at typ and within -0.28 to +0.46 %
+over the corners, from a spread of -19.6 to +31.6 % at band 0 and code 18
+before trim. Before the range bit the same search left -2.56 to +1.80 %.
+The trim figures are from the core's schematic, because the trim bench
+includes it itself, and they move onto the extraction when the DAC is
+drawn.
 
 The model repeats the trim over 200 mismatch draws at each corner, with
 the DAC's unit spread measured in each band. In `make model-params` on
@@ -483,28 +520,32 @@ Register timing
 ---------------
 
 klavo_ctrl loads band 0 and CODE_RESET (18) in reset and holds settle high
-through reset. A load takes the band and the code on the same edge. settle stays high for exactly N_SETTLE clock cycles after the
-release of rst_n or after a load, and a load while settle is high restarts
-the count. settle comes straight from a flop, so it can't glitch low on the
-gates. In the sign-off run of the results table, klavo_ctrl's self-checking testbench
-(200,000 cycles at N_SETTLE 512 and 20,000 each at 3 and 1, with random loads,
-loads during settle and resets at any point of a cycle) found no mismatch
-against its reference model, and the reset test in Icarus found no unknown
-output bit. Through the kit's stock OpenROAD flow (flow/, 72 cells after synthesis) the
+through reset. A load takes the band and the code on the same edge. settle
+stays high for exactly N_SETTLE clock cycles after the release of rst_n or
+after a load, and a load while settle is high restarts the count. settle
+comes straight from a flop, so it can't glitch low on the gates. In the
+sign-off run of the results table, klavo_ctrl's self-checking testbench
+(200,000 cycles at N_SETTLE 512 and 20,000 each at 3 and 1, with random
+loads of both bands, loads during settle and resets at any point of a
+cycle) found no mismatch against its reference model, and the reset test in
+Icarus found no unknown output bit and band 0 and code 18 from reset until
+the first load. Through the kit's stock OpenROAD flow (flow/, 74 cells after synthesis) the
 routed register has no violation, and with a 10 MHz clock and a 5 % derate
-its worst setup slack is 78.74 ns (slow corner) and its worst hold slack
-0.107 ns (fast corner).
+its worst setup slack is 78.60 ns (slow corner) and its worst hold slack
+0.110 ns (fast corner).
 
 Model
 -----
 
-`python3 -m klavo.model --code 64 --fin 100e3 --vpp 0.5 [--corner typ]`
-prints f0, Q, HD3 and the input noise from 10 kHz to 1 MHz, each marked as
-the model's. The parameters come from the committed files in
+`python3 -m klavo.model --code 64 --fin 100e3 --vpp 0.5 [--band 0]
+[--corner typ]` prints f0, Q, HD3 and the input noise from 10 kHz to 1 MHz,
+each marked as the model's. The parameters come from the committed files in
 klavo/model_params/, one a corner, which `make model-params` writes from the
 model bench's block runs: one klavo_gm with its DAC, bias and CMFB at nine
-codes (g, output conductance, capacitances, third-order term and noise
-density), klavo_cap and the ADC input, and the wiring of the extracted core.
+band 0 codes and two band 1 codes (g, output conductance, capacitances,
+third-order term and noise density), the DAC's zero and bit currents in
+both bands, klavo_cap and the ADC input, and the wiring of the extracted
+core.
 
 Layout
 ------

@@ -800,3 +800,33 @@ bench in the same run put the model's cutoff at code 127 at 1887 kHz against
 the transistors' 1896 kHz (0.90 %). The model moves with the fault because
 its DAC law is measured bit by bit, so model_f0 can't catch this slip, and
 the fault names f0_code127.
+
+The model over the low band's currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The low band reaches 31 nA at code 0, a quarter of band 0's lowest
+current, so the model bench gained two fit codes there (band 1, codes 0
+and 2) and a tone at band 1, code 0. With the output conductance fitted
+against the current as before, the wider range raised the model's error at
+slow_hot from 1.70 to 2.16 %. It is now fitted as a fraction of g, which
+gave 1.62 %. The cubic term g3/g missed its five points by up to 1.2 with a
+quadratic, and is now a cubic. The DAC's currents in both bands at each
+mismatch seed come from a deck of the DAC and bias block alone, which gave
+the same currents as the four-cell deck to five or six digits at seed 1 in a
+tenth of the time. In band 1 the gain law still misses the measured g by up
+to 0.7 % at 31 nA and 1.2 % at 62 nA (fast_hot). The model is compared with
+the transistors in band 0 alone, at codes 0, 64 and 127.
+
+The DAC's low-band switch leaked into the reference
+---------------------------------------------------
+
+The first low-band switch, in series with the 48 extra diode units, was
+24 um wide and 0.5 um long, like the unit switches. Off in band 0, its
+leakage fed the reference node, so the diode carried less of iref and every
+unit shrank: itune at code 127 was 1.3 % low at fast_hot (7932 against
+8039 nA, DAC alone at code 127 with its output at 0.5 V), which took 0.6 %
+off the cutoff at code 127 at the hot crossings. The switch is now 4 um
+wide and 2 um long in four fingers, and the one that adds ipr's three units
+0.5 um by 2 um. What is left, 0.45 % of itune at fast_hot and 0.18 % at
+typ, did not move with the switch's size, so it is the gate leakage of the
+48 extra units on the reference node.

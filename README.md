@@ -31,66 +31,72 @@ sense resistors steers the vbp diode.
 ## Results
 
 Every figure below comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit bc43e44 (verdict SIGNOFF PASS:
-all 22 spec rows met and the three faults caught). Every row but the
-rectify row gave the same figures as the CI run on ea9d9d4, before the
-ADC model's hold capacitors and the long-transient settings changed. Each bench simulates the
+signoff/klavo.toml` in the CI run on commit b20eafb (verdict SIGNOFF PASS:
+all 22 spec rows met and the three faults caught). Each bench simulates the
 capacitance-only extraction of the drawn core (klavo_core) with the DAC,
 bias and CMFB as schematics, which is why signoff's own table says "on the
 schematic". Two exceptions: the trim search includes the core's schematic
 itself, and the rectify bench simulates one klavo_gm from its schematic, so
-their figures are from the schematic alone. The model's row compares the behavioural model
-with the whole filter on the extraction. "Worst" is the worst corner, with
-the mismatch samples where the row has them.
+their figures are from the schematic alone. The model's row compares the
+behavioural model with the whole filter on the extraction. "Worst" is the
+worst corner, with the mismatch samples where the row has them. The 1 MHz
+setting is in the low band (band 1) at every corner, codes 55 (fast_cold)
+to 113 (slow_hot) in the ac bench, and the rows at codes 0 and 127 are in
+band 0.
 
 | row | limit | typ | worst (where) | simulated on | status |
 |---|---|---|---|---|---|
-| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 23.2 dB | 21.6 dB (fast_hot) | extracted core | met |
+| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 23.3 dB | 21.5 dB (fast_hot) | extracted core | met |
 | start-up: supply ramp until every node stays within 100 mV of vdd/2 | at most 1 ms | 0 ms | 0 ms (every corner, 3 samples) | extracted core | met |
-| cutoff at code 0, switch open and closed | at most 400 kHz | 176 to 181 kHz | 228 kHz (fast_cold, open) | extracted core | met |
-| cutoff at code 127, switch open and closed | at least 2 MHz | 2.93 to 3.01 MHz | 2.27 MHz (slow_hot, closed) | extracted core | met |
-| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.697 to 0.708 | 0.649 (fast_hot, closed) to 0.760 (slow_cold, open) | extracted core | met |
-| cutoff error after trim | within 4 % | +1.45 % | -2.56 % (fast_cold) | schematic | met |
-| cutoff spread before trim (printed) | none | +5.2 % | -19.5 to +31.8 % | schematic | printed |
-| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.3 dB | -56.3 dB (slow_cold) | extracted core | met |
-| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 144 uVrms | 170 uVrms (fast_hot) | extracted core | met |
-| supply current at the 1 MHz setting | at most 200 uA (typ) | 138 uA | | extracted core | met |
+| cutoff at code 0, switch open and closed | at most 400 kHz | 176 to 180 kHz | 228 kHz (fast_cold, open) | extracted core | met |
+| cutoff at code 127, switch open and closed | at least 2 MHz | 2.92 to 3.00 MHz | 2.27 MHz (slow_hot, closed) | extracted core | met |
+| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.696 to 0.707 | 0.650 (fast_hot, closed) to 0.756 (slow_cold, open) | extracted core | met |
+| cutoff error after trim | within 4 % | -0.24 % | +0.46 % (fast_cold) | schematic | met |
+| cutoff spread before trim, band 0 and code 18 (printed) | none | +5.0 % | -19.6 to +31.6 % | schematic | printed |
+| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.2 dB | -56.0 dB (slow_cold) | extracted core | met |
+| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 145 uVrms | 170 uVrms (fast_hot) | extracted core | met |
+| supply current at the 1 MHz setting | at most 200 uA (typ) | 131 uA | | extracted core | met |
 | floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted core | met |
-| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 9.7 to 29.8 mV | 51.8 mV (fast_hot, sample 7) | extracted core | met |
+| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 8.0 to 31.4 mV | 54.3 mV (fast_hot, sample 7) | extracted core | met |
 | CMFB phase margin, codes 0 and 127 | at least 45 deg | 128 deg | 114 deg (fast_hot) | extracted core | met |
 | floating-gate corner of the drawn core alone (signoff/klavo_core.toml) | at most 5 kHz | | | | open until the DAC, bias and CMFB are drawn (pending list); the row above is the same bench on the extracted core |
-| model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.31 % | 1.69 % (slow_hot) | model and extracted core | met |
+| model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.29 % | 1.62 % (slow_hot) | model and extracted core | met |
 | logic: mismatches against the reference model, klavo_ctrl's testbench | 0 | 0 | | RTL in Icarus | met |
 | logic: unknown output bits after reset, Icarus | 0 | 0 | | RTL in Icarus | met |
 | flow: violations after detailed routing | 0 | 0 | | OpenROAD flow | met |
-| flow: setup slack at 10 MHz, 5 % derate, slow and fast | at least 0 ns | | 78.74 ns (slow) | OpenROAD flow | met |
-| flow: hold slack, 5 % derate, slow and fast | at least 0 ns | | 0.107 ns (fast) | OpenROAD flow | met |
-| stretch: model's trim over 200 mismatch draws at 400 kHz, 1 MHz and 2 MHz, draws that miss 4 % (printed) | none | 0 | 0 to 200 | model | printed: all misses are at 400 kHz |
-| stretch: THD at typ | at most -40 dB | -63.3 dB | | extracted core | met |
-| stretch: range at typ | 250 kHz to 3 MHz | 176 kHz to 2.93 MHz | | extracted core | low end met, high end missed |
+| flow: setup slack at 10 MHz, 5 % derate, slow and fast | at least 0 ns | | 78.60 ns (slow) | OpenROAD flow | met |
+| flow: hold slack, 5 % derate, slow and fast | at least 0 ns | | 0.110 ns (fast) | OpenROAD flow | met |
+| stretch: model's trim over 200 mismatch draws at 400 kHz, 1 MHz and 2 MHz, draws that miss 4 % (printed) | none | 0 | 0 (every corner) | model | printed |
+| stretch: THD at typ | at most -40 dB | -63.2 dB | | extracted core | met |
+| stretch: range at typ | 250 kHz to 3 MHz | 176 kHz to 2.92 MHz | | extracted core | low end met, high end missed |
 | own: cutoff change under 500 mVpp (one cell, after the pseudo-resistors settle) | within 4 % either way | +0.74 % | +2.45 % (fast_cold), -0.38 % (slow_hot) | schematic | met |
 | own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.6 mV (fast_hot, sample 1) | extracted core | met |
-| own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2 us (slow_hot) | extracted core | met |
+| own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2.5 us (slow_hot) | extracted core | met |
 
 In the same run the noise bench splits its total by block: at typ the
-transconductors give 136 uVrms and the pseudo-resistor pairs 47 uVrms, at
+transconductors give 136 uVrms and the pseudo-resistor pairs 48 uVrms, at
 fast_hot 157 and 63 uVrms (51 and 90 uVrms from the single pseudo-resistors
 before). The fg bench also prints the lowest corner of any gate, which
-bounds the noise window from below: at code 0 it is 115 Hz at slow_hot and
-147 Hz at typ, under the 150 Hz aimed at, and at the 1 MHz setting and code
-127 it is 157 Hz or more (a run of the fg bench at the five corners on
-ea9d9d4 with that figure added; listed in signoff/pending). The own rows come
-from the project's design review.
+bounds the noise window from below: at code 0 it is 115 Hz at slow_hot,
+119 Hz at slow_cold and 147 Hz at typ, under the 150 Hz aimed at (listed in
+signoff/pending). The own rows come from the project's design review.
 
-The ac bench of the same run prints the pass-band gain at the ends of the
-tuning range, -1.3 dB at the 400 kHz setting and +0.3 dB at the 2 MHz
-setting at typ. The model's noise at the 1 MHz setting is 144 uVrms at typ
-and 170 uVrms at fast_hot, as the noise bench gives. Its trim over 200
-mismatch draws holds 4 % at 1 MHz (worst 2.45 %, fast_cold) and at 2 MHz
-(worst 0.67 %) at every corner. At 400 kHz it misses in 0 (typ), 3
-(slow_cold), 65 (slow_hot), 200 (fast_cold) and 1 (fast_hot) of 200 draws,
-because the code step there is 13 to 16 % of the cutoff (design notes, "The
-trim can't hold 4 % at 400 kHz").
+The ac bench of the same run prints Q and the pass-band gain (at 10 kHz) at
+the 400 kHz and 2 MHz settings, which are in band 1 and band 0 at every
+corner:
+
+| corner | 400 kHz setting (band, code) | Q | gain | 2 MHz setting (band, code) | Q | gain |
+|---|---|---|---|---|---|---|
+| typ | 1, 22 | 0.538 to 0.546 | -1.24 dB | 0, 58 | 0.800 to 0.813 | +0.30 dB |
+| slow_cold | 1, 18 | 0.577 to 0.586 | -0.77 dB | 0, 48 | 0.841 to 0.860 | +0.40 dB |
+| slow_hot | 1, 32 | 0.564 to 0.572 | -0.92 dB | 0, 95 | 0.777 to 0.791 | +0.25 dB |
+| fast_cold | 1, 16 | 0.510 to 0.518 | -1.69 dB | 0, 40 | 0.781 to 0.794 | +0.24 dB |
+| fast_hot | 1, 27 | 0.505 to 0.512 | -1.81 dB | 0, 82 | 0.751 to 0.763 | +0.15 dB |
+
+Q spans the switch closed and open. The model's noise at the 1 MHz setting
+is 144 uVrms at typ and 170 uVrms at fast_hot, as the noise bench gives. Its
+trim over 200 mismatch draws holds 4 % in every draw at every corner
+(section "The range bit").
 
 The four planted faults are each a patch that sign-off applies to a copy.
 replica_fingers draws all four pseudo-resistor replicas with 10 fingers in
@@ -100,8 +106,7 @@ model moves with it, because its DAC law is measured bit by bit.
 settle_short loads the settle count with N_SETTLE - 1 and must fail
 logic_failures, and gm4_inputs_crossed swaps B+ and B- at Gm4's input in
 the layout script and must fail LVS in `signoff run
-signoff/klavo_core.toml`. The CI run on 4b82461 named under "Bench run
-times" caught all four.
+signoff/klavo_core.toml`. The CI run on b20eafb caught all four.
 
 ### The cutoff at the rated signal
 
@@ -359,8 +364,10 @@ filter as simulated by signoff sim at typ. Signoff decides whether a cell is
 simulated from its schematic or its extraction, and the title line says
 which, from signoff sim's own closing line in each log (today klavo_core
 from its extraction, and the DAC, bias and CMFB from their schematics). The figures come from spec/values.csv in each folder, except the
-cutoff at code 64 and the 1 MHz setting, which no row judges and which are
-read from the log of the ac run with the switch closed. A missing file, a
+cutoff at code 64, the band and code of the 1 MHz setting, and Q and the
+pass-band gain at the 400 kHz and 2 MHz settings, which no row judges and
+which are read from the logs of the ac run with the switch closed (the
+deck's and its post-processing's). A missing file, a
 missing figure or a line that can't be read stops `make typ` with an error.
 
 THD is taken over two periods, from 4 to 24 us into the tone, before the
@@ -503,37 +510,40 @@ after:
 
 ## Bench run times
 
-The CI run on commit 4b82461 (`bash .ci/run` in a fresh clone with an empty
-HOME, under `/usr/bin/time`, with nothing else running) took 15.5 minutes
-on 8 cores and 96 CPU minutes, pytest and both configurations included. It
+The CI run on commit b20eafb (`bash .ci/run` in a fresh clone with an empty
+HOME, timed with bash's `time`, with nothing else running) took 18.5 minutes
+on 8 cores and 114 CPU minutes, pytest and both configurations included. It
 ended SIGNOFF PASS on signoff/klavo.toml (22 spec rows and the three faults
 caught) and SIGNOFF OPEN on signoff/klavo_core.toml (zero DRC errors, an LVS
 match, the layout fault caught, and fg_corner_core open as the pending list
-says), with the same figures as the run on bc43e44 of the results table.
-signoff's spec check of signoff/klavo.toml took 11.9 minutes and its faults
-2.8 minutes. The CI run on ea9d9d4 took 16.4 minutes and 102 CPU minutes.
-The minutes below are one run of each bench in the two sign-off runs, with 8
-runs side by side, taken from the times of the files in each run folder. The
-flow uses two cores, and every other run one.
+says). signoff's spec check of signoff/klavo.toml took 14.0 minutes and its
+faults 3.6 minutes. The CI run on 4b82461, before the range bit, took 15.5
+minutes and 96 CPU minutes. The minutes below are one run of each bench in
+the two sign-off runs, with 8 runs side by side, taken from the times of the
+files in each run folder. The flow uses two cores, and every other run one.
 
-| bench | minutes a run, ea9d9d4 | minutes a run, 4b82461 | runs in sign-off | minutes in all, ea9d9d4 | minutes in all, 4b82461 |
+| bench | minutes a run, 4b82461 | minutes a run, b20eafb | runs in sign-off | minutes in all, 4b82461 | minutes in all, b20eafb |
 |---|---|---|---|---|---|
-| startup | 1.6 to 1.9 | 1.3 to 1.6 | 15 (5 corners, 3 samples) | 26.7 | 21.5 |
-| thd | 3.3 to 3.8 | 3.2 to 3.7 | 5 | 18.2 | 17.3 |
-| tran | 2.8 to 3.3 | 2.4 to 2.9 | 5 | 15.6 | 13.5 |
-| rectify | 1.4 to 1.5 | 1.8 to 2.1 | 5 | 7.2 | 9.8 |
-| model | 1.2 to 1.7 | 1.3 to 1.7 | 5 | 7.7 | 7.7 |
-| ac | 0.5 to 0.8 | 0.5 to 0.7 | 11 | 7.9 | 7.0 |
-| dc | 0.1 to 0.2 | 0.1 | 40 (5 corners, 8 samples) | 4.7 | 4.8 |
-| idd | 1.5 | 1.3 | 1 | 1.5 | 1.3 |
-| noise | 0.3 | 0.2 to 0.3 | 5 | 1.4 | 1.3 |
-| fg | 0.2 to 0.3 | 0.2 to 0.3 | 5 | 1.5 | 1.1 |
-| flow | 0.9 | 0.9 | 1 | 0.9 | 0.9 |
-| trim | 0.1 to 0.2 | 0.1 to 0.2 | 5 | 0.8 | 0.8 |
-| cmfb | 0.1 | 0.1 to 0.2 | 5 | 0.6 | 0.7 |
-| logic | 0.05 | 0.04 | 1 | 0.1 | 0.04 |
+| startup | 1.3 to 1.6 | 1.7 to 1.9 | 15 (5 corners, 3 samples) | 21.5 | 27.2 |
+| thd | 3.2 to 3.7 | 3.9 to 4.5 | 5 | 17.3 | 21.1 |
+| tran | 2.4 to 2.9 | 3.2 to 3.7 | 5 | 13.5 | 17.1 |
+| rectify | 1.8 to 2.1 | 2.1 to 2.4 | 5 | 9.8 | 11.2 |
+| ac | 0.5 to 0.7 | 0.7 to 0.9 | 11 | 7.0 | 8.8 |
+| model | 1.3 to 1.7 | 1.0 to 1.2 | 5 | 7.7 | 5.7 |
+| dc | 0.1 | 0.1 to 0.2 | 40 (5 corners, 8 samples) | 4.8 | 5.4 |
+| idd | 1.3 | 1.6 | 1 | 1.3 | 1.6 |
+| noise | 0.2 to 0.3 | 0.3 to 0.4 | 5 | 1.3 | 1.7 |
+| fg | 0.2 to 0.3 | 0.3 | 5 | 1.1 | 1.5 |
+| flow | 0.9 | 0.8 | 1 | 0.9 | 0.8 |
+| trim | 0.1 to 0.2 | 0.2 | 5 | 0.8 | 1.0 |
+| cmfb | 0.1 to 0.2 | 0.1 to 0.2 | 5 | 0.7 | 0.6 |
+| logic | 0.04 | 0.05 | 1 | 0.04 | 0.05 |
 
-The rectify bench now converges its device currents to 0.1 pA and runs a
-3 ms settling of the gates before its tone, which costs about 0.5 minutes a
-run. The other benches ran a little faster than in the run on ea9d9d4 on
-this machine, with unchanged settings.
+The benches that search for the 1 MHz setting make one more ac run for the
+top of the low band, and the ac bench writes two more responses, but most
+of the growth is in the transients (startup, thd, tran and rectify), whose
+decks did not change apart from the band pin. We have not found why they
+ran 15 to 25 % slower than in the run on 4b82461. The model bench is faster,
+because the DAC's currents at each mismatch seed now come from a deck of
+the DAC and bias block alone.
+

@@ -423,3 +423,34 @@ settings.
        tightened; ``make rectify-filter`` likewise at typ and slow_cold;
        startup at typ and fast_hot; ``make rectify-mc`` (20 samples at
        fast_cold)
+   * - 24
+     - The pseudo-resistor replicas have no headroom left at the ends of
+       the range, so the top of the range can't be raised by a larger DAC
+       unit
+     - at slow_cold and code 127 the vprp sink has 27 mV and the source on
+       the NMOS replica's drain 36 mV, against about 90 mV for saturation;
+       at fast_hot the NMOS replica's VDS is 8 mV (code 0) to 63 mV (code
+       127), against about 120 mV. A unit 23 % larger meets the aim of
+       2.2 MHz at code 127 at every crossing but takes the slow_cold figures
+       to 10 and 11 mV
+     - minor: every row holds, but the aim for the top of the range is
+       missed (2036 kHz at ff, 1.08 V, 85 C with worst-case passives)
+     - none yet. No size of the replica's follower serves both slow_cold
+       and fast_hot, and vprp is pinned by vbp, which only wider inverter
+       PMOS would raise (design notes, "The top of the range against the
+       headroom at slow_cold"); both aims stay on the pending list for the
+       redrawn bias block and core
+     - study deck with iref scaled at the five corners and nine crossings;
+       ``signoff sim design/klavo_crossings.toml ac`` on commit 449f348
+   * - 25
+     - The low band's switch leaked into the DAC's reference in band 0
+     - off in band 0, the 24 um by 0.5 um switch of the 48 extra diode
+       units fed the reference node, and itune at code 127 fell 1.3 % at
+       fast_hot
+     - minor: 0.6 % off the cutoff at code 127 at the hot crossings
+     - the switch is now 4 um by 2 um and the ipr switch 0.5 um by 2 um;
+       what is left, 0.45 % at fast_hot, is the extra units' gate leakage
+       (design notes, "The DAC's low-band switch leaked into the
+       reference")
+     - the DAC alone at code 127 at fast_hot, typ and slow_cold; ``make
+       dac-check`` in both bands

@@ -45,11 +45,8 @@ def worst(values, largest=True):
     return float(values[index]), index
 
 
-def cutoff(frequency, response, reference=REFERENCE_HZ, drop_db=3.0):
-    """Frequency above the reference where |H| first falls drop_db below |H| at the reference.
-
-    Points are interpolated linearly in dB against log frequency.
-    """
+def _db_sweep(frequency, response, reference):
+    """(frequency, log10 frequency, |H| in dB) of a sweep that reaches the reference."""
     frequency, response = _sweep(frequency, response)
     magnitude = np.abs(response)
     if np.any(magnitude == 0):
@@ -57,9 +54,15 @@ def cutoff(frequency, response, reference=REFERENCE_HZ, drop_db=3.0):
     if not frequency[0] <= reference <= frequency[-1]:
         raise MeasureError(f"the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not reach "
                            f"the {reference:.4g} Hz reference")
+    return frequency, np.log10(frequency), 20 * np.log10(magnitude)
 
-    log_frequency = np.log10(frequency)
-    level_db = 20 * np.log10(magnitude)
+
+def cutoff(frequency, response, reference=REFERENCE_HZ, drop_db=3.0):
+    """Frequency above the reference where |H| first falls drop_db below |H| at the reference.
+
+    Points are interpolated linearly in dB against log frequency.
+    """
+    frequency, log_frequency, level_db = _db_sweep(frequency, response, reference)
     reference_db = np.interp(np.log10(reference), log_frequency, level_db)
     threshold = reference_db - drop_db
 
@@ -78,14 +81,8 @@ def cutoff(frequency, response, reference=REFERENCE_HZ, drop_db=3.0):
 
 def level_db(frequency, response, reference=REFERENCE_HZ):
     """|H| in dB at the reference frequency, interpolated in dB against log frequency."""
-    frequency, response = _sweep(frequency, response)
-    magnitude = np.abs(response)
-    if np.any(magnitude == 0):
-        raise MeasureError("the response is exactly zero at some frequency")
-    if not frequency[0] <= reference <= frequency[-1]:
-        raise MeasureError(f"the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not reach "
-                           f"the {reference:.4g} Hz reference")
-    return float(np.interp(np.log10(reference), np.log10(frequency), 20 * np.log10(magnitude)))
+    _, log_frequency, level = _db_sweep(frequency, response, reference)
+    return float(np.interp(np.log10(reference), log_frequency, level))
 
 
 def fit_lowpass(frequency, response, f0=None, low=0.2, high=3.0):

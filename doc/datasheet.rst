@@ -489,7 +489,9 @@ transients of 4 ms at the 1 MHz setting: two probes of 40 mVpp either side
 of the cutoff alone, and the same probes with the rated tone, and fits the
 cutoff to the probes. Both start with settle high and release the gates at
 5 us. From runs of the deck of commit efe91c1, with its two transients run
-as separate jobs:
+as separate jobs. Those runs came before the range bit. The deck now finds
+the 1 MHz setting in band 1, at the same current within a quarter step, and
+it was not run again:
 
 .. list-table::
    :header-rows: 1
@@ -499,12 +501,12 @@ as separate jobs:
      - probes alone, after 4 ms
      - with the rated tone, after 4 ms
      - tone against probes alone
-   * - typ (code 18)
+   * - typ (band 0, code 18)
      - 1010.3 kHz
      - 1013.0 kHz
      - 1027.3 kHz
      - +1.42 %
-   * - slow_cold (code 15)
+   * - slow_cold (band 0, code 15)
      - 1021.8 kHz
      - 1023.0 kHz
      - 1041.8 kHz

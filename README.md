@@ -135,9 +135,11 @@ transients of 4 ms start from the operating point: one with two probes of
 40 mVpp either side of the cutoff, and one with the rated 500 mVpp tone at
 100 kHz added. The cutoff is fitted to the probes over 200 us windows. From
 runs of the deck of commit efe91c1 (20 ns steps, reltol 1e-6, abstol
-0.1 pA), with its two transients run as separate jobs:
+0.1 pA), with its two transients run as separate jobs. These runs came
+before the range bit, in band 0; the deck now finds the 1 MHz setting in
+band 1, at the same current within a quarter step, and was not run again.
 
-| corner | code | small-signal cutoff (.ac) | probes alone, after 4 ms | under the rated tone, after 4 ms | tone against probes alone |
+| corner | code (band 0) | small-signal cutoff (.ac) | probes alone, after 4 ms | under the rated tone, after 4 ms | tone against probes alone |
 |---|---|---|---|---|---|
 | typ | 18 | 1010.3 kHz | 1013.0 kHz | 1027.3 kHz | +1.42 % |
 | slow_cold | 15 | 1021.8 kHz | 1023.0 kHz | 1041.8 kHz | +1.83 % |
@@ -401,8 +403,9 @@ deck, the sign-off run of the results table gives -56.3 dB at slow_cold.
 CORNER can name several corners with commas between them. `make trim` hands
 TARGET to the search as `--at target=TARGET`, which signoff passes to the
 command as SIGNOFF_TARGET, and that wins over the `--target 1e6` of the
-configuration. The spread is still taken at code 18, the 1 MHz setting at
-typ, so it means something only for 1 MHz. The search runs only as the trim
+configuration. The spread is still taken at band 0 and code 18, the
+register's reset and the 1 MHz current at typ, so it means something only
+for 1 MHz. The search runs only as the trim
 bench of signoff, and it stops with an error when SIGNOFF_HEADER,
 SIGNOFF_NETLIST or SIGNOFF_DIR is missing. The targets trim, mc and crossings
 use 3 cores (`JOBS`), and every signoff sim run needs an `--out` folder of its

@@ -388,7 +388,8 @@ conductance, so the low band is meant for settings from about 300 kHz up. At the
 is where the two lines meet.
 
 At the three settings that the benches search for, the ac bench of the
-sign-off run gives, with the switch closed and open (gain at 10 kHz):
+sign-off run of the results table gives, on the extracted core with the
+switch closed and open (gain at 10 kHz):
 
 .. list-table::
    :header-rows: 1
@@ -435,10 +436,13 @@ filter is ready. The spread before trim is still taken at band 0 and code
 18, the register's reset. The benches find the 400 kHz, 1 MHz and 2 MHz
 settings with the same band rule (benches/find_code.ctl).
 
-For example, at typ the top of the low band is about 1.39 MHz, so 1 MHz
-and 400 kHz are trimmed in band 1 (codes 77 and 22) and 2 MHz in band 0
-(code 58). At ff, 1.08 V and 85 C with worst-case passives the low band
-tops out just above 1 MHz, and the 1 MHz setting is band 1 and code 126.
+For example, in the ac bench of the sign-off run of the results table
+(extracted core, switch closed) the top of the low band at typ is 1.39 MHz,
+so the 1 MHz and 400 kHz settings are in band 1 (codes 77 and 22) and the
+2 MHz setting in band 0 (code 58). At ff, 1.08 V and 85 C with worst-case
+passives the low band tops out just above 1 MHz, and the 1 MHz setting is
+band 1 and code 126 (`signoff sim design/klavo_crossings.toml ac` on
+commit 449f348, extracted core).
 
 In the sign-off run of the results table the search, on the schematic of the
 core, chooses band 1 at every corner (codes 52 at fast_cold to 107 at

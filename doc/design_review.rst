@@ -340,7 +340,9 @@ sense stays a later option under the constraints below.
      - would block q_1mhz or trim_error
      - not built. A selector, if built, is a register field chosen from
        the target, never decoded from the code
-     - none, nothing is built
+     - nothing is built to test; ``ac.band_1mhz`` and ``ac.code_1mhz`` at
+       every corner show where the 1 MHz setting falls (band 1, codes 55 to
+       113 in the CI run on b20eafb), which a selector would have to follow
    * - 19
      - A selector decoded from the code makes the code law non-monotonic
      - at each step edge the cutoff falls (typ, code 13 to 14: 985 to
@@ -349,7 +351,10 @@ sense stays a later option under the constraints below.
        code 39, Q 0.585)
      - would block q_1mhz, trim_error and the loop
      - not built. A selector would be held during every code search
-     - none, nothing is built
+     - nothing is built to test; the code law the searches rely on is
+       monotonic in both bands (``make dac-check``, ``monotonic = 1`` and
+       ``low_monotonic = 1`` at three corners and eight seeds), and the
+       trim tests hold the search to it
    * - 20
      - Doubling the sense at the top shrinks the range
      - at code 127 the cutoff falls 9 to 15 % (slow_hot, 2264 to

@@ -178,7 +178,8 @@ over 200 mismatch draws holds 4 % in every draw at 400 kHz, 1 MHz and
 2 MHz at every corner (`make model-params` on commit 449f348; worst 2.21 %
 at 400 kHz, fast_cold), where before up to all 200 draws missed at
 400 kHz. Q and the pass-band gain over the tuning range are in the
-datasheet, from `make shape` (Q 0.52 to 0.83 and gain -1.49 to +0.38 dB
+datasheet, from `make shape` on commit 449f348 on the extracted core (Q
+0.52 to 0.83 and gain -1.49 to +0.38 dB
 between the 400 kHz and 2 MHz settings over the five corners).
 
 The top of the range was to gain margin with the fine steps in the low
@@ -245,9 +246,10 @@ by more when Q was centred, so its share rose from 4.8 to 5.1 %. Most of it
 is capacitance to vss from the gm buses, risers and trunks (design notes,
 "Signal buses too close together"), and the routing of the core is to be
 mended once the DAC, bias and CMFB are drawn beside it. What the extraction
-took from the rows that carry the budget, comparing the sign-off run of the
-results table with the same benches on the schematic (`signoff sim
---schematic` at the five corners, on the same cells):
+took from the rows that carry the budget, comparing the sign-off run in the
+CI run on bc43e44, before the range bit, with the same benches on the
+schematic (`signoff sim --schematic` at the five corners, on the same
+cells):
 
 | row | schematic | extracted | change |
 |---|---|---|---|
@@ -259,8 +261,9 @@ results table with the same benches on the schematic (`signoff sim
 | noise, fast_hot | 168 uVrms | 170 uVrms | +1.0 % |
 
 Every row still holds on the extraction. Q keeps at least 5 % from both
-ends of its window at every corner there (0.649 to 0.760), with slow_cold
-and the switch open the closest. The schematic figures of Q came from runs
+ends of its window at every corner there (0.649 to 0.760 on bc43e44, 0.650
+to 0.756 in the run of the results table), with slow_cold and the switch
+open the closest. The schematic figures of Q came from runs
 that still used ngspice's transient fallback for the operating point, which
 moved Q at slow_cold with the switch open by +0.003 (see "Operating
 points").

@@ -68,6 +68,10 @@ def shape_table(folder):
 
 def shape(folder):
     rows = shape_table(folder)
+    run = printed(folder, ["settings"])["settings"]
+    if run != len(rows):
+        raise measure.MeasureError(f"the deck ran {run:g} settings and the post-processing reads {len(rows)}, "
+                                   "so their code lists differ")
     with open(folder / "shape.csv", "w") as table:
         table.write("band,code,f0_hz,q,gain_db\n")
         for band, code, f0, q, gain in rows:

@@ -13,7 +13,7 @@ from klavo import measure, trim
 
 BOLTZMANN = 1.380649e-23
 CODES = np.arange(128)
-BANDS = (0, 1)
+BANDS = trim.BANDS
 NOISE_BAND_HZ = (10e3, 1e6)
 TRIM_TARGETS_HZ = (400e3, 1e6, 2e6)
 TRIM_TOLERANCE_PCT = 4.0

@@ -418,7 +418,9 @@ def test_ac_needs_every_setting(tmp_path):
         benchpost.ac(tmp_path)
 
 
-def shape_run(folder, law):
+def shape_run(folder, law, settings=None):
+    count = len(benchpost.SHAPE_BANDS) * len(benchpost.SHAPE_CODES) if settings is None else settings
+    (folder / "run.log").write_text(f"settings = {count}\n")
     frequency = np.logspace(np.log10(5e3), np.log10(30e6), 300)
     for band in benchpost.SHAPE_BANDS:
         for code in benchpost.SHAPE_CODES:
@@ -444,6 +446,12 @@ def test_shape_finds_the_extremes_inside_the_range(tmp_path):
     assert figures["q_max"] == pytest.approx(max(q for q, _ in inside), rel=1e-4)
     assert figures["q_min"] < 0.52 < 0.55 < figures["q_max"]
     assert figures["gain_min_db"] < -1.0 < 0 < figures["gain_max_db"]
+
+
+def test_shape_refuses_a_deck_with_other_codes(tmp_path):
+    shape_run(tmp_path, shape_law, settings=36)
+    with pytest.raises(measure.MeasureError, match="code lists differ"):
+        benchpost.shape(tmp_path)
 
 
 def test_shape_needs_every_setting(tmp_path):

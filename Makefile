@@ -10,7 +10,7 @@ comma := ,
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all install tables rtl core core-png typ corners mc trim crossings shape rectify-filter rectify-mc model model-params drift \
-	logic flow datasheet \
+	layout layout-png dac-steps logic flow datasheet \
 	test signoff check dac-check clean
 
 all: typ
@@ -30,19 +30,46 @@ build/rtl/klavo_ctrl.vvp: rtl/klavo_ctrl.sv benches/ctrl_cosim.v
 # the drawn core, its extraction's capacitance against the budget, and our own LU.b and wide-metal check
 core: install
 	$(PYTHON) layout/klavo_core.py
-	signoff extract signoff/klavo_core.toml klavo_core --out build/signoff/extract
+	signoff extract design/klavo_layout.toml klavo_core --out build/signoff/extract
 	$(PYTHON) layout/klavo_core.py --report build/extracted/klavo_core.spice
 	$(PYTHON) -m klavo.rules build/layout/klavo_core.gds --cell klavo_core --check
 
 core-png: core
 	$(PYTHON) layout/plot_core.py
 
+# the core as above, then the same steps for the DAC, whose parallel unit fingers are merged for the benches
+layout: core
+	$(PYTHON) layout/klavo_dac.py
+	signoff extract design/klavo_layout.toml klavo_dac --out build/signoff/extract-dac
+	$(PYTHON) -m klavo.extraction build/extracted/klavo_dac.spice build/extracted/klavo_dac_merged.spice
+	$(PYTHON) layout/klavo_dac.py --report build/extracted/klavo_dac.spice
+	$(PYTHON) -m klavo.rules build/layout/klavo_dac.gds --cell klavo_dac --check
+
+# the DAC's current at every code of both bands at typ, from its extractions against its schematic. Magic's
+# own netlist takes about twenty times as long as the merged one, so CI runs the merged one alone.
+DAC_STEPS ?= merged
+DAC_STEPS_NETLIST_schematic := cells/klavo_dac.spice
+DAC_STEPS_NETLIST_extracted := build/extracted/klavo_dac.spice
+DAC_STEPS_NETLIST_merged := build/extracted/klavo_dac_merged.spice
+dac-steps: layout
+	@set -e; $(foreach netlist,schematic $(DAC_STEPS),\
+	  $(if $(DAC_STEPS_NETLIST_$(netlist)),,$(error dac-steps: no netlist $(netlist))) \
+	  mkdir -p build/dac-steps/$(netlist); \
+	  cd build/dac-steps/$(netlist); DAC_HEADER=$(CURDIR)/tests/cases/dac_corner_typ.spice \
+	    DAC_NETLIST=$(CURDIR)/$(DAC_STEPS_NETLIST_$(netlist)) ngspice -b $(CURDIR)/benches/design/dac_check.spice > run.log 2>&1; \
+	  cd $(CURDIR);)
+	@set -e; $(foreach netlist,$(DAC_STEPS),echo "== $(netlist) extraction against the schematic"; \
+	  $(PYTHON) -m klavo.dac_steps build/dac-steps/schematic/run.log build/dac-steps/$(netlist)/run.log;)
+
+layout-png: layout core-png
+	$(PYTHON) layout/plot_core.py --cell klavo_dac
+
 # ac, thd, noise and idd at typ through signoff sim, TYP_JOBS runs at a time, each in build/typ/BENCH
-typ: install rtl core
+typ: install rtl layout
 	$(PYTHON) -m klavo.typ --jobs $(TYP_JOBS)
 
 # every bench at every corner, as sign-off runs them
-corners: rtl core
+corners: rtl layout
 	signoff run signoff/klavo.toml
 
 # node DC and the trim search over SAMPLES mismatch samples on the schematic, outside CI
@@ -64,12 +91,12 @@ crossings:
 
 # Q and pass-band gain at every eighth code of both bands, at the five corners, for the datasheet
 SHAPE_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
-shape: rtl core
+shape: rtl layout
 	signoff sim design/klavo_shape.toml shape --corner $(SHAPE_CORNERS) -j $(JOBS) --out build/shape
 
 # the whole filter on the extracted core under 500 mVpp at 100 kHz for 4 ms, at typ and slow_cold, outside CI:
 # its cutoff once the gates have settled against the small-signal cutoff at the same code
-rectify-filter: core
+rectify-filter: layout
 	signoff sim design/klavo_rectify.toml rectify_filter --corner typ,slow_cold -j 2 --out build/rectify-filter
 
 # one cell under the rated tone over 20 mismatch samples at fast_cold, its worst corner, outside CI
@@ -77,19 +104,19 @@ rectify-mc:
 	signoff sim design/klavo_rectify.toml rectify --corner fast_cold --samples 20 -j $(JOBS) --out build/rectify-mc
 
 # the model bench at CORNER (commas for several): block runs, the fitted model against the whole filter
-model: core
+model: layout
 	signoff sim signoff/klavo.toml model --corner $(CORNER) -j $(JOBS) --out build/model/$(subst $(comma),_,$(CORNER))
 
 # the model bench at the five corners, MODEL_JOBS at a time, and its fitted parameters into klavo/model_params/
 # for python -m klavo.model
 MODEL_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
 MODEL_JOBS ?= 5
-model-params: core
+model-params: layout
 	signoff sim signoff/klavo.toml model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out build/model-params
 	$(PYTHON) -m klavo.modelbench --collect build/model-params/spec/model --into klavo/model_params
 
 # the model bench at typical devices and supply, -20 and 85 C, for the cutoff's drift after a trim at 27 C
-drift: core
+drift: layout
 	signoff sim design/klavo_drift.toml model --corner typ_cold,typ_hot -j 2 --out build/drift
 	$(PYTHON) -m klavo.modelbench --collect build/drift/spec/model --into build/drift/params
 	$(PYTHON) -m klavo.datasheet --drift build/drift/params
@@ -103,31 +130,37 @@ flow:
 	signoff sim signoff/klavo.toml flow --out build/flow-sim
 
 # the datasheet's plots, from the runs that doc/datasheet.rst names
-datasheet: model-params core-png shape
+datasheet: model-params layout-png shape
 	signoff sim signoff/klavo.toml thd --corner typ --out build/datasheet/thd
 	$(PYTHON) -m klavo.datasheet
 
 test: install
 	$(PYTHON) -m pytest -q
 
-signoff: rtl core
-	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
+# each configuration's wall and CPU time goes to the log after its verdict
+signoff: rtl layout
+	@set -e; for config in $(SIGNOFF_CONFIGS); do \
+	  TIMEFORMAT="time of $$config: %R s wall, %U s user, %S s system" bash -c "time signoff run $$config"; \
+	done
 
-check: install test signoff
+check: install test dac-steps signoff
 
 # the DAC's own design deck at three corners and eight mismatch seeds
 DAC_CORNERS ?= typ slow_cold fast_hot
 DAC_SEEDS ?= 1 2 3 4 5 6 7 8
+DAC_NETLIST ?= cells/klavo_dac.spice
 dac-check:
 	@for corner in $(DAC_CORNERS); do \
 	  mkdir -p build/dac/$$corner; \
-	  DAC_HEADER=$(CURDIR)/tests/cases/dac_corner_$$corner.spice ngspice -b benches/design/dac_check.spice > build/dac/$$corner/run.log 2>&1 || exit 1; \
+	  DAC_HEADER=$(CURDIR)/tests/cases/dac_corner_$$corner.spice DAC_NETLIST=$(CURDIR)/$(DAC_NETLIST) \
+	    ngspice -b benches/design/dac_check.spice > build/dac/$$corner/run.log 2>&1 || exit 1; \
 	  echo "== $$corner"; grep -E '^[a-z_0-9]+ = ' build/dac/$$corner/run.log | grep -v '^itune_code'; \
 	done
 	@for seed in $(DAC_SEEDS); do \
 	  mkdir -p build/dac/seed$$seed; \
 	  printf '.include %s\n.option seed=%s\n' $(CURDIR)/tests/cases/dac_corner_typ_mismatch.spice $$seed > build/dac/seed$$seed/header.spice; \
-	  DAC_HEADER=$(CURDIR)/build/dac/seed$$seed/header.spice ngspice -b benches/design/dac_check.spice > build/dac/seed$$seed/run.log 2>&1 || exit 1; \
+	  DAC_HEADER=$(CURDIR)/build/dac/seed$$seed/header.spice DAC_NETLIST=$(CURDIR)/$(DAC_NETLIST) \
+	    ngspice -b benches/design/dac_check.spice > build/dac/seed$$seed/run.log 2>&1 || exit 1; \
 	  echo "== typ seed $$seed"; grep -E '^[a-z_0-9]+ = ' build/dac/seed$$seed/run.log | grep -v '^itune_code'; \
 	done
 

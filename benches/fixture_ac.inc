@@ -1,7 +1,7 @@
 * Whole-filter AC fixture for the trim search: 1 V differential through
 * 1 kOhm a side, the ADC load with its switch held by adc_sw. The caller sets
-* .param code, band and adc_sw.
-.include cells/klavo_core.spice
+* .param code, band and adc_sw. The blocks come from the netlist that signoff
+* hands the trim bench, so the core is its extraction wherever it is drawn.
 .include cells/klavo_lpf.spice
 .include benches/lpf_tb.inc
 

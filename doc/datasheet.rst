@@ -162,16 +162,16 @@ Results
 -------
 
 Every figure in this table comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit b20eafb, at the five corners
+signoff/klavo.toml` in the CI run on commit 52bf80a, at the five corners
 (typ; slow_cold and slow_hot: ss, 1.08 V, worst-case passives, -20 and
 85 C; fast_cold and fast_hot: ff, 1.32 V, best-case passives, -20 and
-85 C). All 22 of its spec rows were met, and the run ended SIGNOFF PASS. "Extracted" means the whole filter
-with the capacitance-only extraction of the drawn core and the DAC, bias and
-CMFB as schematics. "Schematic" means the trim search, which includes the
-core's schematic itself, and the rectify bench, which simulates one klavo_gm
-from its schematic. "Worst" is the worst corner, over the mismatch samples where the row
-has them. Codes 0 and 127 are in band 0, and the 1 MHz setting is in band 1
-at every corner.
+85 C). All 22 of its spec rows were met, and the run ended SIGNOFF PASS.
+"Extracted" means the whole filter with the capacitance-only extractions of
+the drawn core and the drawn DAC, and the bias block and the CMFB as
+schematics. "Schematic" means the rectify bench, which simulates one
+klavo_gm from its schematic. "Worst" is the worst corner, over the mismatch
+samples where the row has them. Codes 0 and 127 are in band 0, and the
+1 MHz setting is in band 1 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -199,14 +199,14 @@ at every corner.
      - extracted
    * - cutoff error after trim to 1 MHz
      - within 4 %
-     - -0.24 %
-     - +0.46 % (fast_cold)
-     - schematic
+     - +0.39 %
+     - +0.39 % (typ), -0.03 % (fast_hot)
+     - extracted
    * - cutoff spread before trim, band 0 and code 18 (printed)
      - none
-     - +5.0 %
-     - -19.6 % (slow_hot) to +31.6 % (fast_cold)
-     - schematic
+     - +0.9 %
+     - -22.5 % (slow_hot) to +26.0 % (fast_cold)
+     - extracted
    * - THD, 500 mVpp differential at 100 kHz, switch clocked
      - at most -32 dB
      - -63.2 dB
@@ -239,8 +239,8 @@ at every corner.
      - extracted
    * - integrating nodes' DC against vdd/2, 8 samples
      - within 100 mV
-     - 8.0 to 31.4 mV
-     - 54.3 mV (fast_hot)
+     - 9.2 to 33.0 mV
+     - 51.2 mV (slow_cold)
      - extracted
    * - CMFB phase margin, codes 0 and 127
      - at least 45 deg
@@ -275,7 +275,7 @@ at every corner.
    * - settling after a code load (own row)
      - at most 1 ms
      - 1.5 us
-     - 2.5 us (slow_hot)
+     - 2.0 us (slow_hot)
      - extracted
    * - cutoff change of one cell under 500 mVpp (own row)
      - within 4 % either way
@@ -314,10 +314,11 @@ other terms that the model leaves out.
 
 .. image:: datasheet_thd.png
 
-The plots come from the runs that `make datasheet` makes, each on commit
-449f348: `make model-params`, the layout plot (`make core-png`), `make
-shape` and the thd bench at typ (`signoff sim signoff/klavo.toml thd
---corner typ`), plotted with klavo/datasheet.py. The response, the noise
+The plots come from the runs that `make datasheet` makes: `make
+model-params`, `make shape` and the thd bench at typ (`signoff sim
+signoff/klavo.toml thd --corner typ`), each on commit 449f348 and plotted
+with klavo/datasheet.py, and the layout plots (`make layout-png` on commit
+96ccc65). The response, the noise
 density and the lines of the cutoff plot are the model's. The dots of the
 cutoff plot, the THD spectrum and the plot of Q and gain over the settings
 are simulations of the whole filter on the extracted core.
@@ -444,14 +445,14 @@ passives the low band tops out just above 1 MHz, and the 1 MHz setting is
 band 1 and code 126 (`signoff sim design/klavo_crossings.toml ac` on
 commit 449f348, extracted core).
 
-In the sign-off run of the results table the search, on the schematic of the
-core, chooses band 1 at every corner (codes 52 at fast_cold to 107 at
-slow_hot) and meets 1 MHz within -0.24 % at typ and within -0.28 to +0.46 %
-over the corners, from a spread of -19.6 to +31.6 % at band 0 and code 18
-before trim. Before the range bit the same search left -2.56 to +1.80 %.
-The trim figures are from the core's schematic, because the trim bench
-includes it itself, and they move onto the extraction when the DAC is
-drawn.
+In the sign-off run of the results table the search, on the extractions of
+the core and the DAC, chooses band 1 at every corner (codes 55 at fast_cold
+to 113 at slow_hot, the same codes as the ac bench) and meets 1 MHz within
++0.39 % at typ and within -0.03 to +0.39 % over the corners, from a spread
+of -22.5 to +26.0 % at band 0 and code 18 before trim. The search on the
+core's schematic, before the core's extraction reached the trim bench, met
+it within -0.28 to +0.46 % from a spread of -19.6 to +31.6 % (CI run on
+commit b20eafb), and before the range bit it left -2.56 to +1.80 %.
 
 The model repeats the trim over 200 mismatch draws at each corner, with
 the DAC's unit spread measured in each band. In `make model-params` on
@@ -482,8 +483,8 @@ of a large swing than on the other, so with one device a gate's mean drifts
 over milliseconds under the rated 500 mVpp, and the cell's transconductance
 rose by 16 to 31 % over the corners. Each gate therefore has a complementary
 pair, whose current 2 (I0/2) sinh(v/UT) is odd. In one cell (the schematic
-of klavo_gm on the DAC, bias and CMFB, rectify bench of the results table's
-run) g now changes by -0.38 % (slow_hot) to +2.45 % (fast_cold) over the corners under a 500 mVpp tone
+of klavo_gm on the DAC's extraction and the bias and CMFB schematics,
+rectify bench of the results table's run) g now changes by -0.38 % (slow_hot) to +2.45 % (fast_cold) over the corners under a 500 mVpp tone
 at 100 kHz, against 4 % either way in the project's own row, and by 2.11 to
 2.82 % over 20 mismatch samples at fast_cold (`make rectify-mc` on commit
 c4ca3cb).
@@ -551,7 +552,10 @@ model bench's block runs: one klavo_gm with its DAC, bias and CMFB at nine
 band 0 codes and two band 1 codes (g, output conductance, capacitances,
 third-order term and noise density), the DAC's zero and bit currents in
 both bands, klavo_cap and the ADC input, and the wiring of the extracted
-core.
+core. The committed parameters were written on commit 449f348, before the
+DAC was drawn. The DAC's extraction gives its schematic's currents within
+0.03 % at typ, and the model's row holds on the extractions (1.62 % at
+slow_hot in the results table's run), so they were not written again.
 
 Layout
 ------
@@ -560,5 +564,17 @@ Layout
 
 klavo_core (the four transconductors and the capacitor array) is drawn by
 layout/klavo_core.py, with zero DRC errors and an LVS match in `signoff run
-signoff/klavo_core.toml` (area 0.197 mm2). The DAC, bias and CMFB are not
-drawn yet, and are simulated as schematics.
+signoff/klavo_core.toml` (area 0.197 mm2).
+
+.. image:: klavo_dac_layout.png
+
+klavo_dac is drawn by layout/klavo_dac.py (area 0.037 mm2, 217 um by
+170 um). Its 197 current-source units, each a stack of two 1 um by 10 um
+PMOS, sit in one array of 29 rows by 7 in common centroid, with the
+reference diode in the middle and a ring of dummy units. The steering
+switches and their inverters are placed in a band below the array. The
+trunks of the reference and pseudo-resistor groups run on the left side with
+iref, and those of the binary weights on the right side with itune. `signoff
+run signoff/klavo_dac.toml` found zero DRC errors and an LVS match in the CI
+run of the results table. The bias block and the CMFB are not drawn yet, and
+are simulated as schematics.

@@ -830,3 +830,76 @@ wide and 2 um long in four fingers, and the one that adds ipr's three units
 0.5 um by 2 um. What is left, 0.45 % of itune at fast_hot and 0.18 % at
 typ, did not move with the switch's size, so it is the gate leakage of the
 48 extra units on the reference node.
+
+Notes from drawing the DAC
+--------------------------
+
+The notes below come from drawing klavo_dac with layout/klavo_dac.py and
+checking it with `signoff run signoff/klavo_dac.toml --only drc,lvs`.
+
+Dummies on the units' gate strap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first array had every dummy's gate on iref, on the same poly strap as
+the units of its row, with its three strips on vdd. LVS found 51 merged
+PMOS where the schematic has 50, because signoff drops a dummy only when
+its gate, drain and source are one net. The strap is now cut between the
+dummies and the units of a row, the dummies' part is tied to the row's ntap
+strip, and the units' part to iref. The contact of that part has to sit in
+the gap between two columns 0.18 um from the strip stubs on both sides
+(M1.b), so the column pitch went from 21.6 to 21.8 um. The spare dummies
+moved to the ends of their rows, so that each row has one run of units and
+one contact. The tracks of a row are now assigned by first fit on their x
+spans, which lets iref share the lowest track with a net that runs to the
+right, and no row needs more than six tracks.
+
+Wide-metal sides left of the origin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Our own wide-metal check reported 34 Metal2 pairs 0.04 um apart in the first
+DAC, where no such gap exists. When it joined the pieces of one straight
+side, klavo/rules.py started the running maximum of their ends at zero, so
+a side wholly left of x = 0 (or below y = 0) was stretched to the origin and
+faced metal that it never reaches. The maximum now starts at the lowest
+integer, and a test case with a plate left of the origin guards it. The
+DAC's origin is at its lower left corner, which is how the first DAC got
+past the check before the fix.
+
+The unit fingers slowed every bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts every finger of the array as its own device, 836 MOS in all
+against the schematic's 58. To see what that costs, the tran bench at typ
+was run with the DAC's schematic typed out finger by finger (672 devices):
+511 s against 170 s for the schematic, with the same figures to four
+digits. Every bench of the whole filter would have slowed about as much,
+which the CI budget can't take. Each weight's units share their middle
+and steer nets, so their fingers are exactly parallel. `make layout` merges
+them (klavo/extraction.py): fingers with the same model, gate, bulk, length
+and width between the same two nets become one device with their widths,
+areas and perimeters added and ng set to their number, so that each finger
+keeps its 1 um width in the model. That gives 59 devices and keeps every
+wiring capacitance, and signoff simulates it through the DAC's `extracted`
+key after matching it against the schematic. The DC current is the same,
+because the kit's model divides w by ng. The DAC's own design deck at typ
+gives the same step at every code from the merged netlist and from Magic's
+own within 0.0012 LSB, and the same LSB within 0.03 % (the logs of `make
+dac-steps DAC_STEPS="extracted merged"` on commit 6981038, compared with
+`python3 -m klavo.dac_steps`). The merged netlist ran that deck in about
+20 s, Magic's own in 6 to 7 minutes.
+
+The core is not merged. With ng, the model's gate capacitance of a
+four-finger 7.5 um NMOS is 1.3 % lower than that of the four fingers
+apart, and its drain capacitance 22 % lower. On the core that moved the
+cutoff by 0.7 %, so the tran bench at typ picked code 76 in place of 77,
+and the rejection went from 23.26 to 23.36 dB. In the DAC that only touches
+the unit nodes, which carry DC.
+
+Extracting through the configuration that names the result
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`signoff extract signoff/klavo_dac.toml klavo_dac` refused to run once the
+configurations named the merged netlist as the DAC's extraction, because
+that file is made from the extraction itself. `make core` and `make
+layout` now extract through design/klavo_layout.toml, which lists the drawn
+cells with their layouts alone.

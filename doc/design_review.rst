@@ -272,29 +272,39 @@ built yet name the step of the plan that will cover them.
      - replica_fingers and dac_bit6_weight patch only schematics, which the
        benches no longer read once those blocks have layouts
      - blocking once those blocks are drawn
-     - not needed yet, because klavo_dac and klavo_bias are still simulated
-       from their schematics; the faults will patch the layout scripts too
-       and rebuild them when the blocks are drawn (next step of the plan)
-     - the faults check of ``signoff run signoff/klavo.toml``, which today
-       still catches both
+     - dac_bit6_weight now patches layout/klavo_dac.py as well (each full
+       row of bit 6 keeps one unit, the rest become dummies) and rebuilds
+       with `make layout`, so the extraction loses the 48 units too.
+       replica_fingers follows when the bias block is drawn (next step of
+       the plan)
+     - the faults check of ``signoff run signoff/klavo.toml`` in the CI run
+       named in the README's results table
    * - 15
      - The trim row is judged on the core's schematic
      - the trim bench includes cells/klavo_core.spice itself, so it
        simulates the schematics of klavo_gm and klavo_cap, not the
        extraction
      - blocking for trim_dac; the docs overstated
-     - the README and the datasheet now say that the trim figures come
-       from the core's schematic; the bench moves onto $SIGNOFF_NETLIST
-       when the DAC is drawn (next step of the plan)
-     - ``trim.error_pct``, labelled schematic in the README's results table
+     - the AC fixture no longer includes the core, and the trim bench lists
+       klavo_core, klavo_dac, klavo_bias and klavo_cmfb, so it takes the
+       core and the DAC from their extractions in $SIGNOFF_NETLIST. The mc,
+       crossings, drift and rectify-filter targets take the benches from
+       signoff/klavo.toml, so they follow. The model bench already listed
+       klavo_core
+     - ``trim.error_pct`` on the extractions in ``signoff run
+       signoff/klavo.toml``, and trim_dac in ``signoff run
+       signoff/klavo_dac.toml`` (open only because the bias block and the
+       CMFB are still schematics)
    * - 16
      - A DAC drawn as unit stacks would not match its schematic
      - each weight is one stack with ng = k and one middle net, and LVS
        never merges series devices
      - major for the DAC's LVS
-     - not built yet; the drawn DAC joins each weight's middle nodes or the
-       schematic is typed out as unit stacks (next step of the plan)
-     - to come: LVS in ``signoff run signoff/klavo_dac.toml``
+     - the array joins each weight's middle nodes on a track of their own,
+       so the upper and lower devices of a weight are each parallel and
+       merge into the schematic's two. The schematic is unchanged
+     - LVS in ``signoff run signoff/klavo_dac.toml``: 58 devices and 13
+       ports match
 
 A sense conductance that follows the setting
 --------------------------------------------
@@ -459,3 +469,21 @@ settings.
        reference")
      - the DAC alone at code 127 at fast_hot, typ and slow_cold; ``make
        dac-check`` in both bands
+   * - 26
+     - The drawn DAC's extraction would make every bench of the whole
+       filter about three times slower
+     - Magic writes each of the 558 unit fingers and every switch finger as
+       its own device, 836 MOS against the schematic's 58; the tran bench
+       at typ took 511 s with the DAC typed out finger by finger against
+       170 s with its schematic
+     - blocking for the CI time budget
+     - each weight's fingers share their middle and steer nets, so `make
+       layout` merges the exactly parallel fingers of Magic's netlist into
+       one device with ng fingers, keeping every wiring capacitance, and
+       the configurations simulate that netlist through the DAC's
+       `extracted` key. The core is not merged, because the model's
+       capacitance with ng differs from that of separate fingers (design
+       notes, "The unit fingers slowed every bench")
+     - lvs and pex of klavo_dac in ``signoff run signoff/klavo_dac.toml``;
+       ``make dac-steps``, and ``make dac-steps DAC_STEPS="extracted
+       merged"`` for Magic's own netlist against the merged one

@@ -305,7 +305,7 @@ def core_wiring(netlist, gates=48):
             continue
         extracted = True
         try:
-            value = spice_number(words[3])
+            value = spice.number(words[3])
         except ValueError:
             raise BenchError(f"{netlist}: {line.strip()!r} is not a capacitor") from None
         first, second = words[1].lower(), words[2].lower()
@@ -322,14 +322,6 @@ def core_wiring(netlist, gates=48):
     wiring["c_gate_wire_f"] = float(np.mean(found)) if found else 0.0
     wiring["extracted"] = extracted
     return wiring
-
-
-def spice_number(word):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?", word.lower())
-    if not match:
-        raise ValueError(word)
-    return float(match[1]) * scale.get(match[2] or "", 1.0)
 
 
 # ---- mismatch: four cells and the array, and the DAC's bits, at each seed

@@ -223,7 +223,7 @@ def _boundary(boxes, labels, axis):
                        | (pieces[1:, 1] != pieces[:-1, 2]))
             group = np.cumsum(new) - 1
             first = np.flatnonzero(new)
-            ends = np.zeros(len(first), dtype=np.int64)
+            ends = np.full(len(first), np.iinfo(np.int64).min)
             np.maximum.at(ends, group, pieces[:, 2])
             pieces = np.column_stack([pieces[first, 0], pieces[first, 1], ends, pieces[first, 3]])
         sides.append(pieces.reshape(-1, 4))

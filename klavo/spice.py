@@ -174,6 +174,15 @@ def values(text, names, source="the log"):
     return found
 
 
+def number(word):
+    """A netlist value with its scale suffix (1.5e-15, 0.35625p, 10u, 2meg) as a float."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?", word.lower())
+    if not match:
+        raise ValueError(word)
+    return float(match[1]) * scale.get(match[2] or "", 1.0)
+
+
 def read_wrdata(path, columns, min_rows=2):
     """The table that wrdata wrote, as a (rows, columns) array."""
     path = Path(path)

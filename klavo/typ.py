@@ -45,7 +45,7 @@ def simulate(bench, out=OUT):
 
 
 SCHEMATICS = re.compile(r"^Not a sign-off\. Schematic of ([\w, ]+); runs in", re.M)
-DRAWN = ("klavo_core",)
+DRAWN = ("klavo_core", "klavo_dac")
 
 
 def simulated_from(out=OUT):

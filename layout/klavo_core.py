@@ -2,6 +2,7 @@
 """klavo_core layout: four klavo_gm instances, the klavo_cap array and their trunks."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -61,19 +62,19 @@ PCELLS = {
 }
 
 
-def write_pcells(path):
+def write_pcells(path, pcells, taps):
     """Runs inside klayout: every PCell variant as a top cell of one GDS."""
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    for name, (device, params) in PCELLS.items():
+    for name, (device, params) in pcells.items():
         variant = layout.create_cell(device, "SG13_dev", params)
         if variant is None:
             raise SystemExit(f"the kit has no PCell {device}")
         holder = layout.create_cell(name)
         holder.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
         holder.flatten(True)
-    for name, length, height in TAPS:
+    for name, length, height in taps:
         device, width = ("ptap1", "0.5u") if name.startswith("ptap") else ("ntap1", "1u")
         variant = layout.create_cell(device, "SG13_dev", {"w": f"{length:g}u", "l": width})
         holder = layout.create_cell(name)
@@ -90,7 +91,8 @@ TAPS = [("ptap_row", GM_WIDTH + 2 * END - 1.0, 0.5), ("ntap_row", GM_WIDTH + 2 *
 
 
 if pya is not None and __name__ == "__main__":
-    write_pcells(Path(os.environ["KLAVO_PCELLS"]))
+    spec = json.loads(Path(os.environ["KLAVO_PCELL_SPEC"]).read_text())
+    write_pcells(Path(os.environ["KLAVO_PCELLS"]), spec["pcells"], spec["taps"])
     sys.exit(0)
 
 import gdstk  # noqa: E402
@@ -588,25 +590,44 @@ def draw_core(library, gm, cap):
     return cell
 
 
-def devices_from(path):
+def devices_from(path, pcells=PCELLS, taps=TAPS):
     source = gdstk.read_gds(str(path))
     cells = {cell.name: cell for cell in source.cells}
-    missing = [name for name in [*PCELLS, *(tap[0] for tap in TAPS)] if name not in cells]
+    missing = [name for name in [*pcells, *(tap[0] for tap in taps)] if name not in cells]
     if missing:
         raise SystemExit(f"{path} lacks the PCells {', '.join(missing)}")
     return source, cells
 
 
-def make_pcells():
+def library_from(source):
+    library = gdstk.Library("klavo", unit=1e-6, precision=1e-9)
+    for cell in source.cells:
+        library.add(cell)
+    return library
+
+
+def write_top(top, path):
+    """The top cell and what it places, alone in one GDS."""
+    out = gdstk.Library("klavo", unit=1e-6, precision=1e-9)
+    for cell in [top, *top.dependencies(True)]:
+        out.add(cell)
+    out.write_gds(str(path))
+    print(f"wrote {path}")
+
+
+def make_pcells(path=PCELL_GDS, pcells=PCELLS, taps=TAPS):
     BUILD.mkdir(parents=True, exist_ok=True)
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise SystemExit("PDK_ROOT is not set")
+    spec = path.with_suffix(".json")
+    spec.write_text(json.dumps({"pcells": pcells, "taps": taps}))
     environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout",
-                       KLAVO_PCELLS=str(PCELL_GDS))
+                       KLAVO_PCELLS=str(path), KLAVO_PCELL_SPEC=str(spec))
+    path.unlink(missing_ok=True)
     done = subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).resolve())], env=environment,
                           capture_output=True, text=True)
-    if done.returncode != 0 or not PCELL_GDS.is_file():
+    if done.returncode != 0 or not path.is_file():
         raise SystemExit(f"klayout could not write the PCells:\n{done.stdout}{done.stderr}")
 
 
@@ -631,7 +652,8 @@ def node_capacitance():
     return {net: UNITS[net] * unit + inputs[net] * gate * (1 - COUPLING) for net in UNITS}
 
 
-def report(extracted):
+def wiring(extracted):
+    """Wiring capacitance of every net of an extraction, coupling counted on both nets."""
     text = Path(extracted).read_text()
     wires = [(a, b, float(value)) for a, b, value in re.findall(r"^Cw\d+ (\S+) (\S+) (\S+)", text, re.M)]
     if not wires:
@@ -640,6 +662,12 @@ def report(extracted):
     for a, b, farads in wires:
         load[a] = load.get(a, 0.0) + farads
         load[b] = load.get(b, 0.0) + farads
+    return load
+
+
+def report(extracted):
+    text = Path(extracted).read_text()
+    load = wiring(extracted)
     gates = {net: load.get(net, 0.0) for net in (f"{cell}_{inverter}_{side}" for cell, *_ in CORE
                                                   for inverter in INVERTERS for side in ("gn", "gp"))}
     missing = [net for net in gates if net not in text]
@@ -665,18 +693,12 @@ def main(argv=None):
         return report(arguments.report)
     make_pcells()
     source, devices = devices_from(PCELL_GDS)
-    library = gdstk.Library("klavo", unit=1e-6, precision=1e-9)
-    for cell in source.cells:
-        library.add(cell)
+    library = library_from(source)
     gm = draw_gm(library, devices, labels=arguments.top == "klavo_gm")
     cap = draw_cap(library, devices)
     core = draw_core(library, gm, cap)
     top = {"klavo_gm": gm, "klavo_cap": cap, "klavo_core": core}[arguments.top]
-    out = gdstk.Library("klavo", unit=1e-6, precision=1e-9)
-    for cell in [top, *top.dependencies(True)]:
-        out.add(cell)
-    out.write_gds(str(BUILD / f"{arguments.top}.gds"))
-    print(f"wrote {BUILD / f'{arguments.top}.gds'}")
+    write_top(top, BUILD / f"{arguments.top}.gds")
     return 0
 
 

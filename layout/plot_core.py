@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Plots build/layout/klavo_core.gds into doc/klavo_core_layout.png."""
+"""Plots build/layout/klavo_core.gds (or klavo_dac.gds with --cell) into doc/CELL_layout.png."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -13,19 +14,30 @@ from matplotlib.collections import PolyCollection  # noqa: E402
 
 # drawn from the bottom up: (layer, colour, opacity)
 SHOWN = [((31, 0), "#d9c27a", 0.5), ((1, 0), "#3a9e3a", 0.8), ((5, 0), "#d43c3c", 0.8),
-         ((8, 0), "#3f5fbf", 0.5), ((30, 0), "#8a4fbf", 0.6), ((50, 0), "#2aa7a7", 0.6),
-         ((67, 0), "#b0b0b0", 0.4), ((36, 0), "#e08a2a", 0.6), ((126, 0), "#6a6a6a", 0.3),
-         ((134, 0), "#c9a000", 0.6)]
+         ((8, 0), "#3f5fbf", 0.5), ((10, 0), "#e0b02a", 0.5), ((30, 0), "#8a4fbf", 0.6),
+         ((50, 0), "#2aa7a7", 0.6), ((67, 0), "#b0b0b0", 0.4), ((36, 0), "#e08a2a", 0.6),
+         ((126, 0), "#6a6a6a", 0.3), ((134, 0), "#c9a000", 0.6)]
+TITLES = {"klavo_core": "klavo_core: capacitor array, trunks and four klavo_gm",
+          "klavo_dac": "klavo_dac: unit array, trunks, steering switches and inverters"}
+MAKE = {"klavo_core": "make core", "klavo_dac": "make layout"}
 
 
-def main(source="build/layout/klavo_core.gds", target="doc/klavo_core_layout.png"):
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plots a drawn cell into doc/")
+    parser.add_argument("source", nargs="?", help="GDS, default build/layout/CELL.gds")
+    parser.add_argument("target", nargs="?", help="PNG, default doc/CELL_layout.png")
+    parser.add_argument("--cell", default="klavo_core", choices=TITLES)
+    arguments = parser.parse_args(argv)
+    cell = arguments.cell
+    source = arguments.source or f"build/layout/{cell}.gds"
+    target = arguments.target or f"doc/{cell}_layout.png"
     if not Path(source).is_file():
-        print(f"{source} is missing; make core draws it", file=sys.stderr)
+        print(f"{source} is missing; {MAKE[cell]} draws it", file=sys.stderr)
         return 1
     library = gdstk.read_gds(source)
-    top = next((cell for cell in library.top_level() if cell.name == "klavo_core"), None)
+    top = next((one for one in library.top_level() if one.name == cell), None)
     if top is None:
-        print(f"{source} has no top cell klavo_core", file=sys.stderr)
+        print(f"{source} has no top cell {cell}", file=sys.stderr)
         return 1
     by_layer = {}
     for polygon in top.get_polygons():
@@ -41,7 +53,7 @@ def main(source="build/layout/klavo_core.gds", target="doc/klavo_core_layout.png
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title("klavo_core: capacitor array, trunks and four klavo_gm")
+    axes.set_title(TITLES[cell])
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")
@@ -49,4 +61,4 @@ def main(source="build/layout/klavo_core.gds", target="doc/klavo_core_layout.png
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:]))
+    sys.exit(main())

@@ -155,6 +155,12 @@ def typ_logs(folder, closing):
         (folder / f"{bench}.log").write_text(f"{bench} typ: x=1\n{closing}\n")
 
 
+def test_typ_names_the_extracted_core_and_dac(tmp_path):
+    typ_logs(tmp_path, "Not a sign-off. Schematic of klavo_bias, klavo_cmfb; runs in build/typ/x/spec")
+    assert typ.simulated_from(tmp_path) == (
+        "klavo_core from its extraction; klavo_dac from its extraction; klavo_bias, klavo_cmfb from their schematics")
+
+
 def test_typ_names_the_extracted_core(tmp_path):
     typ_logs(tmp_path, "Not a sign-off. Schematic of klavo_dac, klavo_bias, klavo_cmfb; runs in build/typ/x/spec")
     assert typ.simulated_from(tmp_path) == (

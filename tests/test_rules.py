@@ -108,6 +108,7 @@ def test_metal1(tmp_path, case, space, expected):
     "rules_m2_narrow_pair.txt",
     "rules_m1_notch.txt",
     "rules_tm2_inductor.txt",
+    "rules_m2_plate_left_of_origin.txt",
 ])
 def test_no_pair(tmp_path, case):
     assert rules.wide_spacing(layout(case, tmp_path)) == []

@@ -1,9 +1,10 @@
 klavo_dac design check: transfer in both bands, compliance, settling and supply current
 
 * Run from any folder with DAC_HEADER naming a corner header (models, .temp,
-* .param vdd and, for mismatch, .option seed).
+* .param vdd and, for mismatch, .option seed) and DAC_NETLIST the DAC's
+* schematic or its extraction.
 .include $DAC_HEADER
-.include ../../cells/klavo_dac.spice
+.include $DAC_NETLIST
 
 .param tcode = 2u
 .param tedge = 10n

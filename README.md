@@ -31,47 +31,55 @@ sense resistors steers the vbp diode.
 ## Results
 
 Every figure below comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit b20eafb (verdict SIGNOFF PASS:
+signoff/klavo.toml` in the CI run on commit 52bf80a (verdict SIGNOFF PASS:
 all 22 spec rows met and the three faults caught). Each bench simulates the
-capacitance-only extraction of the drawn core (klavo_core) with the DAC,
-bias and CMFB as schematics, which is why signoff's own table says "on the
-schematic". Two exceptions: the trim search includes the core's schematic
-itself, and the rectify bench simulates one klavo_gm from its schematic, so
-their figures are from the schematic alone. The model's row compares the
-behavioural model with the whole filter on the extraction. "Worst" is the
-worst corner, with the mismatch samples where the row has them. The 1 MHz
-setting is in the low band (band 1) at every corner, codes 55 (fast_cold)
-to 113 (slow_hot) in the ac bench, and the rows at codes 0 and 127 are in
-band 0.
+capacitance-only extractions of the drawn core (klavo_core) and the drawn
+DAC (klavo_dac, with its parallel fingers merged, section "The drawn DAC"),
+with the bias block and the CMFB as schematics, which is why signoff's own
+table says "on the schematic". The trim search now takes the core and the
+DAC from their extractions as well. The rectify bench simulates one klavo_gm
+from its schematic on the DAC's extraction, so its figures are from the
+schematic. The model's row compares the behavioural model with the whole
+filter on the extractions. "Worst" is the worst corner, with the mismatch
+samples where the row has them. The 1 MHz setting is in the low band (band
+1) at every corner, codes 55 (fast_cold) to 113 (slow_hot) in the ac bench,
+and the rows at codes 0 and 127 are in band 0. Against the CI run on
+b20eafb, which had the DAC as a schematic, every figure without mismatch
+moved by less than 0.05 %, apart from the model's error (1.618 to 1.622 %
+at slow_hot), the pass-band gain (by at most 0.0001 dB) and the trim's
+figures, which moved from the core's schematic to the extractions. The rows
+with mismatch samples draw other values, because the mismatch of each
+device follows the order of the devices in the netlist.
 
 | row | limit | typ | worst (where) | simulated on | status |
 |---|---|---|---|---|---|
-| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 23.3 dB | 21.5 dB (fast_hot) | extracted core | met |
-| start-up: supply ramp until every node stays within 100 mV of vdd/2 | at most 1 ms | 0 ms | 0 ms (every corner, 3 samples) | extracted core | met |
-| cutoff at code 0, switch open and closed | at most 400 kHz | 176 to 180 kHz | 228 kHz (fast_cold, open) | extracted core | met |
-| cutoff at code 127, switch open and closed | at least 2 MHz | 2.92 to 3.00 MHz | 2.27 MHz (slow_hot, closed) | extracted core | met |
-| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.696 to 0.707 | 0.650 (fast_hot, closed) to 0.756 (slow_cold, open) | extracted core | met |
-| cutoff error after trim | within 4 % | -0.24 % | +0.46 % (fast_cold) | schematic | met |
-| cutoff spread before trim, band 0 and code 18 (printed) | none | +5.0 % | -19.6 to +31.6 % | schematic | printed |
-| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.2 dB | -56.0 dB (slow_cold) | extracted core | met |
-| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 145 uVrms | 170 uVrms (fast_hot) | extracted core | met |
-| supply current at the 1 MHz setting | at most 200 uA (typ) | 131 uA | | extracted core | met |
-| floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted core | met |
-| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 8.0 to 31.4 mV | 54.3 mV (fast_hot, sample 7) | extracted core | met |
-| CMFB phase margin, codes 0 and 127 | at least 45 deg | 128 deg | 114 deg (fast_hot) | extracted core | met |
-| floating-gate corner of the drawn core alone (signoff/klavo_core.toml) | at most 5 kHz | | | | open until the DAC, bias and CMFB are drawn (pending list); the row above is the same bench on the extracted core |
-| model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.29 % | 1.62 % (slow_hot) | model and extracted core | met |
+| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 23.3 dB | 21.5 dB (fast_hot) | extracted core and DAC | met |
+| start-up: supply ramp until every node stays within 100 mV of vdd/2 | at most 1 ms | 0 ms | 0 ms (every corner, 3 samples) | extracted core and DAC | met |
+| cutoff at code 0, switch open and closed | at most 400 kHz | 176 to 180 kHz | 228 kHz (fast_cold, open) | extracted core and DAC | met |
+| cutoff at code 127, switch open and closed | at least 2 MHz | 2.92 to 3.00 MHz | 2.27 MHz (slow_hot, closed) | extracted core and DAC | met |
+| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.696 to 0.707 | 0.650 (fast_hot, closed) to 0.756 (slow_cold, open) | extracted core and DAC | met |
+| cutoff error after trim | within 4 % | +0.39 % | +0.39 % (typ), -0.03 % (fast_hot) | extracted core and DAC | met |
+| cutoff spread before trim, band 0 and code 18 (printed) | none | +0.9 % | -22.5 (slow_hot) to +26.0 % (fast_cold) | extracted core and DAC | printed |
+| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.2 dB | -56.0 dB (slow_cold) | extracted core and DAC | met |
+| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 145 uVrms | 170 uVrms (fast_hot) | extracted core and DAC | met |
+| supply current at the 1 MHz setting | at most 200 uA (typ) | 131 uA | | extracted core and DAC | met |
+| floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted core and DAC | met |
+| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 9.2 to 33.0 mV | 51.2 mV (slow_cold, sample 6) | extracted core and DAC | met |
+| CMFB phase margin, codes 0 and 127 | at least 45 deg | 128 deg | 114 deg (fast_hot) | extracted core and DAC | met |
+| floating-gate corner on layouts (signoff/klavo_core.toml) | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted core and DAC | open until the bias block and the CMFB are drawn (pending list); the same bench as the row above |
+| trim on layouts (signoff/klavo_dac.toml, typ, slow_cold and fast_hot) | within 4 % | +0.39 % | -0.03 % (fast_hot) to +0.39 % (typ) | extracted core and DAC | open until the bias block and the CMFB are drawn (pending list); the same bench as the trim row above |
+| model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.29 % | 1.62 % (slow_hot) | model and extracted core and DAC | met |
 | logic: mismatches against the reference model, klavo_ctrl's testbench | 0 | 0 | | RTL in Icarus | met |
 | logic: unknown output bits after reset, Icarus | 0 | 0 | | RTL in Icarus | met |
 | flow: violations after detailed routing | 0 | 0 | | OpenROAD flow | met |
 | flow: setup slack at 10 MHz, 5 % derate, slow and fast | at least 0 ns | | 78.60 ns (slow) | OpenROAD flow | met |
 | flow: hold slack, 5 % derate, slow and fast | at least 0 ns | | 0.110 ns (fast) | OpenROAD flow | met |
 | stretch: model's trim over 200 mismatch draws at 400 kHz, 1 MHz and 2 MHz, draws that miss 4 % (printed) | none | 0 | 0 (every corner) | model | printed |
-| stretch: THD at typ | at most -40 dB | -63.2 dB | | extracted core | met |
-| stretch: range at typ | 250 kHz to 3 MHz | 176 kHz to 2.92 MHz | | extracted core | low end met, high end missed |
-| own: cutoff change under 500 mVpp (one cell, after the pseudo-resistors settle) | within 4 % either way | +0.74 % | +2.45 % (fast_cold), -0.38 % (slow_hot) | schematic | met |
-| own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.6 mV (fast_hot, sample 1) | extracted core | met |
-| own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2.5 us (slow_hot) | extracted core | met |
+| stretch: THD at typ | at most -40 dB | -63.2 dB | | extracted core and DAC | met |
+| stretch: range at typ | 250 kHz to 3 MHz | 176 kHz to 2.92 MHz | | extracted core and DAC | low end met, high end missed |
+| own: cutoff change under 500 mVpp (one cell, after the pseudo-resistors settle) | within 4 % either way | +0.74 % | +2.45 % (fast_cold), -0.38 % (slow_hot) | schematic of one cell, extracted DAC | met |
+| own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.6 mV (fast_hot, sample 2) | extracted core and DAC | met |
+| own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2.0 us (slow_hot) | extracted core and DAC | met |
 
 In the same run the noise bench splits its total by block: at typ the
 transconductors give 136 uVrms and the pseudo-resistor pairs 48 uVrms, at
@@ -90,7 +98,7 @@ corner:
 | typ | 1, 22 | 0.538 to 0.546 | -1.24 dB | 0, 58 | 0.800 to 0.813 | +0.30 dB |
 | slow_cold | 1, 18 | 0.577 to 0.586 | -0.77 dB | 0, 48 | 0.841 to 0.860 | +0.40 dB |
 | slow_hot | 1, 32 | 0.564 to 0.572 | -0.92 dB | 0, 95 | 0.777 to 0.791 | +0.25 dB |
-| fast_cold | 1, 16 | 0.510 to 0.518 | -1.69 dB | 0, 40 | 0.781 to 0.794 | +0.24 dB |
+| fast_cold | 1, 16 | 0.510 to 0.517 | -1.69 dB | 0, 40 | 0.781 to 0.794 | +0.24 dB |
 | fast_hot | 1, 27 | 0.505 to 0.512 | -1.81 dB | 0, 82 | 0.751 to 0.763 | +0.15 dB |
 
 Q spans the switch closed and open. The model's noise at the 1 MHz setting
@@ -106,7 +114,7 @@ model moves with it, because its DAC law is measured bit by bit.
 settle_short loads the settle count with N_SETTLE - 1 and must fail
 logic_failures, and gm4_inputs_crossed swaps B+ and B- at Gm4's input in
 the layout script and must fail LVS in `signoff run
-signoff/klavo_core.toml`. The CI run on b20eafb caught all four.
+signoff/klavo_core.toml`. The CI run on 52bf80a caught all four, dac_bit6_weight on the layout rebuilt from its patched script.
 
 ### The cutoff at the rated signal
 
@@ -245,7 +253,7 @@ Node A takes more than its share. Its wiring fell from 430 fF, but C_A fell
 by more when Q was centred, so its share rose from 4.8 to 5.1 %. Most of it
 is capacitance to vss from the gm buses, risers and trunks (design notes,
 "Signal buses too close together"), and the routing of the core is to be
-mended once the DAC, bias and CMFB are drawn beside it. What the extraction
+mended once the bias block and the CMFB are drawn beside it. What the extraction
 took from the rows that carry the budget, comparing the sign-off run in the
 CI run on bc43e44, before the range bit, with the same benches on the
 schematic (`signoff sim --schematic` at the five corners, on the same
@@ -270,6 +278,96 @@ points").
 
 The rows still open, with their reasons, are in `signoff/pending`, which CI
 prints after every run.
+
+## The drawn DAC
+
+`make layout` draws klavo_dac with layout/klavo_dac.py, which shares the
+PCell set-up and the drawing helpers of klavo_core.py. A current-source unit
+is one sg13_lv_pmos PCell with two fingers of 1 um by 10 um (w=2u, ng=2).
+Its left strip is on vdd, its middle strip is the group's middle node and
+its right strip the group's steer node, which makes one PCell the
+schematic's two devices in series. All 197 units sit in one array of 29 rows
+of 7 at a pitch of 21.8 um by 5 um, inside a ring of dummy units. With the
+ring the array is 31 by 9 positions and holds 82 dummies (76 in the ring and
+6 spare). Every row has its own ntap strip on vdd below it.
+
+The groups are placed point-symmetrically about the array's centre. Rows are
+counted from the middle row, and each row above the middle holds the groups
+of the row below it at the same distance, in the opposite column order.
+
+| rows from the middle | units in each of the two rows |
+|---|---|
+| 0 | 6 of the reference diode, the pr unit at the centre |
+| 1 | 5 of the reference diode, 1 of bit 1, and bit 0 below the centre or the odd prl unit above it |
+| 2, 6, 10, 14 | 7 of bit 6 |
+| 4, 7, 11 | 7 of the low band |
+| 5, 12 | 7 of bit 5 |
+| 8 | 7 of bit 4 |
+| 3 | 4 of bit 6, 2 of bit 5, 1 of the base |
+| 9 | 4 of bit 3, 2 of bit 2, 1 of prl |
+| 13 | 3 of the low band, 1 of bit 4, 3 spare dummies |
+
+Every group with an even count has its centroid at the centre. Bit 0 is 5 um
+below it and prl 1.7 um above it. The row order spreads the large groups
+over the array and gives bits 2 to 6 and the low band a mean squared
+distance from the middle row of 75 to 81 rows squared. A bowl-shaped
+gradient then changes them all alike.
+`python3 layout/klavo_dac.py --centroids` prints both figures for every
+group.
+
+Each net of a row has an M2 track over the row that runs to its M3 trunk
+beside the array. The reference diode, the low band and both pseudo-resistor
+groups have their trunks on the left with iref, and the base and the bits on
+the right. The extraction finds no coupling between iref and itune. The unit
+gates of a row share one poly strap, tied to iref through the lowest track.
+LVS drops a dummy only when its gate is on vdd as well, so the dummies' own
+strap is cut from the units' strap and tied to the ntap strip. The spare
+dummies sit at the ends of their rows for the same reason. The switches and
+inverters are placed in a band below the array, with every bit's on switch
+over its dump switch and its inverter below them. Each is one PCell with the
+schematic's w, l and ng.
+
+![klavo_dac layout](doc/klavo_dac_layout.png)
+
+In the CI run on 52bf80a, `signoff run signoff/klavo_dac.toml` found zero
+DRC errors and an LVS match of 58 devices and 13 ports, with an area of
+0.037 mm2 (217 um by 170 um). In the same run our own check (`make layout`)
+gave a largest LU.b tie distance of 1.2 um and a smallest wide-metal space
+0.31 um above what its width and run need, and the extraction (`python3
+layout/klavo_dac.py --report`, run by `make layout`) put this wiring
+capacitance on the DAC's outputs and reference:
+
+| net | wiring inside the DAC | estimate between the blocks in klavo_lpf |
+|---|---|---|
+| itune | 22 fF | 20 fF |
+| ipr | 0.7 fF | 20 fF |
+| iref | 1.56 pF, 1.24 pF of it to vdd | |
+| middle and steer nodes of bit 6 | 393 and 415 fF | |
+
+The estimates in klavo_lpf stay, because they stand for the wires between
+the blocks, and the benches now add the DAC's own wiring to them. iref's
+1.56 pF sits beside about 30 pF of unit gates on the same node.
+
+Magic's extraction holds every finger as a device of its own, 836 MOS in
+all, and with them the whole filter simulates about three times slower
+(design notes, "The unit fingers slowed every bench"). Each weight's
+fingers share their nets, so `make layout` merges the exactly parallel
+fingers into one device with ng fingers (klavo/extraction.py), which gives
+59 devices with every wiring capacitance kept. Every configuration
+simulates that netlist through the DAC's `extracted` key, and signoff
+matches it against the schematic before it is used. The DAC's own design
+deck at typ (`make dac-steps`, in CI) compares it with the schematic at
+every code of both bands:
+
+| band | LSB, extracted against schematic | code 0 | largest step difference |
+|---|---|---|---|
+| band 0 | 62.355 against 62.352 nA | 124.74 against 124.75 nA | +0.0014 LSB (code 119 to 120) |
+| low band | 15.659 against 15.659 nA | 31.35 against 31.36 nA | -0.0021 LSB (code 0 to 1) |
+
+These are from `make dac-steps` in the CI run on 52bf80a. Magic's own
+netlist gives the same steps as the merged one within 0.0012 LSB in the
+same deck (`make dac-steps DAC_STEPS="extracted merged"` on commit
+6981038).
 
 ## Crossings and mismatch
 
@@ -368,7 +466,7 @@ its printout goes to build/typ/BENCH.log. The table that follows is the
 filter as simulated by signoff sim at typ. Signoff decides whether a cell is
 simulated from its schematic or its extraction, and the title line says
 which, from signoff sim's own closing line in each log (today klavo_core
-from its extraction, and the DAC, bias and CMFB from their schematics). The figures come from spec/values.csv in each folder, except the
+and klavo_dac from their extractions, and the bias block and the CMFB from their schematics). The figures come from spec/values.csv in each folder, except the
 cutoff at code 64, the band and code of the 1 MHz setting, and Q and the
 pass-band gain at the 400 kHz and 2 MHz settings, which no row judges and
 which are read from the logs of the ac run with the switch closed (the
@@ -393,6 +491,9 @@ deck, the sign-off run of the results table gives -56.3 dB at slow_cold.
 | `make rectify-mc` | the rectify bench over 20 mismatch samples at fast_cold on the schematic, from design/klavo_rectify.toml |
 | `make core` | draws build/layout/klavo_core.gds, extracts it, prints its wiring capacitance against the budget, and runs our own LU.b and wide-metal check, which fails the target where a rule is broken |
 | `make core-png` | the same, then doc/klavo_core_layout.png |
+| `make layout` | `make core`, then the same steps for klavo_dac: draws build/layout/klavo_dac.gds, extracts it through design/klavo_layout.toml, merges its parallel fingers into build/extracted/klavo_dac_merged.spice, prints the wiring capacitance of its outputs and of every group's nodes, and runs our own check |
+| `make dac-steps` | the DAC's own design deck at typ on its schematic and on the merged extraction, and the step of every code of both bands from the one against the other (`DAC_STEPS="extracted merged"` adds Magic's own netlist, which takes 6 to 7 minutes where the merged one takes about 20 s) |
+| `make layout-png` | the same, then doc/klavo_core_layout.png and doc/klavo_dac_layout.png |
 | `make corners` | every bench at every corner, as `signoff run signoff/klavo.toml` |
 | `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at typ, slow_cold and fast_hot into build/tables/ |
 | `make model CORNER=typ` | the model bench through `signoff sim`: block runs, the fitted model against the whole filter at codes 0, 64 and 127, and the model's trim over 200 mismatch draws |
@@ -400,8 +501,8 @@ deck, the sign-off run of the results table gives -56.3 dB at slow_cold.
 | `make drift` | the model bench at typical devices and supply at -20 and 85 C (design/klavo_drift.toml), and the cutoff's drift after a trim at 27 C |
 | `make logic` | klavo_ctrl's self-checking testbench and reset test in Icarus, at N_SETTLE 512, 3 and 1 |
 | `make flow` | klavo_ctrl through the kit's stock OpenROAD flow (flow/), with the slack at the slow and fast corners |
-| `make datasheet` | `make model-params`, `make core-png`, `make shape`, the thd bench at typ, then the datasheet's plots in doc/ |
-| `make rtl`, `make dac-check` | the trim register, and the DAC's own design deck |
+| `make datasheet` | `make model-params`, `make layout-png`, `make shape`, the thd bench at typ, then the datasheet's plots in doc/ |
+| `make rtl`, `make dac-check` | the trim register, and the DAC's own design deck at three corners and eight mismatch seeds (`DAC_NETLIST` names another netlist of the DAC) |
 
 CORNER can name several corners with commas between them. `make trim` hands
 TARGET to the search as `--at target=TARGET`, which signoff passes to the
@@ -433,14 +534,14 @@ own, so two of them must not run in the same folder at once.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (klavo_cap is typed out by gen_klavo_cap.py beside it) |
-| layout/ | klavo_core.py, which draws the core with gdstk and the kit's PCells, and plot_core.py, which plots it into doc/ |
+| layout/ | klavo_core.py and klavo_dac.py, which draw the core and the DAC with gdstk and the kit's PCells, and plot_core.py, which plots either into doc/ |
 | benches/ | the sign-off decks, their shared parts, the ADC model and klavo_ctrl's SystemVerilog testbenches (the gate probes of fg.spice and startup.spice are typed by gen_probes.py) |
 | rtl/ | klavo_ctrl, the trim register |
 | flow/ | klavo_ctrl's settings for the stock OpenROAD flow, its constraints, and flow.py, which runs the flow and times the result |
-| klavo/ | the behavioural model and its bench, measurements, trim search, the logic bench's runner, gm/ID tables, tables of signoff sim runs, post-processing and the datasheet's plots |
+| klavo/ | the behavioural model and its bench, measurements, trim search, the logic bench's runner, gm/ID tables, tables of signoff sim runs, post-processing, the datasheet's plots, the merge of the DAC's parallel fingers and the comparison of its steps |
 | klavo/model_params/ | the model's parameters at each corner, written by `make model-params` (do not edit) |
-| signoff/ | the locked limits, the configurations of the whole filter (models) and of the drawn core (analog), and the pending list |
-| design/ | configurations for runs outside CI: the crossings, the mismatch run, the drift over temperature, the whole filter under the rated tone and the response over both bands |
+| signoff/ | the locked limits, the configurations of the whole filter (models) and of the drawn core and DAC (analog), and the pending list |
+| design/ | configurations for runs outside CI (the crossings, the mismatch run, the drift over temperature, the whole filter under the rated tone and the response over both bands), and the one that `make layout` extracts the drawn blocks through |
 | doc/ | the datasheet, the design review table and the design notes |
 | tests/ | pytest tests; their inputs are in tests/cases/, and the planted faults' patches in tests/faults/ |
 
@@ -516,17 +617,37 @@ after:
 
 ## Bench run times
 
-The CI run on commit b20eafb (`bash .ci/run` in a fresh clone with an empty
-HOME, timed with bash's `time`, with nothing else running) took 18.5 minutes
-on 8 cores and 114 CPU minutes, pytest and both configurations included. It
-ended SIGNOFF PASS on signoff/klavo.toml (22 spec rows and the three faults
-caught) and SIGNOFF OPEN on signoff/klavo_core.toml (zero DRC errors, an LVS
-match, the layout fault caught, and fg_corner_core open as the pending list
-says). signoff's spec check of signoff/klavo.toml took 14.0 minutes and its
-faults 3.6 minutes. The CI run on 4b82461, before the range bit, took 15.5
-minutes and 96 CPU minutes. The minutes below are one run of each bench in
-the two sign-off runs, with 8 runs side by side, taken from the times of the
-files in each run folder. The flow uses two cores, and every other run one.
+The CI run on commit 52bf80a (`bash .ci/run` in a fresh clone with an empty
+HOME, timed with bash's `time`, with nothing else running) took 20.0 minutes
+on 8 cores and 117 CPU minutes, pytest, `make layout`, `make dac-steps` and
+the three configurations included. It ended SIGNOFF PASS on
+signoff/klavo.toml (22 spec rows and the three faults caught) and SIGNOFF
+OPEN on signoff/klavo_core.toml and signoff/klavo_dac.toml (zero DRC errors
+and an LVS match on both drawn blocks, the core's layout fault caught, and
+only fg_corner_core and trim_dac open, as the pending list says).
+signoff's spec check of signoff/klavo.toml took 13.9 minutes and its faults
+4.0 minutes, against 14.0 and 3.6 in the CI run on b20eafb, where the DAC
+was a schematic. The fault on the DAC now rebuilds the layout. The drawn
+DAC's merged extraction left the benches' times where they were. With
+Magic's own netlist the tran bench alone would have taken about three times
+as long (design notes, "The unit fingers slowed every bench").
+
+Each configuration's minutes in that run, from the first file that signoff
+wrote in its run folder to its report:
+
+| configuration | wall minutes | what it ran |
+|---|---|---|
+| signoff/klavo.toml | 17.8 | every bench at every corner, and the three faults |
+| signoff/klavo_core.toml | 0.5 | DRC, LVS and pex of the core and the DAC, the fg bench at three corners, and the layout fault |
+| signoff/klavo_dac.toml | 0.4 | DRC, LVS and pex of the core and the DAC, and the trim bench at three corners |
+
+`make signoff` now prints each configuration's wall and CPU seconds after
+its verdict, from bash's `time`.
+
+The minutes below are one run of each bench in the sign-off run on b20eafb,
+and on 4b82461 before the range bit, with 8 runs side by side, taken from
+the times of the files in each run folder. The flow uses two cores, and
+every other run one.
 
 | bench | minutes a run, 4b82461 | minutes a run, b20eafb | runs in sign-off | minutes in all, 4b82461 | minutes in all, b20eafb |
 |---|---|---|---|---|---|

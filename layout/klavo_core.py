@@ -84,7 +84,7 @@ def write_pcells(path, pcells, taps):
 
 
 # substrate and well ties: (name, length, height)
-GM_WIDTH = 6 * 46.0
+GM_WIDTH = 6 * 48.0
 END = 9.0
 TAPS = [("ptap_row", GM_WIDTH + 2 * END - 1.0, 0.5), ("ntap_row", GM_WIDTH + 2 * END - 2.0, 1.0),
         ("ntap_pseudo", 37.0, 1.0)]
@@ -165,8 +165,10 @@ def finger_span(device_x, length, fingers):
 # ---- klavo_gm: one slice per floating-gate inverter
 
 BAND = 50.0          # device band between the two capacitor rows
-SLICE = 46.0
-CAP_A, CAP_B = 1.0, 23.35
+SLICE = 48.0
+# A gate's two plates sit 2.8 um apart on Metal5, because at 0.8 um each input
+# plate coupled about 1.2 fF to its bias plate, 38 fF on each side of A.
+CAP_A, CAP_B = 1.0, 25.35
 MIM_EDGE = 0.6       # Metal5 beyond the MIM
 X_GATE = 9.0         # gate via stacks
 X_OUT = 12.6
@@ -455,6 +457,7 @@ def draw_gm(library, devices, labels=True):
 
 PITCH = 15.0
 ACTIVE_ROWS, ACTIVE_COLUMNS = 15, 10
+JUNCTIONS = (30.0, 120.0, 210.0)  # collector stacks down to the trunks, in the array's y
 LINES = (2.0, 8.9)           # TopMetal2 lines over a row: its first and second net
 COLLECTORS = {"vss": 182.0, "bp": 186.0, "bn": 190.0, "ap": 194.0, "an": 198.0}
 
@@ -477,6 +480,17 @@ def unit_net(row, column):
     if row == 6:
         return "ap" if column < 5 else "an"
     return "vss"
+
+
+def collector_span(net):
+    """Bottom and top of a net's collector: vss spans the array, A only its own rows and one junction."""
+    rows, columns = ACTIVE_ROWS + 2, ACTIVE_COLUMNS + 2
+    if net == "vss":
+        return -1.0, rows * PITCH
+    held = [row + 1 for row in range(ACTIVE_ROWS) if net in (unit_net(row, column) for column in range(ACTIVE_COLUMNS))]
+    low, high = min(held) * PITCH, max(held) * PITCH + PITCH
+    junctions = [y for y in JUNCTIONS if low <= y <= high] or [min(JUNCTIONS, key=lambda y: abs(y - low))]
+    return min(low, *junctions) - 1.0, max(high, *junctions) + 1.0
 
 
 def draw_cap(library, devices):
@@ -515,8 +529,9 @@ def draw_cap(library, devices):
     # collectors on TopMetal1 beside the array; vss also reaches the mesh
     height = rows * PITCH
     for net, x in COLLECTORS.items():
-        canvas.rect("tm1", x - 1.0, -1.0, x + 1.0, height)
-        canvas.label("tm1", net, x, height - 2.0)
+        low, high = collector_span(net)
+        canvas.rect("tm1", x - 1.0, low, x + 1.0, high)
+        canvas.label("tm1", net, x, high - 2.0)
     last = (columns - 1) * PITCH
     for row in range(rows):
         canvas.rect("m5", last + CUNIT + MIM_EDGE, row * PITCH + 5.45, COLLECTORS["vss"] + 1.2, row * PITCH + 7.45)
@@ -571,13 +586,14 @@ def draw_core(library, gm, cap):
             canvas.stack(TRUNKS[net], y, 1, 4)
             spans[net].append(y)
 
-    # the array's collectors reach their trunks through a stack each
+    # the array's collectors reach their trunks through a stack at every junction they span
     for net, x in COLLECTORS.items():
-        for y in (Y_CAP + 30.0, Y_CAP + 120.0, Y_CAP + 210.0):
-            canvas.top_via(x, y) if net != "vss" else None
+        low, high = collector_span(net)
+        for y in (junction for junction in JUNCTIONS if low < junction < high):
             if net != "vss":
-                canvas.box("via4", x, y, 0.19)
-            spans[net].append(y)
+                canvas.top_via(x, Y_CAP + y)
+                canvas.box("via4", x, Y_CAP + y, 0.19)
+            spans[net].append(Y_CAP + y)
     for y in (Y_CAP + 36.45, Y_CAP + 126.45, Y_CAP + 216.45):
         canvas.box("via4", COLLECTORS["vss"], y, 0.19)
         spans["vss"].append(y)

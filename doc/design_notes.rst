@@ -884,7 +884,7 @@ key after matching it against the schematic. The DC current is the same,
 because the kit's model divides w by ng. The DAC's own design deck at typ
 gives the same step at every code from the merged netlist and from Magic's
 own within 0.0012 LSB, and the same LSB within 0.03 % (the logs of `make
-dac-steps DAC_STEPS="extracted merged"` on commit 6981038, compared with
+dac-steps DAC_STEPS="extracted merged"` on commit 1359b5d, compared with
 `python3 -m klavo.dac_steps`). The merged netlist ran that deck in about
 20 s, Magic's own in 6 to 7 minutes.
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots build/layout/klavo_core.gds (or klavo_dac.gds with --cell) into doc/CELL_layout.png."""
+"""Plots build/layout/CELL.gds (klavo_core unless --cell) into doc/CELL_layout.png."""
 
 import argparse
 import sys
@@ -18,8 +18,10 @@ SHOWN = [((31, 0), "#d9c27a", 0.5), ((1, 0), "#3a9e3a", 0.8), ((5, 0), "#d43c3c"
          ((50, 0), "#2aa7a7", 0.6), ((67, 0), "#b0b0b0", 0.4), ((36, 0), "#e08a2a", 0.6),
          ((126, 0), "#6a6a6a", 0.3), ((134, 0), "#c9a000", 0.6)]
 TITLES = {"klavo_core": "klavo_core: capacitor array, trunks and four klavo_gm",
-          "klavo_dac": "klavo_dac: unit array, trunks, steering switches and inverters"}
-MAKE = {"klavo_core": "make core", "klavo_dac": "make layout"}
+          "klavo_dac": "klavo_dac: unit array, trunks, steering switches and inverters",
+          "klavo_bias": "klavo_bias: replica inverter, pseudo-resistor replicas and ipr mirrors",
+          "klavo_cmfb": "klavo_cmfb: sense resistors, mid-supply divider and pair"}
+MAKE = {"klavo_core": "make core", "klavo_dac": "make layout", "klavo_bias": "make layout", "klavo_cmfb": "make layout"}
 
 
 def main(argv=None):

@@ -367,7 +367,7 @@ every code of both bands:
 These are from `make dac-steps` in the CI run on 52bf80a. Magic's own
 netlist gives the same steps as the merged one within 0.0012 LSB in the
 same deck (`make dac-steps DAC_STEPS="extracted merged"` on commit
-6981038).
+1359b5d).
 
 ## Crossings and mismatch
 

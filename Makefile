@@ -44,6 +44,10 @@ layout: core
 	$(PYTHON) -m klavo.extraction build/extracted/klavo_dac.spice build/extracted/klavo_dac_merged.spice
 	$(PYTHON) layout/klavo_dac.py --report build/extracted/klavo_dac.spice
 	$(PYTHON) -m klavo.rules build/layout/klavo_dac.gds --cell klavo_dac --check
+	$(PYTHON) layout/klavo_cmfb.py
+	signoff extract design/klavo_layout.toml klavo_cmfb --out build/signoff/extract-cmfb
+	$(PYTHON) layout/klavo_cmfb.py --report build/extracted/klavo_cmfb.spice
+	$(PYTHON) -m klavo.rules build/layout/klavo_cmfb.gds --cell klavo_cmfb --check
 
 # the DAC's current at every code of both bands at typ, from its extractions against its schematic. Magic's
 # own netlist takes about twenty times as long as the merged one, so CI runs the merged one alone.
@@ -63,6 +67,7 @@ dac-steps: layout
 
 layout-png: layout core-png
 	$(PYTHON) layout/plot_core.py --cell klavo_dac
+	$(PYTHON) layout/plot_core.py --cell klavo_cmfb
 
 # ac, thd, noise and idd at typ through signoff sim, TYP_JOBS runs at a time, each in build/typ/BENCH
 typ: install rtl layout

@@ -45,7 +45,7 @@ def simulate(bench, out=OUT):
 
 
 SCHEMATICS = re.compile(r"^Not a sign-off\. Schematic of ([\w, ]+); runs in", re.M)
-DRAWN = ("klavo_core", "klavo_dac")
+DRAWN = ("klavo_core", "klavo_dac", "klavo_bias", "klavo_cmfb")
 
 
 def simulated_from(out=OUT):

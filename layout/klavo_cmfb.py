@@ -12,16 +12,15 @@ PCELL_GDS = BUILD / "cmfb_pcells.gds"
 # ---- devices, as in cells/klavo_cmfb.spice
 
 # Every resistor is drawn as series segments of this one length (A 2, B 6, divider 14).
-# LVS merges series rppd and compares the summed length within 1 %, where the divider's
-# 476 um against 480 is the closest. The extraction keeps each segment's own 2 x 70 Ohm
-# of end resistance, so its totals sit 0.4 % (A), 0.2 % (B) and -0.1 % (divider) from
-# the schematic's at typ.
+# LVS merges series rppd and compares the summed length. The extraction keeps each
+# segment's own 2 x 70 Ohm of end resistance, so its totals sit 0.4 % (A), 0.7 % (B)
+# and 0.75 % (divider) above the schematic's single devices at typ.
 SEGMENT_L = 34.0
 SEGMENT_W = 0.5
 PAIR_L, TAIL_L = 1.0, 3.0
 # Each half of the pair is two 5 um fingers rather than four of 2.5 um. At ss and -20 C
-# the narrower fingers needed 30 mV more VGS than the schematic's one 10 um finger (5 um
-# fingers 17 mV), and that came off the tail's headroom at code 127.
+# the narrower fingers needed 30 mV more VGS than one 10 um finger (5 um fingers 17 mV),
+# and that came off the tail's headroom at code 127.
 FINGER_W = 5.0
 # A B B A in one diffusion, with a dummy finger at each end. The dummies sit between
 # vdd strips with their gates on vdd too, so that LVS drops them.

@@ -162,7 +162,7 @@ Results
 -------
 
 Every figure in this table comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit 52bf80a, at the five corners
+signoff/klavo.toml` in the CI run on commit 5a29ea6, at the five corners
 (typ; slow_cold and slow_hot: ss, 1.08 V, worst-case passives, -20 and
 85 C; fast_cold and fast_hot: ff, 1.32 V, best-case passives, -20 and
 85 C). All 22 of its spec rows were met, and the run ended SIGNOFF PASS.

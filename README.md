@@ -31,7 +31,7 @@ sense resistors steers the vbp diode.
 ## Results
 
 Every figure below comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit 52bf80a (verdict SIGNOFF PASS:
+signoff/klavo.toml` in the CI run on commit 5a29ea6 (verdict SIGNOFF PASS:
 all 22 spec rows met and the three faults caught). Each bench simulates the
 capacitance-only extractions of the drawn core (klavo_core) and the drawn
 DAC (klavo_dac, with its parallel fingers merged, section "The drawn DAC"),
@@ -114,7 +114,7 @@ model moves with it, because its DAC law is measured bit by bit.
 settle_short loads the settle count with N_SETTLE - 1 and must fail
 logic_failures, and gm4_inputs_crossed swaps B+ and B- at Gm4's input in
 the layout script and must fail LVS in `signoff run
-signoff/klavo_core.toml`. The CI run on 52bf80a caught all four, dac_bit6_weight on the layout rebuilt from its patched script.
+signoff/klavo_core.toml`. The CI run on 5a29ea6 caught all four, dac_bit6_weight on the layout rebuilt from its patched script.
 
 ### The cutoff at the rated signal
 
@@ -329,7 +329,7 @@ schematic's w, l and ng.
 
 ![klavo_dac layout](doc/klavo_dac_layout.png)
 
-In the CI run on 52bf80a, `signoff run signoff/klavo_dac.toml` found zero
+In the CI run on 5a29ea6, `signoff run signoff/klavo_dac.toml` found zero
 DRC errors and an LVS match of 58 devices and 13 ports, with an area of
 0.037 mm2 (217 um by 170 um). In the same run our own check (`make layout`)
 gave a largest LU.b tie distance of 1.2 um and a smallest wide-metal space
@@ -364,7 +364,7 @@ every code of both bands:
 | band 0 | 62.355 against 62.352 nA | 124.74 against 124.75 nA | +0.0014 LSB (code 119 to 120) |
 | low band | 15.659 against 15.659 nA | 31.35 against 31.36 nA | -0.0021 LSB (code 0 to 1) |
 
-These are from `make dac-steps` in the CI run on 52bf80a. Magic's own
+These are from `make dac-steps` in the CI run on 5a29ea6. Magic's own
 netlist gives the same steps as the merged one within 0.0012 LSB in the
 same deck (`make dac-steps DAC_STEPS="extracted merged"` on commit
 1359b5d).
@@ -617,29 +617,29 @@ after:
 
 ## Bench run times
 
-The CI run on commit 52bf80a (`bash .ci/run` in a fresh clone with an empty
-HOME, timed with bash's `time`, with nothing else running) took 20.0 minutes
-on 8 cores and 117 CPU minutes, pytest, `make layout`, `make dac-steps` and
+The CI run on commit 5a29ea6 (`bash .ci/run` in a fresh clone with an empty
+HOME, timed with bash's `time`) took 20.4 minutes
+on 8 cores and 112 CPU minutes, pytest, `make layout`, `make dac-steps` and
 the three configurations included. It ended SIGNOFF PASS on
 signoff/klavo.toml (22 spec rows and the three faults caught) and SIGNOFF
 OPEN on signoff/klavo_core.toml and signoff/klavo_dac.toml (zero DRC errors
 and an LVS match on both drawn blocks, the core's layout fault caught, and
 only fg_corner_core and trim_dac open, as the pending list says).
-signoff's spec check of signoff/klavo.toml took 13.9 minutes and its faults
-4.0 minutes, against 14.0 and 3.6 in the CI run on b20eafb, where the DAC
+signoff's spec check of signoff/klavo.toml took 14.3 minutes and its faults
+3.8 minutes, against 14.0 and 3.6 in the CI run on b20eafb, where the DAC
 was a schematic. The fault on the DAC now rebuilds the layout. The drawn
 DAC's merged extraction left the benches' times where they were. With
 Magic's own netlist the tran bench alone would have taken about three times
 as long (design notes, "The unit fingers slowed every bench").
 
-Each configuration's minutes in that run, from the first file that signoff
-wrote in its run folder to its report:
+Each configuration's minutes in that run, from bash's `time` around
+`signoff run`:
 
 | configuration | wall minutes | what it ran |
 |---|---|---|
-| signoff/klavo.toml | 17.8 | every bench at every corner, and the three faults |
-| signoff/klavo_core.toml | 0.5 | DRC, LVS and pex of the core and the DAC, the fg bench at three corners, and the layout fault |
-| signoff/klavo_dac.toml | 0.4 | DRC, LVS and pex of the core and the DAC, and the trim bench at three corners |
+| signoff/klavo.toml | 18.2 | every bench at every corner, and the three faults |
+| signoff/klavo_core.toml | 0.4 | DRC, LVS and pex of the core and the DAC, the fg bench at three corners, and the layout fault |
+| signoff/klavo_dac.toml | 0.3 | DRC, LVS and pex of the core and the DAC, and the trim bench at three corners |
 
 `make signoff` now prints each configuration's wall and CPU seconds after
 its verdict, from bash's `time`.

@@ -903,3 +903,77 @@ configurations named the merged netlist as the DAC's extraction, because
 that file is made from the extraction itself. `make core` and `make
 layout` now extract through design/klavo_layout.toml, which lists the drawn
 cells with their layouts alone.
+
+Notes from drawing the bias block and the CMFB
+----------------------------------------------
+
+Poly notches between the pair's fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CMFB pair had a 0.34 um poly strap over its fingers with 0.36 um
+gate contacts on it. Each contact stuck 0.01 um out of the strap, which left
+0.04 um notches between neighbouring fingers, and DRC flagged them as poly
+space (Gat.b). The strap is now 0.36 um wide with the contact centred on it.
+
+The pair's dummies kept by LVS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dummy fingers at the ends of the pair's diffusion first sat between two
+tail strips with their gates on vss. LVS kept them as devices, because
+signoff drops a dummy only when its drain, gate and source are one net. The
+diffusion now ends in vdd strips, and the dummies' gates go to vdd as well,
+so that LVS drops them.
+
+Narrow pair fingers took the tail's headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CMFB pair was first drawn as four 2.5 um fingers a side. At ss and
+-20 C those needed 30 mV more VGS than one 10 um finger, the tail fell by as
+much, and the loop's unity-gain frequency at code 127 fell by 18 % at
+slow_cold. Two 5 um fingers a side cost 17 mV, and the schematic now has the
+same two fingers (ng=2), so that it sees this too. The phase margin was never
+at risk (113 degrees or more at all three corners in the cmfb bench on the
+extraction).
+
+Series rppd segments and their ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CMFB's resistors are drawn as 34 um segments of one width, A as 2, B as
+6 and each divider half as 14, interleaved in one row. LVS merges series
+rppd and compares the summed length, so the schematic keeps one device for
+each resistor, with B at 204 um and the divider at 476 um, the drawn
+lengths. Each segment brings its own 2 x 70 Ohm of end resistance, so the
+extraction's A, B and divider sit 0.4, 0.7 and 0.75 % above the schematic's
+single devices at typ (ngspice operating point of each against its
+segments). The divider's halves move alike, so vdd/2 does not.
+
+Node A's wiring against its budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core's extraction put 400 and 406 fF of wiring on A+ and A-, 5.0 and
+5.1 % of C_A, against the 3 % budget. We took the coupling apart pair by
+pair from the extraction, and extracted klavo_gm alone to see how much of
+it the cells carry. In one cell the bus of a signal that feeds two inverters
+and takes three outputs (outp) carries 70 fF, and one that feeds a single
+inverter (inp) 28 fF. A+ runs through five such buses, so the four cells
+carry about 270 fF of A's wiring. A rough estimate from the drawn areas and
+perimeters and Magic's coefficients for the kit gives each of four parts 15
+to 35 % of that: the fringe of the input plates' Metal5 rims, the 50 um
+Metal5 risers that join each gate's two input plates, the M3 buses and the
+M2 drain risers. The channel and the array carried the rest.
+
+We made two changes. The first shortened the TopMetal1 collectors of A
+beside the array to A's own rows and one junction with the trunks. They had
+run the full 255 um height beside the collectors of B- and of the other
+side of A, 2 um away. A+ and A- fell to 368 and 380 fF. The second moved
+each gate's input plate 2 um further from its bias plate, because the
+0.8 um Metal5 gap between them coupled A to vbn and vbp by about 1.2 fF a
+plate. The slice widened from 46 to 48 um, and A+ and A- fell to 360 and
+373 fF, 4.5 and 4.7 % of C_A (`make core` on commit 1359b5d). The floating
+gates' wiring rose from 17.6 to 18.6 fF at worst, against 30 fF.
+
+The budget would need another 120 fF off each side. Most of what is left
+grows with the length of A's buses and the number of input plates on A,
+which the cell's floor plan sets. Meeting it needs a cell with shorter
+buses, which is a redrawn klavo_gm. That is not part of this step, so the
+row stays on the pending list with these figures.

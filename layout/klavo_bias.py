@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""klavo_bias layout: the pseudo-resistor replicas in rows, the ipr mirrors in common centroid, the replica inverter."""
+"""klavo_bias layout: the mirror column, a channel of trunks, and the replica arrays in rows."""
 
 import argparse
 import math
@@ -14,8 +14,8 @@ PCELL_GDS = BUILD / "bias_pcells.gds"
 
 # ---- devices, as in cells/klavo_bias.spice
 
-# Fingers of each pseudo-resistor replica (0.3 by 36 um), folded into rows of ROW_FINGERS.
-# LVS merges the parallel rows into the schematic's ng=200 device.
+# Fingers of each pseudo-resistor replica (0.3 by 36 um), folded into rows of ROW_FINGERS; 10 draws one
+# row each. LVS merges the parallel rows into the schematic's ng=200 device.
 REPLICA_FINGERS = 200
 ROW_FINGERS = 10
 ROWS = REPLICA_FINGERS // ROW_FINGERS
@@ -72,10 +72,11 @@ P_ROLES = {"A": {"s": "vbn", "d": "vprnc", "g": "vprnc"}, "B": {"s": "vbp", "d":
 LEFT = ["vprpc", "vprn_d", "vbp", "vbn", "vss", "vprnc", "vprp", "vdd", "vprn", "ipr", "itune"]
 TRUNK_X = {net: -1.2 - 0.8 * index for index, net in enumerate(LEFT)}
 RIGHT_TRUNK = ARRAY_RIGHT + 1.2
-# buses on Metal4 across the top, for the replica inverter's group
+PORTS = ("itune", "ipr", "vbn", "vbp", "vprn", "vprp", "vprnc", "vprpc", "vdd", "vss")
+# buses on Metal4 over the replica inverter's group, out to the trunks (vprn on to the right trunk)
 BUSES = ["vdd", "vbn", "vbp", "itune", "vprn_d", "vprn"]
 
-# ---- the mirror column above the arrays
+# ---- the mirror column
 
 BANK_PITCH = 1.0
 BANK_DUMMY = 1.6      # outer finger to its dummy
@@ -84,7 +85,8 @@ BANK = ["XMI0"] * 6 + ["XMI1", "XMI3", "XMI2", "XMI4"] + ["XMI0"] * 6
 BANK_NET = {"XMI0": "ipr", "XMI1": "vprp_c", "XMI2": "vprnc", "XMI3": "ipr_c", "XMI4": "vprn"}
 BANK_TRACKS = ["ipr", "vprnc", "vprn", "ipr_c", "vprp_c"]
 # cascodes in two halves, ABBA: (name, source, drain)
-CASCODES = [("XMC", "ipr_c", "ipr_p"), ("XMC1", "vprp_c", "vprp"), ("XMC1", "vprp_c", "vprp"), ("XMC", "ipr_c", "ipr_p")]
+CASCODES = [("XMC", "ipr_c", "ipr_p"), ("XMC1", "vprp_c", "vprp")]
+CASCODES = CASCODES + CASCODES[::-1]
 CASCODE_TRACKS = ["vprp", "ipr_p", "vprn_d", "vprpc"]
 # PMOS mirror in halves, ABCCBA, between two dummies: (PCell, drain)
 PMIRROR = [("bias_mirror_p1", "vprn_d"), ("bias_mirror_p0", "ipr_p"), ("bias_mirror_p2", "vprpc")]
@@ -92,11 +94,19 @@ PMIRROR = PMIRROR + PMIRROR[::-1]
 P_DEVICE = 4.68
 P_STEP = P_DEVICE + 0.7
 
-TAPS = [("ptap_bias_row", TAP_X[1] - TAP_X[0], 0.5), ("ntap_bias_row", TAP_X[1] - TAP_X[0], 1.0),
-        ("ptap_bias_column", MIRROR_L + 1.13, 0.5), ("ptap_bias_upper", 100.0, 0.5),
-        ("ntap_bias_mirror", 8 * P_STEP - 0.3, 1.0), ("ntap_bias_replica", 9.0, 1.0)]
+BANK_TAP = (len(BANK) - 1) * BANK_PITCH + 2 * BANK_DUMMY + 2.4
+REPLICA_TAP = 37.5
+# The mirror column and the replica group sit left of the trunks, beside the arrays.
+X_HOP = min(TRUNK_X.values()) - 1.0
+X_SECTION = X_HOP - 1.5 - 8 * P_STEP
+Y_SECTION = 1.0
 
-ORIGIN = (10.0, 0.0)
+TAPS = [("ptap_bias_row", TAP_X[1] - TAP_X[0], 0.5), ("ntap_bias_row", TAP_X[1] - TAP_X[0], 1.0),
+        ("ptap_bias_column", MIRROR_L + 1.13, 0.5), ("ptap_bias_bank", BANK_TAP, 0.5),
+        ("ntap_bias_mirror", 8 * P_STEP - 0.3, 1.0), ("ptap_bias_replica", REPLICA_TAP, 0.5),
+        ("ntap_bias_replica", 9.0, 1.0)]
+
+ORIGIN = (-X_SECTION + 1.0, 0.0)
 
 
 class Bias:
@@ -119,11 +129,21 @@ class Bias:
     def m2(self, x0, x1, y):
         self.canvas.rect("m2", min(x0, x1) - 0.2, y - 0.15, max(x0, x1) + 0.2, y + 0.15)
 
-    def to_trunk(self, net, y, x):
-        """An M2 track from x to the net's trunk on the left, with its Via2."""
+    def to_trunk(self, net, y, *xs):
+        """An M2 track through xs to the net's trunk. From the arrays it lands on the trunk with a Via2;
+        from the section left of the trunks it rises to Metal4 before the channel, because the
+        arrays' tracks run in the channel on Metal2."""
         trunk = TRUNK_X[net]
-        self.m2(trunk, x, y)
-        self.canvas.box("via2", trunk, y, 0.19)
+        if min(xs) > trunk:
+            self.m2(trunk, max(xs), y)
+            self.canvas.box("via2", trunk, y, 0.19)
+        else:
+            self.m2(min(xs), X_HOP, y)
+            self.canvas.box("via2", X_HOP, y, 0.19)
+            self.canvas.box("m3", X_HOP, y, 0.5, 0.3)
+            self.canvas.box("via3", X_HOP, y, 0.19)
+            self.canvas.rect("m4", X_HOP - 0.2, y - 0.15, trunk + 0.2, y + 0.15)
+            self.canvas.box("via3", trunk, y, 0.19)
         self.spans[net].append(y)
 
     def to_right(self, y, x):
@@ -137,7 +157,7 @@ class Bias:
         self.bus_points[net].append((x, y))
 
     def place_turned(self, name, x, y, width=0.3):
-        """A PCell turned by 90 degrees, its active (width wide before the turn) with its lower left corner at (x, y)."""
+        """A PCell turned by 90 degrees, its active (width wide before the turn) lower left at (x, y)."""
         device = self.devices[name]
         self.canvas.cell.add(gdstk.Reference(device, (round(self.canvas.x(x) + width, 3), round(self.canvas.y0 + y, 3)),
                                              rotation=math.pi / 2))
@@ -224,23 +244,23 @@ class Bias:
             canvas.rect("nwell", TAP_X[0] - 0.24, y - 0.24, TAP_X[1] + 0.24, y + 1.0 + EDGE + 0.31)
             self.tap_to_trunk(P_ROLES[kind]["s"], y + 0.5)
             self.row("p", y + 1.0, 1, None if index in (0, rows - 1) else P_ROLES[kind])
-        self.y_upper = self.y_pmos + (rows - 1) * P_PITCH + 1.0 + EDGE + 0.31 + 0.5
+        self.array_top = self.y_pmos + (rows - 1) * P_PITCH + 1.0 + EDGE + 0.31
 
-    # ---- the mirror column: XMI bank, cascodes, PMOS mirror
+    # ---- the mirror column left of the trunks: XMI bank, cascodes, PMOS mirror
 
     def draw_bank(self):
         canvas = self.canvas
-        y_tap = self.y_upper
-        x_first = 2.0 + BANK_DUMMY
+        y_tap = Y_SECTION
+        x_first = X_SECTION + 2.0 + BANK_DUMMY
         xs = [x_first + BANK_PITCH * index for index in range(len(BANK))]
         dummies = (xs[0] - BANK_DUMMY, xs[-1] + BANK_DUMMY)
         bottom = y_tap + 0.95
         top = bottom + MIRROR_L + 0.68
         self.bank_top = top
 
-        # substrate ties: a row under the bank and the replica group, a column beside each dummy
-        canvas.place(self.devices["ptap_bias_upper"], dummies[0] - 1.2, y_tap)
-        self.tap_to_trunk("vss", y_tap + 0.25, dummies[0] - 0.8)
+        # substrate ties: a row under the bank and a column beside each dummy
+        canvas.place(self.devices["ptap_bias_bank"], dummies[0] - 1.2, y_tap)
+        self.tap_to_trunk("vss", y_tap + 0.25, dummies[1] + 0.8)
         for x in (dummies[0] - 1.0, dummies[1] + 0.5):
             self.place_turned("ptap_bias_column", x, y_tap + 0.5, 0.5)
             canvas.rect("m1", x + 0.12, y_tap + 0.12, x + 0.38, y_tap + 1.2)
@@ -314,7 +334,7 @@ class Bias:
     def draw_pmirror(self):
         canvas = self.canvas
         bottom = self.cascode_top + 2.7
-        x0 = 1.0
+        x0 = X_SECTION + 1.0
         tracks = self.cascode_tracks
         points = self.cascode_points
         ntap = bottom + 0.6 + 1.2
@@ -350,25 +370,25 @@ class Bias:
         points["ipr_p"].append(contact)
         canvas.place(self.devices["ntap_bias_mirror"], x0, ntap)
         canvas.rect("nwell", x0 - 0.31, bottom - 0.31, x0 + 8 * P_STEP - 0.3 + 0.24, ntap + 1.24)
-        canvas.box("via1", x0 + 0.4, ntap + 0.5, 0.19)
-        self.to_trunk("vdd", ntap + 0.5, x0 + 0.4)
+        self.tap_to_trunk("vdd", ntap + 0.5, x0 + 8 * P_STEP - 0.7)
         self.column_top = ntap + 1.24
-        self.column_right = x0 + 8 * P_STEP
 
         # the column's tracks: each to its trunk, or only between its ends
         for net, y in {**self.bank_tracks, **tracks}.items():
             xs = {**self.bank_points, **points}[net]
             if net in TRUNK_X:
-                self.to_trunk(net, y, max(xs))
+                self.to_trunk(net, y, *xs)
             else:
                 self.m2(min(xs), max(xs), y)
 
-    # ---- the replica inverter, XMNM, the follower and XRVN, right of the column
+    # ---- the replica inverter, XMNM, the follower and XRVN, over the column
 
     def draw_replica(self):
         canvas = self.canvas
-        y_tap = self.y_upper
-        x = self.column_right + 4.0
+        y_tap = self.column_top + 0.8
+        x = X_SECTION + 1.0
+        canvas.place(self.devices["ptap_bias_replica"], x - 0.5, y_tap)
+        self.tap_to_trunk("vss", y_tap + 0.25, x - 0.5 + REPLICA_TAP - 0.4)
         # NMOS row as in klavo_gm: active 1.9 um over the ptap row, gate strap above, dummies at both ends
         bottom = y_tap + 0.5 + 1.9
         top = bottom + REPLICA_W
@@ -452,15 +472,15 @@ class Bias:
         canvas.rect("m1", xr - 1.2, r_bottom - 0.43, xr + 0.48, r_bottom - 0.13)
         self.riser("vbn", xr - 1.0, r_bottom - 0.28)
         self.riser("itune", xr + 0.25, r_bottom + 19.28)
-        self.replica_right = xr + 2.0
+        self.replica_top = r_bottom + 19.61
 
     # ---- trunks, buses and ports
 
     def draw_wiring(self):
         canvas = self.canvas
-        y_bus = self.column_top + 1.0
+        y_bus = self.replica_top + 1.0
         buses = {net: y_bus + 0.8 * index for index, net in enumerate(BUSES)}
-        top = y_bus + 0.8 * len(BUSES) + 0.5
+        top = max(y_bus + 0.8 * len(BUSES), self.array_top) + 0.5
         for net, y in buses.items():
             xs = [x for x, _ in self.bus_points[net]] + [TRUNK_X[net]]
             if net == "vprn":
@@ -474,10 +494,12 @@ class Bias:
             if net == "vprn":
                 canvas.box("via3", RIGHT_TRUNK, y, 0.19)
             self.spans[net].append(y)
+        # the ports on their trunks at the top edge
         for net, x in TRUNK_X.items():
-            low = min(self.spans[net])
-            canvas.rect("m3", x - 0.15, low - 0.3, x + 0.15, top)
-            canvas.label("m3", net, x, top - 0.3)
+            ys = self.spans[net]
+            canvas.rect("m3", x - 0.15, min(ys) - 0.3, x + 0.15, top if net in PORTS else max(ys) + 0.3)
+            if net in PORTS:
+                canvas.label("m3", net, x, top - 0.3)
         ys = self.spans["right"]
         canvas.rect("m3", RIGHT_TRUNK - 0.15, min(ys) - 0.3, RIGHT_TRUNK + 0.15, max(ys) + 0.3)
 
@@ -495,18 +517,22 @@ def draw_bias(library, devices):
 
 
 def estimates(schematic=ROOT / "cells" / "klavo_lpf.spice"):
-    """The wire loads that the filter's schematic puts between the blocks, in F."""
+    """The wire loads that the filter's schematic puts on itune and ipr between the blocks, in F."""
     found = dict(re.findall(r"^XW\w+ (\w+) vss cparasitic c=([\d.]+)f", schematic.read_text(), re.M))
+    if set(found) != {"itune", "ipr"}:
+        raise SystemExit(f"{schematic} has no estimated wire load on itune and ipr")
     return {net: float(value) * 1e-15 for net, value in found.items()}
 
 
 def report(extracted):
+    """The wiring inside the block; its schematic has no estimated loads, klavo_lpf's sit between the blocks."""
     load = wiring(extracted)
-    between = estimates()
-    print(f"{'net':8} {'wiring fF':>9}  {'klavo_lpf estimate between the blocks':>12}")
+    for net, estimate in estimates().items():
+        print(f"{net}: {load.get(net, 0.0) * 1e15:.1f} fF of wiring inside the bias block, beside the "
+              f"{estimate * 1e15:.0f} fF that klavo_lpf estimates between the blocks")
+    print(f"{'net':8} {'wiring fF':>9}")
     for net in ("ipr", "itune", "vbn", "vbp", "vprn", "vprp", "vprnc", "vprpc"):
-        estimate = f"{between[net] * 1e15:.0f} fF" if net in between else "none"
-        print(f"{net:8} {load.get(net, 0.0) * 1e15:9.2f}  {estimate}")
+        print(f"{net:8} {load.get(net, 0.0) * 1e15:9.2f}")
     return 0
 
 

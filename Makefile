@@ -37,13 +37,19 @@ core: install
 core-png: core
 	$(PYTHON) layout/plot_core.py
 
-# the core as above, then the same steps for the DAC, whose parallel unit fingers are merged for the benches
+# the core as above, then the same steps for the DAC, the bias block and the CMFB; the parallel fingers of
+# the DAC and the bias block are merged for the benches
 layout: core
 	$(PYTHON) layout/klavo_dac.py
 	signoff extract design/klavo_layout.toml klavo_dac --out build/signoff/extract-dac
 	$(PYTHON) -m klavo.extraction build/extracted/klavo_dac.spice build/extracted/klavo_dac_merged.spice
 	$(PYTHON) layout/klavo_dac.py --report build/extracted/klavo_dac.spice
 	$(PYTHON) -m klavo.rules build/layout/klavo_dac.gds --cell klavo_dac --check
+	$(PYTHON) layout/klavo_bias.py
+	signoff extract design/klavo_layout.toml klavo_bias --out build/signoff/extract-bias
+	$(PYTHON) -m klavo.extraction build/extracted/klavo_bias.spice build/extracted/klavo_bias_merged.spice
+	$(PYTHON) layout/klavo_bias.py --report build/extracted/klavo_bias.spice
+	$(PYTHON) -m klavo.rules build/layout/klavo_bias.gds --cell klavo_bias --check
 	$(PYTHON) layout/klavo_cmfb.py
 	signoff extract design/klavo_layout.toml klavo_cmfb --out build/signoff/extract-cmfb
 	$(PYTHON) layout/klavo_cmfb.py --report build/extracted/klavo_cmfb.spice
@@ -67,6 +73,7 @@ dac-steps: layout
 
 layout-png: layout core-png
 	$(PYTHON) layout/plot_core.py --cell klavo_dac
+	$(PYTHON) layout/plot_core.py --cell klavo_bias
 	$(PYTHON) layout/plot_core.py --cell klavo_cmfb
 
 # ac, thd, noise and idd at typ through signoff sim, TYP_JOBS runs at a time, each in build/typ/BENCH

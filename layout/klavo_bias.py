@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""klavo_bias layout: the mirror column, a channel of trunks, and the replica arrays in rows."""
+"""klavo_bias layout: the ipr mirrors and the replica inverter, a trunk channel, and the pseudo-resistor replica rows."""
 
 import argparse
 import math

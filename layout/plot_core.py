@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 
 # drawn from the bottom up: (layer, colour, opacity)
-SHOWN = [((31, 0), "#d9c27a", 0.5), ((1, 0), "#3a9e3a", 0.8), ((5, 0), "#d43c3c", 0.8),
+SHOWN = [((31, 0), "#d9c27a", 0.5), ((1, 0), "#3a9e3a", 0.8), ((5, 0), "#d43c3c", 0.8), ((128, 0), "#d43c3c", 0.6),
          ((8, 0), "#3f5fbf", 0.5), ((10, 0), "#e0b02a", 0.5), ((30, 0), "#8a4fbf", 0.6),
          ((50, 0), "#2aa7a7", 0.6), ((67, 0), "#b0b0b0", 0.4), ((36, 0), "#e08a2a", 0.6),
          ((126, 0), "#6a6a6a", 0.3), ((134, 0), "#c9a000", 0.6)]

@@ -167,8 +167,7 @@ signoff/klavo.toml` in the CI run on commit 5a29ea6, at the five corners
 85 C; fast_cold and fast_hot: ff, 1.32 V, best-case passives, -20 and
 85 C). All 22 of its spec rows were met, and the run ended SIGNOFF PASS.
 "Extracted" means the whole filter with the capacitance-only extractions of
-the drawn core and the drawn DAC, and the bias block and the CMFB as
-schematics. "Schematic" means the rectify bench, which simulates one
+the drawn core, DAC, bias block and CMFB. "Schematic" means the rectify bench, which simulates one
 klavo_gm from its schematic. "Worst" is the worst corner, over the mismatch
 samples where the row has them. Codes 0 and 127 are in band 0, and the
 1 MHz setting is in band 1 at every corner.
@@ -334,7 +333,7 @@ Each gate couples to its signal through one 0.62 pF MIM and to its bias
 line through another, so only k = 0.45 of the input reaches the gate. The
 cells therefore need about twice the current of a direct-gate cell for the
 same g, the noise of each gate refers to the input multiplied by about 1/k,
-and the 96 coupling capacitors take 0.040 mm2 of the core's 0.197 mm2. The
+and the 96 coupling capacitors take 0.040 mm2 of the core's 0.202 mm2. The
 MIM's bottom plate is placed on the driving node or the bias line, never on
 the gate, so its substrate capacitance loads the drivers only.
 
@@ -483,7 +482,7 @@ of a large swing than on the other, so with one device a gate's mean drifts
 over milliseconds under the rated 500 mVpp, and the cell's transconductance
 rose by 16 to 31 % over the corners. Each gate therefore has a complementary
 pair, whose current 2 (I0/2) sinh(v/UT) is odd. In one cell (the schematic
-of klavo_gm on the DAC's extraction and the bias and CMFB schematics,
+of klavo_gm on the extractions of the DAC, the bias block and the CMFB,
 rectify bench of the results table's run) g now changes by -0.38 % (slow_hot) to +2.45 % (fast_cold) over the corners under a 500 mVpp tone
 at 100 kHz, against 4 % either way in the project's own row, and by 2.11 to
 2.82 % over 20 mismatch samples at fast_cold (`make rectify-mc` on commit
@@ -564,7 +563,7 @@ Layout
 
 klavo_core (the four transconductors and the capacitor array) is drawn by
 layout/klavo_core.py, with zero DRC errors and an LVS match in `signoff run
-signoff/klavo_core.toml` (area 0.197 mm2).
+signoff/klavo_core.toml` (area 0.202 mm2).
 
 .. image:: klavo_dac_layout.png
 
@@ -576,5 +575,27 @@ switches and their inverters are placed in a band below the array. The
 trunks of the reference and pseudo-resistor groups run on the left side with
 iref, and those of the binary weights on the right side with itune. `signoff
 run signoff/klavo_dac.toml` found zero DRC errors and an LVS match in the CI
-run of the results table. The bias block and the CMFB are not drawn yet, and
-are simulated as schematics.
+run of the results table.
+
+.. image:: klavo_bias_layout.png
+
+klavo_bias is drawn by layout/klavo_bias.py (area 0.108 mm2, 495 um by
+218 um). Most of it is the four pseudo-resistor replicas, each 200 fingers
+of 0.3 um by 36 um in 20 rows of 10, with the two NMOS replicas alternating
+row by row and the two PMOS replicas likewise, each PMOS row in a well of
+its own, and dummies at the row ends and the array edges. The ipr mirrors
+stand upright in a column on the left, with the cascodes and the PMOS
+mirror above them in common centroid, and the replica inverter has the
+lengths, orientation and dummies of the cells' inverters.
+
+.. image:: klavo_cmfb_layout.png
+
+klavo_cmfb is drawn by layout/klavo_cmfb.py (area 0.0019 mm2, 39 um by
+48 um). Its sense resistors and the mid-supply divider are 46 interleaved
+rppd segments of 34 um by 0.5 um in one mirror-symmetric row, over the
+input pair, which is drawn in A B B A order between two dummies.
+
+Every configuration (`signoff run` on signoff/klavo.toml, klavo_core.toml,
+klavo_dac.toml, klavo_bias.toml and klavo_cmfb.toml) found zero DRC errors
+and an LVS match for all four drawn blocks in the CI run of the results
+table, and every bench of the whole filter simulates their extractions.

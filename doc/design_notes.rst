@@ -907,6 +907,37 @@ cells with their layouts alone.
 Notes from drawing the bias block and the CMFB
 ----------------------------------------------
 
+A tie's height was ignored
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias block's first mirror column had a 61 um substrate tie standing
+upright beside the 60 um ipr fingers. make_pcells in layout/klavo_core.py
+passes a tap's length to the kit's PCell but not its height, so ptap1 is
+always 0.5 um tall, and the tie came out 0.5 um square. The kit's LU.b rule
+then flagged the cascodes above it. The tie is now a 61 um row turned by 90
+degrees. The tie columns first sat 0.3 um from that row, which left their
+pSD 0.24 um apart (pSD.b), so they now abut it.
+
+Well ties of the PMOS replica rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each PMOS replica row sits in a well of its own, because XRNCR's well is on
+vbn and XRPR's on vbp, and each well has its own ntap1. The kit's ntap1
+draws nBuLay 0.24 um around itself, so at a 2.9 um row pitch two ties were
+1.42 um apart, under the 1.5 um of NBL.b. The row pitch is now 3.0 um.
+
+Shorts from risers and tracks in the bias block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two shorts came up in LVS while the bias block was drawn. The two risers of
+XRVN sat at one x, so the vbn riser ran through the itune via stack, and
+itune was shorted to vbn. The lower riser now sits 1.25 um aside on a
+Metal1 tab. Later, when the mirror column moved beside the replica arrays,
+its Metal2 tracks overlapped the arrays' Metal2 tracks inside the trunk
+channel, which shorted vbn to vprpc. The column's tracks now change to
+Metal4 before the channel, with 0.5 by 0.3 um pads, because the first
+square pads broke M3.b at a 0.55 um pitch.
+
 Poly notches between the pair's fingers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -275,10 +275,13 @@ built yet name the step of the plan that will cover them.
      - dac_bit6_weight now patches layout/klavo_dac.py as well (each full
        row of bit 6 keeps one unit, the rest become dummies) and rebuilds
        with `make layout`, so the extraction loses the 48 units too.
-       replica_fingers follows when the bias block is drawn (next step of
-       the plan)
+       replica_fingers now patches layout/klavo_bias.py as well
+       (REPLICA_FINGERS 10, one row for each replica) and rebuilds with
+       `make layout`, so the extraction's replicas shrink with the
+       schematic's
      - the faults check of ``signoff run signoff/klavo.toml`` in the CI run
-       named in the README's results table
+       named in the README's results table, which catches both on the
+       rebuilt layouts
    * - 15
      - The trim row is judged on the core's schematic
      - the trim bench includes cells/klavo_core.spice itself, so it
@@ -293,8 +296,7 @@ built yet name the step of the plan that will cover them.
        klavo_core
      - ``trim.error_pct`` on the extractions in ``signoff run
        signoff/klavo.toml``, and trim_dac in ``signoff run
-       signoff/klavo_dac.toml`` (open only because the bias block and the
-       CMFB are still schematics)
+       signoff/klavo_dac.toml``, met on the layouts of every block
    * - 16
      - A DAC drawn as unit stacks would not match its schematic
      - each weight is one stack with ng = k and one middle net, and LVS
@@ -483,7 +485,10 @@ settings.
        the configurations simulate that netlist through the DAC's
        `extracted` key. The core is not merged, because the model's
        capacitance with ng differs from that of separate fingers (design
-       notes, "The unit fingers slowed every bench")
-     - lvs and pex of klavo_dac in ``signoff run signoff/klavo_dac.toml``;
+       notes, "The unit fingers slowed every bench"). The bias block's
+       1,046 fingers, 800 of them in the pseudo-resistor replicas, are
+       merged the same way into 26 devices, which took the fg bench at typ
+       from 73 s to 33 s with the same figures
+     - lvs and pex of klavo_dac and klavo_bias in every configuration;
        ``make dac-steps``, and ``make dac-steps DAC_STEPS="extracted
        merged"`` for Magic's own netlist against the merged one

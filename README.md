@@ -369,6 +369,92 @@ netlist gives the same steps as the merged one within 0.0012 LSB in the
 same deck (`make dac-steps DAC_STEPS="extracted merged"` on commit
 1359b5d).
 
+## The drawn bias block and CMFB
+
+`make layout` draws the bias block with layout/klavo_bias.py and the CMFB
+with layout/klavo_cmfb.py, extracts both and merges the bias block's
+parallel fingers as it does the DAC's.
+
+In the bias block, each of the four pseudo-resistor replicas is 200
+fingers of 0.3 um by 36 um, drawn as 20 rows of 10 fingers with a one-finger
+dummy at each end of every row. The NMOS replicas XRNR and XRPCR alternate
+row by row on the substrate, with a dummy row at each edge of their array.
+The PMOS replicas XRNCR and XRPR alternate in the same way, each row in a
+well of its own, because XRNCR's well is on vbn and XRPR's on vbp. LVS
+merges the 20 rows of a replica into the schematic's ng=200 device. The
+replica inverter keeps the schematic's 1.5 um finger, because its current
+density sets the cells' currents, but it has the cells' lengths (3 um and
+1 um), their orientation, dummies of its own size on both sides and its
+taps 1.9 um away, as in klavo_gm. The 16 upright ipr mirror fingers of 0.3
+um by 60 um are ordered with XMI0's twelve outside and the four single
+fingers in the middle (XMI1, XMI3, XMI2, XMI4), and the cascodes XMC and
+XMC1 sit above them as halves in ABBA order. The PMOS mirror is drawn as
+halves in XMP1 XMP0 XMP2 XMP2 XMP0 XMP1 order, so that the 0.85 and 1.2
+ratios that balance each complementary pair share one centroid. A channel of
+Metal3 trunks between the mirror column and the replica arrays carries
+every port to the top edge.
+
+In the CMFB, each resistor is a chain of 34 um rppd segments of one width
+(0.5 um), 2 for each A resistor, 6 for each B resistor and 14 for each half
+of the mid-supply divider, in one row of 46 segments at a 0.8 um pitch with
+a dummy at each end. The row is mirror-symmetric: the 16 sense segments sit
+in the middle in the order B1 B2 A1 B1 B2 A2 B1 B2 and its mirror image,
+with the divider's halves alternating on either side. LVS merges series
+rppd, so the schematic keeps one device for each resistor, at the drawn
+lengths (design notes, "Series rppd segments and their ends"). The input
+pair lies under the middle of the row as one diffusion with its fingers in
+A B B A order between two dummies, and the tail beside it.
+
+![klavo_bias layout](doc/klavo_bias_layout.png)
+
+![klavo_cmfb layout](doc/klavo_cmfb_layout.png)
+
+| block | size | area |
+|---|---|---|
+| klavo_bias | 495 um by 218 um | 0.108 mm2 |
+| klavo_cmfb | 39 um by 48 um | 0.0019 mm2 |
+
+The extraction's wiring on the bias lines, from `make layout` (`python3
+layout/klavo_bias.py --report` and `python3 layout/klavo_cmfb.py
+--report`) on commit 0264a6f:
+
+| net | inside klavo_bias | inside klavo_cmfb | estimate between the blocks in klavo_lpf |
+|---|---|---|---|
+| itune | 24.8 fF | | 20 fF |
+| ipr | 128 fF | | 20 fF |
+| vbn | 3.88 pF | 2.6 fF | |
+| vbp | 3.97 pF | 2.5 fF | |
+| vprn | 1.73 pF | | |
+| vprp | 2.31 pF | | |
+| vprnc | 2.32 pF | | |
+| vprpc | 4.65 pF | | |
+| ap, an, bp, bn | | 0.7 to 0.8 fF each | |
+
+The schematics of the two blocks carried no wire loads of their own, so the
+estimates in klavo_lpf stay as they are. Most of the bias block's wiring is
+coupling between the two Metal2 tracks over each replica row and the poly
+gate straps under them, so it sits between a replica's own terminals
+(vbp to vprpc 1.63 pF, vbn to vprn_d 1.37 pF). Beside it, each of vbn and
+vbp carries 24 of the core's 0.62 pF bias plates, and each gate line the
+gates of its 200-finger replica. The CMFB adds under 0.01 % of
+C_A and C_B to A and B.
+
+The rows on the two blocks, extraction against schematic, from `signoff run
+--release` on signoff/klavo_bias.toml and signoff/klavo_cmfb.toml on commit
+0264a6f, and the same benches with only that block's schematic
+(`signoff sim` at each corner with its layout key removed):
+
+| figure | corner | extracted | schematic |
+|---|---|---|---|
+| highest floating-gate corner | typ | 302 Hz | 304 Hz |
+| highest floating-gate corner | slow_cold | 271 Hz | 270 Hz |
+| highest floating-gate corner | fast_hot | 798 Hz | 796 Hz |
+| lowest floating-gate corner | slow_cold | 115 Hz | 118 Hz |
+| CMFB phase margin | typ | 128.1 deg | 128.1 deg |
+| CMFB phase margin | slow_cold | 134.3 deg | 134.3 deg |
+| CMFB phase margin | fast_hot | 113.4 deg | 113.4 deg |
+| CMFB unity-gain frequency at code 127 | slow_cold | 408 Hz | 408 Hz |
+
 ## Crossings and mismatch
 
 Before the corners count as closed, the specification asks for each block's

@@ -37,8 +37,8 @@ core: install
 core-png: core
 	$(PYTHON) layout/plot_core.py
 
-# the core as above, then the same steps for the DAC, the bias block and the CMFB; the parallel fingers of
-# the DAC and the bias block are merged for the benches
+# the core as above, then the same steps for the DAC, the bias block and the CMFB, whose parallel fingers
+# and series resistor segments are merged for the benches
 layout: core
 	$(PYTHON) layout/klavo_dac.py
 	signoff extract design/klavo_layout.toml klavo_dac --out build/signoff/extract-dac
@@ -52,6 +52,7 @@ layout: core
 	$(PYTHON) -m klavo.rules build/layout/klavo_bias.gds --cell klavo_bias --check
 	$(PYTHON) layout/klavo_cmfb.py
 	signoff extract design/klavo_layout.toml klavo_cmfb --out build/signoff/extract-cmfb
+	$(PYTHON) -m klavo.extraction build/extracted/klavo_cmfb.spice build/extracted/klavo_cmfb_merged.spice
 	$(PYTHON) layout/klavo_cmfb.py --report build/extracted/klavo_cmfb.spice
 	$(PYTHON) -m klavo.rules build/layout/klavo_cmfb.gds --cell klavo_cmfb --check
 

@@ -978,6 +978,20 @@ extraction's A, B and divider sit 0.4, 0.7 and 0.75 % above the schematic's
 single devices at typ (ngspice operating point of each against its
 segments). The divider's halves move alike, so vdd/2 does not.
 
+Magic's netlist of the CMFB holds the 46 segments as 46 resistors, each
+with its own thermal node in the kit's model, joined by 38 nets that
+nothing else touches. With it the tran bench at typ ran about a fifth
+slower than with the CMFB's schematic (three runs side by side, 208 s
+against 172 s). `make layout` therefore merges each chain of segments into
+one device (klavo/extraction.py), as it merges the DAC's parallel fingers.
+The merged device is 0.276 um longer for each joint, which stands for the
+two contact heads that the joint adds (140 Ohm at 508 Ohm/um), so it keeps
+the chain's resistance. The capacitance of each joint goes to the chain's
+two ends in proportion to its place along the chain, and 227 of the 234 fF
+of Magic's wiring stays, the rest being capacitance between joints that
+now sit on one net. The tran bench with the merged CMFB ran 194 s against
+182 s for the schematic (two runs side by side).
+
 Node A's wiring against its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -75,3 +75,44 @@ def test_a_finger_without_its_areas_is_refused(tmp_path):
     source.write_text("* x, extracted by Magic\n.subckt x a g vss\n"
                       "X0 a g vss vss sg13_lv_nmos w=2u l=1u\n.ends x\n")
     assert extraction.main([str(source), str(tmp_path / "out.spice")]) == 1
+
+
+def merged_segments(tmp_path):
+    target = tmp_path / "merged.spice"
+    assert extraction.main([str(CASES / "extraction_segments.spice"), str(target)]) == 0
+    lines = target.read_text().splitlines()
+    devices = {line.split()[0]: line for line in lines if line.startswith("X")}
+    wires = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("Cw")}
+    return lines, devices, wires
+
+
+def test_series_segments_become_one_device_with_their_joints(tmp_path):
+    _, devices, _ = merged_segments(tmp_path)
+    assert sorted(devices) == ["X0", "X3", "X4", "X5"]
+    assert devices["X0"] == "X0 a b vss rppd l=102.5520u w=0.5u b=0"
+
+
+def test_a_joint_on_a_port_stays_two_devices(tmp_path):
+    _, devices, _ = merged_segments(tmp_path)
+    assert devices["X3"] == "X3 c p vss rppd l=34u w=0.5u b=0"
+    assert devices["X4"] == "X4 p vss vss rppd l=34u w=0.5u b=0"
+
+
+def test_joint_capacitors_go_to_the_ends_by_place(tmp_path):
+    lines, _, wires = merged_segments(tmp_path)
+    # j1 is a third of the way from a: 2 fF of its 3 fF to c lands on a, 1 fF on b
+    assert wires[("a", "c")] == pytest.approx(2e-15)
+    assert wires[("b", "c")] == pytest.approx(1e-15)
+    # j1 (a third along) to j2 (two thirds along) joins a and b by 2/3 * 2/3 + 1/3 * 1/3 of it
+    assert wires[("a", "b")] == pytest.approx(0.5e-15 + 1e-15 * 5 / 9)
+    # a floating net keeps its node
+    assert wires[("a", "f")] + wires[("b", "f")] == pytest.approx(1.5e-15)
+    assert "Rfloat0 f 0 1e15" in lines
+
+
+def test_a_chain_of_an_unknown_width_is_refused(tmp_path):
+    source = tmp_path / "given.spice"
+    source.write_text("* x, extracted by Magic\n.subckt x a b g vss\n"
+                      "X0 a j vss rppd l=10u w=1u b=0\nX1 j b vss rppd l=10u w=1u b=0\n"
+                      "X2 a g vss vss sg13_lv_nmos ad=0.2p pd=2u as=0.2p ps=2u w=1u l=3u pre_layout=0\n.ends x\n")
+    assert extraction.main([str(source), str(tmp_path / "out.spice")]) == 1

@@ -372,8 +372,10 @@ same deck (`make dac-steps DAC_STEPS="extracted merged"` on commit
 ## The drawn bias block and CMFB
 
 `make layout` draws the bias block with layout/klavo_bias.py and the CMFB
-with layout/klavo_cmfb.py, extracts both and merges the bias block's
-parallel fingers as it does the DAC's.
+with layout/klavo_cmfb.py and extracts both. For the benches it merges the
+bias block's parallel fingers, 1,046 into 25 devices, as it does the DAC's,
+and each chain of the CMFB's resistor segments into one device (design
+notes, "Series rppd segments and their ends").
 
 In the bias block, each of the four pseudo-resistor replicas is 200
 fingers of 0.3 um by 36 um, drawn as 20 rows of 10 fingers with a one-finger

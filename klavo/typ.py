@@ -44,7 +44,8 @@ def simulate(bench, out=OUT):
         return subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
 
 
-SCHEMATICS = re.compile(r"^Not a sign-off\. Schematic of ([\w, ]+); runs in", re.M)
+# signoff sim closes with the cells it took from schematics, or "Configured netlists" when none
+SCHEMATICS = re.compile(r"^Not a sign-off\. (?:Schematic of ([\w, ]+)|Configured netlists); runs in", re.M)
 DRAWN = ("klavo_core", "klavo_dac", "klavo_bias", "klavo_cmfb")
 
 
@@ -57,7 +58,7 @@ def simulated_from(out=OUT):
         found = SCHEMATICS.findall(log.read_text(errors="replace")) if log.is_file() else []
         if not found:
             raise CornerError(f"{log} does not say which cells were simulated from their schematics")
-        schematic.update(name.strip() for name in found[-1].split(","))
+        schematic.update(name.strip() for name in found[-1].split(",") if name.strip())
     extracted = [cell for cell in DRAWN if cell not in schematic]
     parts = [f"{cell} from its extraction" for cell in extracted]
     if schematic:

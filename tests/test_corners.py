@@ -168,8 +168,15 @@ def test_typ_names_the_extracted_core(tmp_path):
 
 
 def test_typ_names_a_schematic_core(tmp_path):
-    typ_logs(tmp_path, "Not a sign-off. Schematic of klavo_core, klavo_dac; runs in build/typ/x/spec")
-    assert typ.simulated_from(tmp_path) == "klavo_core, klavo_dac from their schematics"
+    typ_logs(tmp_path, "Not a sign-off. Schematic of klavo_core, klavo_dac, klavo_bias, klavo_cmfb; runs in build/typ/x/spec")
+    assert typ.simulated_from(tmp_path) == "klavo_bias, klavo_cmfb, klavo_core, klavo_dac from their schematics"
+
+
+def test_typ_names_every_block_extracted(tmp_path):
+    typ_logs(tmp_path, "Not a sign-off. Configured netlists; runs in build/typ/x/spec")
+    assert typ.simulated_from(tmp_path) == (
+        "klavo_core from its extraction; klavo_dac from its extraction; klavo_bias from its extraction; "
+        "klavo_cmfb from its extraction")
 
 
 def test_typ_log_without_the_closing_line_fails(tmp_path):

@@ -3,12 +3,11 @@
 
 import argparse
 import math
-import re
 import sys
 
 import gdstk
 
-from klavo_core import BUILD, ROOT, Canvas, devices_from, finger_span, library_from, make_pcells, strip_x, wiring, write_top
+from klavo_core import BUILD, Canvas, draw_leaf, finger_span, strip_x, wire_estimates, wiring
 
 PCELL_GDS = BUILD / "bias_pcells.gds"
 
@@ -516,18 +515,12 @@ def draw_bias(library, devices):
     return cell
 
 
-def estimates(schematic=ROOT / "cells" / "klavo_lpf.spice"):
-    """The wire loads that the filter's schematic puts on itune and ipr between the blocks, in F."""
-    found = dict(re.findall(r"^XW\w+ (\w+) vss cparasitic c=([\d.]+)f", schematic.read_text(), re.M))
-    if set(found) != {"itune", "ipr"}:
-        raise SystemExit(f"{schematic} has no estimated wire load on itune and ipr")
-    return {net: float(value) * 1e-15 for net, value in found.items()}
 
 
 def report(extracted):
     """The wiring inside the block; its schematic has no estimated loads, klavo_lpf's sit between the blocks."""
     load = wiring(extracted)
-    for net, estimate in estimates().items():
+    for net, estimate in wire_estimates().items():
         print(f"{net}: {load.get(net, 0.0) * 1e15:.1f} fF of wiring inside the bias block, beside the "
               f"{estimate * 1e15:.0f} fF that klavo_lpf estimates between the blocks")
     print(f"{'net':8} {'wiring fF':>9}")
@@ -542,10 +535,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.report:
         return report(arguments.report)
-    make_pcells(PCELL_GDS, PCELLS, TAPS)
-    source, devices = devices_from(PCELL_GDS, PCELLS, TAPS)
-    write_top(draw_bias(library_from(source), devices), BUILD / "klavo_bias.gds")
-    return 0
+    return draw_leaf("klavo_bias", draw_bias, PCELL_GDS, PCELLS, TAPS)
 
 
 if __name__ == "__main__":

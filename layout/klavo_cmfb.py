@@ -4,8 +4,7 @@
 import argparse
 import sys
 
-from klavo_core import (BUILD, Canvas, devices_from, finger_span, library_from, make_pcells, node_capacitance, strip_x,
-                        wiring, write_top)
+from klavo_core import BUILD, Canvas, draw_leaf, finger_span, node_capacitance, strip_x, wiring
 
 PCELL_GDS = BUILD / "cmfb_pcells.gds"
 
@@ -333,10 +332,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.report:
         return report(arguments.report)
-    make_pcells(PCELL_GDS, PCELLS, TAPS)
-    source, devices = devices_from(PCELL_GDS, PCELLS, TAPS)
-    write_top(draw_cmfb(library_from(source), devices), BUILD / "klavo_cmfb.gds")
-    return 0
+    return draw_leaf("klavo_cmfb", draw_cmfb, PCELL_GDS, PCELLS, TAPS)
 
 
 if __name__ == "__main__":

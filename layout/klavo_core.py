@@ -631,6 +631,22 @@ def write_top(top, path):
     print(f"wrote {path}")
 
 
+def draw_leaf(name, draw, path, pcells, taps):
+    """A leaf block drawn from its own PCell set into build/layout/NAME.gds."""
+    make_pcells(path, pcells, taps)
+    source, devices = devices_from(path, pcells, taps)
+    write_top(draw(library_from(source), devices), BUILD / f"{name}.gds")
+    return 0
+
+
+def wire_estimates(schematic=ROOT / "cells" / "klavo_lpf.spice"):
+    """The wire loads that the filter's schematic puts on itune and ipr between the blocks, in F."""
+    found = dict(re.findall(r"^XW\w+ (\w+) vss cparasitic c=([\d.]+)f", schematic.read_text(), re.M))
+    if set(found) != {"itune", "ipr"}:
+        raise SystemExit(f"{schematic} has no estimated wire load on itune and ipr")
+    return {net: float(value) * 1e-15 for net, value in found.items()}
+
+
 def make_pcells(path=PCELL_GDS, pcells=PCELLS, taps=TAPS):
     BUILD.mkdir(parents=True, exist_ok=True)
     kit = os.environ.get("PDK_ROOT")

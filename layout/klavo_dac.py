@@ -2,12 +2,11 @@
 """klavo_dac layout: the unit array in common centroid, its trunks, and the switches below it."""
 
 import argparse
-import re
 import sys
 from collections import Counter
 from itertools import groupby
 
-from klavo_core import BUILD, ROOT, Canvas, devices_from, finger_span, library_from, make_pcells, strip_x, wiring, write_top
+from klavo_core import BUILD, Canvas, draw_leaf, finger_span, strip_x, wire_estimates, wiring
 
 PCELL_GDS = BUILD / "dac_pcells.gds"
 
@@ -389,17 +388,11 @@ def centroids(grid):
             for group, points in found.items()}
 
 
-def estimates(schematic=ROOT / "cells" / "klavo_lpf.spice"):
-    """The wire loads that the filter's schematic puts on the DAC's outputs, in F."""
-    found = dict(re.findall(r"^XW\w+ (\w+) vss cparasitic c=([\d.]+)f", schematic.read_text(), re.M))
-    if set(found) != {"itune", "ipr"}:
-        raise SystemExit(f"{schematic} has no estimated wire load on itune and ipr")
-    return {net: float(value) * 1e-15 for net, value in found.items()}
 
 
 def report(extracted):
     load = wiring(extracted)
-    for net, estimate in estimates().items():
+    for net, estimate in wire_estimates().items():
         print(f"{net}: {load.get(net, 0.0) * 1e15:.1f} fF of wiring inside the DAC, beside the "
               f"{estimate * 1e15:.0f} fF that klavo_lpf estimates between the blocks")
     print(f"{'net':12} {'wiring fF':>9}")
@@ -420,10 +413,7 @@ def main(argv=None):
         for group, (x, y, spread) in centroids(assignment()).items():
             print(f"{group:5} x {x:7.2f} um  y {y:6.2f} um  mean squared distance {spread:5.1f} rows2")
         return 0
-    make_pcells(PCELL_GDS, PCELLS, TAPS)
-    source, devices = devices_from(PCELL_GDS, PCELLS, TAPS)
-    write_top(draw_dac(library_from(source), devices), BUILD / "klavo_dac.gds")
-    return 0
+    return draw_leaf("klavo_dac", draw_dac, PCELL_GDS, PCELLS, TAPS)
 
 
 if __name__ == "__main__":

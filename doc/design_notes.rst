@@ -992,6 +992,21 @@ of Magic's wiring stays, the rest being capacitance between joints that
 now sit on one net. The tran bench with the merged CMFB ran 194 s against
 182 s for the schematic (two runs side by side).
 
+An operating point that hangs on the node order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CI run with the CMFB's segments merged failed the model row at
+slow_cold. In the model bench's deck of the DAC and bias block alone, the
+operating point of mismatch seed 5 in the low band at code 32 found a
+singular matrix at steer3 and gave up after gmin and source stepping. The
+merge had written the DAC's merged devices ahead of its wiring capacitors,
+where the earlier merge kept them after, which changes ngspice's node
+order. The same deck with the earlier order converges, as it did in every
+run before. The merge now keeps every line of Magic's netlist in its place
+and writes only what it merges, so the DAC's and the bias block's merged
+netlists are the same as before, line for line. That operating point stays
+marginal: a change of node order in those two blocks can tip it again.
+
 Node A's wiring against its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

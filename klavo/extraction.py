@@ -95,19 +95,22 @@ def wires(lines):
 
 def chains(lines, ports):
     """Series rppd segments joined by nets that nothing else touches become one device at the summed
-    length; a joint's capacitors go to the chain's two ends in proportion to its place along it."""
-    resistors, others, used = {}, [], {}
+    length, in the place of the chain's first segment; a joint's capacitors go to the chain's two ends in
+    proportion to its place along it. Every other line keeps its place, because the node order decides
+    which way a marginal operating point converges."""
+    resistors, kept, used = {}, [], {}
     for line in lines:
         match = RESISTOR.match(line)
         fields = line.split()
         if match:
             name, a, b, body, model, rest = match.groups()
             values = dict(item.split("=", 1) for item in rest.split())
-            resistors[name] = (a, b, body, model, values)
+            resistors[name] = (a, b, body, model, values, line)
+            kept.append(name)
             for net in (a, b):
                 used.setdefault(net, []).append(name)
         else:
-            others.append(line)
+            kept.append(line)
             if fields and fields[0].startswith("X"):
                 for net in fields[1:]:
                     if "=" not in net:
@@ -118,7 +121,7 @@ def chains(lines, ports):
         return (net not in ports and len(names) == 2 and all(name in resistors for name in names)
                 and len({(resistors[name][2], resistors[name][3], resistors[name][4]["w"]) for name in names}) == 1)
 
-    merged, place, seen = [], {}, set()
+    replaced, place, seen = {}, {}, set()
     for name in resistors:
         a, b = resistors[name][:2]
         if name in seen or (joint(a) and joint(b)):
@@ -134,24 +137,35 @@ def chains(lines, ports):
                 break
             current = next(other for other in used[far] if other != current)
             net = far
-        first, (body, model, values) = order[0][0], resistors[order[0][0]][2:]
-        lengths = [number(resistors[segment][4]["l"]) * 1e6 for segment, _ in order]
-        key = (model, values["w"])
-        if len(order) > 1 and key not in JOINT_UM:
+        if len(order) == 1:
+            continue
+        first, (body, model, values) = order[0][0], resistors[order[0][0]][2:5]
+        if (model, values["w"]) not in JOINT_UM:
             raise ExtractionError(f"no joint length for {model} w={values['w']}, so the chain at {first} can't be merged")
-        total = sum(lengths) + (len(order) - 1) * JOINT_UM.get(key, 0.0)
+        lengths = [number(resistors[segment][4]["l"]) * 1e6 for segment, _ in order]
+        total = sum(lengths) + (len(order) - 1) * JOINT_UM[(model, values["w"])]
         end = order[-1][1]
         done = 0.0
         for (segment, far), length in zip(order[:-1], lengths):
             done += length
             place[far] = ((start, 1.0 - done / sum(lengths)), (end, done / sum(lengths)))
-        if len(order) > 1:
-            values = {**values, "l": f"{total:.4f}u"}
-        text = " ".join(f"{field}={value}" for field, value in values.items())
-        merged.append(f"{first} {start} {end} {body} {model} {text}")
+        text = " ".join(f"{field}={value}" for field, value in {**values, "l": f"{total:.4f}u"}.items())
+        for segment, _ in order:
+            replaced[segment] = None
+        replaced[first] = f"{first} {start} {end} {body} {model} {text}"
     if len(seen) != len(resistors):
         raise ExtractionError("a loop of resistor segments has no end")
-    return others, merged, place
+    out = []
+    for item in kept:
+        if item not in resistors:
+            out.append(item)
+        elif item not in replaced:
+            out.append(resistors[item][5])
+        elif replaced[item] is not None:
+            out.append(replaced[item])
+    segments = sum(1 for value in replaced.values())
+    devices = sum(1 for value in replaced.values() if value is not None)
+    return out, place, segments, devices
 
 
 def spread(caps, place):
@@ -176,24 +190,26 @@ def main(argv=None):
         ends = [index for index, line in enumerate(lines) if line.startswith(".ends")]
         if not lines or not lines[0].startswith("*") or len(ends) != 1:
             raise ExtractionError(f"{arguments.extracted} is not one subcircuit as Magic writes it")
-        caps, body = wires(lines[:ends[0]])
+        body = lines[:ends[0]]
         ports = set(body[1].split()[2:]) if len(body) > 1 and body[1].startswith(".subckt") else set()
         if not ports:
             raise ExtractionError(f"{arguments.extracted} has no .subckt line after its title")
-        others, segments, place = chains(body, ports)
-        others, merged, fingers = merge(others)
+        body, place, segments, chained = chains(body, ports)
+        wiring = []
+        if place:
+            caps, body = wires(body)
+            wiring = [f"Cw{index} {a} {b} {farads:.6g}" for index, ((a, b), farads) in enumerate(sorted(spread(caps, place).items()))]
+        others, merged, fingers = merge(body)
         if not merged:
             raise ExtractionError(f"{arguments.extracted} holds no MOS device")
-        caps = spread(caps, place)
     except (OSError, ExtractionError) as error:
         print(f"merge failed: {error}", file=sys.stderr)
         return 1
     header = [f"{others[0]}, parallel fingers and series segments merged by klavo.extraction", *others[1:]]
-    wiring = [f"Cw{index} {a} {b} {farads:.6g}" for index, ((a, b), farads) in enumerate(sorted(caps.items()))]
     arguments.merged.parent.mkdir(parents=True, exist_ok=True)
-    arguments.merged.write_text("\n".join(header + merged + segments + wiring + lines[ends[0]:]) + "\n")
+    arguments.merged.write_text("\n".join(header + merged + wiring + lines[ends[0]:]) + "\n")
     print(f"{arguments.merged}: {fingers} MOS fingers as {len(merged)} devices, "
-          f"{len(place) + len(segments)} resistor segments as {len(segments)}")
+          f"{segments} resistor segments as {chained}")
     return 0
 
 

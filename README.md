@@ -231,11 +231,11 @@ klavo_gm carries both devices of each gate's pseudo-resistor pair: the PMOS
 devices of the NMOS gates share one n-well on vbn, and the NMOS devices of
 the PMOS gates sit on the substrate. The array holds C_A as 10 units a side
 in the two rows beside its middle row, which is dummies, and C_B as 56 units
-a side. `signoff run signoff/klavo_core.toml` on commit ec8c596 (and in the
-fresh-clone CI run named under "Bench run times") found zero DRC errors and
-an LVS match (area 0.197 mm2), and our own check (`python3 -m klavo.rules`,
+a side. `signoff run signoff/klavo_core.toml` in the fresh-clone CI run
+named under "Bench run times" found zero DRC errors and an LVS match (area
+0.202 mm2), and our own check (`python3 -m klavo.rules`,
 run by `make core`) gave a largest LU.b tie distance of 3.8 um (limit 20 um)
-and a smallest wide-metal space 0.2 um above what its width and run need.
+and a smallest wide-metal space 0.26 um above what its width and run need.
 
 ![klavo_core layout](doc/klavo_core_layout.png)
 
@@ -245,15 +245,17 @@ budget:
 
 | net | extracted | budget | status |
 |---|---|---|---|
-| floating gates | 14.8 to 17.6 fF | 30 fF | within |
-| A+ and A- | 400 and 406 fF, 5.1 % of 7.96 pF | 3 % | over |
-| B+ and B- | 408 and 410 fF, 2.6 % of 16.0 pF | 3 % | within |
+| floating gates | 15.8 to 18.6 fF | 30 fF | within |
+| A+ and A- | 360 and 373 fF, 4.5 and 4.7 % of 7.96 pF | 3 % | over |
+| B+ and B- | 399 and 393 fF, 2.5 % of 16.0 pF | 3 % | within |
 
-Node A takes more than its share. Its wiring fell from 430 fF, but C_A fell
-by more when Q was centred, so its share rose from 4.8 to 5.1 %. Most of it
-is capacitance to vss from the gm buses, risers and trunks (design notes,
-"Signal buses too close together"), and the routing of the core is to be
-mended once the bias block and the CMFB are drawn beside it. What the extraction
+These are from `make core` on commit 1359b5d. Node A still takes more than
+its share. It had 400 and 406 fF (5.0 and 5.1 %) until A's collectors
+beside the array were cut to A's own rows and each gate's input plate moved
+2 um further from its bias plate, which widened each slice from 46 to
+48 um. Most of what is left is capacitance to vss from the buses, plates,
+risers and drain lines inside the four cells, and it grows with the length
+of A's buses (design notes, "Node A's wiring against its budget"). What the extraction
 took from the rows that carry the budget, comparing the sign-off run in the
 CI run on bc43e44, before the range bit, with the same benches on the
 schematic (`signoff sim --schematic` at the five corners, on the same

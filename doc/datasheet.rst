@@ -162,13 +162,13 @@ Results
 -------
 
 Every figure in this table comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit 5a29ea6, at the five corners
+signoff/klavo.toml` in the CI run on commit d718a80, at the five corners
 (typ; slow_cold and slow_hot: ss, 1.08 V, worst-case passives, -20 and
 85 C; fast_cold and fast_hot: ff, 1.32 V, best-case passives, -20 and
 85 C). All 22 of its spec rows were met, and the run ended SIGNOFF PASS.
 "Extracted" means the whole filter with the capacitance-only extractions of
-the drawn core, DAC, bias block and CMFB. "Schematic" means the rectify bench, which simulates one
-klavo_gm from its schematic. "Worst" is the worst corner, over the mismatch
+the drawn core, DAC, bias block and CMFB. "Schematic" means the rectify
+bench, which simulates one klavo_gm from its schematic. "Worst" is the worst corner, over the mismatch
 samples where the row has them. Codes 0 and 127 are in band 0, and the
 1 MHz setting is in band 1 at every corner.
 
@@ -183,32 +183,32 @@ samples where the row has them. Codes 0 and 127 are in band 0, and the
      - source
    * - cutoff at code 0, switch open and closed
      - at most 400 kHz
-     - 176 to 180 kHz
+     - 176 to 181 kHz
      - 228 kHz (fast_cold)
      - extracted
    * - cutoff at code 127, switch open and closed
      - at least 2 MHz
-     - 2.92 to 3.00 MHz
+     - 2.93 to 3.01 MHz
      - 2.27 MHz (slow_hot)
      - extracted
    * - Q at the 1 MHz setting, switch open and closed
      - 0.6 to 0.8
-     - 0.696 to 0.707
-     - 0.650 (fast_hot) to 0.756 (slow_cold)
+     - 0.695 to 0.706
+     - 0.649 (fast_hot) to 0.755 (slow_cold)
      - extracted
    * - cutoff error after trim to 1 MHz
      - within 4 %
-     - +0.39 %
-     - +0.39 % (typ), -0.03 % (fast_hot)
+     - -0.37 %
+     - -0.37 % (typ), +0.38 % (slow_cold)
      - extracted
    * - cutoff spread before trim, band 0 and code 18 (printed)
      - none
-     - +0.9 %
-     - -22.5 % (slow_hot) to +26.0 % (fast_cold)
+     - +1.1 %
+     - -22.4 % (slow_hot) to +26.2 % (fast_cold)
      - extracted
    * - THD, 500 mVpp differential at 100 kHz, switch clocked
      - at most -32 dB
-     - -63.2 dB
+     - -63.1 dB
      - -56.0 dB (slow_cold)
      - extracted
    * - input noise, 10 kHz to 1 MHz, switch closed (.noise)
@@ -223,8 +223,8 @@ samples where the row has them. Codes 0 and 127 are in band 0, and the
      - extracted
    * - gain at 100 kHz over 4 MHz, whole filter in a transient
      - at least 20 dB
-     - 23.3 dB
-     - 21.5 dB (fast_hot)
+     - 23.2 dB
+     - 21.4 dB (fast_hot)
      - extracted
    * - start-up from the supply ramp, 3 samples
      - at most 1 ms
@@ -238,18 +238,18 @@ samples where the row has them. Codes 0 and 127 are in band 0, and the
      - extracted
    * - integrating nodes' DC against vdd/2, 8 samples
      - within 100 mV
-     - 9.2 to 33.0 mV
-     - 51.2 mV (slow_cold)
+     - 9.8 to 27.8 mV
+     - 47.9 mV (slow_cold)
      - extracted
    * - CMFB phase margin, codes 0 and 127
      - at least 45 deg
      - 128 deg
-     - 114 deg (fast_hot)
+     - 113 deg (fast_hot)
      - extracted
    * - model against transistors, cutoff at codes 0, 64, 127
      - within 3 %
-     - 1.29 %
-     - 1.62 % (slow_hot)
+     - 1.32 %
+     - 1.65 % (slow_hot)
      - model and extracted
    * - model's trim over 200 mismatch draws, draws missing 4 % (printed)
      - none
@@ -273,22 +273,22 @@ samples where the row has them. Codes 0 and 127 are in band 0, and the
      - extracted
    * - settling after a code load (own row)
      - at most 1 ms
-     - 1.5 us
-     - 2.0 us (slow_hot)
+     - 2.0 us
+     - 3.0 us (slow_hot)
      - extracted
    * - cutoff change of one cell under 500 mVpp (own row)
      - within 4 % either way
-     - +0.74 %
-     - +2.45 % (fast_cold), -0.38 % (slow_hot)
+     - +0.69 %
+     - +2.59 % (fast_cold), -0.51 % (slow_cold)
      - schematic
    * - stretch: THD at typ
      - at most -40 dB
-     - -63.2 dB
+     - -63.1 dB
      -
      - extracted
    * - stretch: range at typ
      - 250 kHz to 3 MHz
-     - 176 kHz to 2.92 MHz
+     - 176 kHz to 2.93 MHz
      -
      - extracted, upper end missed
 
@@ -296,8 +296,8 @@ The model's own figures at the 1 MHz setting come from `python3 -m
 klavo.model` with the parameters in klavo/model_params/, which the run of
 `make model-params` on commit 449f348 wrote. Its noise agrees with the
 transistors' within 0.3 % (144.2 against 144.6 uVrms at typ, 169.9 against
-170.0 uVrms at fast_hot). Its HD3 for 500 mVpp at 100 kHz, from the cells'
-fitted cubic term alone, is -65.9 dB at typ against a THD of -63.2 dB on
+169.9 uVrms at fast_hot). Its HD3 for 500 mVpp at 100 kHz, from the cells'
+fitted cubic term alone, is -65.9 dB at typ against a THD of -63.1 dB on
 the transistors, -61.4 against -56.0 dB at slow_cold and -60.9 against
 -61.4 dB at fast_cold. It is better than the transistors at fast_hot
 (-73.4 against -66.1 dB) and slow_hot (-73.5 against -61.6 dB), where the
@@ -317,7 +317,7 @@ The plots come from the runs that `make datasheet` makes: `make
 model-params`, `make shape` and the thd bench at typ (`signoff sim
 signoff/klavo.toml thd --corner typ`), each on commit 449f348 and plotted
 with klavo/datasheet.py, and the layout plots (`make layout-png` on commit
-96ccc65). The response, the noise
+d718a80). The response, the noise
 density and the lines of the cutoff plot are the model's. The dots of the
 cutoff plot, the THD spectrum and the plot of Q and gain over the settings
 are simulations of the whole filter on the extracted core.
@@ -483,7 +483,8 @@ over milliseconds under the rated 500 mVpp, and the cell's transconductance
 rose by 16 to 31 % over the corners. Each gate therefore has a complementary
 pair, whose current 2 (I0/2) sinh(v/UT) is odd. In one cell (the schematic
 of klavo_gm on the extractions of the DAC, the bias block and the CMFB,
-rectify bench of the results table's run) g now changes by -0.38 % (slow_hot) to +2.45 % (fast_cold) over the corners under a 500 mVpp tone
+rectify bench of the results table's run) g now changes by -0.51 %
+(slow_cold) to +2.59 % (fast_cold) over the corners under a 500 mVpp tone
 at 100 kHz, against 4 % either way in the project's own row, and by 2.11 to
 2.82 % over 20 mismatch samples at fast_cold (`make rectify-mc` on commit
 c4ca3cb).

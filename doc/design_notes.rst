@@ -1005,7 +1005,11 @@ order. The same deck with the earlier order converges, as it did in every
 run before. The merge now keeps every line of Magic's netlist in its place
 and writes only what it merges, so the DAC's and the bias block's merged
 netlists are the same as before, line for line. That operating point stays
-marginal: a change of node order in those two blocks can tip it again.
+marginal: a change of node order in those two blocks can tip it again. In
+the same way, folding the CMFB's 46 floating nets, which Magic writes for
+the bodies of its segments, into the ends of their chains made the rectify
+bench's operating point fail at typ, so those nets stay as Magic wrote
+them.
 
 Node A's wiring against its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

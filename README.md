@@ -31,63 +31,73 @@ sense resistors steers the vbp diode.
 ## Results
 
 Every figure below comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit 5a29ea6 (verdict SIGNOFF PASS:
+signoff/klavo.toml` in the CI run on commit d718a80 (verdict SIGNOFF PASS:
 all 22 spec rows met and the three faults caught). Each bench simulates the
-capacitance-only extractions of the drawn core (klavo_core) and the drawn
-DAC (klavo_dac, with its parallel fingers merged, section "The drawn DAC"),
-with the bias block and the CMFB as schematics, which is why signoff's own
-table says "on the schematic". The trim search now takes the core and the
-DAC from their extractions as well. The rectify bench simulates one klavo_gm
-from its schematic on the DAC's extraction, so its figures are from the
+capacitance-only extractions of all four drawn blocks: the core
+(klavo_core), the DAC (klavo_dac), the bias block (klavo_bias) and the CMFB
+(klavo_cmfb), the last three with their parallel fingers or series segments
+merged (sections "The drawn DAC" and "The drawn bias block and CMFB"). The
+rectify bench simulates one klavo_gm from its schematic on the extractions
+of the DAC, the bias block and the CMFB, so its figures are from the cell's
 schematic. The model's row compares the behavioural model with the whole
 filter on the extractions. "Worst" is the worst corner, with the mismatch
 samples where the row has them. The 1 MHz setting is in the low band (band
 1) at every corner, codes 55 (fast_cold) to 113 (slow_hot) in the ac bench,
 and the rows at codes 0 and 127 are in band 0. Against the CI run on
-b20eafb, which had the DAC as a schematic, every figure without mismatch
-moved by less than 0.05 %, apart from the model's error (1.618 to 1.622 %
-at slow_hot), the pass-band gain (by at most 0.0001 dB) and the trim's
-figures, which moved from the core's schematic to the extractions. The rows
+5a29ea6, which had the bias block and the CMFB as schematics and the core
+before its node-A mends, the cutoffs moved by at most 0.3 %, Q by at most
+0.0015 and the noise by 0.1 uVrms. The trim's error at typ went from +0.39
+to -0.37 %, because the search now stops one code lower there. The rows
 with mismatch samples draw other values, because the mismatch of each
 device follows the order of the devices in the netlist.
 
 | row | limit | typ | worst (where) | simulated on | status |
 |---|---|---|---|---|---|
-| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 23.3 dB | 21.5 dB (fast_hot) | extracted core and DAC | met |
-| start-up: supply ramp until every node stays within 100 mV of vdd/2 | at most 1 ms | 0 ms | 0 ms (every corner, 3 samples) | extracted core and DAC | met |
-| cutoff at code 0, switch open and closed | at most 400 kHz | 176 to 180 kHz | 228 kHz (fast_cold, open) | extracted core and DAC | met |
-| cutoff at code 127, switch open and closed | at least 2 MHz | 2.92 to 3.00 MHz | 2.27 MHz (slow_hot, closed) | extracted core and DAC | met |
-| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.696 to 0.707 | 0.650 (fast_hot, closed) to 0.756 (slow_cold, open) | extracted core and DAC | met |
-| cutoff error after trim | within 4 % | +0.39 % | +0.39 % (typ), -0.03 % (fast_hot) | extracted core and DAC | met |
-| cutoff spread before trim, band 0 and code 18 (printed) | none | +0.9 % | -22.5 (slow_hot) to +26.0 % (fast_cold) | extracted core and DAC | printed |
-| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.2 dB | -56.0 dB (slow_cold) | extracted core and DAC | met |
-| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 145 uVrms | 170 uVrms (fast_hot) | extracted core and DAC | met |
-| supply current at the 1 MHz setting | at most 200 uA (typ) | 131 uA | | extracted core and DAC | met |
-| floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted core and DAC | met |
-| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 9.2 to 33.0 mV | 51.2 mV (slow_cold, sample 6) | extracted core and DAC | met |
-| CMFB phase margin, codes 0 and 127 | at least 45 deg | 128 deg | 114 deg (fast_hot) | extracted core and DAC | met |
-| floating-gate corner on layouts (signoff/klavo_core.toml) | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted core and DAC | open until the bias block and the CMFB are drawn (pending list); the same bench as the row above |
-| trim on layouts (signoff/klavo_dac.toml, typ, slow_cold and fast_hot) | within 4 % | +0.39 % | -0.03 % (fast_hot) to +0.39 % (typ) | extracted core and DAC | open until the bias block and the CMFB are drawn (pending list); the same bench as the trim row above |
-| model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.29 % | 1.62 % (slow_hot) | model and extracted core and DAC | met |
+| main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 23.2 dB | 21.4 dB (fast_hot) | extracted | met |
+| start-up: supply ramp until every node stays within 100 mV of vdd/2 | at most 1 ms | 0 ms | 0 ms (every corner, 3 samples) | extracted | met |
+| cutoff at code 0, switch open and closed | at most 400 kHz | 176 to 181 kHz | 228 kHz (fast_cold, open) | extracted | met |
+| cutoff at code 127, switch open and closed | at least 2 MHz | 2.93 to 3.01 MHz | 2.27 MHz (slow_hot, closed) | extracted | met |
+| Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.695 to 0.706 | 0.649 (fast_hot, closed) to 0.755 (slow_cold, open) | extracted | met |
+| cutoff error after trim | within 4 % | -0.37 % | -0.37 % (typ), +0.38 % (slow_cold) | extracted | met |
+| cutoff spread before trim, band 0 and code 18 (printed) | none | +1.1 % | -22.4 (slow_hot) to +26.2 % (fast_cold) | extracted | printed |
+| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.1 dB | -56.0 dB (slow_cold) | extracted | met |
+| input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 145 uVrms | 170 uVrms (fast_hot) | extracted | met |
+| supply current at the 1 MHz setting | at most 200 uA (typ) | 131 uA | | extracted | met |
+| floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted | met |
+| node DC against vdd/2, codes 0, 64, 127, 8 samples | at most 100 mV | 9.8 to 27.8 mV | 47.9 mV (slow_cold, sample 6) | extracted | met |
+| CMFB phase margin, codes 0 and 127 | at least 45 deg | 128 deg | 113 deg (fast_hot) | extracted | met |
+| model against transistors: cutoff at codes 0, 64 and 127, switch closed | within 3 % | 1.32 % | 1.65 % (slow_hot) | model and extracted | met |
 | logic: mismatches against the reference model, klavo_ctrl's testbench | 0 | 0 | | RTL in Icarus | met |
 | logic: unknown output bits after reset, Icarus | 0 | 0 | | RTL in Icarus | met |
 | flow: violations after detailed routing | 0 | 0 | | OpenROAD flow | met |
 | flow: setup slack at 10 MHz, 5 % derate, slow and fast | at least 0 ns | | 78.60 ns (slow) | OpenROAD flow | met |
 | flow: hold slack, 5 % derate, slow and fast | at least 0 ns | | 0.110 ns (fast) | OpenROAD flow | met |
 | stretch: model's trim over 200 mismatch draws at 400 kHz, 1 MHz and 2 MHz, draws that miss 4 % (printed) | none | 0 | 0 (every corner) | model | printed |
-| stretch: THD at typ | at most -40 dB | -63.2 dB | | extracted core and DAC | met |
-| stretch: range at typ | 250 kHz to 3 MHz | 176 kHz to 2.92 MHz | | extracted core and DAC | low end met, high end missed |
-| own: cutoff change under 500 mVpp (one cell, after the pseudo-resistors settle) | within 4 % either way | +0.74 % | +2.45 % (fast_cold), -0.38 % (slow_hot) | schematic of one cell, extracted DAC | met |
-| own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.6 mV (fast_hot, sample 2) | extracted core and DAC | met |
-| own: settling after a code load to 0, 127, 18 | at most 1 ms | 1.5 us | 2.0 us (slow_hot) | extracted core and DAC | met |
+| stretch: THD at typ | at most -40 dB | -63.1 dB | | extracted | met |
+| stretch: range at typ | 250 kHz to 3 MHz | 176 kHz to 2.93 MHz | | extracted | low end met, high end missed |
+| own: cutoff change under 500 mVpp (one cell, after the pseudo-resistors settle) | within 4 % either way | +0.69 % | +2.59 % (fast_cold), -0.51 % (slow_cold) | schematic of one cell, extracted DAC, bias and CMFB | met |
+| own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.6 mV (fast_hot, sample 3) | extracted | met |
+| own: settling after a code load to 0, 127, 18 | at most 1 ms | 2.0 us | 3.0 us (slow_hot) | extracted | met |
+
+The four drawn blocks are also held to one locked row each in their own
+configurations, in the same CI run, with every bench on the extractions of
+all four:
+
+| row | configuration | limit | typ | worst (where) | status |
+|---|---|---|---|---|---|
+| floating-gate corner | signoff/klavo_core.toml | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | met |
+| trim | signoff/klavo_dac.toml | within 4 % | -0.37 % | -0.37 % (typ) to +0.38 % (slow_cold) | met |
+| floating-gate corner | signoff/klavo_bias.toml | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | met |
+| CMFB phase margin | signoff/klavo_cmfb.toml | at least 45 deg | 128 deg | 113 deg (fast_hot) | met |
 
 In the same run the noise bench splits its total by block: at typ the
-transconductors give 136 uVrms and the pseudo-resistor pairs 48 uVrms, at
-fast_hot 157 and 63 uVrms (51 and 90 uVrms from the single pseudo-resistors
-before). The fg bench also prints the lowest corner of any gate, which
-bounds the noise window from below: at code 0 it is 115 Hz at slow_hot,
-119 Hz at slow_cold and 147 Hz at typ, under the 150 Hz aimed at (listed in
-signoff/pending). The own rows come from the project's design review.
+transconductors give 136 uVrms, the pseudo-resistor pairs 47 uVrms and the
+CMFB 15 uVrms, at fast_hot 157, 63 and 18 uVrms (51 and 90 uVrms from the
+single pseudo-resistors before the pairs). The fg bench also prints the
+lowest corner of any gate, which bounds the noise window from below: it is
+113 Hz at slow_hot, 115 Hz at slow_cold and 146 Hz at typ, under the 150 Hz
+aimed at (listed in signoff/pending). The own rows come from the project's
+design review.
 
 The ac bench of the same run prints Q and the pass-band gain (at 10 kHz) at
 the 400 kHz and 2 MHz settings, which are in band 1 and band 0 at every
@@ -95,14 +105,15 @@ corner:
 
 | corner | 400 kHz setting (band, code) | Q | gain | 2 MHz setting (band, code) | Q | gain |
 |---|---|---|---|---|---|---|
-| typ | 1, 22 | 0.538 to 0.546 | -1.24 dB | 0, 58 | 0.800 to 0.813 | +0.30 dB |
-| slow_cold | 1, 18 | 0.577 to 0.586 | -0.77 dB | 0, 48 | 0.841 to 0.860 | +0.40 dB |
-| slow_hot | 1, 32 | 0.564 to 0.572 | -0.92 dB | 0, 95 | 0.777 to 0.791 | +0.25 dB |
-| fast_cold | 1, 16 | 0.510 to 0.517 | -1.69 dB | 0, 40 | 0.781 to 0.794 | +0.24 dB |
-| fast_hot | 1, 27 | 0.505 to 0.512 | -1.81 dB | 0, 82 | 0.751 to 0.763 | +0.15 dB |
+| typ | 1, 22 | 0.538 to 0.545 | -1.23 dB | 0, 58 | 0.798 to 0.811 | +0.30 dB |
+| slow_cold | 1, 18 | 0.576 to 0.585 | -0.77 dB | 0, 48 | 0.840 to 0.858 | +0.40 dB |
+| slow_hot | 1, 32 | 0.563 to 0.571 | -0.92 dB | 0, 94 | 0.776 to 0.789 | +0.25 dB |
+| fast_cold | 1, 16 | 0.510 to 0.517 | -1.68 dB | 0, 40 | 0.779 to 0.792 | +0.24 dB |
+| fast_hot | 1, 27 | 0.504 to 0.511 | -1.80 dB | 0, 82 | 0.749 to 0.761 | +0.15 dB |
 
 Q spans the switch closed and open. The model's noise at the 1 MHz setting
-is 144 uVrms at typ and 170 uVrms at fast_hot, as the noise bench gives. Its
+is 144 uVrms at typ and 170 uVrms at fast_hot (model parameters of commit
+449f348), as the noise bench gives. Its
 trim over 200 mismatch draws holds 4 % in every draw at every corner
 (section "The range bit").
 
@@ -114,7 +125,9 @@ model moves with it, because its DAC law is measured bit by bit.
 settle_short loads the settle count with N_SETTLE - 1 and must fail
 logic_failures, and gm4_inputs_crossed swaps B+ and B- at Gm4's input in
 the layout script and must fail LVS in `signoff run
-signoff/klavo_core.toml`. The CI run on 5a29ea6 caught all four, dac_bit6_weight on the layout rebuilt from its patched script.
+signoff/klavo_core.toml`. The CI run on d718a80 caught all four,
+replica_fingers and dac_bit6_weight on the layouts rebuilt from their
+patched scripts by `make layout`.
 
 ### The cutoff at the rated signal
 
@@ -123,9 +136,10 @@ and a PMOS pseudo-resistor at half of the old current each, so its DC path
 conducts 2 (I0/2) sinh(v/UT) and a large swing no longer pumps its mean
 (design notes, "Rectification in the pseudo-resistors", with the figures of
 each attempt). One cell's transconductance under 500 mVpp at 100 kHz changes
-by -0.38 % (slow_hot) to +2.45 % (fast_cold) over the corners, against 16 to 31 % before. Over 20
-mismatch samples at fast_cold, its worst corner, it rises by 2.11 to 2.82 %
-(sigma 0.24 %), against 2.45 % without mismatch (`make rectify-mc` on commit
+by -0.51 % (slow_cold) to +2.59 % (fast_cold) over the corners in the run
+of the results table, against 16 to 31 % before. Over 20 mismatch samples
+at fast_cold, its worst corner, it rises by 2.11 to 2.82 % (sigma 0.24 %),
+against 2.45 % without mismatch on that commit (`make rectify-mc` on commit
 c4ca3cb, on the schematic, 21 minutes on 3 cores), so the row needs no
 samples in CI.
 
@@ -249,7 +263,7 @@ budget:
 | A+ and A- | 360 and 373 fF, 4.5 and 4.7 % of 7.96 pF | 3 % | over |
 | B+ and B- | 399 and 393 fF, 2.5 % of 16.0 pF | 3 % | within |
 
-These are from `make core` on commit 1359b5d. Node A still takes more than
+These are from `make core` in the CI run on d718a80. Node A still takes more than
 its share. It had 400 and 406 fF (5.0 and 5.1 %) until A's collectors
 beside the array were cut to A's own rows and each gate's input plate moved
 2 um further from its bias plate, which widened each slice from 46 to
@@ -331,7 +345,7 @@ schematic's w, l and ng.
 
 ![klavo_dac layout](doc/klavo_dac_layout.png)
 
-In the CI run on 5a29ea6, `signoff run signoff/klavo_dac.toml` found zero
+In the CI run on d718a80, `signoff run signoff/klavo_dac.toml` found zero
 DRC errors and an LVS match of 58 devices and 13 ports, with an area of
 0.037 mm2 (217 um by 170 um). In the same run our own check (`make layout`)
 gave a largest LU.b tie distance of 1.2 um and a smallest wide-metal space
@@ -366,7 +380,7 @@ every code of both bands:
 | band 0 | 62.355 against 62.352 nA | 124.74 against 124.75 nA | +0.0014 LSB (code 119 to 120) |
 | low band | 15.659 against 15.659 nA | 31.35 against 31.36 nA | -0.0021 LSB (code 0 to 1) |
 
-These are from `make dac-steps` in the CI run on 5a29ea6. Magic's own
+These are from `make dac-steps` in the CI run on d718a80. Magic's own
 netlist gives the same steps as the merged one within 0.0012 LSB in the
 same deck (`make dac-steps DAC_STEPS="extracted merged"` on commit
 1359b5d).
@@ -420,7 +434,7 @@ A B B A order between two dummies, and the tail beside it.
 
 The extraction's wiring on the bias lines, from `make layout` (`python3
 layout/klavo_bias.py --report` and `python3 layout/klavo_cmfb.py
---report`) on commit 0264a6f:
+--report`) in the CI run on d718a80:
 
 | net | inside klavo_bias | inside klavo_cmfb | estimate between the blocks in klavo_lpf |
 |---|---|---|---|
@@ -443,10 +457,12 @@ vbp carries 24 of the core's 0.62 pF bias plates, and each gate line the
 gates of its 200-finger replica. The CMFB adds under 0.01 % of
 C_A and C_B to A and B.
 
-The rows on the two blocks, extraction against schematic, from `signoff run
---release` on signoff/klavo_bias.toml and signoff/klavo_cmfb.toml on commit
-0264a6f, and the same benches with only that block's schematic
-(`signoff sim` at each corner with its layout key removed):
+The rows on the two blocks, extraction against schematic. The extracted
+figures are from signoff/klavo_bias.toml and signoff/klavo_cmfb.toml in the
+CI run on d718a80. The schematic figures are from the same benches with
+only that block's layout key removed (`signoff sim` at each corner on
+commit 0264a6f, where the other blocks' extractions were the same apart
+from the CMFB's unmerged segments):
 
 | figure | corner | extracted | schematic |
 |---|---|---|---|
@@ -458,6 +474,27 @@ The rows on the two blocks, extraction against schematic, from `signoff run
 | CMFB phase margin | slow_cold | 134.3 deg | 134.3 deg |
 | CMFB phase margin | fast_hot | 113.4 deg | 113.4 deg |
 | CMFB unity-gain frequency at code 127 | slow_cold | 408 Hz | 408 Hz |
+
+## Release runs
+
+`signoff run --release` holds a configuration to the release bars, where
+nothing may be open. It was run once on each configuration, on commit
+d718a80 with the layouts and extractions of the CI run, and all five ended
+SIGNOFF PASS:
+
+| configuration | verdict | wall minutes |
+|---|---|---|
+| signoff/klavo.toml | SIGNOFF PASS (22 spec rows, three faults) | 23.4 |
+| signoff/klavo_core.toml | SIGNOFF PASS | 0.9 |
+| signoff/klavo_dac.toml | SIGNOFF PASS | 0.5 |
+| signoff/klavo_bias.toml | SIGNOFF PASS | 0.6 |
+| signoff/klavo_cmfb.toml | SIGNOFF PASS | 0.6 |
+
+The rows on signoff/pending are the project's own aims, outside the
+specification, so none of them stands in the way of a release. An earlier
+release run of signoff/klavo.toml on commit 0264a6f ended SIGNOFF FAIL,
+because it was started without `make rtl`, so the three rows whose benches
+drive klavo_ctrl through Icarus had no simulator model to load.
 
 ## Crossings and mismatch
 
@@ -555,8 +592,9 @@ them one after another). Each run has its own folder build/typ/BENCH, and
 its printout goes to build/typ/BENCH.log. The table that follows is the
 filter as simulated by signoff sim at typ. Signoff decides whether a cell is
 simulated from its schematic or its extraction, and the title line says
-which, from signoff sim's own closing line in each log (today klavo_core
-and klavo_dac from their extractions, and the bias block and the CMFB from their schematics). The figures come from spec/values.csv in each folder, except the
+which, from signoff sim's own closing line in each log (today all four
+drawn blocks from their extractions). The figures come from
+spec/values.csv in each folder, except the
 cutoff at code 64, the band and code of the 1 MHz setting, and Q and the
 pass-band gain at the 400 kHz and 2 MHz settings, which no row judges and
 which are read from the logs of the ac run with the switch closed (the
@@ -569,7 +607,7 @@ rectify-filter` cover that). The
 tone starts at 6 us, after settle has released the gates at 5 us. A tone that
 runs through the release leaves each gate holding an offset, about 70 mV
 differential at slow_cold, which decays only over milliseconds. With this
-deck, the sign-off run of the results table gives -56.3 dB at slow_cold.
+deck, the sign-off run of the results table gives -56.0 dB at slow_cold.
 
 | target | runs |
 |---|---|
@@ -581,9 +619,9 @@ deck, the sign-off run of the results table gives -56.3 dB at slow_cold.
 | `make rectify-mc` | the rectify bench over 20 mismatch samples at fast_cold on the schematic, from design/klavo_rectify.toml |
 | `make core` | draws build/layout/klavo_core.gds, extracts it, prints its wiring capacitance against the budget, and runs our own LU.b and wide-metal check, which fails the target where a rule is broken |
 | `make core-png` | the same, then doc/klavo_core_layout.png |
-| `make layout` | `make core`, then the same steps for klavo_dac: draws build/layout/klavo_dac.gds, extracts it through design/klavo_layout.toml, merges its parallel fingers into build/extracted/klavo_dac_merged.spice, prints the wiring capacitance of its outputs and of every group's nodes, and runs our own check |
+| `make layout` | `make core`, then the same steps for klavo_dac, klavo_bias and klavo_cmfb: draws each into build/layout/, extracts it through design/klavo_layout.toml, merges its parallel fingers and series resistor segments into build/extracted/CELL_merged.spice, prints the wiring capacitance of its outputs and bias lines, and runs our own check |
 | `make dac-steps` | the DAC's own design deck at typ on its schematic and on the merged extraction, and the step of every code of both bands from the one against the other (`DAC_STEPS="extracted merged"` adds Magic's own netlist, which takes 6 to 7 minutes where the merged one takes about 20 s) |
-| `make layout-png` | the same, then doc/klavo_core_layout.png and doc/klavo_dac_layout.png |
+| `make layout-png` | the same, then doc/CELL_layout.png for each of the four drawn blocks |
 | `make corners` | every bench at every corner, as `signoff run signoff/klavo.toml` |
 | `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at typ, slow_cold and fast_hot into build/tables/ |
 | `make model CORNER=typ` | the model bench through `signoff sim`: block runs, the fitted model against the whole filter at codes 0, 64 and 127, and the model's trim over 200 mismatch draws |
@@ -624,13 +662,13 @@ own, so two of them must not run in the same folder at once.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block (klavo_cap is typed out by gen_klavo_cap.py beside it) |
-| layout/ | klavo_core.py and klavo_dac.py, which draw the core and the DAC with gdstk and the kit's PCells, and plot_core.py, which plots either into doc/ |
+| layout/ | klavo_core.py, klavo_dac.py, klavo_bias.py and klavo_cmfb.py, which draw the four blocks with gdstk and the kit's PCells, and plot_core.py, which plots any of them into doc/ |
 | benches/ | the sign-off decks, their shared parts, the ADC model and klavo_ctrl's SystemVerilog testbenches (the gate probes of fg.spice and startup.spice are typed by gen_probes.py) |
 | rtl/ | klavo_ctrl, the trim register |
 | flow/ | klavo_ctrl's settings for the stock OpenROAD flow, its constraints, and flow.py, which runs the flow and times the result |
-| klavo/ | the behavioural model and its bench, measurements, trim search, the logic bench's runner, gm/ID tables, tables of signoff sim runs, post-processing, the datasheet's plots, the merge of the DAC's parallel fingers and the comparison of its steps |
+| klavo/ | the behavioural model and its bench, measurements, trim search, the logic bench's runner, gm/ID tables, tables of signoff sim runs, post-processing, the datasheet's plots, the merge of parallel fingers and series resistor segments in the extractions, and the comparison of the DAC's steps |
 | klavo/model_params/ | the model's parameters at each corner, written by `make model-params` (do not edit) |
-| signoff/ | the locked limits, the configurations of the whole filter (models) and of the drawn core and DAC (analog), and the pending list |
+| signoff/ | the locked limits, the configuration of the whole filter (models), one configuration (analog) for each drawn block, and the pending list |
 | design/ | configurations for runs outside CI (the crossings, the mismatch run, the drift over temperature, the whole filter under the rated tone and the response over both bands), and the one that `make layout` extracts the drawn blocks through |
 | doc/ | the datasheet, the design review table and the design notes |
 | tests/ | pytest tests; their inputs are in tests/cases/, and the planted faults' patches in tests/faults/ |
@@ -707,60 +745,60 @@ after:
 
 ## Bench run times
 
-The CI run on commit 5a29ea6 (`bash .ci/run` in a fresh clone with an empty
-HOME, timed with bash's `time`) took 20.4 minutes
-on 8 cores and 112 CPU minutes, pytest, `make layout`, `make dac-steps` and
-the three configurations included. It ended SIGNOFF PASS on
-signoff/klavo.toml (22 spec rows and the three faults caught) and SIGNOFF
-OPEN on signoff/klavo_core.toml and signoff/klavo_dac.toml (zero DRC errors
-and an LVS match on both drawn blocks, the core's layout fault caught, and
-only fg_corner_core and trim_dac open, as the pending list says).
-signoff's spec check of signoff/klavo.toml took 14.3 minutes and its faults
-3.8 minutes, against 14.0 and 3.6 in the CI run on b20eafb, where the DAC
-was a schematic. The fault on the DAC now rebuilds the layout. The drawn
-DAC's merged extraction left the benches' times where they were. With
-Magic's own netlist the tran bench alone would have taken about three times
-as long (design notes, "The unit fingers slowed every bench").
+The CI run on commit d718a80 (`bash .ci/run` in a fresh clone with an empty
+HOME, timed with bash's `time`) took 27.1 minutes on 8 cores and 148 CPU
+minutes (146.4 user and 1.8 system), pytest, `make layout`, `make
+dac-steps` and the five configurations included. That is inside the 30
+minutes and 150 CPU minutes that CI may take, with little to spare on the
+CPU side. Every configuration ended SIGNOFF PASS: signoff/klavo.toml with
+its 22 spec rows and three faults, and signoff/klavo_core.toml,
+klavo_dac.toml, klavo_bias.toml and klavo_cmfb.toml each with zero DRC
+errors and an LVS match on all four drawn blocks, its one locked row met
+and, for the core, its layout fault caught. signoff's spec check of
+signoff/klavo.toml took 18.1 minutes and its faults 4.8 minutes, against
+14.3 and 3.8 in the CI run on 5a29ea6, where the bias block and the CMFB
+were schematics. Two faults now rebuild the layouts, and the transients
+take the extractions of the bias block and the CMFB. The CMFB's merged
+netlist still costs the rectify bench about 15 % against its schematic
+(194 s against 169 s at typ, three runs side by side), and the bias block's
+costs it nothing measurable (design notes, "Series rppd segments and their
+ends").
 
 Each configuration's minutes in that run, from bash's `time` around
-`signoff run`:
+`signoff run`, which `make signoff` prints after each verdict:
 
-| configuration | wall minutes | what it ran |
-|---|---|---|
-| signoff/klavo.toml | 18.2 | every bench at every corner, and the three faults |
-| signoff/klavo_core.toml | 0.4 | DRC, LVS and pex of the core and the DAC, the fg bench at three corners, and the layout fault |
-| signoff/klavo_dac.toml | 0.3 | DRC, LVS and pex of the core and the DAC, and the trim bench at three corners |
+| configuration | wall minutes | CPU minutes | what it ran |
+|---|---|---|---|
+| signoff/klavo.toml | 22.9 | 137.8 | every bench at every corner, and the three faults |
+| signoff/klavo_bias.toml | 0.5 | 2.1 | DRC, LVS and pex of the four drawn blocks, and the fg bench at three corners |
+| signoff/klavo_cmfb.toml | 0.6 | 1.8 | the same checks, and the cmfb bench at three corners |
+| signoff/klavo_core.toml | 0.7 | 2.4 | the same checks, the fg bench at three corners, and the layout fault |
+| signoff/klavo_dac.toml | 0.5 | 1.9 | the same checks, and the trim bench at three corners |
 
-`make signoff` now prints each configuration's wall and CPU seconds after
-its verdict, from bash's `time`.
+The minutes below are one run of each bench in the sign-off run of
+signoff/klavo.toml on d718a80 and on b20eafb, where only the core was
+drawn, with 8 runs side by side, from the start of each run's command to
+the last file written in its run folder. The flow uses two cores, and every
+other run one.
 
-The minutes below are one run of each bench in the sign-off run on b20eafb,
-and on 4b82461 before the range bit, with 8 runs side by side, taken from
-the times of the files in each run folder. The flow uses two cores, and
-every other run one.
-
-| bench | minutes a run, 4b82461 | minutes a run, b20eafb | runs in sign-off | minutes in all, 4b82461 | minutes in all, b20eafb |
+| bench | minutes a run, b20eafb | minutes a run, d718a80 | runs in sign-off | minutes in all, b20eafb | minutes in all, d718a80 |
 |---|---|---|---|---|---|
-| startup | 1.3 to 1.6 | 1.7 to 1.9 | 15 (5 corners, 3 samples) | 21.5 | 27.2 |
-| thd | 3.2 to 3.7 | 3.9 to 4.5 | 5 | 17.3 | 21.1 |
-| tran | 2.4 to 2.9 | 3.2 to 3.7 | 5 | 13.5 | 17.1 |
-| rectify | 1.8 to 2.1 | 2.1 to 2.4 | 5 | 9.8 | 11.2 |
-| ac | 0.5 to 0.7 | 0.7 to 0.9 | 11 | 7.0 | 8.8 |
-| model | 1.3 to 1.7 | 1.0 to 1.2 | 5 | 7.7 | 5.7 |
-| dc | 0.1 | 0.1 to 0.2 | 40 (5 corners, 8 samples) | 4.8 | 5.4 |
-| idd | 1.3 | 1.6 | 1 | 1.3 | 1.6 |
-| noise | 0.2 to 0.3 | 0.3 to 0.4 | 5 | 1.3 | 1.7 |
-| fg | 0.2 to 0.3 | 0.3 | 5 | 1.1 | 1.5 |
-| flow | 0.9 | 0.8 | 1 | 0.9 | 0.8 |
-| trim | 0.1 to 0.2 | 0.2 | 5 | 0.8 | 1.0 |
-| cmfb | 0.1 to 0.2 | 0.1 to 0.2 | 5 | 0.7 | 0.6 |
-| logic | 0.04 | 0.05 | 1 | 0.04 | 0.05 |
+| startup | 1.7 to 1.9 | 1.9 to 3.0 | 15 (5 corners, 3 samples) | 27.2 | 34.6 |
+| tran | 3.2 to 3.7 | 4.8 to 5.5 | 5 | 17.1 | 26.1 |
+| thd | 3.9 to 4.5 | 4.7 to 5.6 | 5 | 21.1 | 25.6 |
+| rectify | 2.1 to 2.4 | 2.8 to 3.1 | 5 | 11.2 | 14.5 |
+| ac | 0.7 to 0.9 | 0.6 to 0.9 | 11 | 8.8 | 8.9 |
+| model | 1.0 to 1.2 | 1.1 to 1.5 | 5 | 5.7 | 6.7 |
+| dc | 0.1 to 0.2 | 0.1 to 0.2 | 40 (5 corners, 8 samples) | 5.4 | 6.3 |
+| fg | 0.3 | 0.4 to 0.5 | 5 | 1.5 | 2.4 |
+| idd | 1.6 | 2.2 | 1 | 1.6 | 2.2 |
+| noise | 0.3 to 0.4 | 0.4 | 5 | 1.7 | 2.0 |
+| trim | 0.2 | 0.2 to 0.3 | 5 | 1.0 | 1.4 |
+| flow | 0.8 | 0.9 | 1 | 0.8 | 0.9 |
+| cmfb | 0.1 to 0.2 | 0.1 to 0.2 | 5 | 0.6 | 0.7 |
+| logic | 0.05 | 0.02 | 1 | 0.05 | 0.02 |
 
-The benches that search for the 1 MHz setting make one more ac run for the
-top of the low band, and the ac bench writes two more responses, but most
-of the growth is in the transients (startup, thd, tran and rectify), whose
-decks did not change apart from the band pin. We have not found why they
-ran 15 to 25 % slower than in the run on 4b82461. The model bench is faster,
-because the DAC's currents at each mismatch seed now come from a deck of
-the DAC and bias block alone.
-
+The transients grew the most. The same bench also varies from run to run on
+this machine: the rectify bench at typ took 194 s with three runs side by
+side and 225 s alone, on netlists that differed only in the order of the
+CMFB's lines. So not all of the table's growth is the new extractions.

@@ -494,7 +494,7 @@ The rows on signoff/pending are the project's own aims, outside the
 specification, so none of them stands in the way of a release. An earlier
 release run of signoff/klavo.toml on commit 0264a6f ended SIGNOFF FAIL,
 because it was started without `make rtl`, so the three rows whose benches
-drive klavo_ctrl through Icarus had no simulator model to load.
+run klavo_ctrl in Icarus through d_cosim found no build/rtl/klavo_ctrl.vvp.
 
 ## Crossings and mismatch
 

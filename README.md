@@ -764,8 +764,14 @@ netlist still costs the rectify bench about 15 % against its schematic
 costs it nothing measurable (design notes, "Series rppd segments and their
 ends").
 
-Each configuration's minutes in that run, from bash's `time` around
-`signoff run`, which `make signoff` prints after each verdict:
+A second CI run in a fresh clone, on commit 3db6db4, which changed only
+the documents, gave the same figures in every configuration and took 28.9
+minutes and 143 CPU minutes. signoff/klavo.toml alone took 25.0 minutes of
+it against 22.9 in the first, so the wall time has only a minute or two to
+spare against the 30-minute bound.
+
+Each configuration's minutes in the run on d718a80, from bash's `time`
+around `signoff run`, which `make signoff` prints after each verdict:
 
 | configuration | wall minutes | CPU minutes | what it ran |
 |---|---|---|---|

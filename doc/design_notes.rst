@@ -912,10 +912,12 @@ A tie's height was ignored
 
 The bias block's first mirror column had a 61 um substrate tie standing
 upright beside the 60 um ipr fingers. make_pcells in layout/klavo_core.py
-passes a tap's length to the kit's PCell but not its height, so ptap1 is
+passed a tap's length to the kit's PCell but not its height, so ptap1 was
 always 0.5 um tall, and the tie came out 0.5 um square. The kit's LU.b rule
 then flagged the cascodes above it. The tie is now a 61 um row turned by 90
-degrees. The tie columns first sat 0.3 um from that row, which left their
+degrees, and make_pcells now passes the height too, so a tap of another
+height comes out as asked (every tap drawn today has the kit's default
+height, so the extractions did not change). The tie columns first sat 0.3 um from that row, which left their
 pSD 0.24 um apart (pSD.b), so they now abut it.
 
 Well ties of the PMOS replica rows

@@ -163,9 +163,7 @@ def chains(lines, ports):
             out.append(resistors[item][5])
         elif replaced[item] is not None:
             out.append(replaced[item])
-    segments = sum(1 for value in replaced.values())
-    devices = sum(1 for value in replaced.values() if value is not None)
-    return out, place, segments, devices
+    return out, place, len(replaced), sum(value is not None for value in replaced.values())
 
 
 def spread(caps, place):

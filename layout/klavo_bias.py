@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """klavo_bias layout: the ipr mirrors and the replica inverter, a trunk channel, and the pseudo-resistor replica rows."""
 
-import argparse
 import math
 import sys
 
 import gdstk
 
-from klavo_core import BUILD, Canvas, draw_leaf, finger_span, strip_x, wire_estimates, wiring
+from klavo_core import BUILD, Canvas, finger_span, leaf_main, print_wire_estimates, strip_x, wiring
 
 PCELL_GDS = BUILD / "bias_pcells.gds"
 
@@ -520,9 +519,7 @@ def draw_bias(library, devices):
 def report(extracted):
     """The wiring inside the block; its schematic has no estimated loads, klavo_lpf's sit between the blocks."""
     load = wiring(extracted)
-    for net, estimate in wire_estimates().items():
-        print(f"{net}: {load.get(net, 0.0) * 1e15:.1f} fF of wiring inside the bias block, beside the "
-              f"{estimate * 1e15:.0f} fF that klavo_lpf estimates between the blocks")
+    print_wire_estimates(load, "bias block")
     print(f"{'net':8} {'wiring fF':>9}")
     for net in ("ipr", "itune", "vbn", "vbp", "vprn", "vprp", "vprnc", "vprpc"):
         print(f"{net:8} {load.get(net, 0.0) * 1e15:9.2f}")
@@ -530,13 +527,7 @@ def report(extracted):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draws klavo_bias into build/layout/klavo_bias.gds")
-    parser.add_argument("--report", metavar="SPICE", help="only print the wiring capacitance of this extraction")
-    arguments = parser.parse_args(argv)
-    if arguments.report:
-        return report(arguments.report)
-    return draw_leaf("klavo_bias", draw_bias, PCELL_GDS, PCELLS, TAPS)
-
+    return leaf_main("klavo_bias", draw_bias, PCELL_GDS, PCELLS, TAPS, report, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

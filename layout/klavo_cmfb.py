@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """klavo_cmfb layout: one row of rppd segments over the input pair and its tail."""
 
-import argparse
 import sys
 
-from klavo_core import BUILD, Canvas, draw_leaf, finger_span, node_capacitance, strip_x, wiring
+from klavo_core import BUILD, Canvas, finger_span, leaf_main, node_capacitance, strip_x, wiring
 
 PCELL_GDS = BUILD / "cmfb_pcells.gds"
 
@@ -327,13 +326,7 @@ def report(extracted):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draws klavo_cmfb into build/layout/klavo_cmfb.gds")
-    parser.add_argument("--report", metavar="SPICE", help="only print the wiring capacitance of this extraction")
-    arguments = parser.parse_args(argv)
-    if arguments.report:
-        return report(arguments.report)
-    return draw_leaf("klavo_cmfb", draw_cmfb, PCELL_GDS, PCELLS, TAPS)
-
+    return leaf_main("klavo_cmfb", draw_cmfb, PCELL_GDS, PCELLS, TAPS, report, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -75,8 +75,8 @@ def write_pcells(path, pcells, taps):
         holder.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
         holder.flatten(True)
     for name, length, height in taps:
-        device, width = ("ptap1", "0.5u") if name.startswith("ptap") else ("ntap1", "1u")
-        variant = layout.create_cell(device, "SG13_dev", {"w": f"{length:g}u", "l": width})
+        device = "ptap1" if name.startswith("ptap") else "ntap1"
+        variant = layout.create_cell(device, "SG13_dev", {"w": f"{length:g}u", "l": f"{height:g}u"})
         holder = layout.create_cell(name)
         holder.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
         holder.flatten(True)
@@ -639,12 +639,23 @@ def draw_leaf(name, draw, path, pcells, taps):
     return 0
 
 
-def wire_estimates(schematic=ROOT / "cells" / "klavo_lpf.spice"):
-    """The wire loads that the filter's schematic puts on itune and ipr between the blocks, in F."""
+def leaf_main(name, draw, path, pcells, taps, report, argv=None):
+    parser = argparse.ArgumentParser(description=f"Draws {name} into build/layout/{name}.gds")
+    parser.add_argument("--report", metavar="SPICE", help="only print the wiring capacitance of this extraction")
+    arguments = parser.parse_args(argv)
+    if arguments.report:
+        return report(arguments.report)
+    return draw_leaf(name, draw, path, pcells, taps)
+
+
+def print_wire_estimates(load, block, schematic=ROOT / "cells" / "klavo_lpf.spice"):
+    """itune's and ipr's wiring inside a block, beside the loads that the filter's schematic puts between the blocks."""
     found = dict(re.findall(r"^XW\w+ (\w+) vss cparasitic c=([\d.]+)f", schematic.read_text(), re.M))
     if set(found) != {"itune", "ipr"}:
         raise SystemExit(f"{schematic} has no estimated wire load on itune and ipr")
-    return {net: float(value) * 1e-15 for net, value in found.items()}
+    for net, estimate in found.items():
+        print(f"{net}: {load.get(net, 0.0) * 1e15:.1f} fF of wiring inside the {block}, beside the "
+              f"{float(estimate):.0f} fF that klavo_lpf estimates between the blocks")
 
 
 def make_pcells(path=PCELL_GDS, pcells=PCELLS, taps=TAPS):

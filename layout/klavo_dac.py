@@ -6,7 +6,7 @@ import sys
 from collections import Counter
 from itertools import groupby
 
-from klavo_core import BUILD, Canvas, draw_leaf, finger_span, strip_x, wire_estimates, wiring
+from klavo_core import BUILD, Canvas, draw_leaf, finger_span, print_wire_estimates, strip_x, wiring
 
 PCELL_GDS = BUILD / "dac_pcells.gds"
 
@@ -392,9 +392,7 @@ def centroids(grid):
 
 def report(extracted):
     load = wiring(extracted)
-    for net, estimate in wire_estimates().items():
-        print(f"{net}: {load.get(net, 0.0) * 1e15:.1f} fF of wiring inside the DAC, beside the "
-              f"{estimate * 1e15:.0f} fF that klavo_lpf estimates between the blocks")
+    print_wire_estimates(load, "DAC")
     print(f"{'net':12} {'wiring fF':>9}")
     nodes = (net for _, middle, steer in GROUPS.values() for net in (middle, steer))
     for net in dict.fromkeys(["itune", "iref", "ipr", *nodes]):

@@ -599,4 +599,5 @@ input pair, which is drawn in A B B A order between two dummies.
 Every configuration (`signoff run` on signoff/klavo.toml, klavo_core.toml,
 klavo_dac.toml, klavo_bias.toml and klavo_cmfb.toml) found zero DRC errors
 and an LVS match for all four drawn blocks in the CI run of the results
-table, and every bench of the whole filter simulates their extractions.
+table, and every bench of the whole filter simulates their extractions. The
+areas above are signoff's area figures in that run.

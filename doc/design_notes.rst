@@ -1013,6 +1013,16 @@ the bodies of its segments, into the ends of their chains made the rectify
 bench's operating point fail at typ, so those nets stay as Magic wrote
 them.
 
+make typ could not say what it simulated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make typ` names the blocks that signoff sim took from schematics by
+reading the last line of each run's log, "Not a sign-off. Schematic of
+...". With all four blocks drawn, signoff sim writes "Not a sign-off.
+Configured netlists" instead, which klavo/typ.py did not read, so it would
+have stopped with an error. A test with that line caught it before `make
+typ` ran. klavo/typ.py now reads both lines, and a test covers each.
+
 Node A's wiring against its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -427,6 +427,9 @@ A B B A order between two dummies, and the tail beside it.
 
 ![klavo_cmfb layout](doc/klavo_cmfb_layout.png)
 
+The areas are signoff's area figures in the CI run on d718a80, and the
+sizes the bounding boxes of the drawn GDS.
+
 | block | size | area |
 |---|---|---|
 | klavo_bias | 495 um by 218 um | 0.108 mm2 |

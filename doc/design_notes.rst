@@ -1020,8 +1020,9 @@ make typ could not say what it simulated
 reading the last line of each run's log, "Not a sign-off. Schematic of
 ...". With all four blocks drawn, signoff sim writes "Not a sign-off.
 Configured netlists" instead, which klavo/typ.py did not read, so it would
-have stopped with an error. A test with that line caught it before `make
-typ` ran. klavo/typ.py now reads both lines, and a test covers each.
+have stopped with an error. We found the new line in the log of a bench
+run with all four blocks drawn, before `make typ` ran. klavo/typ.py now
+reads both lines, and a test covers each.
 
 Node A's wiring against its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

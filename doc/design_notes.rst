@@ -1054,3 +1054,22 @@ grows with the length of A's buses and the number of input plates on A,
 which the cell's floor plan sets. Meeting it needs a cell with shorter
 buses, which is a redrawn klavo_gm. That is not part of this step, so the
 row stays on the pending list with these figures.
+
+Two layout builds at once lost the kit's PCell modules
+------------------------------------------------------
+
+The CI run of the stop that was to close issues 18 and 19 (commit d6e3f19)
+failed one planted fault: replica_fingers' `make layout` stopped with
+`FileNotFoundError: /tmp/bondpad_code_pre.py`. The kit's PCell library
+preprocesses each of its modules into TMPDIR under a fixed name,
+<module>_pre.py, loads it and deletes it. replica_fingers and
+dac_bit6_weight both build with `make layout`, and sign-off builds them at
+the same time, so one klayout run deleted the file that the other was about
+to load. The earlier CI runs passed by luck of timing.
+
+Eight klayout runs of make_pcells at once, six times over, failed 3 of 48
+runs on the old code, each on a missing `_pre.py` file (the library's
+error handler prints two of them under the module's own path). Each
+klayout run of make_pcells now gets a temporary directory of its own as
+TMPDIR, and the same 48 runs all passed. tests/test_layout_pcells.py checks
+that two runs get two private directories and that both are removed.

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 # Under `klayout -zz -r` (KLAVO_PCELLS set) this file only instantiates the kit's PCells.
@@ -665,11 +666,15 @@ def make_pcells(path=PCELL_GDS, pcells=PCELLS, taps=TAPS):
         raise SystemExit("PDK_ROOT is not set")
     spec = path.with_suffix(".json")
     spec.write_text(json.dumps({"pcells": pcells, "taps": taps}))
-    environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout",
-                       KLAVO_PCELLS=str(path), KLAVO_PCELL_SPEC=str(spec))
     path.unlink(missing_ok=True)
-    done = subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).resolve())], env=environment,
-                          capture_output=True, text=True)
+    # The kit's PCell library writes each preprocessed module to TMPDIR under a fixed name and
+    # deletes it after loading, so two klayout runs at once (two fault builds) race for
+    # /tmp/bondpad_code_pre.py; each run gets a directory of its own.
+    with tempfile.TemporaryDirectory(prefix="klavo-pcells-") as private:
+        environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout",
+                           KLAVO_PCELLS=str(path), KLAVO_PCELL_SPEC=str(spec), TMPDIR=private)
+        done = subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).resolve())], env=environment,
+                              capture_output=True, text=True)
     if done.returncode != 0 or not path.is_file():
         raise SystemExit(f"klayout could not write the PCells:\n{done.stdout}{done.stderr}")
 

@@ -9,7 +9,7 @@ CROSSINGS := $(CROSSINGS),fast_hot_1v08_wcs,slowfast_hot_1v08_wcs,fastslow_hot_1
 comma := ,
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables rtl core core-png typ corners mc trim crossings shape rectify-filter rectify-mc model model-params drift \
+.PHONY: all install tables rtl core core-png typ corners mc trim tune crossings shape rectify-filter rectify-mc model model-params drift \
 	layout layout-png dac-steps logic flow datasheet \
 	test signoff check dac-check clean
 
@@ -94,6 +94,11 @@ mc:
 # the trim search to TARGET (Hz) at CORNER, or at several corners with commas between them
 trim:
 	signoff sim signoff/klavo.toml trim --corner $(CORNER) --at target=$(TARGET) -j $(JOBS) --out build/trim/$(CORNER)
+
+# the tuning loop's search to TARGET (Hz, 8 MHz / target_p) at CORNER, then the filter's cutoff at its pick
+tune: rtl layout
+	signoff sim signoff/klavo.toml tune --corner $(CORNER) --at target=$(TARGET) -j $(JOBS) \
+	  --out build/tune/$(subst $(comma),_,$(CORNER))_$(TARGET)
 
 # the shortest bench of every block, and Q from the ac bench, at the crossings of the specification's ranges,
 # on the schematic, outside CI

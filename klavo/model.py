@@ -377,6 +377,126 @@ def misses(results, tolerance=TRIM_TOLERANCE_PCT):
     return sorted({index for index, *_, error in results if abs(error) > tolerance})
 
 
+# ---- the master-slave loop
+
+TUNE_CLOCK_HZ = 8e6
+# target_p at 8 MHz for each target
+TUNE_PERIODS = {400e3: 20, 1e6: 8, 2e6: 4}
+TUNE_TOLERANCE_PCT = 4.0
+TUNE_SEED = 2
+
+
+@dataclass(frozen=True)
+class Loop:
+    """The master at balance: g V_R T (1 - T / (2 tau)) / C_M = K V_R, with T = p / f_clk.
+
+    So g = K C_M f_clk / (p (1 - T / (2 tau))), and the filter's cutoff
+    follows as f0 = K (C_M / sqrt(C_A C_B)) f_clk / (2 pi p). c_m counts
+    everything on a master output, as C_A and C_B do, and tau is the time
+    constant of the pseudo-resistors that the input step decays through.
+    centre is the centring threshold over K, half a code step higher.
+    """
+
+    k: float
+    c_m: float
+    tau: float
+    centre: float
+    clock: float = TUNE_CLOCK_HZ
+
+    def __post_init__(self):
+        if min(self.k, self.c_m, self.tau, self.clock) <= 0 or self.centre < 1:
+            raise ModelError("the loop needs a positive K, C_M, tau and clock, and a centring ratio of 1 or more")
+
+    def droop(self, p):
+        return p / self.clock / (2 * self.tau)
+
+    def output(self, g, p, c_m_scale=1.0):
+        """The master's output at the decision, over V_R."""
+        time = p / self.clock
+        return g * time * (1 - self.droop(p)) / (self.c_m * c_m_scale)
+
+    def ideal_f0(self, p, c_a, c_b):
+        return self.k * self.c_m / np.sqrt(c_a * c_b) * self.clock / (2 * np.pi * p)
+
+
+def loop_of(params):
+    try:
+        loop = params["loop"]
+        return Loop(k=float(loop["k"]), c_m=float(loop["c_m_f"]), tau=float(loop["tau_s"]),
+                    centre=float(loop["centre_ratio"]), clock=float(loop.get("clock_hz", TUNE_CLOCK_HZ)))
+    except (KeyError, TypeError) as error:
+        raise ModelError(f"the parameters hold no loop figures ({error}): the model bench writes them "
+                         "from the master's block run") from None
+
+
+def sar(too_fast, centred_too_fast):
+    """(band, code, range_flag) of klavo_ctrl's search on a comparator.
+
+    too_fast(band, code) is the comparison against K, centred_too_fast(band,
+    code) the one against the centring threshold, as the register runs them.
+    """
+    band = LOW_BAND if too_fast(LOW_BAND, 127) else 0
+    code = 0
+    for bit in range(6, -1, -1):
+        trial = code | 1 << bit
+        if not too_fast(band, trial):
+            code = trial
+    flag = 0
+    if code == 127:
+        flag = int(band == 0)
+    elif not centred_too_fast(band, code + 1):
+        code += 1
+    elif code == 0 and too_fast(band, 0):
+        flag = int(band == LOW_BAND)
+    return band, code, flag
+
+
+LOW_BAND = trim.LOW_BAND
+
+
+def tune(model, loop, p, cells=(1.0, 1.0, 1.0, 1.0), c_a_scale=1.0, c_b_scale=1.0, dac=None,
+         master=1.0, c_m_scale=1.0, k_scale=1.0, offset=0.0):
+    """(band, code, range_flag, f0) of the loop at target_p p, for one draw.
+
+    master scales the master cell's g, offset is the comparator's in units of K V_R.
+    """
+    def g_master(band, code):
+        current = model.itune(code, band, dac)
+        return float(gain_law(model.eta, current)) * model.gate_ratio * master
+
+    def compare(threshold):
+        def too_fast(band, code):
+            return loop.output(g_master(band, code), p, c_m_scale) > loop.k * k_scale * (threshold + offset)
+        return too_fast
+
+    band, code, flag = sar(compare(1.0), compare(loop.centre))
+    f0 = model.f0(code, band, cells=cells, c_a_scale=c_a_scale, c_b_scale=c_b_scale, dac=dac)
+    return band, code, flag, f0
+
+
+def loop_draws(loop_spread, count=DRAWS, seed=TUNE_SEED):
+    """The master's own draws: its cell, C_M, the divider's ratio and the comparator's offset."""
+    try:
+        sigmas = [float(loop_spread[name]) for name in ("g_rel", "c_m_rel", "k_rel", "offset_rel")]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"the loop's spreads lack or garble {error}") from None
+    generator = np.random.default_rng(seed)
+    for _ in range(count):
+        g, c_m, k, offset = sigmas * generator.standard_normal(4)
+        yield {"master": 1 + g, "c_m_scale": 1 + c_m, "k_scale": 1 + k, "offset": offset}
+
+
+def tune_across_band(model, loop, loop_spread, periods=TUNE_PERIODS, count=DRAWS):
+    """[(draw, target, band, code, flag, error_pct)] of the loop over the filter's and the master's draws."""
+    results = []
+    for index, (draw, master) in enumerate(zip(draws(model, count), loop_draws(loop_spread, count))):
+        for target, p in periods.items():
+            aimed = loop.clock / p
+            band, code, flag, f0 = tune(model, loop, p, **draw, **master)
+            results.append((index, target, band, code, flag, 100 * (f0 - aimed) / aimed))
+    return results
+
+
 # ---- parameter files
 
 def load(path):

@@ -445,3 +445,65 @@ def test_block_decks_run_the_low_band():
     spread = modelbench.dac_spread_deck()
     for code in (0, 1, 2, 4, 8, 16, 32, 64):
         assert f'echo "itune_band1_{code} = ' in spread and f'echo "itune_{code} = ' in spread
+
+
+# the master-slave loop
+
+def test_loop_balance_and_its_cutoff():
+    loop = model.Loop(k=4.0, c_m=16e-12, tau=1e-3, centre=1.007)
+    # at p = 8 and 8 MHz the integration lasts 1 us and loses 1 us / 2 ms of the step
+    assert loop.droop(8) == pytest.approx(5e-4)
+    g = 4.0 * 16e-12 / 1e-6 / (1 - 5e-4)
+    assert loop.output(g, 8) == pytest.approx(4.0)
+    c_a, c_b = 8e-12, 16e-12
+    assert loop.ideal_f0(8, c_a, c_b) == pytest.approx(4.0 * 16e-12 / math.sqrt(c_a * c_b) * 1e6 / (2 * math.pi))
+    assert loop.ideal_f0(4, c_a, c_b) == pytest.approx(2 * loop.ideal_f0(8, c_a, c_b))
+
+
+def test_loop_refuses_bad_figures():
+    with pytest.raises(ModelError):
+        model.Loop(k=0.0, c_m=16e-12, tau=1e-3, centre=1.007)
+    with pytest.raises(ModelError):
+        model.Loop(k=4.0, c_m=16e-12, tau=1e-3, centre=0.99)
+    with pytest.raises(ModelError):
+        model.loop_of({"corner": "typ"})
+
+
+def law_comparator(threshold, half_step=0.5, low_band_top=0.0):
+    """Band 0 runs value = code, band 1 stays below low_band_top; the centring threshold is half a step up."""
+    def value(band, code):
+        return low_band_top * code / 127 if band == 1 else code
+
+    return (lambda band, code: value(band, code) > threshold,
+            lambda band, code: value(band, code) > threshold + half_step)
+
+
+@pytest.mark.parametrize("threshold, expected", [(37.3, 37), (37.7, 38), (37.0, 37), (0.2, 0), (126.6, 127)])
+def test_search_ends_on_the_nearer_code(threshold, expected):
+    assert model.sar(*law_comparator(threshold)) == (0, expected, 0)
+
+
+def test_search_flags_both_ends_of_the_range():
+    # band 0 never reaches the target
+    assert model.sar(*law_comparator(200.0)) == (0, 127, 1)
+    # band 1 is too fast even at code 0
+    always = (lambda band, code: True, lambda band, code: True)
+    assert model.sar(*always) == (1, 0, 1)
+
+
+def test_search_takes_the_low_band_where_its_top_reaches():
+    # band 1 runs 50 code / 127, a step of 0.39, so 10 lies between its codes 25 and 26, nearer 25
+    too_fast, centred = law_comparator(10.0, half_step=0.2, low_band_top=50.0)
+    band, code, flag = model.sar(too_fast, centred)
+    assert (band, code, flag) == (1, 25, 0)
+
+
+def test_tune_on_the_ideal_filter():
+    filter_model = Filter(params())
+    # band 1's code 62 draws 1 uA, 60 uS; the loop is set for exactly that at p = 8
+    loop = model.Loop(k=4.0, c_m=60e-6 * 1e-6 / 4.0, tau=1e9, centre=1.007)
+    band, code, flag, f0 = model.tune(filter_model, loop, 8)
+    assert (band, code, flag) == (1, 62, 0)
+    assert f0 == pytest.approx(filter_model.f0(62, band=1))
+    # a comparator offset of 1 % of K V_R moves the balance by 1 %, one step of 1.6 % at code 62
+    assert model.tune(filter_model, loop, 8, offset=-0.012)[1] == 61

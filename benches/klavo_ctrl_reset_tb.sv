@@ -1,5 +1,5 @@
 // Reset test of klavo_ctrl: no output bit may be x or z once rst_n has been asserted,
-// and band and code hold their reset values until the first load
+// band and code hold their reset values until the first load, and the search stays idle
 
 `timescale 1ns / 1ps
 
@@ -18,19 +18,32 @@ module klavo_ctrl_reset_tb;
     logic       load;
     logic       band_in;
     logic [6:0] code_in;
+    logic       tune;
+    logic [4:0] target_p;
+    logic       comp_out;
     wire        band;
     wire  [6:0] code;
     wire        settle;
+    wire        busy;
+    wire        range_flag;
+    wire        m_reset;
+    wire        m_step;
+    wire        m_centre;
+    wire        comp_clk;
 
     if (N_SETTLE == SPEC_SETTLE) begin : dut_default
         klavo_ctrl dut (
             .clk(clk), .rst_n(rst_n), .load(load), .band_in(band_in), .code_in(code_in),
-            .band(band), .code(code), .settle(settle)
+            .tune(tune), .target_p(target_p), .comp_out(comp_out),
+            .band(band), .code(code), .settle(settle), .busy(busy), .range_flag(range_flag),
+            .m_reset(m_reset), .m_step(m_step), .m_centre(m_centre), .comp_clk(comp_clk)
         );
     end else begin : dut_short
         klavo_ctrl #(.N_SETTLE(N_SETTLE)) dut (
             .clk(clk), .rst_n(rst_n), .load(load), .band_in(band_in), .code_in(code_in),
-            .band(band), .code(code), .settle(settle)
+            .tune(tune), .target_p(target_p), .comp_out(comp_out),
+            .band(band), .code(code), .settle(settle), .busy(busy), .range_flag(range_flag),
+            .m_reset(m_reset), .m_step(m_step), .m_centre(m_centre), .comp_clk(comp_clk)
         );
     end
 
@@ -46,16 +59,22 @@ module klavo_ctrl_reset_tb;
     int unsigned samples, unknowns, mismatches;
 
     task automatic sample(input string where);
-        logic [8:0] outputs;
+        logic [14:0] outputs;
         int unsigned bad;
-        outputs = {settle, band, code};
+        outputs = {comp_clk, m_centre, m_step, m_reset, range_flag, busy, settle, band, code};
         bad = 0;
-        for (int bit_index = 0; bit_index < 9; bit_index++)
+        for (int bit_index = 0; bit_index < 15; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) bad++;
         samples++;
         unknowns += bad;
         if (bad != 0)
-            $display("unknown output at %0.1f ns (%s): band %b code %b settle %b", $realtime, where, band, code, settle);
+            $display("unknown output at %0.1f ns (%s): band %b code %b settle %b busy %b range_flag %b m_reset %b m_step %b m_centre %b comp_clk %b",
+                     $realtime, where, band, code, settle, busy, range_flag, m_reset, m_step, m_centre, comp_clk);
+        if ({busy, range_flag, m_reset, m_step, m_centre, comp_clk} !== 6'b001000) begin
+            mismatches++;
+            $display("mismatch at %0.1f ns (%s): busy %b range_flag %b m_reset %b m_step %b m_centre %b comp_clk %b, expected the search idle",
+                     $realtime, where, busy, range_flag, m_reset, m_step, m_centre, comp_clk);
+        end
         if (reset_values && (band !== SPEC_BAND || code !== SPEC_CODE)) begin
             mismatches++;
             $display("mismatch at %0.1f ns (%s): band %b code %b, expected the reset values band %b code %b",
@@ -81,8 +100,11 @@ module klavo_ctrl_reset_tb;
         clock_on = 1;
         run_cycles(4, "reset, inputs unknown");
 
-        // release with band_in and code_in still unknown
-        @(negedge clk) load = 1'b0;
+        // release with band_in, code_in, target_p and comp_out still unknown
+        @(negedge clk) begin
+            load = 1'b0;
+            tune = 1'b0;
+        end
         #10 rst_n = 1'b1;
         #1 sample("just released");
         run_cycles(N_SETTLE + 4, "after release");
@@ -108,6 +130,7 @@ module klavo_ctrl_reset_tb;
         #10 rst_n = 1'b0;
         reset_values = 1;
         load = 1'bx;
+        tune = 1'bx;
         #1 sample("second reset");
 
         // the clock unknown for a while in reset
@@ -118,7 +141,10 @@ module klavo_ctrl_reset_tb;
         clock_on = 1;
         run_cycles(3, "second reset");
 
-        @(negedge clk) load = 1'b0;
+        @(negedge clk) begin
+            load = 1'b0;
+            tune = 1'b0;
+        end
         #10 rst_n = 1'b1;
         #1 sample("released again");
         run_cycles(N_SETTLE + 4, "after the second release");

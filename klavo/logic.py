@@ -15,8 +15,9 @@ CHECK_TOP = "klavo_ctrl_tb"
 RESET_TOP = "klavo_ctrl_reset_tb"
 DEFAULT_OUT = Path("build/logic")
 
-# (N_SETTLE, clock cycles): the specified 512, then short counts that put many
-# loads and resets on the cycle where settle falls
+# (N_SETTLE, clock cycles of random loads and resets ahead of the searches):
+# the specified 512, then short counts that put many loads and resets on the
+# cycle where settle falls
 RUNS = ((512, 200_000), (3, 20_000), (1, 20_000))
 SEED = 1
 
@@ -128,13 +129,16 @@ def main(argv=None):
             if check["cycles"] != cycles or check["checks"] == 0:
                 raise LogicError(f"{CHECK_TOP} (N_SETTLE {n_settle}) stopped after {check['cycles']} of {cycles} cycles "
                                  f"and {check['checks']} checks")
+            if not check.get("searches"):
+                raise LogicError(f"{CHECK_TOP} (N_SETTLE {n_settle}) ran no tuning search")
             if check["holes"]:
                 raise LogicError(f"{CHECK_TOP} (N_SETTLE {n_settle}) left {check['holes']} sequences untried; "
                                  f"see {out / f'{CHECK_TOP}_{n_settle}.log'}")
             reset = bench(icarus, out, RESET_BENCH, RESET_TOP, n_settle, {}, RESET_KEYS)
             if reset["samples"] == 0:
                 raise LogicError(f"{RESET_TOP} (N_SETTLE {n_settle}) took no samples")
-            print(f"N_SETTLE {n_settle}: {cycles} cycles, {check['checks']} checks, {check['failures']} failures; "
+            print(f"N_SETTLE {n_settle}: {cycles} cycles and {check['searches']} searches, {check['checks']} checks, "
+                  f"{check['failures']} failures; "
                   f"reset test {reset['samples']} samples, {reset['unknowns']} unknown bits, "
                   f"{reset['mismatches']} wrong reset values")
             failures += check["failures"] + reset["mismatches"]

@@ -1073,3 +1073,19 @@ error handler prints two of them under the module's own path). Each
 klayout run of make_pcells now gets a temporary directory of its own as
 TMPDIR, and the same 48 runs all passed. tests/test_layout_pcells.py checks
 that two runs get two private directories and that both are removed.
+
+Bringing up the tuning search in klavo_ctrl
+-------------------------------------------
+
+Icarus 13 refused the first search RTL with "This assignment requires an
+explicit cast". The centring step assigned its next stage from a
+conditional expression (`code == 1 ? ZERO_TRIAL : FINAL`), and Icarus takes
+the result of a conditional as a plain vector, not as the enum. The stage is
+now set with an if, and the testbench picks its abort kind the same way.
+
+The settle_short fault stopped applying once the search was added, because
+its patch carried the line after FULL as context, and the stage's enum now
+follows FULL. We applied the same one-line change to a copy of the new RTL
+and took the patch from git diff, keeping its description. `git apply
+--check` passes, and with the patch applied the logic bench counts failures
+at N_SETTLE 512, 3 and 1 (123,836 in all).

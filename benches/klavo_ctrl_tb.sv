@@ -1,4 +1,4 @@
-// Self-checking testbench of klavo_ctrl against a cycle model of the register
+// Self-checking testbench of klavo_ctrl against a cycle model of the register and a comparator model for the search
 
 `timescale 1ns / 1ps
 
@@ -286,25 +286,28 @@ module klavo_ctrl_tb;
     int unsigned centred_up, centred_down, zero_trials, load_aborts, reset_aborts, ignored_tunes;
     int unsigned short_windows, long_windows, cleared_ranges;
 
-    task automatic expect_outputs(input string where, input bit e_band, input bit [6:0] e_code, input bit e_settle,
-                                  input bit e_busy, input bit e_range, input bit e_reset, input bit e_step,
-                                  input bit e_centre, input bit e_clock);
+    task automatic expect_outputs(input string where, input bit expected_band, input bit [6:0] expected_code,
+                                  input bit expected_settle, input bit expected_busy, input bit expected_range,
+                                  input bit expected_reset, input bit expected_step, input bit expected_centre,
+                                  input bit expected_clock);
         checks++;
         if ({band, code, settle, busy, range_flag, m_reset, m_step, m_centre, comp_clk}
-            !== {e_band, e_code, e_settle, e_busy, e_range, e_reset, e_step, e_centre, e_clock}) begin
+            !== {expected_band, expected_code, expected_settle, expected_busy, expected_range, expected_reset,
+                 expected_step, expected_centre, expected_clock}) begin
             failures++;
             if (failures <= MAX_REPORTS)
                 $display("mismatch at %0.1f ns (%s): band %b code %0d settle %b busy %b range_flag %b m_reset %b m_step %b m_centre %b comp_clk %b, expected %b %0d %b %b %b %b %b %b %b",
                          $realtime, where, band, code, settle, busy, range_flag, m_reset, m_step, m_centre, comp_clk,
-                         e_band, e_code, e_settle, e_busy, e_range, e_reset, e_step, e_centre, e_clock);
+                         expected_band, expected_code, expected_settle, expected_busy, expected_range, expected_reset,
+                         expected_step, expected_centre, expected_clock);
         end
     endtask
 
     // settle after a load or a reset release, then idle
-    task automatic expect_settled_word(input string where, input bit e_band, input bit [6:0] e_code);
+    task automatic expect_settled_word(input string where, input bit word_band, input bit [6:0] word_code);
         for (int k = 1; k <= N_SETTLE + 2; k++) begin
             @(posedge clk);
-            #20.5 expect_outputs(where, e_band, e_code, k < N_SETTLE, 0, 0, 1, 0, 0, 0);
+            #20.5 expect_outputs(where, word_band, word_code, k < N_SETTLE, 0, 0, 1, 0, 0, 0);
         end
     endtask
 
@@ -411,7 +414,7 @@ module klavo_ctrl_tb;
         end
     endtask
 
-    // known answers, worked out by hand from the law
+    // known answers, worked out from the law outside the bench
     task automatic known_answer(input real target, input bit tie, input int p,
                                 input bit answer_band, input int answer_code, input bit answer_range);
         run_search(target, tie, p, ABORT_NONE, 0);

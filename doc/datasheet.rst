@@ -8,7 +8,8 @@ capacitors directly. A 7-bit code tunes the cutoff from below 400 kHz to
 above 2 MHz, a range bit gives a second band with four times finer steps
 below about 1.4 MHz, and a trim at test sets the cutoff to 1 MHz. A small
 register, klavo_ctrl, holds the band, the code and the settle pulse that
-the filter needs after power-up and after every load.
+the filter needs after power-up and after every load, and can search for
+the word of a given cutoff against a master transconductor.
 
 Design
 ------
@@ -40,6 +41,7 @@ puts Q near 0.7.
                                                     klavo_cmfb <-- senses A and B
 
     clk, rst_n, load, band_in, code_in --> klavo_ctrl --> band, d0 ... d6, settle
+    tune, target_p, comp_out           -->            --> busy, range_flag, m_reset, m_step, m_centre, comp_clk
 
 Each transconductor is Nauta's cell of six inverters (two convert, two load
 their own output, two are cross-coupled), built here from floating-gate
@@ -135,7 +137,40 @@ The register is the SystemVerilog module klavo_ctrl (rtl/klavo_ctrl.sv).
    * - settle
      - out
      - high through reset and for N_SETTLE (512) clock cycles after the
-       release of rst_n or after a load, from a flop
+       release of rst_n, after a load and after every trial word of a
+       search, from a flop
+   * - tune
+     - in
+     - high at a rising clock edge while busy is low starts a search
+   * - target_p[4:0]
+     - in
+     - the integration window p in clock periods, sampled on the edge that
+       starts a search. The search aims at a cutoff of f_clk / p, and 0 is
+       taken as 1
+   * - comp_out
+     - in
+     - the comparator's decision, high when the master is too fast
+   * - busy
+     - out
+     - high from the edge that starts a search until the settle pulse of
+       the word found is over
+   * - range_flag
+     - out
+     - set with the final word of a search whose target lies outside the
+       range, cleared by the next search, a load or a reset
+   * - m_reset
+     - out
+     - holds the master's capacitors and inputs at vcm, high when idle
+   * - m_step
+     - out
+     - switches the master's inputs to the step taps
+   * - m_centre
+     - out
+     - raises the comparator's threshold by half a code step, high through
+       the centring trial
+   * - comp_clk
+     - out
+     - the comparator decides on its rising edge
 
 Operating conditions
 --------------------
@@ -531,15 +566,112 @@ through reset. A load takes the band and the code on the same edge. settle
 stays high for exactly N_SETTLE clock cycles after the release of rst_n or
 after a load, and a load while settle is high restarts the count. settle
 comes straight from a flop, so it can't glitch low on the gates. In the
-sign-off run of the results table, klavo_ctrl's self-checking testbench
-(200,000 cycles at N_SETTLE 512 and 20,000 each at 3 and 1, with random
-loads of both bands, loads during settle and resets at any point of a
-cycle) found no mismatch against its reference model, and the reset test in
-Icarus found no unknown output bit and band 0 and code 18 from reset until
-the first load. Through the kit's stock OpenROAD flow (flow/, 74 cells after synthesis) the
-routed register has no violation, and with a 10 MHz clock and a 5 % derate
-its worst setup slack is 78.60 ns (slow corner) and its worst hold slack
-0.110 ns (fast corner).
+sign-off run of the results table, which predates the tuning search,
+klavo_ctrl's self-checking testbench (200,000 cycles at N_SETTLE 512 and
+20,000 each at 3 and 1, with random loads of both bands, loads during
+settle and resets at any point of a cycle) found no mismatch against its
+reference model, and the reset test in Icarus found no unknown output bit
+and band 0 and code 18 from reset until the first load. Through the kit's
+stock OpenROAD flow (flow/, 74 cells after synthesis) that register had no
+violation, and with a 10 MHz clock and a 5 % derate its worst setup slack
+was 78.60 ns (slow corner) and its worst hold slack 0.110 ns (fast corner).
+
+Tuning search
+-------------
+
+A tune finds the word whose cutoff is f_clk / p against the master cell, a
+fifth transconductor on the core's bias lines that integrates a known step
+onto its own capacitors for p clock periods. The comparator then tells
+whether the master has passed the threshold, which means it is too fast and
+the code must fall. With an 8 MHz clock, p = 8 asks for 1 MHz, p = 4 for
+2 MHz and p = 20 for 400 kHz.
+
+The search loads one trial word after another, each with its own settle
+pulse and one measurement:
+
+#. band 1 at code 127. If the master is too fast there, the low band
+   reaches the target and the search stays in band 1, otherwise it takes
+   band 0.
+#. seven SAR trials from bit 6 down to bit 0. Each sets its bit and clears
+   it again if the master is too fast. This ends on c, the largest code
+   that is not too fast.
+#. a centring trial at c + 1 with m_centre high, against a threshold half
+   a code step above the target. If c + 1 is below it, the word is c + 1,
+   otherwise c. The word is then the code nearest the target rather than
+   the one below it.
+#. the word found is loaded with its settle pulse, and busy falls when
+   settle does.
+
+Two cases end differently. If c is 127 there is no c + 1, so the word is
+127, and in band 0 range_flag is set because the target is above the
+range. If c is 0 and code 1 is still too fast against the centring
+threshold, one more measurement at code 0 against the plain threshold
+sets range_flag when code 0 is too fast as well, because the target is
+then below the range. A search takes 9 or 10 trials of N_SETTLE + p + 5
+cycles each and then N_SETTLE cycles for the final word. With N_SETTLE 512
+and p = 8 a search of 9 trials takes 5,237 cycles (0.65 ms at 8 MHz).
+
+Each measurement runs as below, counted in clock edges from E0, the edge
+that loads the trial word (N is N_SETTLE). comp_clk and m_reset come from
+flops on the same clock, so the window between them is exactly p periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - edge
+     - event
+   * - E0
+     - the trial word is loaded, settle rises, m_reset is high and m_step low
+   * - E0 + N
+     - settle falls
+   * - E0 + N + 1
+     - m_step rises, so the divider's taps have settled before the
+       integration starts
+   * - E0 + N + 3
+     - m_reset falls and the integration starts
+   * - E0 + N + 3 + p
+     - comp_clk rises and the comparator decides
+   * - E0 + N + 4 + p
+     - comp_clk and m_step fall, m_reset rises, and comp_out is sampled
+   * - E0 + N + 5 + p
+     - the next trial word or the final word is loaded
+
+comp_out goes through a single flop. The comparator's latch holds it from
+half a period after comp_clk rises, and it is sampled a full period after
+that edge, so it is never taken while it moves.
+
+The host should hold load low during a search. A load aborts the search
+and takes the host's word with its settle pulse, busy falls and range_flag
+clears on that edge, and a load and a tune on the same edge count as a
+load. A reset aborts the search to the reset state. A tune while busy is
+high is ignored, and so is target_p once the search has started. target_p
+of 0 is taken as 1, because a window of no periods would clock the
+comparator on the edge that starts the integration. target_p of 1 is a
+window of one period (a cutoff of f_clk), which only the slowest clocks
+bring into the range.
+
+The testbench checks every cycle of a search against the trials and edges
+above, with a comparator model whose master follows 25 kHz (code + 16)^0.9
+in band 0 and a quarter of that in band 1. Its latch output is unknown for
+45 ns after comp_clk rises, so an early sample would show. 30 of the
+searches have answers worked out beforehand from that law. They cover
+targets exactly on a code and half a step above one with the tie broken
+each way, both ends of the range, the last measurement at code 0, and
+windows of 0, 1 and 31 periods. The other 36 take random targets, with
+tunes while busy and, in 12 of them, a load or a reset at a random cycle.
+On commit b260d20 `make logic` ran these 66 searches at each of N_SETTLE
+512, 3 and 1, after the random loads and resets of the register, and found
+no mismatch (528,050 checks at N_SETTLE 512). The reset test found no
+unknown bit on any output, the search's included.
+
+Through `make flow` on commit 45078af (2.6 minutes) the register with the
+search synthesises to 430 cells (5,806 um2, 6,196 um2 placed) and routes
+with no violation. With a 10 MHz clock and a 5 % derate its worst setup
+slack is 2.32 ns (slow corner) and its worst hold slack 0.105 ns (fast
+corner). The setup slack is that of m_reset, because m_reset and comp_clk
+are allowed only 3 ns from the clock to their pins. That keeps the window
+within 0.3 % of p periods at 8 MHz and p = 8.
 
 Model
 -----

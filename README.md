@@ -630,7 +630,7 @@ deck, the sign-off run of the results table gives -56.0 dB at slow_cold.
 | `make model CORNER=typ` | the model bench through `signoff sim`: block runs, the fitted model against the whole filter at codes 0, 64 and 127, and the model's trim over 200 mismatch draws |
 | `make model-params` | the model bench at the five corners, and its parameters into klavo/model_params/ |
 | `make drift` | the model bench at typical devices and supply at -20 and 85 C (design/klavo_drift.toml), and the cutoff's drift after a trim at 27 C |
-| `make logic` | klavo_ctrl's self-checking testbench and reset test in Icarus, at N_SETTLE 512, 3 and 1 |
+| `make logic` | klavo_ctrl's self-checking testbench (register and tuning search) and reset test in Icarus, at N_SETTLE 512, 3 and 1 |
 | `make flow` | klavo_ctrl through the kit's stock OpenROAD flow (flow/), with the slack at the slow and fast corners |
 | `make datasheet` | `make model-params`, `make layout-png`, `make shape`, the thd bench at typ, then the datasheet's plots in doc/ |
 | `make rtl`, `make dac-check` | the trim register, and the DAC's own design deck at three corners and eight mismatch seeds (`DAC_NETLIST` names another netlist of the DAC) |
@@ -667,7 +667,7 @@ own, so two of them must not run in the same folder at once.
 | cells/ | one hand-written SPICE subcircuit a block (klavo_cap is typed out by gen_klavo_cap.py beside it) |
 | layout/ | klavo_core.py, klavo_dac.py, klavo_bias.py and klavo_cmfb.py, which draw the four blocks with gdstk and the kit's PCells, and plot_core.py, which plots any of them into doc/ |
 | benches/ | the sign-off decks, their shared parts, the ADC model and klavo_ctrl's SystemVerilog testbenches (the gate probes of fg.spice and startup.spice are typed by gen_probes.py) |
-| rtl/ | klavo_ctrl, the trim register |
+| rtl/ | klavo_ctrl, the trim register and its tuning search |
 | flow/ | klavo_ctrl's settings for the stock OpenROAD flow, its constraints, and flow.py, which runs the flow and times the result |
 | klavo/ | the behavioural model and its bench, measurements, trim search, the logic bench's runner, gm/ID tables, tables of signoff sim runs, post-processing, the datasheet's plots, the merge of parallel fingers and series resistor segments in the extractions, and the comparison of the DAC's steps |
 | klavo/model_params/ | the model's parameters at each corner, written by `make model-params` (do not edit) |

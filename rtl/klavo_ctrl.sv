@@ -170,7 +170,7 @@ module klavo_ctrl #(
                             if (code == 7'd1) stage <= ZERO_TRIAL;
                         end
                     end
-                    default: begin
+                    default: begin  // ZERO_TRIAL
                         range_flag <= too_fast;
                         stage      <= FINAL;
                     end

@@ -660,12 +660,12 @@ targets exactly on a code and half a step above one with the tie broken
 each way, both ends of the range, the last measurement at code 0, and
 windows of 0, 1 and 31 periods. The other 36 take random targets, with
 tunes while busy and, in 12 of them, a load or a reset at a random cycle.
-On commit b260d20 `make logic` ran these 66 searches at each of N_SETTLE
+On commit 174d171 `make logic` ran these 66 searches at each of N_SETTLE
 512, 3 and 1, after the random loads and resets of the register, and found
 no mismatch (528,050 checks at N_SETTLE 512). The reset test found no
 unknown bit on any output, the search's included.
 
-Through `make flow` on commit 45078af (2.6 minutes) the register with the
+Through `make flow` on commit 174d171 (2.2 minutes) the register with the
 search synthesises to 430 cells (5,806 um2, 6,196 um2 placed) and routes
 with no violation. With a 10 MHz clock and a 5 % derate its worst setup
 slack is 2.32 ns (slow corner) and its worst hold slack 0.105 ns (fast

@@ -446,8 +446,8 @@ def sar(too_fast, centred_too_fast):
         flag = int(band == 0)
     elif not centred_too_fast(band, code + 1):
         code += 1
-    elif code == 0 and too_fast(band, 0):
-        flag = int(band == LOW_BAND)
+    elif code == 0:
+        flag = int(too_fast(band, 0))
     return band, code, flag
 
 

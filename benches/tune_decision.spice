@@ -27,13 +27,14 @@ XMASTER inp_ref inn_ref vk_p vk_n vbn vbp vprn vprp vprnc vprpc settle
 
 * one measurement at 8 MHz and p = 8
 * lpf_tb.inc releases settle at 5 us, which is taken as the clock edge
-* E0 + N. The operating point leaves the outputs free and the inputs on vcm
-* (the dc values), for the ac analysis of C_M; the transient starts held.
-.param tclk=125n p=8 t_release=5u tedge=1n
+* E0 + N. ngspice solves every operating point from the dc values, so
+* reset_dc and step_dc leave the outputs free and the inputs on the taps for
+* the ac analyses of the master, and hold both for the transients.
+.param tclk=125n p=8 t_release=5u tedge=1n reset_dc=0 step_dc=1
 .param t_step={t_release+tclk} t_int={t_release+3*tclk}
 .param t_dec={t_int+p*tclk} t_end={t_dec+tclk}
-VRESET reset_s 0 dc 0 pwl(0 {vdd} {t_int} {vdd} {t_int+tedge} 0 {t_end} 0 {t_end+tedge} {vdd})
-VSTEP step_s 0 dc 0 pwl(0 0 {t_step} 0 {t_step+tedge} {vdd} {t_end} {vdd} {t_end+tedge} 0)
+VRESET reset_s 0 dc {vdd*reset_dc} pwl(0 {vdd} {t_int} {vdd} {t_int+tedge} 0 {t_end} 0 {t_end+tedge} {vdd})
+VSTEP step_s 0 dc {vdd*step_dc} pwl(0 0 {t_step} 0 {t_step+tedge} {vdd} {t_end} {vdd} {t_end+tedge} 0)
 VCOMP comp_s 0 dc 0 pwl(0 0 {t_dec} 0 {t_dec+tedge} {vdd} {t_end} {vdd} {t_end+tedge} 0)
 VCENTRE centre_s 0 dc 0
 RRESET reset_s m_reset 1k
@@ -42,9 +43,12 @@ RCOMP comp_s comp_clk 1k
 RCENTRE centre_s m_centre 1k
 
 * 1 uA into one output and out of the other, for C_M from an ac analysis.
-* The sources reach the master's plates by their flattened names.
+* The sources reach the master's plates by their flattened names. The second
+* pair drives the taps, for the master's g with its gates at rest.
 IMP 0 xmaster.outp dc 0 ac 1u
 IMN xmaster.outn 0 dc 0 ac 1u
+ITP 0 inp_ref dc 0 ac 0
+ITN inn_ref 0 dc 0 ac 0
 
 .control
 optran 1 1 1 0 0 0
@@ -102,25 +106,65 @@ else
   echo "error: the ac analysis of the master did not run, so the deck stops"
   quit 1
 end
+let master_y_re = real(master_y)
+let master_y_im = imag(master_y)
+set master_y_re = "$&master_y_re"
+set master_y_im = "$&master_y_im"
+alter IMP acmag=0
+alter IMN acmag=0
+alter ITP acmag=1u
+alter ITN acmag=1u
+destroy all
+ac lin 1 1Meg 1Meg
+if length(v(xmaster.outp)) > 0
+  let master_h = (v(xmaster.outp) - v(xmaster.outn)) / (v(inp_ref) - v(inn_ref))
+  let master_g_ac = ($master_y_re * real(master_h) - $master_y_im * imag(master_h)) * 1e6
+  set master_g_ac_us = "$&master_g_ac"
+else
+  echo "error: the ac analysis of the master's g did not run, so the deck stops"
+  quit 1
+end
 
-* One measurement a code, from an operating point with settle high at the
-* long-transient tolerances. The code is static, so the short release of
-* settle before the step is all that the gates need. The times below are
+* the filter's natural frequency, where its phase passes -90 degrees
+destroy all
+ac dec 100 300k 3Meg
+if length(v(outp)) > 0
+  let filter_phase = cph((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  meas ac filter_f90 when filter_phase=-1.5707963 cross=1
+end
+if length(filter_f90) > 0
+  let filter_f90_khz = filter_f90 / 1e3
+  set filter_f90_khz = "$&filter_f90_khz"
+else
+  echo "error: the ac analysis of the filter or its phase failed, so the deck stops"
+  quit 1
+end
+
+* One measurement a code, from an operating point with settle high at
+* reltol 1e-6. The code is static, so the short release of settle before
+* the step is all that the gates need.
+* Currents converge to 1 pA here, not to the long decks' 0.1 pA, because at
+* 0.1 pA the operating point failed at slow_cold. Over the 1.7 us after the
+* release, 1 pA leaves at most about 1.5 uV on a gate against its 16 mV step. The times below are
 * those of the sources: step at 5.125 us, integration from 5.375 us to the
-* decision at 6.375 us, comp_out read at 6.5 us.
+* decision at 6.375 us, comp_out read at 6.5 us, where the step and the
+* reset end. What the step lost through the pseudo-resistors stays on the
+* gates after the inputs return, and gives their time constant.
 let code_below = $found_code - 1
 let code_above = $found_code + 1
 set code_below = "$&code_below"
 set code_above = "$&code_above"
 alterparam settle_dc = 1
+alterparam reset_dc = 1
+alterparam step_dc = 0
 foreach trial_code $code_below $code_above
   alterparam code = $trial_code
   reset
   optran 1 1 1 0 0 0
-  option reltol=1e-6 abstol=1e-13
+  option reltol=1e-6 abstol=1e-12
   save v(vdd) v(comp_clk) v(comp_out) v(vk_p) v(vk_n) v(xmaster.outp) v(xmaster.outn) v(xmaster.xgm.x1.gn) v(xmaster.xgm.x2.gn)
   destroy all
-  tran 1n 6.55u 0 5n
+  tran 1n 6.7u 0 5n
   if length(time) > 0
   else
     echo "error: the transient at code $trial_code did not run, so the deck stops"
@@ -135,8 +179,9 @@ foreach trial_code $code_below $code_above
   meas tran margin_v find margin when v(comp_clk)=$&half rise=1
   meas tran swing_v find threshold at=6.375u
   meas tran comp_v find v(comp_out) at=6.5u
-  meas tran gate_held find gate_step at=5.2u
+  meas tran gate_base find gate_step at=5.12u
   meas tran gate_start find gate_step at=5.37u
+  meas tran gate_after find gate_step at=6.69u
   meas tran ramp_start find output at=5.5u
   meas tran ramp_end find output at=6.25u
   let measured = 0
@@ -155,7 +200,7 @@ foreach trial_code $code_below $code_above
   let comp = comp_v gt half
   let margin_mv = 1000 * margin_v
   let margin_pct = 100 * margin_v / swing_v
-  let droop_pct = 100 * (gate_held - gate_start) / gate_held * 0.5e-6 / 170e-9
+  let droop_pct = 100 * (gate_base - gate_after) / (gate_start - gate_base) * 0.5e-6 / 1.375e-6
   let g_us = (ramp_end - ramp_start) / 0.75e-6 * $master_cm_pf * 1e-12 / ($threshold_mv * 1e-3 / $master_k) * 1e6
   if $trial_code < $found_code
     set comp_below = "$&comp"
@@ -166,12 +211,14 @@ foreach trial_code $code_below $code_above
     set comp_above = "$&comp"
     set margin_above = "$&margin_mv"
     set margin_pct_above = "$&margin_pct"
+    set g_above = "$&g_us"
     set droop = "$&droop_pct"
   end
 end
 
 * the balance, where the margin crosses zero between the two codes
 let balance_code = $code_below + 2 * $margin_below / ($margin_below - $margin_above)
+let filter_f3_khz = $found_f0 / 1e3
 let sign_change = ($comp_below eq 0) and ($comp_above eq 1)
 echo "band = $found_band"
 echo "code = $found_code"
@@ -190,6 +237,10 @@ echo "master_cm_pf = $master_cm_pf"
 echo "master_gnet_us = $master_gnet_us"
 echo "master_droop_pct = $droop"
 echo "master_idd_ua = $master_idd_ua"
+echo "filter_f3_khz = $&filter_f3_khz"
+echo "filter_f90_khz = $filter_f90_khz"
 echo "master_g_below_us = $g_below"
+echo "master_g_above_us = $g_above"
+echo "master_g_ac_us = $master_g_ac_us"
 .endc
 .end

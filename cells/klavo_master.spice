@@ -13,10 +13,10 @@ XGM inp inn outp outn vbn vbp vprn vprp vprnc vprpc settle vdd vss klavo_gm
 * The step has priority: while m_reset and m_step are both high the inputs sit
 * on the taps and the outputs stay held, so the taps' RC is over before the
 * integration starts. The switches carry only the gates' coupling charge.
-XHOLDP inp vcm m_step_b m_step vdd vss klavo_master_tg wn=1u wp=2u
-XHOLDN inn vcm m_step_b m_step vdd vss klavo_master_tg wn=1u wp=2u
-XSTEPP inp inp_ref m_step m_step_b vdd vss klavo_master_tg wn=1u wp=2u
-XSTEPN inn inn_ref m_step m_step_b vdd vss klavo_master_tg wn=1u wp=2u
+XHOLDP inp vcm m_step_b m_step vdd vss klavo_master_tg wn=4u wp=8u
+XHOLDN inn vcm m_step_b m_step vdd vss klavo_master_tg wn=4u wp=8u
+XSTEPP inp inp_ref m_step m_step_b vdd vss klavo_master_tg wn=4u wp=8u
+XSTEPN inn inn_ref m_step m_step_b vdd vss klavo_master_tg wn=4u wp=8u
 
 * output reset
 * The shunt carries g V_R (about 2.8 uA) for the two clocks of the step before
@@ -35,35 +35,27 @@ XRSP outp vcm vss rppd w=0.5u l=204u
 XRSN outn vcm vss rppd w=0.5u l=204u
 
 * reference divider, 4 uA, symmetric about vcm
-* Taps at vcm +- V_R/2 (22 mV, two units), +- K V_R/2 (K = 5.5, eleven
-* units) and +- K (1 + s/2) V_R/2 with s = 1.1 %, the low band's code step
-* near the 1 MHz setting. The units are equal segments of one width, so K
-* rests on their ratio; the 166 Ohm centring segment is 0.06 of a unit,
-* where its matching hardly matters.
+* Taps at vcm +- V_R/2 (17 mV, one unit), +- K V_R/2 (K = 7, seven units)
+* and +- K (1 + s/2) V_R/2 with s = 1.1 %, the low band's code step near the
+* 1 MHz setting. The units are equal segments of one width, so K rests on
+* their ratio; the 166 Ohm centring segment is 0.04 of a unit, where its
+* matching hardly matters.
 XRTOP vdd vkc_p vss rppd w=0.5u l=230u
 XRCP vkc_p vk_p vss rppd w=2u l=1u
-XRKP1 vk_p tap_p1 vss rppd w=2u l=21u
-XRKP2 tap_p1 tap_p2 vss rppd w=2u l=21u
-XRKP3 tap_p2 tap_p3 vss rppd w=2u l=21u
-XRKP4 tap_p3 tap_p4 vss rppd w=2u l=21u
-XRKP5 tap_p4 tap_p5 vss rppd w=2u l=21u
-XRKP6 tap_p5 tap_p6 vss rppd w=2u l=21u
-XRKP7 tap_p6 tap_p7 vss rppd w=2u l=21u
-XRKP8 tap_p7 tap_p8 vss rppd w=2u l=21u
-XRKP9 tap_p8 inp_ref vss rppd w=2u l=21u
-XRRP1 inp_ref mid_p vss rppd w=2u l=21u
-XRRP2 mid_p vcm vss rppd w=2u l=21u
-XRRN2 vcm mid_n vss rppd w=2u l=21u
-XRRN1 mid_n inn_ref vss rppd w=2u l=21u
-XRKN9 inn_ref tap_n8 vss rppd w=2u l=21u
-XRKN8 tap_n8 tap_n7 vss rppd w=2u l=21u
-XRKN7 tap_n7 tap_n6 vss rppd w=2u l=21u
-XRKN6 tap_n6 tap_n5 vss rppd w=2u l=21u
-XRKN5 tap_n5 tap_n4 vss rppd w=2u l=21u
-XRKN4 tap_n4 tap_n3 vss rppd w=2u l=21u
-XRKN3 tap_n3 tap_n2 vss rppd w=2u l=21u
-XRKN2 tap_n2 tap_n1 vss rppd w=2u l=21u
-XRKN1 tap_n1 vk_n vss rppd w=2u l=21u
+XRKP1 vk_p tap_p1 vss rppd w=2u l=33u
+XRKP2 tap_p1 tap_p2 vss rppd w=2u l=33u
+XRKP3 tap_p2 tap_p3 vss rppd w=2u l=33u
+XRKP4 tap_p3 tap_p4 vss rppd w=2u l=33u
+XRKP5 tap_p4 tap_p5 vss rppd w=2u l=33u
+XRKP6 tap_p5 inp_ref vss rppd w=2u l=33u
+XRRP inp_ref vcm vss rppd w=2u l=33u
+XRRN vcm inn_ref vss rppd w=2u l=33u
+XRKN6 inn_ref tap_n5 vss rppd w=2u l=33u
+XRKN5 tap_n5 tap_n4 vss rppd w=2u l=33u
+XRKN4 tap_n4 tap_n3 vss rppd w=2u l=33u
+XRKN3 tap_n3 tap_n2 vss rppd w=2u l=33u
+XRKN2 tap_n2 tap_n1 vss rppd w=2u l=33u
+XRKN1 tap_n1 vk_n vss rppd w=2u l=33u
 XRCN vk_n vkc_n vss rppd w=2u l=1u
 XRBOT vkc_n vss vss rppd w=0.5u l=230u
 
@@ -75,9 +67,9 @@ XCTRN refn vkc_n m_centre m_centre_b vdd vss klavo_master_tg wn=0.5u wp=1u
 
 XCOMP outp outn refp refn comp_clk comp_out vdd vss klavo_comp
 
-* C_M: 51 of the core's units a side
+* C_M: 39 of the core's units a side
 * With the cell's own gate couplings, drains, switches and resistors it is
-* 14.2 pF, so K C_M = 78 pF, the g of the 1 MHz setting over 1 MHz.
+* 11.2 pF, so K C_M = 78 pF, the g of the 1 MHz setting over 1 MHz.
 XCMP0 outp vss cap_cmim w=12.9u l=12.9u
 XCMP1 outp vss cap_cmim w=12.9u l=12.9u
 XCMP2 outp vss cap_cmim w=12.9u l=12.9u
@@ -117,18 +109,6 @@ XCMP35 outp vss cap_cmim w=12.9u l=12.9u
 XCMP36 outp vss cap_cmim w=12.9u l=12.9u
 XCMP37 outp vss cap_cmim w=12.9u l=12.9u
 XCMP38 outp vss cap_cmim w=12.9u l=12.9u
-XCMP39 outp vss cap_cmim w=12.9u l=12.9u
-XCMP40 outp vss cap_cmim w=12.9u l=12.9u
-XCMP41 outp vss cap_cmim w=12.9u l=12.9u
-XCMP42 outp vss cap_cmim w=12.9u l=12.9u
-XCMP43 outp vss cap_cmim w=12.9u l=12.9u
-XCMP44 outp vss cap_cmim w=12.9u l=12.9u
-XCMP45 outp vss cap_cmim w=12.9u l=12.9u
-XCMP46 outp vss cap_cmim w=12.9u l=12.9u
-XCMP47 outp vss cap_cmim w=12.9u l=12.9u
-XCMP48 outp vss cap_cmim w=12.9u l=12.9u
-XCMP49 outp vss cap_cmim w=12.9u l=12.9u
-XCMP50 outp vss cap_cmim w=12.9u l=12.9u
 XCMN0 outn vss cap_cmim w=12.9u l=12.9u
 XCMN1 outn vss cap_cmim w=12.9u l=12.9u
 XCMN2 outn vss cap_cmim w=12.9u l=12.9u
@@ -168,18 +148,6 @@ XCMN35 outn vss cap_cmim w=12.9u l=12.9u
 XCMN36 outn vss cap_cmim w=12.9u l=12.9u
 XCMN37 outn vss cap_cmim w=12.9u l=12.9u
 XCMN38 outn vss cap_cmim w=12.9u l=12.9u
-XCMN39 outn vss cap_cmim w=12.9u l=12.9u
-XCMN40 outn vss cap_cmim w=12.9u l=12.9u
-XCMN41 outn vss cap_cmim w=12.9u l=12.9u
-XCMN42 outn vss cap_cmim w=12.9u l=12.9u
-XCMN43 outn vss cap_cmim w=12.9u l=12.9u
-XCMN44 outn vss cap_cmim w=12.9u l=12.9u
-XCMN45 outn vss cap_cmim w=12.9u l=12.9u
-XCMN46 outn vss cap_cmim w=12.9u l=12.9u
-XCMN47 outn vss cap_cmim w=12.9u l=12.9u
-XCMN48 outn vss cap_cmim w=12.9u l=12.9u
-XCMN49 outn vss cap_cmim w=12.9u l=12.9u
-XCMN50 outn vss cap_cmim w=12.9u l=12.9u
 .ends klavo_master
 
 * transmission gate

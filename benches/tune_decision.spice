@@ -182,6 +182,7 @@ foreach trial_code $code_below $code_above
   meas tran gate_base find gate_step at=5.12u
   meas tran gate_start find gate_step at=5.37u
   meas tran gate_after find gate_step at=6.69u
+  meas tran held_output find output at=5.37u
   meas tran ramp_start find output at=5.5u
   meas tran ramp_end find output at=6.25u
   let measured = 0
@@ -200,6 +201,7 @@ foreach trial_code $code_below $code_above
   let comp = comp_v gt half
   let margin_mv = 1000 * margin_v
   let margin_pct = 100 * margin_v / swing_v
+  let held_pct = 100 * held_output / swing_v
   let droop_pct = 100 * (gate_base - gate_after) / (gate_start - gate_base) * 0.5e-6 / 1.375e-6
   let g_us = (ramp_end - ramp_start) / 0.75e-6 * $master_cm_pf * 1e-12 / ($threshold_mv * 1e-3 / $master_k) * 1e6
   if $trial_code < $found_code
@@ -213,6 +215,7 @@ foreach trial_code $code_below $code_above
     set margin_pct_above = "$&margin_pct"
     set g_above = "$&g_us"
     set droop = "$&droop_pct"
+    set held = "$&held_pct"
   end
 end
 
@@ -236,6 +239,7 @@ echo "master_threshold_mv = $threshold_mv"
 echo "master_cm_pf = $master_cm_pf"
 echo "master_gnet_us = $master_gnet_us"
 echo "master_droop_pct = $droop"
+echo "master_held_pct = $held"
 echo "master_idd_ua = $master_idd_ua"
 echo "filter_f3_khz = $&filter_f3_khz"
 echo "filter_f90_khz = $filter_f90_khz"

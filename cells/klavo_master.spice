@@ -13,16 +13,19 @@ XGM inp inn outp outn vbn vbp vprn vprp vprnc vprpc settle vdd vss klavo_gm
 * The step has priority: while m_reset and m_step are both high the inputs sit
 * on the taps and the outputs stay held, so the taps' RC is over before the
 * integration starts. The switches carry only the gates' coupling charge.
+* 4 um / 8 um, because at slow_cold 1 um / 2 um gave the step a 57 ns time
+* constant against two clocks of 100 ns.
 XHOLDP inp vcm m_step_b m_step vdd vss klavo_master_tg wn=4u wp=8u
 XHOLDN inn vcm m_step_b m_step vdd vss klavo_master_tg wn=4u wp=8u
 XSTEPP inp inp_ref m_step m_step_b vdd vss klavo_master_tg wn=4u wp=8u
 XSTEPN inn inn_ref m_step m_step_b vdd vss klavo_master_tg wn=4u wp=8u
 
 * output reset
-* The shunt carries g V_R (about 2.8 uA) for the two clocks of the step before
-* the reset opens, and what it drops is integrated as if it were charge: R g /
-* (2 K) of the balance, under 0.1 % at 200 Ohm. Its channel charge splits
-* evenly between the plates, so it moves only their common mode.
+* The shunt carries g V_R (about 2.7 uA) for the two clocks of the step before
+* the reset opens, and what it drops counts as if it had been integrated:
+* R g / (2 K) of the balance, 0.2 % at typ (316 Ohm) and 1 % at slow_cold
+* (1.9 kOhm, 0.54 V of gate drive). Its channel charge splits evenly between
+* the plates, so it moves only their common mode.
 XRSTD outp outn m_reset m_reset_b vdd vss klavo_master_tg wn=16u wp=32u
 XRSTP outp vcm m_reset m_reset_b vdd vss klavo_master_tg wn=1u wp=2u
 XRSTN outn vcm m_reset m_reset_b vdd vss klavo_master_tg wn=1u wp=2u
@@ -59,7 +62,7 @@ XRKN1 tap_n1 vk_n vss rppd w=2u l=33u
 XRCN vk_n vkc_n vss rppd w=2u l=1u
 XRBOT vkc_n vss vss rppd w=0.5u l=230u
 
-* threshold select
+* threshold select, into the comparator's gates only
 XTHRP refp vk_p m_centre_b m_centre vdd vss klavo_master_tg wn=0.5u wp=1u
 XTHRN refn vk_n m_centre_b m_centre vdd vss klavo_master_tg wn=0.5u wp=1u
 XCTRP refp vkc_p m_centre m_centre_b vdd vss klavo_master_tg wn=0.5u wp=1u
@@ -68,8 +71,9 @@ XCTRN refn vkc_n m_centre m_centre_b vdd vss klavo_master_tg wn=0.5u wp=1u
 XCOMP outp outn refp refn comp_clk comp_out vdd vss klavo_comp
 
 * C_M: 39 of the core's units a side
-* With the cell's own gate couplings, drains, switches and resistors it is
-* 11.2 pF, so K C_M = 78 pF, the g of the 1 MHz setting over 1 MHz.
+* With the cell's own gate couplings, drains, switches and resistors the ac
+* analysis at typ reads 11.2 pF, so K C_M = 78 pF, the g that the filter
+* needs for 1 MHz over the 1 us of the integration.
 XCMP0 outp vss cap_cmim w=12.9u l=12.9u
 XCMP1 outp vss cap_cmim w=12.9u l=12.9u
 XCMP2 outp vss cap_cmim w=12.9u l=12.9u

@@ -1073,3 +1073,176 @@ error handler prints two of them under the module's own path). Each
 klayout run of make_pcells now gets a temporary directory of its own as
 TMPDIR, and the same 48 runs all passed. tests/test_layout_pcells.py checks
 that two runs get two private directories and that both are removed.
+
+The tuning master
+-----------------
+
+The master (cells/klavo_master.spice) is a fifth klavo_gm on the core's
+lines, integrating a step of V_R from the rppd divider onto C_M for p clock
+periods. The comparator then sets comp_out when the output exceeds
+K V_R from the same divider. The decision bench (benches/tune_decision.spice)
+finds the 1 MHz setting with find_code.ctl and runs one measurement at
+8 MHz and p = 8 at the codes on either side. Until the transistor comparator
+arrives, cells/klavo_comp.spice is an ideal behavioural stand-in with the
+same ports and latch. The notes below are the failures met while bringing
+it up, all from `signoff sim signoff/klavo.toml tune_decision` on the
+master's schematic and the drawn filter.
+
+C_M sized from an estimate of g
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first master had K = 6 and C_M sized for g = 71 uS, the value that
+2 pi sqrt(C_A C_B) 1 MHz gives with the array and gate couplings alone. At
+typ the ac analysis measured C_M at 11.68 pF a side, yet the output passed
+the threshold by 27.6 mV (11.4 % of K V_R) one code below the 1 MHz setting
+(code 76) and by 32.9 mV one code above. The balance lay at code 65.6. The
+ramp's slope gives the master's g as about 79 uS at code 76, so the filter
+needs more g for its 1 MHz cutoff than the array alone suggests. C_M is now
+sized from the measured g, so that K C_M is 78 pF, and the balance at typ
+lies between the two codes.
+
+Reset shunt too resistive
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While the step is on and the reset still closed, the shunt across the
+outputs carries g V_R. With a 4 um / 8 um transmission gate the outputs were
+held 1.55 mV apart (0.64 % of K V_R) when the integration began, and that
+voltage counts as if it had been integrated. The gate is now 16 um / 32 um.
+An operating point of that gate alone, 1 uA through it at mid-supply, gives
+316 Ohm at typ and 1.87 kOhm at slow_cold, where both devices see only
+0.54 V of gate drive. The bench prints what is left as master_held_pct.
+
+Droop read from the gates during the ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first droop figure compared the step on the gates of inverters 1 and 2
+at the start and over the integration, and read 1.9 % at typ. The gates
+fell from 18.01 to 17.32 mV while the outputs ramped, but by only 5.5 uV in
+the 170 ns before, while the outputs were held. What moved them is the
+drains' coupling back from the outputs, not the pseudo-resistors. The bench
+now reads the droop from what the step leaves on the gates after the inputs
+return to vcm (the outputs are reset at the same edge), which is the charge
+that the pseudo-resistors took during the step.
+
+Input step slow at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 1 um / 2 um switches between the inputs and the taps, the gates at
+slow_cold had reached 13.2 of their 18.0 mV 75 ns after the step, a time
+constant near 57 ns, where the step must be over well within the two
+clocks at 10 MHz. The hold and step switches are now 4 um / 8 um.
+
+Transient operating points taken from the dc values
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice solved the transients' operating points with the reset and step
+sources at their dc values ("vreset: dc value used for op instead of
+transient time=0 value"), so every transient started with the outputs
+free and closed the reset at t = 0. The dc values are now the parameters
+reset_dc and step_dc, which the bench sets to hold the outputs and the
+inputs before each transient and to free the outputs for the ac analyses.
+
+Operating point at 0.1 pA failed at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With currents converged to 0.1 pA (abstol 1e-13, as in the long decks) the
+operating point at slow_cold and code 63 failed after gmin and source
+stepping, with the outputs held or free. The same netlist converged with
+1 pA, and also at 0.1 pA after unrelated changes of a switch or a divider
+segment, so the point sits at the edge of what Newton can resolve there. The
+bench converges currents to 1 pA. At typ the margins moved by 0.1 uV
+between 0.1 pA and 1 pA, and by 0.4 uV with the step halved to 2.5 ns and
+reltol at 1e-7, where a tenth of the smaller margin is 0.19 mV (copies of
+the deck run with `signoff sim` on commit 3dcdbe4).
+
+Measures on expressions
+~~~~~~~~~~~~~~~~~~~~~~~
+
+`meas tran ... find v(vk_p)-v(vk_n)` stopped with "no such vector", and
+indexing the one-point ac result as a vector stopped with "indexing a
+scalar". Both figures are now taken from vectors made with let.
+
+K against the filter's shape
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The master's net output conductance G is that of a filter node per cell,
+so it follows the filter's own. Over the integration it loses G T / (2 C_M)
+of the step's charge, which is eps K / 2 with eps = G / g, so a larger K makes
+the master follow more of the cutoff's shift with Q. At K = 5.5 (51 units,
+before the switch and operating-point changes above) the balance lay at
+codes 76.4 (typ, setting 77), 65.5 (slow_cold, 64), 114.1 (slow_hot, 113),
+54.1 (fast_cold, 55) and 90.9 (fast_hot, 98). K is now 7, with 39 units
+of C_M and V_R near 35 mV (K V_R is 245 mV at typ). The bench at every
+corner on commit e829b68 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 MHz setting
+     - margins at k-1, k+1
+     - balance
+     - C_M
+     - droop
+     - held offset
+   * - typ
+     - band 1, code 77
+     - -0.79, +1.18 %
+     - 76.8
+     - 11.20 pF
+     - 0.084 %
+     - 0.18 %
+   * - slow_cold
+     - band 1, code 64
+     - -1.82, +0.51 %
+     - 64.6
+     - 12.30 pF
+     - 0.080 %
+     - 0.97 %
+   * - slow_hot
+     - band 1, code 113
+     - -1.12, +0.15 %
+     - 113.8
+     - 12.31 pF
+     - 0.060 %
+     - 0.44 %
+   * - fast_cold
+     - band 1, code 55
+     - -1.72, +1.09 %
+     - 55.2
+     - 10.10 pF
+     - 0.123 %
+     - 0.08 %
+   * - fast_hot
+     - band 1, code 98
+     - +2.73, +4.33 %
+     - 93.6
+     - 10.11 pF
+     - 0.126 %
+     - 0.07 %
+
+Margins are in % of K V_R at the decision, and the held offset is the
+outputs' difference when the reset opens, in the same unit. Note that at
+slow_cold the held offset (the reset shunt's 1.9 kOhm) makes up more than
+the margin at code 65, so an ideal shunt would turn that trial over.
+
+The gates' walk after settle, at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fast_hot the balance still lies at code 93.6 where the 1 MHz setting is
+code 98, so the master runs 3.4 % fast, and the row fails there. The filter's
+shape accounts for part of it. Its phase passes -90 degrees at 1104 kHz where
+its -3 dB cutoff is 1001 kHz, against 1027 and 1004 kHz at typ. The larger
+part is the gates. The master measures 375 ns after settle falls, with every
+gate still on its line, while the filter's ac analysis finds its gates at
+rest, a few millivolts off their lines at fast_hot (the gate_release row reads
+up to 4.6 mV there 20 us after a release). A copy of the deck that released
+settle 1.5 ms before the step, so that the master's gates also came to rest,
+read -12.9 mV (-4.8 % of K V_R) at code 99, where the deck reads +11.7 mV
+(+4.3 %). The master's g at rest from the ac analysis (74.5 uS at code 98)
+agrees with that run's ramp. So at fast_hot the gates' walk moves the
+master's g by about 9 %, and K = 7 was chosen with the gates on their lines.
+A loop that is to hold 4 % at fast_hot has to measure with the master's gates
+where the filter's are. That means a wait after settle of about 1.5 ms at
+fast_hot, or a smaller walk. Either one changes the timing that klavo_ctrl
+and the master share, so it is left open here.

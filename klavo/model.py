@@ -410,10 +410,17 @@ class Loop:
     def droop(self, p):
         return p / self.clock / (2 * self.tau)
 
-    def output(self, g, p, c_m_scale=1.0):
-        """The master's output at the decision, over V_R."""
+    def output(self, g, p, c_m_scale=1.0, g_net=0.0):
+        """The master's output at the decision, over V_R.
+
+        g_net, the net conductance on each output, makes the integrator leak
+        (or regenerate, where it is negative): (g / G) (1 - exp(-G T / C_M)).
+        """
         time = p / self.clock
-        return g * time * (1 - self.droop(p)) / (self.c_m * c_m_scale)
+        c_m = self.c_m * c_m_scale
+        rate = g_net * time / c_m
+        integral = time / c_m if abs(rate) < 1e-9 else (1 - np.exp(-rate)) / g_net
+        return g * integral * (1 - self.droop(p))
 
     def ideal_f0(self, p, c_a, c_b):
         return self.k * self.c_m / np.sqrt(c_a * c_b) * self.clock / (2 * np.pi * p)
@@ -460,13 +467,17 @@ def tune(model, loop, p, cells=(1.0, 1.0, 1.0, 1.0), c_a_scale=1.0, c_b_scale=1.
 
     master scales the master cell's g, offset is the comparator's in units of K V_R.
     """
+    # The master is drawn apart from the core, so it takes no share of the core's gate wiring. Each of its
+    # outputs carries one cell's output conductance and one cell's share of sense conductance, as node B does.
     def g_master(band, code):
         current = model.itune(code, band, dac)
-        return float(gain_law(model.eta, current)) * model.gate_ratio * master
+        g = float(gain_law(model.eta, current)) * master
+        return g, float(poly(model.output_g_ratio, current)) * g + model.sense_b
 
     def compare(threshold):
         def too_fast(band, code):
-            return loop.output(g_master(band, code), p, c_m_scale) > loop.k * k_scale * (threshold + offset)
+            g, g_net = g_master(band, code)
+            return loop.output(g, p, c_m_scale, g_net) > loop.k * k_scale * (threshold + offset)
         return too_fast
 
     band, code, flag = sar(compare(1.0), compare(loop.centre))

@@ -75,6 +75,30 @@ HNN noisen 0 VON 1
 
 SWEEP = "ac dec 2 100k 3.17meg"
 
+# the master at band 1 and code 78, the 1 MHz setting at typical: settle low, inputs on the step taps and
+# outputs free, so that C_M and the gates' corner are those of the integration
+MASTER_SETTING = (1, 78)
+C_M_UNITS = 39
+C_B_UNITS = 56
+# sigma of klavo_comp's offset at typ over 20 fixed-seed samples (make comp)
+COMPARATOR_OFFSET_SIGMA_V = 0.5e-3
+MASTER = """\
+XCMFB sap san sap san vbn vbp vdd 0 klavo_cmfb
+VCMA sap 0 {vdd/2}
+VCMB san 0 {vdd/2}
+XMASTER inp_ref inn_ref vk_p vk_n vbn vbp vprn vprp vprnc vprpc settle m_reset m_step m_centre
++ comp_clk comp_out vcm vdd 0 klavo_master
+VSET settle 0 0
+VMRESET m_reset 0 0
+VMSTEP m_step 0 {vdd}
+VMCENTRE m_centre 0 0
+VMCLK comp_clk 0 0
+IMP 0 xmaster.outp dc 0 ac 1u
+IMN xmaster.outn 0 dc 0 ac 1u
+ITP 0 inp_ref dc 0 ac 0
+ITN inn_ref 0 dc 0 ac 0
+"""
+
 
 class BenchError(RuntimeError):
     """A block run that failed or can't be read."""
@@ -418,6 +442,79 @@ def spreads(samples, nominal_bits):
     }
 
 
+# ---- the tuning master: K, C_M and the corner of its input gates
+
+def master_deck(setting=MASTER_SETTING):
+    band, code = setting
+    return "\n".join([
+        f".param code={code} band={band}", BIAS, MASTER,
+        ".control", "set wr_singlescale", OPTRAN,
+        "op",
+        "let master_k = (v(vk_p) - v(vk_n)) / (v(inp_ref) - v(inn_ref))",
+        "let master_centre = (v(xmaster.vkc_p) - v(xmaster.vkc_n)) / (v(vk_p) - v(vk_n))",
+        "let master_vr = v(inp_ref) - v(inn_ref)",
+        'echo "master_k = $&master_k"',
+        'echo "master_centre = $&master_centre"',
+        'echo "master_vr = $&master_vr"',
+        "ac lin 1 1meg 1meg",
+        "let master_y = 2e-6 / (v(xmaster.outp) - v(xmaster.outn))",
+        "let master_cm = imag(master_y) / (2 * pi * 1e6)",
+        'echo "master_cm = $&master_cm"',
+        # the step reaches the gates of inverters 1 and 2 through C_in and leaves through the pseudo-resistors
+        "alter IMP acmag=0", "alter IMN acmag=0", "alter ITP acmag=1u", "alter ITN acmag=1u",
+        "ac dec 20 1 100k",
+        "wrdata master_gate.ac v(xmaster.xgm.x1.gn) v(inp_ref) v(inn_ref)",
+        "let master_gate_points = length(frequency)",
+        'echo "master_gate_points = $&master_gate_points"',
+        ".endc"])
+
+
+def high_pass_corner(frequency, magnitude):
+    """Where a high-pass response first rises to its top over sqrt(2), interpolated in log f."""
+    level = magnitude[-1] / np.sqrt(2)
+    above = np.nonzero(magnitude >= level)[0]
+    if magnitude[0] >= level or above.size == 0:
+        raise BenchError("the master's gates show no high-pass corner inside the sweep")
+    k = above[0]
+    fraction = (level - magnitude[k - 1]) / (magnitude[k] - magnitude[k - 1])
+    return float(10 ** (np.log10(frequency[k - 1]) + fraction * np.log10(frequency[k] / frequency[k - 1])))
+
+
+def read_master(runner, text):
+    try:
+        printed = spice.values(text, ["master_k", "master_centre", "master_vr", "master_cm", "master_gate_points"],
+                               source="the master's run")
+        frequency, gate, positive, negative = spice.read_ac(runner.path("master_gate.ac"), vectors=3,
+                                                            min_rows=int(printed["master_gate_points"]))
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    corner = high_pass_corner(frequency, np.abs(gate / (positive - negative)))
+    if min(printed["master_k"], printed["master_cm"], printed["master_vr"]) <= 0:
+        raise BenchError(f"the master's run gave K, C_M or V_R that is not positive: {printed}")
+    return {"k": printed["master_k"], "c_m_f": printed["master_cm"], "centre_ratio": printed["master_centre"],
+            "v_r_v": printed["master_vr"], "gate_corner_hz": corner, "tau_s": 1 / (2 * np.pi * corner),
+            "clock_hz": model.TUNE_CLOCK_HZ, "setting": list(MASTER_SETTING)}
+
+
+def loop_spread(spread, ratios, loop):
+    """Relative sigmas of the master's own draws.
+
+    The master's cell draws like any cell (g_rel). C_M is made of the array's
+    unit, so its spread is C_B's scaled by the square root of their unit
+    counts. K comes from the master's seeded runs, and the comparator's offset
+    from its own mismatch runs (COMPARATOR_OFFSET_SIGMA_V), over K V_R.
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size < 3:
+        raise BenchError("the divider's spread needs three mismatch seeds or more")
+    return {
+        "g_rel": spread["g_rel"],
+        "c_m_rel": spread["c_b_rel"] * np.sqrt(C_B_UNITS / C_M_UNITS),
+        "k_rel": float(np.std(ratios / ratios.mean(), ddof=1)),
+        "offset_rel": COMPARATOR_OFFSET_SIGMA_V / (loop["k"] * loop["v_r_v"]),
+    }
+
+
 # ---- parameters from the block data
 
 def dac_law(currents, band):
@@ -498,10 +595,20 @@ def run_bench(folder, header, netlist, corner, temperature_c, seeds=MISMATCH_SEE
         samples.append(read_spread(runner, text, dac_text, seed))
     spread = spreads(samples, {band: dac_law(currents, band)[1] for band in model.BANDS})
 
+    text = runner.run("master", master_deck())
+    loop = read_master(runner, text)
+    ratios = []
+    for seed in seeds:
+        seeded = Runner(runner.folder / f"seed_{seed}", header, netlist)
+        text = seeded.run("master_spread", master_deck(), header=seeded.folder / "header_mismatch.spice")
+        ratios.append(spice.values(text, ["master_k"], source=f"the master's mismatch run of seed {seed}")["master_k"])
+    spread["loop"] = loop_spread(spread, ratios, loop)
+
     kind = "the extracted core" if wiring["extracted"] else "the schematic core"
     source = (f"the model bench at {corner}: klavo_gm, klavo_dac, klavo_bias, klavo_cmfb and klavo_cap "
               f"as schematics, wiring from {kind}")
     params = parameters(corner, temperature_c, rows, currents, passive, wiring, spread, source)
+    params["loop"] = loop
     filter_model = model.Filter(params)
     bench = trim.AcBench(runner.folder / "filter", header, netlist, fixture=MODEL_FIXTURE)
     figures = {}
@@ -515,7 +622,7 @@ def run_bench(folder, header, netlist, corner, temperature_c, seeds=MISMATCH_SEE
                          "model_khz": [figures[f"model_f0_code{code}_khz"] for code in COMPARE_CODES],
                          "switch": "closed", "core": kind}
     (runner.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
-    return filter_model, figures, kind
+    return filter_model, figures, kind, params
 
 
 def f0_error_pct(predicted, simulated):
@@ -574,6 +681,35 @@ def report(filter_model, figures, kind):
     print(f"mc_misses = {len(model.misses(results))}")
 
 
+def report_loop(filter_model, params):
+    """The loop's block figures, its cutoff at each target without mismatch, and its 200 draws."""
+    loop = model.loop_of(params)
+    spread = params["mismatch"]["loop"]
+    biquad = filter_model.biquad(*reversed(MASTER_SETTING))
+    print(f"# tuning loop: K, C_M and the gates' corner from the master's block run at band {MASTER_SETTING[0]}, "
+          f"code {MASTER_SETTING[1]}")
+    print(f"model_loop_k = {loop.k:.5g}")
+    print(f"model_loop_cm_pf = {loop.c_m * 1e12:.5g}")
+    print(f"model_loop_droop_pct = {100 * loop.droop(model.TUNE_PERIODS[1e6]):.4f}")
+    print(f"model_loop_ideal_f0_khz = {loop.ideal_f0(model.TUNE_PERIODS[1e6], biquad.c_a, biquad.c_b) / 1e3:.6g}")
+    for name, value in spread.items():
+        print(f"model_loop_sigma_{name.removesuffix('_rel')}_pct = {100 * value:.4f}")
+    for target, p in model.TUNE_PERIODS.items():
+        band, code, flag, f0 = model.tune(filter_model, loop, p)
+        print(f"model_tune_{target / 1e3:g}khz_band = {band}")
+        print(f"model_tune_{target / 1e3:g}khz_code = {code}")
+        print(f"model_tune_{target / 1e3:g}khz_error_pct = {100 * (f0 - target) / target:.4f}")
+    results = model.tune_across_band(filter_model, loop, spread)
+    for target in model.TUNE_PERIODS:
+        errors = [error for _, aimed, *_, error in results if aimed == target]
+        print(f"model_tune_{target / 1e3:g}khz_spread_pct = {float(np.std(errors, ddof=1)):.4f}")
+        print(f"model_tune_{target / 1e3:g}khz_worst_pct = {max(abs(error) for error in errors):.4f}")
+        print(f"model_tune_{target / 1e3:g}khz_misses = "
+              f"{sum(abs(error) > model.TUNE_TOLERANCE_PCT for error in errors)}")
+    print(f"tune_worst_pct = {max(abs(error) for *_, error in results):.4f}")
+    print(f"tune_flags = {sum(flag for *_, flag, _ in results)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m klavo.modelbench", description=__doc__)
     parser.add_argument("--collect", type=Path, help="a run's model folder, whose corners' parameters are copied")
@@ -590,8 +726,9 @@ def main(argv=None):
         header, netlist, folder = trim.signoff_inputs()
         corner = os.environ.get("SIGNOFF_CORNER") or "unnamed"
         temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-        filter_model, figures, kind = run_bench(folder, header, netlist, corner, temperature)
+        filter_model, figures, kind, params = run_bench(folder, header, netlist, corner, temperature)
         report(filter_model, figures, kind)
+        report_loop(filter_model, params)
     except (BenchError, model.ModelError, spice.SpiceError, trim.TrimError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

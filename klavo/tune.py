@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from klavo import spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,7 +43,7 @@ def search_time(p, clock=CLOCK_HZ, n_settle=N_SETTLE):
     return (TRIALS * (n_settle + p + TRIAL_OVERHEAD) + n_settle + 16) / clock
 
 
-def deck(folder, header, netlist, p, clock=CLOCK_HZ):
+def deck(folder, header, netlist, p, clock=CLOCK_HZ, vdd=1.2):
     t_tune = RESET_RELEASE_S + 8 / clock
     stop = t_tune + search_time(p, clock)
     ends = "\n".join(f"let end_{pin} = v({pin})[length(time) - 1]\nprint end_{pin}" for pin in PINS)
@@ -64,8 +66,8 @@ else
   echo "error: the transient did not run, so the deck stops"
   quit 1
 end
-meas tran busy_rise when v(busy)={{vdd/2}} rise=1
-meas tran busy_fall when v(busy)={{vdd/2}} fall=1
+meas tran busy_rise when v(busy)={vdd / 2:g} rise=1
+meas tran busy_fall when v(busy)={vdd / 2:g} fall=1
 {ends}
 let tune_points = length(time)
 print tune_points
@@ -85,17 +87,35 @@ def word(ends, vdd):
     return int(high["band"]), code, int(high["busy"]), int(high["range_flag"])
 
 
+def trials(path, vdd, delay=100e-9):
+    """(time, band, code, centre, too_fast) of each measurement, read delay after comp_clk rises."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise TuneError(f"{path} can't be read: {error}") from None
+    if table.shape[1] != 22 or table.shape[0] < 2:
+        raise TuneError(f"{path} holds {table.shape[1]} columns, not the 22 of the trial record")
+    time, levels = table[:, 0], table[:, 1::2] > vdd / 2
+    clock = levels[:, 0]
+    found = []
+    for k in np.nonzero(clock[1:] & ~clock[:-1])[0] + 1:
+        later = min(int(np.searchsorted(time, time[k] + delay)), len(time) - 1)
+        code = sum(int(levels[k, 4 + i]) << (6 - i) for i in range(7))
+        found.append((float(time[k]), int(levels[k, 3]), code, int(levels[k, 2]), int(levels[later, 1])))
+    return found
+
+
 def run_search(folder, header, netlist, p, clock=CLOCK_HZ, vdd=1.2, timeout=spice.TIMEOUT_S):
     if not LOGIC.is_file():
         raise TuneError(f"{LOGIC} is missing and make rtl builds it")
-    path = deck(folder, header, netlist, p, clock)
+    path = deck(folder, header, netlist, p, clock, vdd)
     text = spice.run(path, timeout=timeout)
     names = [f"end_{pin}" for pin in PINS] + ["busy_rise", "busy_fall"]
     printed = spice.values(text, names, source=path.with_suffix(".log").name)
     band, code, busy, flag = word(printed, vdd)
     if busy:
         raise TuneError("busy was still high at the end of the run, so the search did not finish")
-    return band, code, flag, printed["busy_fall"] - printed["busy_rise"]
+    return band, code, flag, printed["busy_fall"] - printed["busy_rise"], trials(path.parent / "tune-trials.txt", vdd)
 
 
 def main(argv=None):
@@ -111,12 +131,17 @@ def main(argv=None):
         target = trim.target_of(arguments)
         p = periods_for(target, arguments.clock)
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        band, code, flag, busy_s = run_search(folder, header, netlist, p, arguments.clock, vdd, arguments.timeout)
+        band, code, flag, busy_s, measured = run_search(folder, header, netlist, p, arguments.clock, vdd, arguments.timeout)
         f0 = trim.AcBench(folder, header, netlist, timeout=arguments.timeout)(band, code)
     except (TuneError, trim.TrimError, spice.SpiceError) as error:
         print(f"tune failed: {error}", file=sys.stderr)
         return 1
 
+    for time, trial_band, trial_code, centre, too_fast in measured:
+        threshold = "centring threshold" if centre else "threshold"
+        verdict = "too fast" if too_fast else "not too fast"
+        print(f"# {time * 1e6:.2f} us: band {trial_band}, code {trial_code}, {threshold}: {verdict}")
+    print(f"trials = {len(measured)}")
     print(f"target_khz = {target / 1e3:.6g}")
     print(f"target_p = {p}")
     print(f"band = {band}")

@@ -507,3 +507,14 @@ def test_tune_on_the_ideal_filter():
     assert f0 == pytest.approx(filter_model.f0(62, band=1))
     # a comparator offset of 1 % of K V_R moves the balance by 1 %, one step of 1.6 % at code 62
     assert model.tune(filter_model, loop, 8, offset=-0.012)[1] == 61
+
+
+def test_a_leaky_master_reads_slow():
+    loop = model.Loop(k=7.0, c_m=11e-12, tau=1e9, centre=1.0055)
+    g, time = 77e-6, 1e-6
+    ideal = loop.output(g, 8)
+    assert ideal == pytest.approx(g * time / 11e-12, rel=1e-6)
+    # a loss of a hundredth of g over T / C_M = 1 / 7 of it loses about g_net T / (2 C_M)
+    leaky = loop.output(g, 8, g_net=0.77e-6)
+    assert leaky / ideal == pytest.approx(1 - 0.77e-6 * time / (2 * 11e-12), rel=1e-3)
+    assert loop.output(g, 8, g_net=-0.77e-6) > ideal

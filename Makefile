@@ -9,7 +9,7 @@ CROSSINGS := $(CROSSINGS),fast_hot_1v08_wcs,slowfast_hot_1v08_wcs,fastslow_hot_1
 comma := ,
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install tables rtl core core-png typ corners mc trim crossings shape rectify-filter rectify-mc model model-params drift \
+.PHONY: all install tables rtl core core-png typ corners mc trim crossings shape rectify-filter rectify-mc comp model model-params drift \
 	layout layout-png dac-steps logic flow datasheet \
 	test signoff check dac-check clean
 
@@ -115,6 +115,13 @@ rectify-filter: layout
 # one cell under the rated tone over 20 mismatch samples at fast_cold, its worst corner, outside CI
 rectify-mc:
 	signoff sim design/klavo_rectify.toml rectify --corner fast_cold --samples 20 -j $(JOBS) --out build/rectify-mc
+
+# the tuning loop's comparator on its schematic at CORNER over SAMPLES mismatch samples, outside CI, and the
+# spread of its offset
+comp:
+	status=0; signoff sim design/klavo_comp.toml comp --corner $(CORNER) --samples $(SAMPLES) -j 2 \
+	  --out build/comp/$(subst $(comma),_,$(CORNER)) || status=$$?; \
+	$(PYTHON) -m klavo.comp build/comp/$(subst $(comma),_,$(CORNER)) && exit $$status
 
 # the model bench at CORNER (commas for several): block runs, the fitted model against the whole filter
 model: layout

@@ -1073,3 +1073,72 @@ error handler prints two of them under the module's own path). Each
 klayout run of make_pcells now gets a temporary directory of its own as
 TMPDIR, and the same 48 runs all passed. tests/test_layout_pcells.py checks
 that two runs get two private directories and that both are removed.
+
+The tuning loop's comparator
+----------------------------
+
+klavo_comp compares (inp - refp) with (inn - refn), which has the sign of
+(inp - inn) - (refp - refn) and leaves each input pair near balance at the
+decision. The upper pair (inp, refp) is NMOS and the lower pair (inn, refn)
+PMOS, because at 1.08 V neither type keeps its tail in saturation at both
+vcm + 175 mV and vcm - 175 mV. The lower pair is folded onto the upper
+pair's rppd loads through common-gate devices, a second resistively loaded
+stage follows, and a StrongARM latch and an SR latch make the decision and
+hold it. The notes below are the failures met on the way, all on the
+schematic through `signoff sim design/klavo_comp.toml comp`.
+
+A comparison that wrote a file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bisection read every trial as high and ended at the top of its
+range. In a .control block, `let x = a > b` is an output redirection, so
+ngspice wrote a file named after the right-hand side and set nothing. The
+deck now uses `gt`. Braces are not evaluated there either, so the deck takes
+vdd/2 and the threshold from the vectors of each run.
+
+Upper pair in triode at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 56 kOhm first loads the drop reached 0.71 V at fast_hot, which left
+the upper pair 70 mV between drain and source, and the trip point moved to
+-11 mV. The bias current is (vdd - vgs) over an rppd, so every load drop
+follows that difference across corners. The loads are now 44 kOhm, 0.43 V
+at typ and about 0.5 V at fast_hot.
+
+A mirror pole on the lower pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lower pair first reached the loads through degenerated NMOS mirrors.
+Grown to 96 um2 for their mismatch, their gates gave a pole that made the
+decision lag a ramp by 35 ns at typ, and the preamplifier did not settle from
+a 20 mV step within 60 ns. Common-gate devices with rppd sinks replaced the
+mirrors. The lag is now 18 to 25 ns over the corners, set by the two
+resistive stages (see the open item below).
+
+Metastable SR latch at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In one mismatch sample of a run with mismatch on part of the devices, the
+operating point left q and qb at 0.59 V with 94 uA through the latch, and
+the transient stopped on "timestep too small".
+The bench sets `.nodeset v(xdut.q)=0 v(xdut.qb)={vdd}`. A deck that places
+the comparator inside the master needs the same.
+
+Timestep too small at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the common-gate fold, a bisection trial at fast_hot stopped at the
+clock edge with "timestep too small" on nbias. A 0.25 pF cap_cmim on each
+bias line let every later run finish. We did not look further into the
+cause.
+
+Offset that favoured the held decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without mismatch the trip point sat at +0.5 mV at typ and +1.3 mV at
+fast_hot, in the same direction with reltol 1e-6, and a dummy load on qb did
+not change it. The NAND SR latch sat directly on the StrongARM's outputs,
+and each trial started with outp low, so a flip of the SR latch kicked back
+onto the nodes that were still regenerating and favoured the state already
+held. An inverter on each latch node now drives a NOR SR latch, and the trip
+point without mismatch is within 2 uV of zero at every corner.

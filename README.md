@@ -620,6 +620,7 @@ deck, the sign-off run of the results table gives -56.0 dB at slow_cold.
 | `make shape` | the response at every eighth code of both bands at the five corners on the extracted core (design/klavo_shape.toml), with Q and the pass-band gain of each setting in build/shape/spec/shape/CORNER/shape.csv |
 | `make rectify-filter` | the whole filter on the extracted core at typ and slow_cold under 500 mVpp at 100 kHz, from design/klavo_rectify.toml: its cutoff after 4 ms against a run of the probes alone and against .ac (each transient about 36 CPU minutes) |
 | `make rectify-mc` | the rectify bench over 20 mismatch samples at fast_cold on the schematic, from design/klavo_rectify.toml |
+| `make comp CORNER=typ SAMPLES=20` | the tuning loop's comparator on its schematic (design/klavo_comp.toml): offset, resolve time, kick and supply current at CORNER, the offset over SAMPLES mismatch samples, and its mean, sigma and worst sample |
 | `make core` | draws build/layout/klavo_core.gds, extracts it, prints its wiring capacitance against the budget, and runs our own LU.b and wide-metal check, which fails the target where a rule is broken |
 | `make core-png` | the same, then doc/klavo_core_layout.png |
 | `make layout` | `make core`, then the same steps for klavo_dac, klavo_bias and klavo_cmfb: draws each into build/layout/, extracts it through design/klavo_layout.toml, merges its parallel fingers and series resistor segments into build/extracted/CELL_merged.spice, prints the wiring capacitance of its outputs and bias lines, and runs our own check |

@@ -1,7 +1,7 @@
 * klavo_comp: clocked comparator of (inp - inn) against (refp - refn)
 .subckt klavo_comp inp inn refp refn clk outp vdd vss
 
-* bias, 4 uA at typ from (vdd - vgs) across an rppd, so every load drop
+* bias, 5 uA at typ from (vdd - vgs) across an rppd, so every load drop
 * below scales with that same difference and tracks across corners
 XRB vdd nbias vss rppd w=0.5u l=316u
 XMB1 nbias nbias vss vss sg13_lv_nmos w=2u l=2u
@@ -17,15 +17,15 @@ XCP pbias vdd cap_cmim w=12.9u l=12.9u
 * vcm + K V_R/2 and inn and refn near vcm - K V_R/2, so the upper pair is
 * NMOS and the lower one PMOS: neither type keeps its tail at 1.08 V on both.
 
-* upper pair, 8 uA tail (gm/ID 14 at L 2 um in the typ table)
+* upper pair, 10 uA tail (gm/ID 14 at L 2 um in the typ table)
 XMTN tailn nbias vss vss sg13_lv_nmos w=4u l=2u
-* 0.1 uA/um at L 7.5 um is weak inversion, gm/ID about 22; 300 um2 gives
+* 0.13 uA/um at L 7.5 um is weak inversion, gm/ID about 22; 300 um2 gives
 * 0.32 mV sigma for the pair from the kit's 3.9 mV um
 XMN1 xa inp tailn vss sg13_lv_nmos w=40u l=7.5u ng=8
 XMN2 ya refp tailn vss sg13_lv_nmos w=40u l=7.5u ng=8
 
-* lower pair, 10 uA tail, a quarter above the upper pair's, because a
-* sixth of its signal is lost in the sinks below; 0.08 uA/um at L 3 um is
+* lower pair, 12.5 uA tail, a quarter above the upper pair's, because a
+* sixth of its signal is lost in the sinks below; 0.1 uA/um at L 3 um is
 * near gm/ID 20. The two paths then match, so a common-mode step between
 * the two inputs cancels.
 XMTP tailp pbias vdd vdd sg13_lv_pmos w=20u l=2u
@@ -34,8 +34,8 @@ XMP1 dy inn tailp vdd sg13_lv_pmos w=60u l=3u ng=12
 XMP2 dx refn tailp vdd sg13_lv_pmos w=60u l=3u ng=12
 
 * lower pair folded onto the upper pair's loads through common-gate devices,
-* each source sunk by an rppd of the loads' value. A mirror here had a pole
-* near 20 ns on its gates. The common-gate devices' threshold mismatch
+* each source sunk by an rppd of the loads' value. A mirror here put a slow
+* pole on its gates. The common-gate devices' threshold mismatch
 * reaches the loads as dVth / 44 kOhm, so they are 64 um2.
 XMC1 xa vcg dx vss sg13_lv_nmos w=16u l=4u ng=2
 XMC2 ya vcg dy vss sg13_lv_nmos w=16u l=4u ng=2
@@ -49,14 +49,14 @@ XMB5 vcg pbias vdd vdd sg13_lv_pmos w=8u l=2u
 XMB6 vcg vcg scg vss sg13_lv_nmos w=16u l=4u ng=2
 XRCG scg vss vss rppd w=1u l=428u
 
-* first loads, 44 kOhm: 0.43 V drop at typ, gain about 4. At fast_hot the
-* drop grows to 0.5 V while the upper pair's sources rise to 0.54 V, which
-* leaves that pair 0.25 V.
+* first loads, 44 kOhm: 0.55 V drop at typ, gain 3.5. At fast_hot the drop
+* grows to 0.62 V while the upper pair's sources rise to 0.56 V, which
+* leaves that pair about 0.15 V, the least of any corner.
 XRL1 vdd xa vss rppd w=1u l=171u
 XRL2 vdd ya vss rppd w=1u l=171u
 
-* second stage, 8 uA tail, gain about 6; 32 um2 keeps its offset at a
-* quarter of a millivolt at the input
+* second stage, 10 uA tail, gain 7; 32 um2 keeps its offset at a fifth of
+* a millivolt at the input
 XMT2 tail2 nbias vss vss sg13_lv_nmos w=4u l=2u
 XM21 xb xa tail2 vss sg13_lv_nmos w=16u l=2u ng=4
 XM22 yb ya tail2 vss sg13_lv_nmos w=16u l=2u ng=4

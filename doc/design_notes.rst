@@ -1102,8 +1102,9 @@ Upper pair in triode at fast_hot
 With 56 kOhm first loads the drop reached 0.71 V at fast_hot, which left
 the upper pair 70 mV between drain and source, and the trip point moved to
 -11 mV. The bias current is (vdd - vgs) over an rppd, so every load drop
-follows that difference across corners. The loads are now 44 kOhm, 0.43 V
-at typ and about 0.5 V at fast_hot.
+follows that difference across corners. The loads are now 44 kOhm, with
+0.55 V at typ and 0.62 V at fast_hot, where the upper pair keeps about
+0.15 V, the least margin in the cell.
 
 A mirror pole on the lower pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1143,3 +1143,15 @@ and each trial started with outp low, so a flip of the SR latch kicked back
 onto the nodes that were still regenerating and favoured the state already
 held. An inverter on each latch node now drives a NOR SR latch, and the trip
 point without mismatch is within 2 uV of zero at every corner.
+
+A trial that stopped at a clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the sign-off's options (method=gear, reltol 1e-4, abstol 1 nA), sample
+18 at slow_hot stopped on "timestep too small" at node xa, 0.8 ns after the
+first clock edge of a bisection trial, while the other 79 samples at four
+corners ran. Run by hand, the same deck went through with reltol 1e-5, with
+abstol 1 pA, with trtol 1 or with method=trap, and gave the same trip point
+(0.021 mV) every time. The preamplifier's signal currents near the trip
+point are tens of nanoamperes, which a 1 nA current tolerance hardly checks,
+so design/klavo_comp.toml now sets abstol to 1 pA.

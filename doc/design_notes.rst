@@ -1155,3 +1155,10 @@ abstol 1 pA, with trtol 1 or with method=trap, and gave the same trip point
 (0.021 mV) every time. The preamplifier's signal currents near the trip
 point are tens of nanoamperes, which a 1 nA current tolerance hardly checks,
 so design/klavo_comp.toml now sets abstol to 1 pA.
+
+That did not cure it. With abstol 1 pA, `make comp
+CORNER=typ,slow_cold,slow_hot,fast_cold,fast_hot SAMPLES=20` ran slow_hot
+sample 18 through (every other sample gave the same trip point as before),
+but sample 20 at fast_cold stopped the same way, on nbias, 0.4 ns after
+the first edge of a bisection trial. One trial in about a hundred runs of
+48 trials still fails, and the cause is open.

@@ -7,8 +7,8 @@ XRB vdd nbias vss rppd w=0.5u l=316u
 XMB1 nbias nbias vss vss sg13_lv_nmos w=2u l=2u
 XMB2 pbias nbias vss vss sg13_lv_nmos w=2u l=2u
 XMB3 pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u
-* 0.25 pF on each bias line against the latch's kick through the tails,
-* which stalled the transient at the clock edge at fast_hot
+* 0.25 pF on each bias line. Without them the nominal run at fast_hot
+* stopped at a clock edge on nbias ("timestep too small").
 XCN nbias vss cap_cmim w=12.9u l=12.9u
 XCP pbias vdd cap_cmim w=12.9u l=12.9u
 

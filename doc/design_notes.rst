@@ -1262,3 +1262,92 @@ A loop that is to hold 4 % at fast_hot has to measure with the master's gates
 where the filter's are. That means a wait after settle of about 1.5 ms at
 fast_hot, or a smaller walk. Either one changes the timing that klavo_ctrl
 and the master share, so it is left open here.
+
+The tuning loop's comparator
+----------------------------
+
+klavo_comp compares (inp - refp) with (inn - refn), which has the sign of
+(inp - inn) - (refp - refn) and leaves each input pair near balance at the
+decision. The upper pair (inp, refp) is NMOS and the lower pair (inn, refn)
+PMOS, because at 1.08 V neither type keeps its tail in saturation at both
+vcm + 175 mV and vcm - 175 mV. The lower pair is folded onto the upper
+pair's rppd loads through common-gate devices, a second resistively loaded
+stage follows, and a StrongARM latch and an SR latch make the decision and
+hold it. The notes below are the failures met on the way, all on the
+schematic through `signoff sim design/klavo_comp.toml comp`.
+
+A comparison that wrote a file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bisection read every trial as high and ended at the top of its
+range. In a .control block, `let x = a > b` is an output redirection, so
+ngspice wrote a file named after the right-hand side and set nothing. The
+deck now uses `gt`. Braces are not evaluated there either, so the deck takes
+vdd/2 and the threshold from the vectors of each run.
+
+Upper pair in triode at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 56 kOhm first loads the drop reached 0.71 V at fast_hot, which left
+the upper pair 70 mV between drain and source, and the trip point moved to
+-11 mV. The bias current is (vdd - vgs) over an rppd, so every load drop
+follows that difference across corners. The loads are now 44 kOhm, with
+0.55 V at typ and 0.62 V at fast_hot, where the upper pair keeps about
+0.15 V, the least margin in the cell.
+
+A mirror pole on the lower pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lower pair first reached the loads through degenerated NMOS mirrors.
+Grown to 96 um2 for their mismatch, their gates gave a pole that made the
+decision lag a ramp by 35 ns at typ, and the preamplifier did not settle from
+a 20 mV step within 60 ns. Common-gate devices with rppd sinks replaced the
+mirrors. The lag is now 18 to 25 ns over the corners, set by the two
+resistive stages (see the open item below).
+
+Metastable SR latch at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In one mismatch sample of a run with mismatch on part of the devices, the
+operating point left q and qb at 0.59 V with 94 uA through the latch, and
+the transient stopped on "timestep too small".
+The bench sets `.nodeset v(xdut.q)=0 v(xdut.qb)={vdd}`. A deck that places
+the comparator inside the master needs the same.
+
+Timestep too small at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the common-gate fold, a bisection trial at fast_hot stopped at the
+clock edge with "timestep too small" on nbias. A 0.25 pF cap_cmim on each
+bias line let every later run finish. We did not look further into the
+cause.
+
+Offset that favoured the held decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without mismatch the trip point sat at +0.5 mV at typ and +1.3 mV at
+fast_hot, in the same direction with reltol 1e-6, and a dummy load on qb did
+not change it. The NAND SR latch sat directly on the StrongARM's outputs,
+and each trial started with outp low, so a flip of the SR latch kicked back
+onto the nodes that were still regenerating and favoured the state already
+held. An inverter on each latch node now drives a NOR SR latch, and the trip
+point without mismatch is within 2 uV of zero at every corner.
+
+A trial that stopped at a clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the sign-off's options (method=gear, reltol 1e-4, abstol 1 nA), sample
+18 at slow_hot stopped on "timestep too small" at node xa, 0.8 ns after the
+first clock edge of a bisection trial, while the other 79 samples at four
+corners ran. Run by hand, the same deck went through with reltol 1e-5, with
+abstol 1 pA, with trtol 1 or with method=trap, and gave the same trip point
+(0.021 mV) every time. The preamplifier's signal currents near the trip
+point are tens of nanoamperes, which a 1 nA current tolerance hardly checks,
+so design/klavo_comp.toml now sets abstol to 1 pA.
+
+That did not cure it. With abstol 1 pA, `make comp
+CORNER=typ,slow_cold,slow_hot,fast_cold,fast_hot SAMPLES=20` ran slow_hot
+sample 18 through (every other sample gave the same trip point as before),
+but sample 20 at fast_cold stopped the same way, on nbias, 0.4 ns after
+the first edge of a bisection trial. One trial in about a hundred runs of
+48 trials still fails, and the cause is open.

@@ -345,7 +345,7 @@ module klavo_ctrl_tb;
         tie_bit = tie;
         plan_search();
         window = p == 0 ? 1 : p;
-        length = N_SETTLE + 5 + window;
+        length = N_SETTLE + 6 + window;
         total = plan_trials * length + N_SETTLE + 3;
         abort_at = abort_permille * total / 1000;
         searches++;
@@ -363,9 +363,9 @@ module klavo_ctrl_tb;
             if (trial < plan_trials) begin
                 k = step % length;
                 expect_outputs("search", plan_band[trial], plan_code[trial], k < N_SETTLE, 1, 0,
-                               !(k >= N_SETTLE + 3 && k <= N_SETTLE + 3 + window),
-                               k >= N_SETTLE + 1 && k <= N_SETTLE + 3 + window,
-                               plan_centre[trial], k == N_SETTLE + 3 + window);
+                               !(k >= N_SETTLE + 3 && k <= N_SETTLE + 4 + window),
+                               k >= N_SETTLE + 1 && k <= N_SETTLE + 2 + window,
+                               plan_centre[trial], k == N_SETTLE + 4 + window);
                 tune_allowed = 1;
             end else begin
                 k = step - plan_trials * length;

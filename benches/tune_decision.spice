@@ -24,6 +24,8 @@ VCLK adc_clk 0 {vdd*adc_sw}
 VDDM vddm 0 {vdd}
 XMASTER inp_ref inn_ref vk_p vk_n vbn vbp vprn vprp vprnc vprpc settle
 + m_reset m_step m_centre comp_clk comp_out vcm vddm 0 klavo_master
+* the comparator's output latch starts in one of its states
+.nodeset v(xmaster.xcomp.q)=0 v(xmaster.xcomp.qb)={vdd}
 
 * one measurement at 8 MHz and p = 8
 * lpf_tb.inc releases settle at 5 us, which is taken as the clock edge
@@ -32,10 +34,10 @@ XMASTER inp_ref inn_ref vk_p vk_n vbn vbp vprn vprp vprnc vprpc settle
 * the ac analyses of the master, and hold both for the transients.
 .param tclk=125n p=8 t_release=5u tedge=1n reset_dc=0 step_dc=1
 .param t_step={t_release+tclk} t_int={t_release+3*tclk}
-.param t_dec={t_int+p*tclk} t_end={t_dec+tclk}
+.param t_dec={t_int+p*tclk} t_cmp={t_dec+tclk} t_end={t_cmp+tclk}
 VRESET reset_s 0 dc {vdd*reset_dc} pwl(0 {vdd} {t_int} {vdd} {t_int+tedge} 0 {t_end} 0 {t_end+tedge} {vdd})
-VSTEP step_s 0 dc {vdd*step_dc} pwl(0 0 {t_step} 0 {t_step+tedge} {vdd} {t_end} {vdd} {t_end+tedge} 0)
-VCOMP comp_s 0 dc 0 pwl(0 0 {t_dec} 0 {t_dec+tedge} {vdd} {t_end} {vdd} {t_end+tedge} 0)
+VSTEP step_s 0 dc {vdd*step_dc} pwl(0 0 {t_step} 0 {t_step+tedge} {vdd} {t_dec} {vdd} {t_dec+tedge} 0)
+VCOMP comp_s 0 dc 0 pwl(0 0 {t_cmp} 0 {t_cmp+tedge} {vdd} {t_end} {vdd} {t_end+tedge} 0)
 VCENTRE centre_s 0 dc 0
 RRESET reset_s m_reset 1k
 RSTEP step_s m_step 1k
@@ -146,10 +148,11 @@ end
 * Currents converge to 1 pA here, not to the long decks' 0.1 pA, because at
 * 0.1 pA the operating point failed at slow_cold. Over the 1.7 us after the
 * release, 1 pA leaves at most about 1.5 uV on a gate against its 16 mV step. The times below are
-* those of the sources: step at 5.125 us, integration from 5.375 us to the
-* decision at 6.375 us, comp_out read at 6.5 us, where the step and the
-* reset end. What the step lost through the pseudo-resistors stays on the
-* gates after the inputs return, and gives their time constant.
+* those of the sources: step at 5.125 us, integration from 5.375 us until
+* the step ends at 6.375 us, decision on the held output at 6.5 us, comp_out
+* read at 6.625 us, where the reset closes. What the step lost through the
+* pseudo-resistors stays on the gates after the inputs return, and gives
+* their time constant.
 let code_below = $found_code - 1
 let code_above = $found_code + 1
 set code_below = "$&code_below"
@@ -164,7 +167,7 @@ foreach trial_code $code_below $code_above
   option reltol=1e-6 abstol=1e-12
   save v(vdd) v(comp_clk) v(comp_out) v(vk_p) v(vk_n) v(xmaster.outp) v(xmaster.outn) v(xmaster.xgm.x1.gn) v(xmaster.xgm.x2.gn)
   destroy all
-  tran 1n 6.7u 0 5n
+  tran 1n 6.85u 0 5n
   if length(time) > 0
   else
     echo "error: the transient at code $trial_code did not run, so the deck stops"
@@ -177,11 +180,11 @@ foreach trial_code $code_below $code_above
   let output = v(xmaster.outp) - v(xmaster.outn)
   let gate_step = v(xmaster.xgm.x1.gn) - v(xmaster.xgm.x2.gn)
   meas tran margin_v find margin when v(comp_clk)=$&half rise=1
-  meas tran swing_v find threshold at=6.375u
-  meas tran comp_v find v(comp_out) at=6.5u
+  meas tran swing_v find threshold at=6.5u
+  meas tran comp_v find v(comp_out) at=6.625u
   meas tran gate_base find gate_step at=5.12u
   meas tran gate_start find gate_step at=5.37u
-  meas tran gate_after find gate_step at=6.69u
+  meas tran gate_after find gate_step at=6.8u
   meas tran held_output find output at=5.37u
   meas tran ramp_start find output at=5.5u
   meas tran ramp_end find output at=6.25u
@@ -202,7 +205,7 @@ foreach trial_code $code_below $code_above
   let margin_mv = 1000 * margin_v
   let margin_pct = 100 * margin_v / swing_v
   let held_pct = 100 * held_output / swing_v
-  let droop_pct = 100 * (gate_base - gate_after) / (gate_start - gate_base) * 0.5e-6 / 1.375e-6
+  let droop_pct = 100 * (gate_base - gate_after) / (gate_start - gate_base) * 0.5e-6 / 1.25e-6
   let g_us = (ramp_end - ramp_start) / 0.75e-6 * $master_cm_pf * 1e-12 / ($threshold_mv * 1e-3 / $master_k) * 1e6
   if $trial_code < $found_code
     set comp_below = "$&comp"

@@ -70,10 +70,14 @@ XCTRN refn vkc_n m_centre m_centre_b vdd vss klavo_master_tg wn=0.5u wp=1u
 
 XCOMP outp outn refp refn comp_clk comp_out vdd vss klavo_comp
 
-* C_M: 39 of the core's units a side
-* With the cell's own gate couplings, drains, switches and resistors the ac
-* analysis at typ reads 11.2 pF, so K C_M = 78 pF, the g that the filter
-* needs for 1 MHz over the 1 us of the integration.
+* C_M: 36 of the core's units a side and a trim capacitor of 0.58 unit
+* With the cell's own gate couplings, drains, switches, resistors and the
+* comparator's inputs the ac analysis at typ reads about 11.2 pF, so
+* K C_M = 78 pF, the g that the filter needs for 1 MHz over the 1 us of the
+* integration. The trim capacitor takes back the comparator's input
+* capacitance, 0.55 pF a side, which 39 units left on the balance.
+XCMPT outp vss cap_cmim w=9.8u l=9.8u
+XCMNT outn vss cap_cmim w=9.8u l=9.8u
 XCMP0 outp vss cap_cmim w=12.9u l=12.9u
 XCMP1 outp vss cap_cmim w=12.9u l=12.9u
 XCMP2 outp vss cap_cmim w=12.9u l=12.9u
@@ -110,9 +114,6 @@ XCMP32 outp vss cap_cmim w=12.9u l=12.9u
 XCMP33 outp vss cap_cmim w=12.9u l=12.9u
 XCMP34 outp vss cap_cmim w=12.9u l=12.9u
 XCMP35 outp vss cap_cmim w=12.9u l=12.9u
-XCMP36 outp vss cap_cmim w=12.9u l=12.9u
-XCMP37 outp vss cap_cmim w=12.9u l=12.9u
-XCMP38 outp vss cap_cmim w=12.9u l=12.9u
 XCMN0 outn vss cap_cmim w=12.9u l=12.9u
 XCMN1 outn vss cap_cmim w=12.9u l=12.9u
 XCMN2 outn vss cap_cmim w=12.9u l=12.9u
@@ -149,9 +150,6 @@ XCMN32 outn vss cap_cmim w=12.9u l=12.9u
 XCMN33 outn vss cap_cmim w=12.9u l=12.9u
 XCMN34 outn vss cap_cmim w=12.9u l=12.9u
 XCMN35 outn vss cap_cmim w=12.9u l=12.9u
-XCMN36 outn vss cap_cmim w=12.9u l=12.9u
-XCMN37 outn vss cap_cmim w=12.9u l=12.9u
-XCMN38 outn vss cap_cmim w=12.9u l=12.9u
 .ends klavo_master
 
 * transmission gate

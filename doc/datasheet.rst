@@ -607,13 +607,16 @@ Two cases end differently. If c is 127 there is no c + 1, so the word is
 range. If c is 0 and code 1 is still too fast against the centring
 threshold, one more measurement at code 0 against the plain threshold
 sets range_flag when code 0 is too fast as well, because the target is
-then below the range. A search takes 9 or 10 trials of N_SETTLE + p + 5
+then below the range. A search takes 9 or 10 trials of N_SETTLE + p + 6
 cycles each and then N_SETTLE cycles for the final word. With N_SETTLE 512
-and p = 8 a search of 9 trials takes 5,237 cycles (0.65 ms at 8 MHz).
+and p = 8 a search of 9 trials takes 5,246 cycles (0.66 ms at 8 MHz, and
+from 0.52 ms at 10 MHz to 2.6 ms at 2 MHz).
 
 Each measurement runs as below, counted in clock edges from E0, the edge
-that loads the trial word (N is N_SETTLE). comp_clk and m_reset come from
+that loads the trial word (N is N_SETTLE). m_reset and m_step come from
 flops on the same clock, so the window between them is exactly p periods.
+The comparator decides a period after the window closes, on the held
+output, because its preamplifier lags a ramp by about 20 ns.
 
 .. list-table::
    :header-rows: 1
@@ -631,10 +634,12 @@ flops on the same clock, so the window between them is exactly p periods.
    * - E0 + N + 3
      - m_reset falls and the integration starts
    * - E0 + N + 3 + p
-     - comp_clk rises and the comparator decides
+     - m_step falls, the inputs return to vcm and the integration ends
    * - E0 + N + 4 + p
-     - comp_clk and m_step fall, m_reset rises, and comp_out is sampled
+     - comp_clk rises and the comparator decides
    * - E0 + N + 5 + p
+     - comp_clk falls, m_reset rises, and comp_out is sampled
+   * - E0 + N + 6 + p
      - the next trial word or the final word is loaded
 
 comp_out goes through a single flop. The comparator's latch holds it from

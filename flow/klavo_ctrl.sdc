@@ -33,10 +33,10 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 set_input_delay {*}$outside -max [expr {0.5 * $clk_period}] [get_ports comp_out]
 set_input_delay {*}$outside -min 0.0 [get_ports comp_out]
 
-# m_reset's fall and comp_clk's rise bound the master's integration, so each
+# m_reset's fall and m_step's fall bound the master's integration, so each
 # must reach its pin within 3 ns of the clock. That keeps the window within
 # 0.3 % of p periods at 8 MHz and p = 8.
-set_output_delay {*}$outside -max [expr {$clk_period - 3.0}] [get_ports {m_reset comp_clk}]
+set_output_delay {*}$outside -max [expr {$clk_period - 3.0}] [get_ports {m_reset m_step}]
 
 # Derates
 set_timing_derate -early 0.95

@@ -78,16 +78,18 @@ SWEEP = "ac dec 2 100k 3.17meg"
 # the master at band 1 and code 78, the 1 MHz setting at typical: settle low, inputs on the step taps and
 # outputs free, so that C_M and the gates' corner are those of the integration
 MASTER_SETTING = (1, 78)
-C_M_UNITS = 39
+C_M_UNITS = 36.58
 C_B_UNITS = 56
-# sigma of klavo_comp's offset at typ over 20 fixed-seed samples (make comp)
-COMPARATOR_OFFSET_SIGMA_V = 0.5e-3
+# sigma of klavo_comp's offset at typ over 20 fixed-seed samples (make comp CORNER=typ,... SAMPLES=20 on
+# commit e7f99a7; 0.82 mV at fast_hot)
+COMPARATOR_OFFSET_SIGMA_V = 0.515e-3
 MASTER = """\
 XCMFB sap san sap san vbn vbp vdd 0 klavo_cmfb
 VCMA sap 0 {vdd/2}
 VCMB san 0 {vdd/2}
 XMASTER inp_ref inn_ref vk_p vk_n vbn vbp vprn vprp vprnc vprpc settle m_reset m_step m_centre
 + comp_clk comp_out vcm vdd 0 klavo_master
+.nodeset v(xmaster.xcomp.q)=0 v(xmaster.xcomp.qb)={vdd}
 VSET settle 0 0
 VMRESET m_reset 0 0
 VMSTEP m_step 0 {vdd}

@@ -18,7 +18,7 @@ N_SETTLE = 512
 # band trial, seven code trials, the centring trial and up to one more at code 0
 TRIALS = 10
 # a measurement's cycles besides settle and the p of the integration
-TRIAL_OVERHEAD = 5
+TRIAL_OVERHEAD = 6
 RESET_RELEASE_S = 20e-6
 PINS = ("band", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "busy", "range_flag")
 

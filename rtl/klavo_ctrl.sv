@@ -56,15 +56,19 @@ module klavo_ctrl #(
     logic             too_fast;
 
     // measurement edges, counted from the edge where settle falls
-    logic step_edge, release_edge, decide_edge, sample_edge, next_edge;
+    logic step_edge, release_edge, hold_edge, decide_edge, sample_edge, next_edge;
     logic measuring;
 
+    // The integration ends where m_step falls, and the comparator decides
+    // one period later on the held output, because its preamplifier lags a
+    // ramp by about 20 ns, 2 % of a 1 us window.
     assign measuring    = stage != IDLE && stage != FINAL && remaining == '0;
     assign step_edge    = measuring && phase == 6'd0;
     assign release_edge = measuring && phase == 6'd2;
-    assign decide_edge  = measuring && phase == {1'b0, window} + 6'd2;
-    assign sample_edge  = measuring && phase == {1'b0, window} + 6'd3;
-    assign next_edge    = measuring && phase == {1'b0, window} + 6'd4;
+    assign hold_edge    = measuring && phase == {1'b0, window} + 6'd2;
+    assign decide_edge  = measuring && phase == {1'b0, window} + 6'd3;
+    assign sample_edge  = measuring && phase == {1'b0, window} + 6'd4;
+    assign next_edge    = measuring && phase == {1'b0, window} + 6'd5;
 
     // SAR word after the last trial's decision
     logic [6:0] bit_mask, kept;
@@ -128,10 +132,10 @@ module klavo_ctrl #(
             // master timing
             if (step_edge) m_step <= 1'b1;
             if (release_edge) m_reset <= 1'b0;
+            if (hold_edge) m_step <= 1'b0;
             if (decide_edge) comp_clk <= 1'b1;
             if (sample_edge) begin
                 comp_clk <= 1'b0;
-                m_step   <= 1'b0;
                 m_reset  <= 1'b1;
                 too_fast <= comp_out;
             end

@@ -13,8 +13,8 @@ def test_periods_for_the_three_targets():
 
 
 def test_search_time_covers_every_trial():
-    # ten trials of 512 + 8 + 5 cycles and the final settle, at 8 MHz
-    assert tune.search_time(8) == pytest.approx((10 * 525 + 512 + 16) / 8e6)
+    # ten trials of 512 + 8 + 6 cycles and the final settle, at 8 MHz
+    assert tune.search_time(8) == pytest.approx((10 * 526 + 512 + 16) / 8e6)
 
 
 def test_word_from_the_pins():

@@ -4,6 +4,7 @@ CORNER ?= typ
 SAMPLES ?= 100
 JOBS ?= 3
 TYP_JOBS ?= 4
+SETTLE ?= 512
 CROSSINGS := slow_cold_1v32,fast_hot_1v08,fast_wcs,slow_bcs,slow_cold_1v32_bcs,slowfast_cold_1v08
 CROSSINGS := $(CROSSINGS),fast_hot_1v08_wcs,slowfast_hot_1v08_wcs,fastslow_hot_1v08_wcs
 comma := ,
@@ -21,11 +22,16 @@ install:
 tables:
 	$(PYTHON) -m klavo.tables
 
-rtl: build/rtl/klavo_ctrl.vvp
+rtl: build/rtl/klavo_ctrl.vvp build/rtl/klavo_ctrl_settle64.vvp
 
 build/rtl/klavo_ctrl.vvp: rtl/klavo_ctrl.sv benches/ctrl_cosim.v
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s klavo_ctrl_cosim rtl/klavo_ctrl.sv benches/ctrl_cosim.v
+
+# the tune bench in CI: settle pulses of 64 cycles (8 us at 8 MHz), a seventh of the simulated time
+build/rtl/klavo_ctrl_settle64.vvp: rtl/klavo_ctrl.sv benches/ctrl_cosim.v
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -P klavo_ctrl_cosim.N_SETTLE=64 -o $@ -s klavo_ctrl_cosim rtl/klavo_ctrl.sv benches/ctrl_cosim.v
 
 # the drawn core, its extraction's capacitance against the budget, and our own LU.b and wide-metal check
 core: install
@@ -97,8 +103,8 @@ trim:
 
 # the tuning loop's search to TARGET (Hz, 8 MHz / target_p) at CORNER, then the filter's cutoff at its pick
 tune: rtl layout
-	signoff sim signoff/klavo.toml tune --corner $(CORNER) --at target=$(TARGET) -j $(JOBS) \
-	  --out build/tune/$(subst $(comma),_,$(CORNER))_$(TARGET)
+	signoff sim signoff/klavo.toml tune --corner $(CORNER) --at target=$(TARGET) --at settle=$(SETTLE) -j $(JOBS) \
+	  --out build/tune/$(subst $(comma),_,$(CORNER))_$(TARGET)_$(SETTLE)
 
 # the shortest bench of every block, and Q from the ac bench, at the crossings of the specification's ranges,
 # on the schematic, outside CI

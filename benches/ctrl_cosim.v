@@ -2,12 +2,14 @@
 
 `timescale 1ns / 1ps
 
-module klavo_ctrl_cosim (
+module klavo_ctrl_cosim #(
+    parameter int unsigned N_SETTLE = 512
+) (
     input  wire [17:0] digital_in,
     output wire [14:0] digital_out
 );
 
-    klavo_ctrl ctrl (
+    klavo_ctrl #(.N_SETTLE(N_SETTLE)) ctrl (
         .clk        (digital_in[0]),
         .rst_n      (digital_in[1]),
         .load       (digital_in[2]),

@@ -1351,3 +1351,25 @@ sample 18 through (every other sample gave the same trip point as before),
 but sample 20 at fast_cold stopped the same way, on nbias, 0.4 ns after
 the first edge of a bisection trial. One trial in about a hundred runs of
 48 trials still fails, and the cause is open.
+
+The comparator's lag and the held output
+----------------------------------------
+
+With the transistor comparator in place of the stand-in, the decision bench
+at typ read the master 5 to 6 % slow (balance at code 82.4 against the
+filter's 77, on the first merge of the two). Two things added up. The
+comparator's input pairs put 0.55 pF on each master output, which C_M's 39
+units had not counted, and its preamplifier lags a ramp by about 20 ns
+(make comp), so a decision on the moving output saw it 2 % early at p = 8
+and 4 % early at p = 4.
+
+We moved the end of the window from comp_clk to m_step. klavo_ctrl now
+drops m_step at the edge p periods after m_reset falls, so the inputs return
+to vcm and the output stops, and raises comp_clk one period later on the
+held output. The preamplifier settles to the held value within that period,
+and the lag no longer depends on p. The held period costs one clock a trial
+and lets the output leak by its net conductance for 125 ns (0.5 % at typ).
+flow/klavo_ctrl.sdc now bounds m_reset and m_step, which set the window, to
+3 ns from the clock. Then C_M went from 39 units to 36 and a 9.8 um trim
+capacitor a side, which takes back the comparator's input. The decision
+bench at typ then gave the balance at code 77.22 against 77 (commit 7489537).

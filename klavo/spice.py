@@ -61,10 +61,11 @@ def write_spiceinit(folder, pdk_root=None):
     return path
 
 
-def run(deck, timeout=TIMEOUT_S, program=("ngspice",)):
+def run(deck, timeout=TIMEOUT_S, program=("ngspice",), tolerated=None):
     """Run one deck in batch in its own folder, and return what it printed.
 
-    The log goes next to the deck. Anything that voids the run raises SpiceError.
+    The log goes next to the deck. Anything that voids the run raises
+    SpiceError, except an error line for which tolerated(line) is true.
     """
     deck = Path(deck).resolve()
     log = deck.with_suffix(".log")
@@ -81,7 +82,7 @@ def run(deck, timeout=TIMEOUT_S, program=("ngspice",)):
     # stdout and stderr are kept apart so that a message never lands inside a number
     text = done.stdout + "\n" + done.stderr
     log.write_text(text)
-    found = errors(text)
+    found = [line for line in errors(text) if not (tolerated and tolerated(line))]
     if found:
         raise SpiceError(f"ngspice reported on {deck.name}: {found[0]}; see {log}")
     if done.returncode != 0:
@@ -138,7 +139,7 @@ def check_log(path):
         raise SpiceError(f"{path} does not exist, so the run that the figures come from can't be checked")
     text = path.read_text(errors="replace")
     check_analyses(text, path.name)
-    found = errors(text)
+    found = [line for line in errors(text) if not (tolerated and tolerated(line))]
     if found:
         raise SpiceError(f"{path.name} reports: {found[0]}")
     return text

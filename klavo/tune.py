@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,15 +13,36 @@ from klavo import spice, trim
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "tune_fixture.inc"
 CTRL = ROOT / "benches" / "ctrl.inc"
-LOGIC = ROOT / "build" / "rtl" / "klavo_ctrl.vvp"
 CLOCK_HZ = 8e6
 N_SETTLE = 512
+# the register as compiled for each settle length, by make rtl
+LOGIC = {512: ROOT / "build" / "rtl" / "klavo_ctrl.vvp", 64: ROOT / "build" / "rtl" / "klavo_ctrl_settle64.vvp"}
 # band trial, seven code trials, the centring trial and up to one more at code 0
 TRIALS = 10
 # a measurement's cycles besides settle and the p of the integration
 TRIAL_OVERHEAD = 6
 RESET_RELEASE_S = 20e-6
 PINS = ("band", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "busy", "range_flag")
+
+
+# The shim between ngspice and Icarus reports a "time reversal" when ngspice
+# takes back a time step after Icarus has run to its end. Icarus then stays
+# ahead by that much, and the shim goes on. A step taken back by less than a
+# nanosecond moves no edge that klavo_ctrl or the bridges resolve, so such a
+# report is kept as a note; a longer one voids the run.
+REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!")
+MAX_REVERSAL_S = 1e-9
+
+
+def reversal(line):
+    """The time that the shim reports Icarus ahead of ngspice, or None for any other line."""
+    match = REVERSAL.search(line)
+    return float(match[1]) - float(match[2]) if match else None
+
+
+def short_reversal(line):
+    ahead = reversal(line)
+    return ahead is not None and 0 <= ahead < MAX_REVERSAL_S
 
 
 class TuneError(RuntimeError):
@@ -43,17 +65,17 @@ def search_time(p, clock=CLOCK_HZ, n_settle=N_SETTLE):
     return (TRIALS * (n_settle + p + TRIAL_OVERHEAD) + n_settle + 16) / clock
 
 
-def deck(folder, header, netlist, p, clock=CLOCK_HZ, vdd=1.2):
+def deck(folder, header, netlist, p, clock=CLOCK_HZ, vdd=1.2, n_settle=N_SETTLE):
     t_tune = RESET_RELEASE_S + 8 / clock
-    stop = t_tune + search_time(p, clock)
+    stop = t_tune + search_time(p, clock, n_settle)
     ends = "\n".join(f"let end_{pin} = v({pin})[length(time) - 1]\nprint end_{pin}" for pin in PINS)
     # The register counts clock crossings, so the max step keeps a time point
     # inside every half period of the triangle clock.
-    text = f"""* klavo tune search, target_p {p}, f_clk {clock / 1e6:g} MHz
+    text = f"""* klavo tune search, target_p {p}, f_clk {clock / 1e6:g} MHz, N_SETTLE {n_settle}
 .include "{Path(header).resolve()}"
 .include "{Path(netlist).resolve()}"
 .include "{CTRL}"
-.model klavo_ctrl_logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"]
+.model klavo_ctrl_logic d_cosim simulation="ivlng" sim_args=["{LOGIC[n_settle]}"]
 .param target_p={p} f_clk={clock:g} t_tune={t_tune:.9g}
 .include "{FIXTURE}"
 .control
@@ -75,7 +97,7 @@ wrdata tune-trials.txt v(comp_clk) v(comp_out) v(m_centre) v(band) v(d6) v(d5) v
 .endc
 .end
 """
-    path = Path(folder) / f"tune_search_p{p}.sp"
+    path = Path(folder) / f"tune_search_p{p}_settle{n_settle}.sp"
     path.write_text(text)
     return path
 
@@ -105,11 +127,17 @@ def trials(path, vdd, delay=100e-9):
     return found
 
 
-def run_search(folder, header, netlist, p, clock=CLOCK_HZ, vdd=1.2, timeout=spice.TIMEOUT_S):
-    if not LOGIC.is_file():
-        raise TuneError(f"{LOGIC} is missing and make rtl builds it")
-    path = deck(folder, header, netlist, p, clock, vdd)
-    text = spice.run(path, timeout=timeout)
+def run_search(folder, header, netlist, p, clock=CLOCK_HZ, vdd=1.2, timeout=spice.TIMEOUT_S, n_settle=N_SETTLE):
+    if n_settle not in LOGIC:
+        raise TuneError(f"klavo_ctrl is compiled for N_SETTLE {sorted(LOGIC)} only, not {n_settle}")
+    if not LOGIC[n_settle].is_file():
+        raise TuneError(f"{LOGIC[n_settle]} is missing and make rtl builds it")
+    path = deck(folder, header, netlist, p, clock, vdd, n_settle)
+    text = spice.run(path, timeout=timeout, tolerated=short_reversal)
+    reversals = [ahead for ahead in map(reversal, text.splitlines()) if ahead is not None]
+    if reversals:
+        print(f"note: the co-simulation shim took back {len(reversals)} time step(s) after Icarus, "
+              f"by at most {max(reversals) * 1e12:.0f} ps", file=sys.stderr)
     names = [f"end_{pin}" for pin in PINS] + ["busy_rise", "busy_fall"]
     printed = spice.values(text, names, source=path.with_suffix(".log").name)
     band, code, busy, flag = word(printed, vdd)
@@ -123,6 +151,9 @@ def main(argv=None):
     parser.add_argument("--target", type=float, required=True,
                         help="cutoff in Hz, f_clk / target_p (SIGNOFF_TARGET, from signoff's --at target=..., wins)")
     parser.add_argument("--clock", type=float, default=CLOCK_HZ, help="klavo_ctrl's clock, Hz")
+    parser.add_argument("--settle", type=int, default=N_SETTLE,
+                        help=f"klavo_ctrl's N_SETTLE, {' or '.join(map(str, LOGIC))} "
+                             "(SIGNOFF_SETTLE, from signoff's --at settle=..., wins)")
     parser.add_argument("--timeout", type=float, default=spice.TIMEOUT_S, help="seconds a simulation")
     arguments = parser.parse_args(argv)
 
@@ -131,7 +162,9 @@ def main(argv=None):
         target = trim.target_of(arguments)
         p = periods_for(target, arguments.clock)
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        band, code, flag, busy_s, measured = run_search(folder, header, netlist, p, arguments.clock, vdd, arguments.timeout)
+        n_settle = int(float(os.environ.get("SIGNOFF_SETTLE") or arguments.settle))
+        band, code, flag, busy_s, measured = run_search(folder, header, netlist, p, arguments.clock, vdd,
+                                                        arguments.timeout, n_settle)
         f0 = trim.AcBench(folder, header, netlist, timeout=arguments.timeout)(band, code)
     except (TuneError, trim.TrimError, spice.SpiceError) as error:
         print(f"tune failed: {error}", file=sys.stderr)
@@ -142,6 +175,7 @@ def main(argv=None):
         verdict = "too fast" if too_fast else "not too fast"
         print(f"# {time * 1e6:.2f} us: band {trial_band}, code {trial_code}, {threshold}: {verdict}")
     print(f"trials = {len(measured)}")
+    print(f"n_settle = {n_settle}")
     print(f"target_khz = {target / 1e3:.6g}")
     print(f"target_p = {p}")
     print(f"band = {band}")

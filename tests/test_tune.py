@@ -53,3 +53,12 @@ def test_trials_refuse_a_short_record(tmp_path):
     (tmp_path / "trials.txt").write_text("0 0 0 0\n")
     with pytest.raises(tune.TuneError):
         tune.trials(tmp_path / "trials.txt", 1.2)
+
+
+def test_short_time_reversals_of_the_shim_are_notes():
+    short = "Error: time reversal (0.000412256061->0.0004122557766) in Icarus Shim VPI!"
+    long = "Error: time reversal (0.000412256061->0.0004122) in Icarus Shim VPI!"
+    assert tune.reversal(short) == pytest.approx(2.844e-10, rel=1e-3)
+    assert tune.short_reversal(short)
+    assert not tune.short_reversal(long)
+    assert not tune.short_reversal("Error: no such vector v(busy)")

@@ -620,6 +620,7 @@ deck, the sign-off run of the results table gives -56.0 dB at slow_cold.
 | `make shape` | the response at every eighth code of both bands at the five corners on the extracted core (design/klavo_shape.toml), with Q and the pass-band gain of each setting in build/shape/spec/shape/CORNER/shape.csv |
 | `make rectify-filter` | the whole filter on the extracted core at typ and slow_cold under 500 mVpp at 100 kHz, from design/klavo_rectify.toml: its cutoff after 4 ms against a run of the probes alone and against .ac (each transient about 36 CPU minutes) |
 | `make rectify-mc` | the rectify bench over 20 mismatch samples at fast_cold on the schematic, from design/klavo_rectify.toml |
+| `make tune TARGET=1e6 CORNER=typ [SETTLE=512]` | the tuning loop's whole search through `signoff sim signoff/klavo.toml tune`: klavo_ctrl in Icarus through d_cosim at 8 MHz with target_p = 8 MHz / TARGET, the master and the whole filter on the extractions, then the filter's cutoff by .ac at the band and code that it picked (SETTLE 64 is what CI runs) |
 | `make comp CORNER=typ SAMPLES=20` | the tuning loop's comparator on its schematic (design/klavo_comp.toml): offset, resolve time, kick and supply current at CORNER, the offset over SAMPLES mismatch samples, and its mean, sigma and worst sample |
 | `make core` | draws build/layout/klavo_core.gds, extracts it, prints its wiring capacitance against the budget, and runs our own LU.b and wide-metal check, which fails the target where a rule is broken |
 | `make core-png` | the same, then doc/klavo_core_layout.png |
@@ -628,7 +629,7 @@ deck, the sign-off run of the results table gives -56.0 dB at slow_cold.
 | `make layout-png` | the same, then doc/CELL_layout.png for each of the four drawn blocks |
 | `make corners` | every bench at every corner, as `signoff run signoff/klavo.toml` |
 | `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at typ, slow_cold and fast_hot into build/tables/ |
-| `make model CORNER=typ` | the model bench through `signoff sim`: block runs, the fitted model against the whole filter at codes 0, 64 and 127, and the model's trim over 200 mismatch draws |
+| `make model CORNER=typ` | the model bench through `signoff sim`: block runs, the fitted model against the whole filter at codes 0, 64 and 127, the model's trim over 200 mismatch draws, and the tuning loop's cutoff at 400 kHz, 1 MHz and 2 MHz over 200 draws of the filter and the master |
 | `make model-params` | the model bench at the five corners, and its parameters into klavo/model_params/ |
 | `make drift` | the model bench at typical devices and supply at -20 and 85 C (design/klavo_drift.toml), and the cutoff's drift after a trim at 27 C |
 | `make logic` | klavo_ctrl's self-checking testbench (register and tuning search) and reset test in Icarus, at N_SETTLE 512, 3 and 1 |

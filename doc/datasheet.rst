@@ -665,18 +665,160 @@ targets exactly on a code and half a step above one with the tie broken
 each way, both ends of the range, the last measurement at code 0, and
 windows of 0, 1 and 31 periods. The other 36 take random targets, with
 tunes while busy and, in 12 of them, a load or a reset at a random cycle.
-On commit 174d171 `make logic` ran these 66 searches at each of N_SETTLE
+On commit 7489537 `make logic` ran these 66 searches at each of N_SETTLE
 512, 3 and 1, after the random loads and resets of the register, and found
-no mismatch (528,050 checks at N_SETTLE 512). The reset test found no
+no mismatch (528,824 checks at N_SETTLE 512). The reset test found no
 unknown bit on any output, the search's included.
 
-Through `make flow` on commit 174d171 (2.2 minutes) the register with the
-search synthesises to 430 cells (5,806 um2, 6,196 um2 placed) and routes
+Through `make flow` on commit 7489537 (2.2 minutes) the register with the
+search synthesises to 428 cells (5,830 um2, 6,162 um2 placed) and routes
 with no violation. With a 10 MHz clock and a 5 % derate its worst setup
-slack is 2.32 ns (slow corner) and its worst hold slack 0.105 ns (fast
-corner). The setup slack is that of m_reset, because m_reset and comp_clk
-are allowed only 3 ns from the clock to their pins. That keeps the window
-within 0.3 % of p periods at 8 MHz and p = 8.
+slack is 2.31 ns (slow corner) and its worst hold slack 0.099 ns (fast
+corner). The setup slack is that of the window's flops, because m_reset
+and m_step are allowed only 3 ns from the clock to their pins. That keeps
+the window within 0.3 % of p periods at 8 MHz and p = 8.
+
+Master and comparator
+---------------------
+
+The master (cells/klavo_master.spice) is a fifth klavo_gm, the core's cell
+as it stands, on the core's bias lines and settle. Its outputs carry C_M,
+36 of the core's capacitor units and a 9.8 um trim capacitor a side, and an
+rppd sense resistor of 104 kOhm a side to vcm, one cell's share of the
+sense conductance on a node of the filter. Without those resistors the
+cross-coupled inverters would make the master's net output conductance
+negative and its outputs would regenerate. One rppd divider of 4 uA, whose
+midpoint is vcm, gives the step V_R = 35 mV and the threshold V_K = 7 V_R,
+both from equal segments, so that V_R drops out of the balance. A second
+pair of taps, 0.55 % above V_K, is the centring threshold that m_centre
+selects. At balance
+
+    g T / C_M = K, so f0 = K (C_M / sqrt(C_A C_B)) f_clk / (2 pi p)
+
+with T = p / f_clk. C_M counts everything on the master's outputs, the
+cell's own gate couplings and the comparator's inputs included, as C_A
+and C_B count everything on the filter's nodes. The decision bench reads
+11.14 pF a side at typ, so K C_M = 78 pF, the g of the filter's 1 MHz
+setting over a 1 us window.
+
+Each measurement starts with the master's inputs stepped to the taps two
+clocks before the reset opens, so the divider's RC is over when the
+integration starts on the reset switch's edge. m_step then returns the
+inputs to vcm exactly p periods later, and the comparator decides a period
+after that on the held output. The step reaches the gates through their
+input couplings and leaks away through the pseudo-resistors, which loses
+T / (2 tau) of it, 0.09 % at typ and 0.13 % at fast_hot in the decision
+bench.
+
+The comparator (cells/klavo_comp.spice) compares (inp - refp) with
+(inn - refn), an NMOS pair for the upper inputs and a PMOS pair for the
+lower ones, folded onto resistor loads, then a second resistive stage, a
+StrongARM latch and an SR latch that holds comp_out until the next rising
+edge of comp_clk. In `make comp` on its schematic (20 mismatch samples a
+corner, commit e7f99a7) it resolves 1 % of the threshold within 0.3 to
+0.75 ns, kicks at most 1.6 fC onto its inputs, and its offset has a sigma
+of 0.52 mV at typ and 0.82 mV at fast_hot, against 2.45 mV, 1 % of K V_R.
+
+The master, its divider and the comparator draw 140 uA at typ at the 1 MHz
+setting (74 uA at slow_cold to 222 uA at fast_cold), most of it the
+comparator's preamplifier bias. Nothing shuts them off between searches in
+this version (signoff/pending).
+
+Tuned cutoff
+------------
+
+The decision bench (benches/tune_decision.spice) finds the filter's 1 MHz
+setting, runs one measurement at the codes on either side of it and
+interpolates the master's balance from the two margins. The tune bench
+(klavo/tune.py) runs the whole search with klavo_ctrl in Icarus through
+d_cosim, the master and the whole filter on the extracted core, DAC, bias
+block and CMFB, and then measures the filter's cutoff by .ac at the word
+that the search loaded. At 8 MHz, on the tree of commit 51ae1d3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - target
+     - filter's code for 1 MHz
+     - master's balance
+     - word found
+     - cutoff
+     - error
+   * - typ
+     - 1 MHz (p = 8)
+     - 77
+     - 77.22
+     - band 1, code 77
+     - 1005.2 kHz
+     - +0.52 %
+   * - slow_cold
+     - 1 MHz
+     - 64
+     - 62.96
+     - band 1, code 63
+     - 993.2 kHz
+     - -0.68 %
+   * - slow_hot
+     - 1 MHz
+     - 113
+     - 112.34
+     - band 1, code 113
+     - 1001.8 kHz
+     - +0.18 %
+   * - fast_cold
+     - 1 MHz
+     - 55
+     - 56.72
+     - band 1, code 56
+     - 1015.6 kHz
+     - +1.56 %
+   * - fast_hot
+     - 1 MHz
+     - 98
+     - 96.31
+     - band 1, code 95
+     - 981.4 kHz
+     - -1.86 %
+   * - typ
+     - 400 kHz (p = 20)
+     -
+     -
+     - band 1, code 30
+     - 503.6 kHz
+     - +25.9 %
+   * - typ
+     - 2 MHz (p = 4)
+     -
+     -
+     - band 0, code 50
+     - 1842.8 kHz
+     - -7.9 %
+
+The balance comes from the decision bench on commit 7489537 and the words
+and cutoffs from `make tune` with N_SETTLE 512. At typ the search with
+N_SETTLE 64, which CI runs, took the same word. A search of nine trials
+takes 656 us at 8 MHz with N_SETTLE 512.
+
+At 1 MHz the tuned cutoff holds 2 % at every corner. At 400 kHz and 2 MHz
+it does not: the master sets its g, but the filter's cutoff is not in
+proportion to g over the range. The sense conductance is fixed, so Q falls
+to 0.54 at the 400 kHz setting and rises to 0.80 at 2 MHz, and the master's
+own net conductance leaks its integration at low settings and regenerates
+it at high ones. Both targets stay on the pending list. At fast_cold and
+fast_hot the balance lies more than a code from the filter's 1 MHz code,
+so the decision row is pending there, though the cutoff holds 2 %.
+
+The model repeats the loop with the master's block figures (K, C_M, the
+gates' corner and the spreads of the cell, C_M, the divider and the
+comparator) over 200 draws of the filter and the master. In `make model
+CORNER=typ` on commit 51ae1d3 its tuned cutoff is +0.83 % at 1 MHz with a
+sigma of 0.93 % and a worst draw of 3.65 %, -1.50 % at 2 MHz (worst 3.60
+%), and +21.9 % at 400 kHz. It agrees with the transistors at 1 MHz and
+400 kHz (+0.52 and +25.9 %), but not at 2 MHz. There the fixed parts of
+a trial, the held period and the reset's release, weigh twice as much as
+at p = 8, and the model leaves them out. We think that is the difference,
+but no run has shown it yet.
 
 Model
 -----

@@ -356,7 +356,7 @@ reltol 1e-4), 2.50 % at reltol 1e-6, and 2.59, 2.88 and 2.67 % at 50, 25 and
 The cause is the current tolerance. Every deck ran with abstol = 1 nA, which
 the operating point with the kit's rppd needed (see "The operating point
 needs a looser current tolerance"). ngspice takes a Newton iterate once each
-device's current has moved by less than reltol |I| + abstol, and each
+device's current has moved by less than ``reltol |I| + abstol``, and each
 pseudo-resistor carries about 25 pA, so its current was never checked. What
 is left of it at each time step stays on the gate as charge, and how much
 depends on the step. In runs by hand of the rectify deck's netlist at

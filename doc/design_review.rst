@@ -261,12 +261,19 @@ built yet name the step of the plan that will cover them.
      - the range bit band makes every DAC unit a quarter as large, and
        the trim search and the benches' code search take the low band
        wherever its top reaches the target. The 1 MHz setting is in the low
-       band at every corner and crossing. A last comparison that centres the
-       error and the tune bench come with the tuning loop
+       band at every corner and crossing. klavo_ctrl's search picks the band
+       first and ends with a centring trial against a threshold 0.55 %
+       higher, so it lands on the nearer code
      - the model's trim over 200 draws at 400 kHz, 1 MHz and 2 MHz
        (``model.mc_misses``, 0 at every corner, worst 2.21 % at 400 kHz at
        fast_cold in ``make model-params`` on commit 449f348); ``trim.error_pct``
-       at every corner
+       at every corner. For the loop, ``make tune`` at 8 MHz on the tree of
+       commit 51ae1d3: +0.52 % at 1 MHz at typ and -1.86 to +1.56 % at the
+       other corners, but +25.9 % at 400 kHz and -7.9 % at 2 MHz at typ
+       (pending), and the model's loop over 200 draws at typ (``make model``
+       on commit 51ae1d3: worst 3.65 % at 1 MHz, 3.60 % at 2 MHz, 23.8 % at
+       400 kHz); ``tune.error_pct`` at typ and ``tune_decision.sign_change``
+       at every corner in CI
    * - 14
      - The circuit faults stop being caught once the DAC and bias are drawn
      - replica_fingers and dac_bit6_weight patch only schematics, which the
@@ -492,3 +499,29 @@ settings.
      - lvs and pex of klavo_dac and klavo_bias in every configuration;
        ``make dac-steps``, and ``make dac-steps DAC_STEPS="extracted
        merged"`` for Magic's own netlist against the merged one
+   * - 27
+     - The comparator's preamplifier lags the master's ramp
+     - the preamplifier follows its input about 20 ns late, so a decision on
+       the moving output sees it 2 % early at p = 8 and 4 % early at p = 4,
+       and the comparator's inputs add 0.55 pF to C_M
+     - blocking for tune_decision: the decision bench at typ put the balance
+       at code 82.4 against the filter's 77
+     - m_step ends the window and the comparator decides a period later on
+       the held output, and C_M went from 39 units to 36 and a trim
+       capacitor (design notes, "The comparator's lag and the held output")
+     - ``tune_decision`` at every corner; the decision bench at typ on
+       commit 7489537 puts the balance at 77.22
+   * - 28
+     - The master measures right after settle, the filter runs with its
+       gates at rest
+     - at fast_hot the gates walk a few millivolts off their lines after
+       settle falls, which moves a cell's g by several per cent, so the
+       master, measured 375 ns after settle, reads fast against the filter
+       that it tunes; at fast_cold its net output conductance leaks the
+       integration instead
+     - the decision row at fast_cold and fast_hot
+     - not built: the master would need to measure with its gates at rest,
+       1.5 ms after settle at fast_hot, or a smaller walk. The tuned cutoff
+       still holds 2 % at 1 MHz at both corners
+     - ``tune_decision`` at fast_cold and fast_hot (pending); ``make tune``
+       at both corners on the tree of commit 51ae1d3

@@ -78,6 +78,10 @@ device follows the order of the devices in the netlist.
 | own: cutoff change under 500 mVpp (one cell, after the pseudo-resistors settle) | within 4 % either way | +0.69 % | +2.59 % (fast_cold), -0.51 % (slow_cold) | schematic of one cell, extracted DAC, bias and CMFB | met |
 | own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.6 mV (fast_hot, sample 3) | extracted | met |
 | own: settling after a code load to 0, 127, 18 | at most 1 ms | 2.0 us | 3.0 us (slow_hot) | extracted | met |
+| own: tuning master's comparison, one code either side of the 1 MHz setting (8 MHz, p = 8) | too slow below, too fast above | met (balance at code 77.22 against 77) | balance 56.72 against 55 (fast_cold), 96.31 against 98 (fast_hot) | master's schematic, filter extracted | met at three corners, pending at two |
+| own: tuned cutoff at typ, the whole search through d_cosim (8 MHz, p = 8, N_SETTLE 64), against 1 MHz | within 4 % | +0.52 % (band 1, code 77) | | master's schematic, filter extracted | met |
+| stretch: the same | within 2 % | +0.52 % | | master's schematic, filter extracted | met |
+| stretch: model's tuned cutoff over 200 draws of the filter and the master at 400 kHz, 1 MHz and 2 MHz (printed) | at most 4 % | 23.8 % (400 kHz) | | model | missed |
 
 The four drawn blocks are also held to one locked row each in their own
 configurations, in the same CI run, with every bench on the extractions of
@@ -477,6 +481,43 @@ from the CMFB's unmerged segments):
 | CMFB phase margin | slow_cold | 134.3 deg | 134.3 deg |
 | CMFB phase margin | fast_hot | 113.4 deg | 113.4 deg |
 | CMFB unity-gain frequency at code 127 | slow_cold | 408 Hz | 408 Hz |
+
+## The tuning loop
+
+klavo_ctrl can tune the filter against its own clock. A fifth klavo_gm, the
+master (cells/klavo_master.spice), sits on the core's bias lines and
+integrates a step from an rppd divider onto its capacitors C_M for p clock
+periods, and a clocked comparator (cells/klavo_comp.spice) tells whether
+its output passed K times the step. A search in klavo_ctrl sets the band,
+then the code bit by bit, then centres the result, so that the filter's
+cutoff lands on f_clk / p (datasheet, "Tuning search" and "Master and
+comparator").
+
+`make tune` runs the whole search on transistors and the filter's .ac at
+the word it picked. These runs used N_SETTLE 512 at 8 MHz on the tree of
+commit 51ae1d3, with the master and comparator from their schematics and
+the rest of the filter from the extractions:
+
+| corner | target | word found | cutoff | error | within 4 % |
+|---|---|---|---|---|---|
+| typ | 1 MHz (p = 8) | band 1, code 77 | 1005.2 kHz | +0.52 % | yes |
+| slow_cold | 1 MHz | band 1, code 63 | 993.2 kHz | -0.68 % | yes |
+| slow_hot | 1 MHz | band 1, code 113 | 1001.8 kHz | +0.18 % | yes |
+| fast_cold | 1 MHz | band 1, code 56 | 1015.6 kHz | +1.56 % | yes |
+| fast_hot | 1 MHz | band 1, code 95 | 981.4 kHz | -1.86 % | yes |
+| typ | 400 kHz (p = 20) | band 1, code 30 | 503.6 kHz | +25.9 % | no (pending) |
+| typ | 2 MHz (p = 4) | band 0, code 50 | 1842.8 kHz | -7.9 % | no (pending) |
+
+With N_SETTLE 64, as CI runs it, the search at typ took the same word. CI
+runs the tune bench at typ alone and the decision bench at every corner.
+A tune run took 2.6 minutes with N_SETTLE 64 and 6.5 to 8.6 minutes with
+512 (wall time of each run, eight single-threaded runs side by side on
+eight cores). The decision bench took 5.5 CPU minutes for the four corners
+other than typ on commit 7489537, about 1.4 a corner. The
+400 kHz and 2 MHz targets miss because the filter's cutoff is not in
+proportion to g over the range (the sense conductance is fixed), and the
+master's own net conductance moves its integration the other way at low
+settings (signoff/pending, tune:targets_at_typ).
 
 ## Release runs
 

@@ -1,6 +1,11 @@
 * klavo_ctrl in Icarus through d_cosim, with analog pins on both sides
 
-.subckt klavo_ctrl_tune_tb clk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
+* klavo_ctrl_logic_tb takes the host clock as a digital node, dclk; every other
+* pin is analog. A digital clock costs the transient no time points: its edges
+* reach the logic as events, and only a change of the outputs asks the solver
+* for a step. klavo_ctrl_tune_tb and klavo_ctrl_tb below put a pin of either
+* kind in front of it.
+.subckt klavo_ctrl_logic_tb dclk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
 + tune target_p0 target_p1 target_p2 target_p3 target_p4 comp_out
 + band code0 code1 code2 code3 code4 code5 code6 settle
 + busy range_flag m_reset m_step m_centre comp_clk vdd vss
@@ -12,9 +17,9 @@ aadc [%vd(comp_out vss) %vd(target_p4 vss) %vd(target_p3 vss) %vd(target_p2 vss)
 + %vd(target_p1 vss) %vd(target_p0 vss) %vd(tune vss)
 + %vd(code_in6 vss) %vd(code_in5 vss) %vd(code_in4 vss) %vd(code_in3 vss)
 + %vd(code_in2 vss) %vd(code_in1 vss) %vd(code_in0 vss) %vd(band_in vss)
-+ %vd(load vss) %vd(rst_n vss) %vd(clk vss)]
++ %vd(load vss) %vd(rst_n vss)]
 + [din17 din16 din15 din14 din13 din12 din11
-+ din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0] klavo_ctrl_adc
++ din10 din9 din8 din7 din6 din5 din4 din3 din2 din1] klavo_ctrl_adc
 .model klavo_ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * logic
@@ -26,7 +31,7 @@ aadc [%vd(comp_out vss) %vd(target_p4 vss) %vd(target_p3 vss) %vd(target_p2 vss)
 * a plain run from the project root strips the prefix from the deck first:
 *   sed 's|\$ROOT/||g' DECK | ngspice -b
 alogic [din17 din16 din15 din14 din13 din12 din11
-+ din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0]
++ din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 dclk]
 + [dout14 dout13 dout12 dout11 dout10 dout9
 + dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] klavo_ctrl_logic
 
@@ -73,13 +78,27 @@ rmstep drive_m_step m_step 1k
 rmcentre drive_m_centre m_centre 1k
 rcompclk drive_comp_clk comp_clk 1k
 
+.ends klavo_ctrl_logic_tb
+
+* the search's bench: the host clock as an analog pin, sensed like the others
+.subckt klavo_ctrl_tune_tb clk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
++ tune target_p0 target_p1 target_p2 target_p3 target_p4 comp_out
++ band code0 code1 code2 code3 code4 code5 code6 settle
++ busy range_flag m_reset m_step m_centre comp_clk vdd vss
+aclk [%vd(clk vss)] [dclk] klavo_ctrl_clk_adc
+.model klavo_ctrl_clk_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
+xlogic dclk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
++ tune target_p0 target_p1 target_p2 target_p3 target_p4 comp_out
++ band code0 code1 code2 code3 code4 code5 code6 settle
++ busy range_flag m_reset m_step m_centre comp_clk vdd vss klavo_ctrl_logic_tb
 .ends klavo_ctrl_tune_tb
 
-* the register alone, with the search's inputs tied low and its outputs open
-.subckt klavo_ctrl_tb clk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
+* the register alone, clocked by a digital node, with the search's inputs tied
+* low and its outputs open
+.subckt klavo_ctrl_tb dclk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
 + band code0 code1 code2 code3 code4 code5 code6 settle vdd vss
-xregister clk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
+xregister dclk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
 + vss vss vss vss vss vss vss
 + band code0 code1 code2 code3 code4 code5 code6 settle
-+ busy range_flag m_reset m_step m_centre comp_clk vdd vss klavo_ctrl_tune_tb
++ busy range_flag m_reset m_step m_centre comp_clk vdd vss klavo_ctrl_logic_tb
 .ends klavo_ctrl_tb

@@ -23,23 +23,18 @@ RIP cm inp 1k
 RIN cm inn 1k
 
 * host: 10 MHz clock, the fastest allowed, so settle is at its shortest.
-* The clock runs in bursts of 540 cycles around the reset release and each
-* load, which covers the 512 cycles of settle; between bursts the register
-* holds and the clock's edges would only slow the run.
-* The clock is a triangle rather than a pulse, because every corner of a sharp
-* pulse is a breakpoint that costs the solver about ten short steps. The
-* register sees a rising edge where the triangle crosses vdd/2, at 19.5 us and
-* every 100 ns after it within a burst.
-VCLK1 clock_1 0 pulse(0 {vdd} 19.475u 50n 50n 0 100n 540)
-VCLK2 clock_2 clock_1 pulse(0 {vdd} 119.475u 50n 50n 0 100n 540)
-VCLK3 clock_3 clock_2 pulse(0 {vdd} 219.475u 50n 50n 0 100n 540)
-VCLK4 clock_source clock_3 pulse(0 {vdd} 319.475u 50n 50n 0 100n 540)
-RCLK clock_source clk 1k
+* The clock is a digital node that runs throughout: its edges reach the logic
+* as events and cost the solver no time points. Rising edges fall on every
+* multiple of 100 ns, from 100 ns on.
+VCTL clock_control 0 0
+ACLK clock_control clk host_clock
+.model host_clock d_osc(cntl_array=[-1 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-12 fall_delay=1e-12)
 
 * reset released in step with the clock, loads of one cycle every 100 us
 * A load leaves 51.2 us of settle, the gate sample 20 us later and about 30 us
-* of settled nodes before the next one. An edge is seen up to one max step
-* (25 ns) late, so each load pulse is centred on a rising crossing.
+* of settled nodes before the next one. Each load pulse is centred on a rising
+* edge.
 VRST reset_source 0 pwl(0 0 20.05u 0 20.052u {vdd})
 RRST reset_source rst_n 1k
 VLOAD load_source 0 pwl(0 0 120.05u 0 120.052u {vdd} 120.15u {vdd} 120.152u 0
@@ -69,11 +64,11 @@ if $compiled = 0
   quit 1
 end
 
-* The max step of 25 ns puts a time point strictly inside every clock half
-* period, so the bridge misses no edge of the triangle. With 50 ns the time
-* points can land on the crossings alone, and a whole burst goes uncounted.
+* max step 0.5 us, the output grid; the truncation error sets the steps within
+* it. Halving it with reltol tightened tenfold moves the figures by less than a
+* tenth of their margins (design notes, "The startup bench's clock").
 destroy all
-tran 0.5u 420u 0 25n
+tran 0.5u 420u 0 0.5u
 if length(time) > 0
 else
   echo "error: the transient did not run, so the deck stops"

@@ -1373,3 +1373,53 @@ flow/klavo_ctrl.sdc now bounds m_reset and m_step, which set the window, to
 3 ns from the clock. Then C_M went from 39 units to 36 and a 9.8 um trim
 capacitor a side, which takes back the comparator's input. The decision
 bench at typ then gave the balance at code 77.22 against 77 (commit 7489537).
+
+The startup bench's clock
+-------------------------
+
+The CI run on commit 8151bd2 (`bash .ci/run` in a fresh clone) passed but
+took 31.4 minutes and 164.7 CPU minutes, over the 30 minutes and 150 CPU
+minutes that CI may take. The startup bench's 15 runs (five corners, three
+mismatch samples) took 49 of those CPU minutes, about 3.3 minutes a run. Its
+rusage at typ without mismatch showed 17,623 time points and 2.9 iterations
+each: the 25 ns maximum step set every one of them, because klavo_ctrl's
+clock was a triangle that the input bridge could only see with a time point
+inside every half period.
+
+The host clock is now a digital node, an XSPICE d_osc at 10 MHz with its
+rising edges on every multiple of 100 ns, which runs throughout and goes
+straight into the logic (klavo_ctrl_tb in benches/ctrl.inc; the search's
+bench keeps its analog clock pin through klavo_ctrl_tune_tb). Its edges reach
+Icarus as events and cost the solver no time points, and the truncation
+error sets the steps under a 0.5 us maximum. The same run at typ now takes
+1,807 time points and 52 s in place of 211 s. The figures, from `signoff sim
+signoff/klavo.toml startup` on copies of the deck on the extracted blocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - gate_release, slow_cold, no mismatch
+     - gate_release, fast_hot, samples 1 and 2
+     - step_settle_us, both corners
+     - CPU for the fast_hot pair
+   * - triangle clock, 25 ns max step (commit 8151bd2)
+     - 0.5779 mV
+     - 4.4870 and 4.4345 mV
+     - 2
+     - 7.0 min
+   * - digital clock, 0.5 us max step
+     - 0.5765 mV
+     - 4.4898 and 4.4373 mV
+     - 2
+     - 1.1 min
+   * - digital clock, 0.25 us max step, reltol 1e-5
+     - 0.5773 mV
+     - 4.4906 and 4.4381 mV
+     - 2
+     - 1.7 min
+
+fast_hot is the corner with the least margin on gate_release (5 mV), and
+halving the step with reltol tightened tenfold moved it by 0.8 uV, against a
+tenth of the margin of 51 uV. The settle pulses fall at the same 0.5 us
+sample as before after reset and after each load.

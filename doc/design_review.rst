@@ -74,7 +74,8 @@ Findings on the plan
      - 5 ms with the 10 MHz switch clocked
      - major
      - the start-up bench keeps the ADC switch static, and its register clock
-       runs in bursts around reset and the loads
+       is a digital node whose edges reach the logic as events, at no cost in
+       time points (design notes, "The startup bench's clock")
      - bench minutes recorded in the README
 
 Cases from the second reading

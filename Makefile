@@ -168,11 +168,24 @@ datasheet: model-params layout-png shape
 test: install
 	$(PYTHON) -m pytest -q
 
-# each configuration's wall and CPU time goes to the log after its verdict
+# each configuration's wall and CPU time goes to the log after its verdict.
+# signoff/klavo.toml runs first, on every core; then the four block
+# configurations run side by side, each with a TMPDIR of its own, and their
+# logs follow in order once all four have ended.
+MAIN_CONFIG := signoff/klavo.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(SIGNOFF_CONFIGS))
 signoff: rtl layout
-	@set -e; for config in $(SIGNOFF_CONFIGS); do \
-	  TIMEFORMAT="time of $$config: %R s wall, %U s user, %S s system" bash -c "time signoff run $$config"; \
-	done
+	@TIMEFORMAT="time of $(MAIN_CONFIG): %R s wall, %U s user, %S s system" bash -c "time signoff run $(MAIN_CONFIG)"
+	@set -e; rm -rf build/signoff-logs; mkdir -p build/signoff-logs; pids=; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); mkdir -p build/signoff-logs/$$name.tmp; \
+	  TMPDIR=$(CURDIR)/build/signoff-logs/$$name.tmp TIMEFORMAT="time of $$config: %R s wall, %U s user, %S s system" \
+	    bash -c "time signoff run $$config" > build/signoff-logs/$$name.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: install test dac-steps signoff
 

@@ -8,6 +8,10 @@
 * of scope. Each ac run starts with no plot but const, so a run that fails
 * leaves no vector behind; the search then stops the deck rather than go on
 * from the figure of the step before.
+* After the first step the search sets band and code with alter on the
+* sources of lpf_tb.inc (VBAND, VB0 to VB6), because a reset re-reads the
+* whole netlist, which took about as long as the operating point itself. The
+* last step resets the circuit at the setting found, with the parameters.
 .control
 alterparam adc_sw = 1
 
@@ -39,13 +43,18 @@ else
   set search_f_hi = "$&search_f0"
 end
 alterparam band = $found_band
+let search_vdd = @vdd[dc]
+set search_vdd = "$&search_vdd"
+let search_band_level = $search_vdd * $found_band
+alter @vband[dc] = search_band_level
 
 while $search_hi - $search_lo > 1
   let search_mid = floor(($search_lo + $search_hi) / 2)
   set search_mid = "$&search_mid"
-  alterparam code = $search_mid
-  reset
-  optran 1 1 1 0 0 0
+  foreach search_bit 0 1 2 3 4 5 6
+    let search_bit_level = $search_vdd * (floor($search_mid / 2^$search_bit) - 2 * floor($search_mid / 2^($search_bit + 1)))
+    alter @vb{$search_bit}[dc] = search_bit_level
+  end
   destroy all
   ac dec 25 50k 30Meg
   if length(v(outp)) > 0
@@ -69,9 +78,10 @@ end
 
 * ends of the range, where the search never measured them
 if $search_f_lo < 0
-  alterparam code = $search_lo
-  reset
-  optran 1 1 1 0 0 0
+  foreach search_bit 0 1 2 3 4 5 6
+    let search_bit_level = $search_vdd * (floor($search_lo / 2^$search_bit) - 2 * floor($search_lo / 2^($search_bit + 1)))
+    alter @vb{$search_bit}[dc] = search_bit_level
+  end
   destroy all
   ac dec 25 50k 30Meg
   if length(v(outp)) > 0
@@ -87,9 +97,10 @@ if $search_f_lo < 0
   set search_f_lo = "$&search_f0"
 end
 if $search_f_hi < 0
-  alterparam code = $search_hi
-  reset
-  optran 1 1 1 0 0 0
+  foreach search_bit 0 1 2 3 4 5 6
+    let search_bit_level = $search_vdd * (floor($search_hi / 2^$search_bit) - 2 * floor($search_hi / 2^($search_bit + 1)))
+    alter @vb{$search_bit}[dc] = search_bit_level
+  end
   destroy all
   ac dec 25 50k 30Meg
   if length(v(outp)) > 0

@@ -17,8 +17,12 @@ VIN sn cm dc 0 ac -0.5 sin(0 -125m 100k 6u)
 RIP sp inp 1k
 RIN sn inn 1k
 
-* ADC clock, 10 MHz with 1 ns edges
-VCLK clk_s 0 dc {vdd*adc_sw} pulse(0 {vdd} 0 1n 1n 49n 100n)
+* ADC clock, 10 MHz with 1 ns edges, from 4 us on, 1 us before the release;
+* until then the switch stays closed, as at the operating point. Each edge
+* costs the solver about 35 short steps, and before the release the gates are
+* held, so earlier edges change nothing that the window sees (design notes,
+* "Run time of the clocked transients").
+VCLK clk_s 0 dc {vdd*adc_sw} pulse({vdd} 0 4u 1n 1n 49n 100n)
 RCLK clk_s adc_clk 1k
 
 .control
@@ -43,15 +47,16 @@ echo "band_1mhz = $found_band"
 echo "code_1mhz = $found_code"
 
 * the transient starts from the settled state: settle high through its
-* operating point, released at 5 us. The post script takes the last two
-* periods (10 to 30 us), 4 to 24 us into the tone, before the pseudo-resistors
-* rectify.
+* operating point, released at 5 us. The post script takes the last period
+* (10 to 20 us), 4 to 14 us into the tone, before the pseudo-resistors
+* rectify. The max step of 10 ns holds between the clock's edges; 5 ns with
+* reltol 1e-5 moved THD by 0.02 dB.
 alterparam settle_dc = 1
 reset
 optran 1 1 1 0 0 0
 save v(outp) v(outn)
 destroy all
-tran 2n 30u 0 5n
+tran 2n 20u 0 10n
 if length(time) > 0
   wrdata thd.txt v(outp)-v(outn)
 else

@@ -16,8 +16,11 @@ VIN2 sn sn1 dc 0 sin(0 -25m 4Meg)
 RIP sp inp 1k
 RIN sn inn 1k
 
-* ADC clock, 10 MHz with 1 ns edges; its dc level holds the switch for the search
-VCLK clk_s 0 dc {vdd*adc_sw} pulse(0 {vdd} 0 1n 1n 49n 100n)
+* ADC clock, 10 MHz with 1 ns edges; its dc level holds the switch for the
+* search. It starts at 4 us, 1 us before the release, and until then the
+* switch stays closed, as at the operating point (design notes, "Run time of
+* the clocked transients").
+VCLK clk_s 0 dc {vdd*adc_sw} pulse({vdd} 0 4u 1n 1n 49n 100n)
 RCLK clk_s adc_clk 1k
 
 .control
@@ -42,13 +45,14 @@ echo "band_1mhz = $found_band"
 echo "code_1mhz = $found_code"
 
 * the transient starts from the settled state: settle high through its
-* operating point, released at 5 us
+* operating point, released at 5 us. The post script reads both tones over
+* the last 10 us (10 to 20 us).
 alterparam settle_dc = 1
 reset
 optran 1 1 1 0 0 0
 save v(outp) v(outn) v(inp) v(inn)
 destroy all
-tran 2n 25u 0 5n
+tran 2n 20u 0 5n
 if length(time) > 0
   set wr_singlescale
   wrdata tran.txt v(outp)-v(outn) v(inp)-v(inn)

@@ -1423,3 +1423,80 @@ fast_hot is the corner with the least margin on gate_release (5 mV), and
 halving the step with reltol tightened tenfold moved it by 0.8 uV, against a
 tenth of the margin of 51 uV. The settle pulses fall at the same 0.5 us
 sample as before after reset and after each load.
+
+Run time of the clocked transients
+----------------------------------
+
+With the startup bench's clock mended, the CI run on commit 6179b39 still
+took 34.9 minutes and 187.5 CPU minutes (exit 0), against 30 and 150,
+because the machine ran about 30 % slower than for the run on 8151bd2: the
+rectify bench at typ took 267 s alone against 196 s a run in that CI run.
+signoff/klavo.toml's benches spent 9,325 s, of which thd 2,052 s, tran
+1,836 s, rectify 1,260 s and ac 916 s, and its faults 398 s of wall time,
+655 s of it the DAC fault's eleven ac runs.
+
+The thd and tran decks clock the ADC's switch at 10 MHz. In rusage of the
+thd run at typ, the transient took 26,647 time points in 30 us, 80 % of
+them in the first 5 ns after each clock edge (about 35 each), where the
+switch's inverters and its charge sharing with the hold capacitors set the
+step. A clock without breakpoints (a smooth tanh of a sine) took more
+iterations, not fewer. So the cost is the edges themselves, and the decks
+now simulate fewer of them:
+
+- The clock starts at 4 us, 1 us before settle releases the gates; until
+  then the switch stays closed, as at the operating point.
+- thd ends at 20 us and takes THD over its last period (10 to 20 us), where
+  it took two periods to 30 us. From the data of the CI run on 6179b39, one
+  period to 20 us gives THD within 0.05 dB of two periods to 30 us at every
+  corner (-56.009 against -56.012 dB at slow_cold), against a tenth of the
+  margin of 2.4 dB. Its maximum step between edges is 10 ns in place of 5.
+- tran ends at 20 us in place of 25, and reads both tones over its last
+  10 us as before. From the same data, the rejection to 20 us moves by at
+  most 0.026 dB (21.409 against 21.435 dB at fast_hot), against a tenth of
+  the margin of 0.14 dB. Its step stays at 5 ns: at 10 ns the rejection at
+  fast_hot moved by 0.15 dB against 5 ns and reltol 1e-5, more than that
+  tenth.
+
+The convergence of the decks as they now stand, from `signoff sim` of
+copies of them at the worst corner of each row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - as it stands
+     - step halved, reltol 1e-5
+   * - thd, slow_cold, 10 ns, reltol 1e-4
+     - -56.004 dB
+     - -56.021 dB
+   * - tran, fast_hot, 5 ns, reltol 1e-4
+     - 21.410 dB
+     - 21.357 dB
+
+Both moves lie within a tenth of the margin (2.4 dB for THD at slow_cold,
+0.14 dB for the rejection at fast_hot). At slow_cold, thd with its clock from
+4 us and 10 ns steps took 20,780 time points to 30 us, against 25,603 in the
+CI run, and it now stops at 20 us. The tran run at fast_hot to 20 us took
+3.0 CPU minutes, against 5.6 to 6.5 minutes a run to 25 us in the CI run
+(under load).
+
+The code search of benches/find_code.ctl reset the circuit before every
+step, and a reset re-reads the whole netlist: about 1.2 s of the 2.5 s that
+a step took on the extracted filter at typ. The search now sets band and
+code after its first step with alter on the sources of lpf_tb.inc, and
+resets only at the setting found. At thd's typ deck the search took 13.3 s
+in place of 24.2 s, and found the same code; the cutoffs of its steps
+differ by at most 30 ppm, the spread of the operating point's own
+convergence. The ac bench at fast_cold with the switch closed gave the same
+figures to the last printed digit as in the CI run.
+
+The DAC's planted fault, dac_bit6_weight, reran all eleven ac runs because
+its row was f0_code127. It now must fail trim_error: with the fault the
+trim search ends at band 1 code 121 at slow_cold, 9.5 % above 1 MHz (trim
+bench on the rebuilt extractions, all five corners in 2 minutes on 2 cores).
+
+Two more changes shorten the wall time without saving CPU: the tune bench's
+rows come first among the project's own, so that its three-minute run no
+longer starts last, and `make signoff` runs the four block configurations
+side by side after signoff/klavo.toml, each with a TMPDIR of its own (107 s
+for all four, against 228 s one after the other in the CI run on 6179b39).

@@ -286,7 +286,9 @@ built yet name the step of the plan that will cover them.
        replica_fingers now patches layout/klavo_bias.py as well
        (REPLICA_FINGERS 10, one row for each replica) and rebuilds with
        `make layout`, so the extraction's replicas shrink with the
-       schematic's
+       schematic's. dac_bit6_weight must now fail trim_error, whose bench
+       takes a fifth of the ac bench's time (design notes, "Run time of
+       the clocked transients")
      - the faults check of ``signoff run signoff/klavo.toml`` in the CI run
        named in the README's results table, which catches both on the
        rebuilt layouts

@@ -30,6 +30,10 @@ def printed(folder, names):
 AC_SETTINGS = ("1mhz", "400khz", "2mhz")
 # pass-band gain is read at 10 kHz, far above the gates' corner and below every setting's cutoff
 PASSBAND_HZ = 10e3
+# THD over the last period of the thd deck (10 to 20 us); the 10 MHz ADC clock
+# is a whole multiple of the tone. Two periods to 30 us gave THD within 0.05 dB
+# of it at every corner (design notes, "Run time of the clocked transients").
+THD_PERIODS = 1
 SHAPE_BANDS = (1, 0)
 SHAPE_CODES = (*range(0, 121, 8), 127)
 SHAPE_RANGE_HZ = (400e3, 2e6)
@@ -108,7 +112,7 @@ def tran(folder):
 
 def thd(folder):
     time, output = spice.read_tran(folder / "thd.txt", min_rows=100)
-    return {"thd_db": measure.thd_db(time, output, 100e3, 2)}
+    return {"thd_db": measure.thd_db(time, output, 100e3, THD_PERIODS)}
 
 
 # the node that each floating-gate inverter's input capacitors hang on, as the

@@ -124,7 +124,7 @@ trim over 200 mismatch draws holds 4 % in every draw at every corner
 The four planted faults are each a patch that sign-off applies to a copy.
 replica_fingers draws all four pseudo-resistor replicas with 10 fingers in
 place of 200 and must fail fg_corner. dac_bit6_weight draws bit 6 of the
-DAC with 16 units, as if copied from bit 4, and must fail f0_code127; the
+DAC with 16 units, as if copied from bit 4, and must fail trim_error; the
 model moves with it, because its DAC law is measured bit by bit.
 settle_short loads the settle count with N_SETTLE - 1 and must fail
 logic_failures, and gm4_inputs_crossed swaps B+ and B- at Gm4's input in
@@ -645,7 +645,7 @@ which are read from the logs of the ac run with the switch closed (the
 deck's and its post-processing's). A missing file, a
 missing figure or a line that can't be read stops `make typ` with an error.
 
-THD is taken over two periods, from 4 to 24 us into the tone, before the
+THD is taken over one period, from 4 to 14 us into the tone, before the
 gates could move under the tone (the own row rectified_f0_shift and `make
 rectify-filter` cover that). The
 tone starts at 6 us, after settle has released the gates at 5 us. A tone that

@@ -197,10 +197,12 @@ Results
 -------
 
 Every figure in this table comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit d718a80, at the five corners
+signoff/klavo.toml` in the CI run on commit c565678, at the five corners
 (typ; slow_cold and slow_hot: ss, 1.08 V, worst-case passives, -20 and
 85 C; fast_cold and fast_hot: ff, 1.32 V, best-case passives, -20 and
-85 C). All 22 of its spec rows were met, and the run ended SIGNOFF PASS.
+85 C). All 22 rows of the specification and of the design review below
+were met; the run ended SIGNOFF OPEN because of the tuning master's own
+row, tune_decision, which section "Tuned cutoff" gives with its figures.
 "Extracted" means the whole filter with the capacitance-only extractions of
 the drawn core, DAC, bias block and CMFB. "Schematic" means the rectify
 bench, which simulates one klavo_gm from its schematic. "Worst" is the worst corner, over the mismatch
@@ -243,7 +245,7 @@ samples where the row has them. Codes 0 and 127 are in band 0, and the
      - extracted
    * - THD, 500 mVpp differential at 100 kHz, switch clocked
      - at most -32 dB
-     - -63.1 dB
+     - -63.2 dB
      - -56.0 dB (slow_cold)
      - extracted
    * - input noise, 10 kHz to 1 MHz, switch closed (.noise)
@@ -299,7 +301,7 @@ samples where the row has them. Codes 0 and 127 are in band 0, and the
    * - klavo_ctrl routing violations, setup and hold slack at 10 MHz with 5 % derate
      - 0, at least 0 ns
      - 0
-     - setup 78.60 ns (slow), hold 0.110 ns (fast)
+     - setup 2.31 ns (slow), hold 0.099 ns (fast)
      - OpenROAD flow
    * - gate against its line 20 us after settle falls (own row)
      - at most 5 mV
@@ -318,7 +320,7 @@ samples where the row has them. Codes 0 and 127 are in band 0, and the
      - schematic
    * - stretch: THD at typ
      - at most -40 dB
-     - -63.1 dB
+     - -63.2 dB
      -
      - extracted
    * - stretch: range at typ
@@ -332,9 +334,9 @@ klavo.model` with the parameters in klavo/model_params/, which the run of
 `make model-params` on commit 449f348 wrote. Its noise agrees with the
 transistors' within 0.3 % (144.2 against 144.6 uVrms at typ, 169.9 against
 169.9 uVrms at fast_hot). Its HD3 for 500 mVpp at 100 kHz, from the cells'
-fitted cubic term alone, is -65.9 dB at typ against a THD of -63.1 dB on
-the transistors, -61.4 against -56.0 dB at slow_cold and -60.9 against
--61.4 dB at fast_cold. It is better than the transistors at fast_hot
+fitted cubic term alone, is -65.9 dB at typ against a THD of -63.2 dB on
+the transistors (the CI run on c565678), -61.4 against -56.0 dB at slow_cold
+and -60.9 against -61.5 dB at fast_cold. It is better than the transistors at fast_hot
 (-73.4 against -66.1 dB) and slow_hot (-73.5 against -61.6 dB), where the
 1 MHz current sits near the one at which the cells' cubic term changes
 sign, so what is left on the transistors is the even harmonics and the
@@ -796,8 +798,9 @@ that the search loaded. At 8 MHz, on the tree of commit 51ae1d3:
      - -7.9 %
 
 The balance comes from the decision bench on commit 7489537 and the words
-and cutoffs from `make tune` with N_SETTLE 512. At typ the search with
-N_SETTLE 64, which CI runs, took the same word. A search of nine trials
+and cutoffs from `make tune` with N_SETTLE 512. The CI run on c565678 gave
+the same five balances to the printed digit, and at typ its search with
+N_SETTLE 64 took the same word, band 1 code 77, and +0.52 %. A search of nine trials
 takes 656 us at 8 MHz with N_SETTLE 512.
 
 At 1 MHz the tuned cutoff holds 2 % at every corner. At 400 kHz and 2 MHz

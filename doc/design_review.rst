@@ -211,7 +211,13 @@ numbers.
        CPU minutes
      - major
      - a start-up run now takes about 1.2 minutes instead of 4; the faults
-       aim at the fg bench and at LVS
+       aim at the fg bench and at LVS. With the tuning loop the whole run
+       went over its 30 minutes and 150 CPU minutes (CI runs on 8151bd2 and
+       6179b39); the startup bench's clock is now a digital node, the code
+       search alters the code sources instead of resetting, the clocked
+       transients start their ADC clock at 4 us and stop at 20 us, and the
+       DAC fault aims at the trim bench (design notes, "The startup bench's
+       clock" and "Run time of the clocked transients")
      - bench minutes in the README, from the run named there
    * - 11
      - A blanket 10 % margin on the schematic can't be met for Q

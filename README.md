@@ -31,25 +31,35 @@ sense resistors steers the vbp diode.
 ## Results
 
 Every figure below comes from one sign-off run, `signoff run
-signoff/klavo.toml` in the CI run on commit d718a80 (verdict SIGNOFF PASS:
-all 22 spec rows met and the three faults caught). Each bench simulates the
+signoff/klavo.toml` in the CI run on commit c565678 (`bash .ci/run` in a
+fresh clone with an empty HOME, exit 0; verdict SIGNOFF OPEN: 23 of its 24
+spec rows met, the own row tune_decision open at fast_cold and fast_hot and
+on the pending list, and the three faults caught). Each bench simulates the
 capacitance-only extractions of all four drawn blocks: the core
 (klavo_core), the DAC (klavo_dac), the bias block (klavo_bias) and the CMFB
 (klavo_cmfb), the last three with their parallel fingers or series segments
 merged (sections "The drawn DAC" and "The drawn bias block and CMFB"). The
 rectify bench simulates one klavo_gm from its schematic on the extractions
 of the DAC, the bias block and the CMFB, so its figures are from the cell's
-schematic. The model's row compares the behavioural model with the whole
-filter on the extractions. "Worst" is the worst corner, with the mismatch
-samples where the row has them. The 1 MHz setting is in the low band (band
-1) at every corner, codes 55 (fast_cold) to 113 (slow_hot) in the ac bench,
-and the rows at codes 0 and 127 are in band 0. Against the CI run on
-5a29ea6, which had the bias block and the CMFB as schematics and the core
-before its node-A mends, the cutoffs moved by at most 0.3 %, Q by at most
-0.0015 and the noise by 0.1 uVrms. The trim's error at typ went from +0.39
-to -0.37 %, because the search now stops one code lower there. The rows
-with mismatch samples draw other values, because the mismatch of each
-device follows the order of the devices in the netlist.
+schematic; the tuning master and its comparator are schematics too. The
+model's row compares the behavioural model with the whole filter on the
+extractions. "Worst" is the worst corner, with the mismatch samples where
+the row has them. The 1 MHz setting is in the low band (band 1) at every
+corner, codes 55 (fast_cold) to 113 (slow_hot) in the ac bench, and the rows
+at codes 0 and 127 are in band 0.
+
+Against the CI run on d718a80, which ended SIGNOFF PASS with the 22 rows
+that came before the tuning loop, three benches changed to fit CI's time
+(design notes, "The startup bench's clock" and "Run time of the clocked
+transients"). The thd and tran decks clock the ADC from 4 us and stop at 20
+us, and thd takes one period: THD moved by at most 0.12 dB (-63.13 to
+-63.22 dB at typ, -56.01 to -56.00 dB at slow_cold) and the rejection by at
+most 0.025 dB (21.43 to 21.41 dB at fast_hot). The startup bench clocks
+klavo_ctrl from a digital node, and the gate figures moved by a few
+microvolts. The flow's setup slack fell from 78.60 to 2.31 ns, because
+flow/klavo_ctrl.sdc now bounds m_reset and m_step, which time the tuning
+master's window, to 3 ns from the clock. Every other figure of the table is
+as in that run.
 
 | row | limit | typ | worst (where) | simulated on | status |
 |---|---|---|---|---|---|
@@ -60,7 +70,7 @@ device follows the order of the devices in the netlist.
 | Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.695 to 0.706 | 0.649 (fast_hot, closed) to 0.755 (slow_cold, open) | extracted | met |
 | cutoff error after trim | within 4 % | -0.37 % | -0.37 % (typ), +0.38 % (slow_cold) | extracted | met |
 | cutoff spread before trim, band 0 and code 18 (printed) | none | +1.1 % | -22.4 (slow_hot) to +26.2 % (fast_cold) | extracted | printed |
-| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.1 dB | -56.0 dB (slow_cold) | extracted | met |
+| THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.2 dB | -56.0 dB (slow_cold) | extracted | met |
 | input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 145 uVrms | 170 uVrms (fast_hot) | extracted | met |
 | supply current at the 1 MHz setting | at most 200 uA (typ) | 131 uA | | extracted | met |
 | floating-gate corner, codes 0, 127 and the 1 MHz setting | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | extracted | met |
@@ -70,10 +80,10 @@ device follows the order of the devices in the netlist.
 | logic: mismatches against the reference model, klavo_ctrl's testbench | 0 | 0 | | RTL in Icarus | met |
 | logic: unknown output bits after reset, Icarus | 0 | 0 | | RTL in Icarus | met |
 | flow: violations after detailed routing | 0 | 0 | | OpenROAD flow | met |
-| flow: setup slack at 10 MHz, 5 % derate, slow and fast | at least 0 ns | | 78.60 ns (slow) | OpenROAD flow | met |
-| flow: hold slack, 5 % derate, slow and fast | at least 0 ns | | 0.110 ns (fast) | OpenROAD flow | met |
+| flow: setup slack at 10 MHz, 5 % derate, slow and fast | at least 0 ns | | 2.31 ns (slow) | OpenROAD flow | met |
+| flow: hold slack, 5 % derate, slow and fast | at least 0 ns | | 0.099 ns (fast) | OpenROAD flow | met |
 | stretch: model's trim over 200 mismatch draws at 400 kHz, 1 MHz and 2 MHz, draws that miss 4 % (printed) | none | 0 | 0 (every corner) | model | printed |
-| stretch: THD at typ | at most -40 dB | -63.1 dB | | extracted | met |
+| stretch: THD at typ | at most -40 dB | -63.2 dB | | extracted | met |
 | stretch: range at typ | 250 kHz to 3 MHz | 176 kHz to 2.93 MHz | | extracted | low end met, high end missed |
 | own: cutoff change under 500 mVpp (one cell, after the pseudo-resistors settle) | within 4 % either way | +0.69 % | +2.59 % (fast_cold), -0.51 % (slow_cold) | schematic of one cell, extracted DAC, bias and CMFB | met |
 | own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.6 mV (fast_hot, sample 3) | extracted | met |
@@ -81,7 +91,7 @@ device follows the order of the devices in the netlist.
 | own: tuning master's comparison, one code either side of the 1 MHz setting (8 MHz, p = 8) | too slow below, too fast above | met (balance at code 77.22 against 77) | balance 56.72 against 55 (fast_cold), 96.31 against 98 (fast_hot) | master's schematic, filter extracted | met at three corners, pending at two |
 | own: tuned cutoff at typ, the whole search through d_cosim (8 MHz, p = 8, N_SETTLE 64), against 1 MHz | within 4 % | +0.52 % (band 1, code 77) | | master's schematic, filter extracted | met |
 | stretch: the same | within 2 % | +0.52 % | | master's schematic, filter extracted | met |
-| stretch: model's tuned cutoff over 200 draws of the filter and the master at 400 kHz, 1 MHz and 2 MHz (printed) | at most 4 % | 23.8 % (400 kHz) | | model | missed |
+| stretch: model's tuned cutoff over 200 draws of the filter and the master at 400 kHz, 1 MHz and 2 MHz (printed) | at most 4 % | 23.8 % (400 kHz) | 40.7 % (fast_hot); the least, 12.9 %, at slow_cold | model | missed |
 
 The four drawn blocks are also held to one locked row each in their own
 configurations, in the same CI run, with every bench on the extractions of
@@ -129,9 +139,11 @@ model moves with it, because its DAC law is measured bit by bit.
 settle_short loads the settle count with N_SETTLE - 1 and must fail
 logic_failures, and gm4_inputs_crossed swaps B+ and B- at Gm4's input in
 the layout script and must fail LVS in `signoff run
-signoff/klavo_core.toml`. The CI run on d718a80 caught all four,
+signoff/klavo_core.toml`. The CI run on c565678 caught all four,
 replica_fingers and dac_bit6_weight on the layouts rebuilt from their
-patched scripts by `make layout`.
+patched scripts by `make layout`. dac_bit6_weight is caught through
+trim_error; before that run it aimed at f0_code127, whose eleven ac runs
+take about four times the CPU of the five trim runs.
 
 ### The cutoff at the rated signal
 
@@ -513,7 +525,9 @@ runs the tune bench at typ alone and the decision bench at every corner.
 A tune run took 2.6 minutes with N_SETTLE 64 and 6.5 to 8.6 minutes with
 512 (wall time of each run, eight single-threaded runs side by side on
 eight cores). The decision bench took 5.5 CPU minutes for the four corners
-other than typ on commit 7489537, about 1.4 a corner. The
+other than typ on commit 7489537, about 1.4 a corner. In the CI run on
+c565678 the tune run took 2.8 minutes and the decision bench 1.3 to 1.6
+minutes a corner (section "Bench run times"). The
 400 kHz and 2 MHz targets miss because the filter's cutoff is not in
 proportion to g over the range (the sense conductance is fixed), and the
 master's own net conductance moves its integration the other way at low
@@ -539,6 +553,11 @@ specification, so none of them stands in the way of a release. An earlier
 release run of signoff/klavo.toml on commit 0264a6f ended SIGNOFF FAIL,
 because it was started without `make rtl`, so the three rows whose benches
 run klavo_ctrl in Icarus through d_cosim found no build/rtl/klavo_ctrl.vvp.
+
+The tuning loop's rows came after these runs, and no release run has been
+made since. signoff/klavo.toml now ends SIGNOFF OPEN in CI, because the own
+row tune_decision is open at fast_cold and fast_hot (signoff/pending, with
+its three attempts).
 
 ## Crossings and mismatch
 
@@ -791,66 +810,65 @@ after:
 
 ## Bench run times
 
-The CI run on commit d718a80 (`bash .ci/run` in a fresh clone with an empty
-HOME, timed with bash's `time`) took 27.1 minutes on 8 cores and 148 CPU
-minutes (146.4 user and 1.8 system), pytest, `make layout`, `make
-dac-steps` and the five configurations included. That is inside the 30
-minutes and 150 CPU minutes that CI may take, with little to spare on the
-CPU side. Every configuration ended SIGNOFF PASS: signoff/klavo.toml with
-its 22 spec rows and three faults, and signoff/klavo_core.toml,
-klavo_dac.toml, klavo_bias.toml and klavo_cmfb.toml each with zero DRC
-errors and an LVS match on all four drawn blocks, its one locked row met
-and, for the core, its layout fault caught. signoff's spec check of
-signoff/klavo.toml took 18.1 minutes and its faults 4.8 minutes, against
-14.3 and 3.8 in the CI run on 5a29ea6, where the bias block and the CMFB
-were schematics. Two faults now rebuild the layouts, and the transients
-take the extractions of the bias block and the CMFB. The CMFB's merged
-netlist still costs the rectify bench about 15 % against its schematic
-(194 s against 169 s at typ, three runs side by side), and the bias block's
-costs it nothing measurable (design notes, "Series rppd segments and their
-ends").
+The CI run on commit c565678 (`bash .ci/run` in a fresh clone with an empty
+HOME, timed with bash's `time`) took 18.2 minutes on 8 cores and 112 CPU
+minutes (110.3 user and 1.9 system), pytest, `make layout`, `make
+dac-steps` and the five configurations included, inside the 30 minutes and
+150 CPU minutes that CI may take. signoff/klavo.toml ended SIGNOFF OPEN (23
+of 24 spec rows, tune_decision open and pending, three faults caught), and
+signoff/klavo_core.toml, klavo_dac.toml, klavo_bias.toml and
+klavo_cmfb.toml each SIGNOFF PASS with zero DRC errors and an LVS match on
+all four drawn blocks, its one locked row met and, for the core, its layout
+fault caught. signoff's spec check of signoff/klavo.toml took 12.6 minutes
+and its faults 1.9 minutes.
 
-A second CI run in a fresh clone, on commit 3db6db4, which changed only
-the documents, gave the same figures in every configuration and took 28.9
-minutes and 143 CPU minutes. signoff/klavo.toml alone took 25.0 minutes of
-it against 22.9 in the first, so the wall time has only a minute or two to
-spare against the 30-minute bound.
+Two CI runs before it passed but went over: on commit 8151bd2, with the
+tuning loop in place, 31.4 minutes and 164.7 CPU minutes, and on 6179b39,
+with the startup bench's clock mended, 34.9 minutes and 187.5 CPU minutes,
+on a machine that ran about 30 % slower that day (the rectify bench, which
+neither change touched, took 3.8 to 4.5 minutes a run against 3.3 to 3.9 in
+the run on c565678). The design notes, "The startup bench's clock" and "Run
+time of the clocked transients", give what was cut and how each figure
+moved.
 
-Each configuration's minutes in the run on d718a80, from bash's `time`
-around `signoff run`, which `make signoff` prints after each verdict:
+Each configuration's minutes in the run on c565678, from bash's `time`
+around `signoff run`, which `make signoff` prints after each verdict. The
+four block configurations run side by side after signoff/klavo.toml, so
+together they took 1.6 minutes of wall time:
 
 | configuration | wall minutes | CPU minutes | what it ran |
 |---|---|---|---|
-| signoff/klavo.toml | 22.9 | 137.8 | every bench at every corner, and the three faults |
-| signoff/klavo_bias.toml | 0.5 | 2.1 | DRC, LVS and pex of the four drawn blocks, and the fg bench at three corners |
-| signoff/klavo_cmfb.toml | 0.6 | 1.8 | the same checks, and the cmfb bench at three corners |
-| signoff/klavo_core.toml | 0.7 | 2.4 | the same checks, the fg bench at three corners, and the layout fault |
-| signoff/klavo_dac.toml | 0.5 | 1.9 | the same checks, and the trim bench at three corners |
+| signoff/klavo.toml | 14.6 | 99.5 | every bench at every corner, and the three faults |
+| signoff/klavo_bias.toml | 1.3 | 2.6 | DRC, LVS and pex of the four drawn blocks, and the fg bench at three corners |
+| signoff/klavo_cmfb.toml | 1.3 | 2.1 | the same checks, and the cmfb bench at three corners |
+| signoff/klavo_core.toml | 1.6 | 3.0 | the same checks, the fg bench at three corners, and the layout fault |
+| signoff/klavo_dac.toml | 1.3 | 2.7 | the same checks, and the trim bench at three corners |
 
-The minutes below are one run of each bench in the sign-off run of
-signoff/klavo.toml on d718a80 and on b20eafb, where only the core was
-drawn, with 8 runs side by side, from the start of each run's command to
-the last file written in its run folder. The flow uses two cores, and every
-other run one.
+The minutes below are one run of each bench in the sign-off runs of
+signoff/klavo.toml on 6179b39 and on c565678, with 8 runs side by side,
+from the start of each run's command to the last file written in its run
+folder. The flow uses two cores, and every other run one.
 
-| bench | minutes a run, b20eafb | minutes a run, d718a80 | runs in sign-off | minutes in all, b20eafb | minutes in all, d718a80 |
+| bench | minutes a run, 6179b39 | minutes a run, c565678 | runs in sign-off | minutes in all, 6179b39 | minutes in all, c565678 |
 |---|---|---|---|---|---|
-| startup | 1.7 to 1.9 | 1.9 to 3.0 | 15 (5 corners, 3 samples) | 27.2 | 34.6 |
-| tran | 3.2 to 3.7 | 4.8 to 5.5 | 5 | 17.1 | 26.1 |
-| thd | 3.9 to 4.5 | 4.7 to 5.6 | 5 | 21.1 | 25.6 |
-| rectify | 2.1 to 2.4 | 2.8 to 3.1 | 5 | 11.2 | 14.5 |
-| ac | 0.7 to 0.9 | 0.6 to 0.9 | 11 | 8.8 | 8.9 |
-| model | 1.0 to 1.2 | 1.1 to 1.5 | 5 | 5.7 | 6.7 |
-| dc | 0.1 to 0.2 | 0.1 to 0.2 | 40 (5 corners, 8 samples) | 5.4 | 6.3 |
-| fg | 0.3 | 0.4 to 0.5 | 5 | 1.5 | 2.4 |
-| idd | 1.6 | 2.2 | 1 | 1.6 | 2.2 |
-| noise | 0.3 to 0.4 | 0.4 | 5 | 1.7 | 2.0 |
-| trim | 0.2 | 0.2 to 0.3 | 5 | 1.0 | 1.4 |
-| flow | 0.8 | 0.9 | 1 | 0.8 | 0.9 |
-| cmfb | 0.1 to 0.2 | 0.1 to 0.2 | 5 | 0.6 | 0.7 |
-| logic | 0.05 | 0.02 | 1 | 0.05 | 0.02 |
+| rectify | 3.8 to 4.5 | 3.3 to 3.9 | 5 | 21.0 | 17.7 |
+| tran | 5.6 to 6.5 | 2.6 to 3.1 | 5 | 30.6 | 14.5 |
+| thd | 6.5 to 7.3 | 2.3 to 2.7 | 5 | 34.2 | 12.9 |
+| model | 2.1 to 2.8 | 1.8 to 2.3 | 5 | 12.5 | 10.6 |
+| ac | 1.1 to 1.7 | 0.6 to 1.0 | 11 | 15.3 | 8.6 |
+| tune_decision | 1.7 to 2.2 | 1.3 to 1.6 | 5 | 10.1 | 7.2 |
+| dc | 0.2 to 0.3 | 0.1 to 0.2 | 40 (5 corners, 8 samples) | 9.3 | 6.1 |
+| startup | 0.3 to 0.4 | 0.2 to 0.3 | 15 (5 corners, 3 samples) | 5.0 | 3.5 |
+| tune | 3.2 | 2.8 | 1 | 3.2 | 2.8 |
+| flow | 2.8 | 2.5 | 1 | 2.8 | 2.5 |
+| trim | 0.4 to 0.5 | 0.3 to 0.4 | 5 | 2.3 | 1.9 |
+| idd | 2.7 | 1.7 | 1 | 2.7 | 1.7 |
+| fg | 0.4 to 0.5 | 0.3 | 5 | 2.5 | 1.6 |
+| noise | 0.4 to 0.6 | 0.3 | 5 | 2.7 | 1.6 |
+| cmfb | 0.2 to 0.3 | 0.1 to 0.2 | 5 | 1.2 | 0.8 |
+| logic | 0.2 | 0.1 | 1 | 0.2 | 0.1 |
 
-The transients grew the most. The same bench also varies from run to run on
-this machine: the rectify bench at typ took 194 s with three runs side by
-side and 225 s alone, on netlists that differed only in the order of the
-CMFB's lines. So not all of the table's growth is the new extractions.
+thd, tran, ac and the benches with a code search (tune_decision, noise,
+fg, idd) fell by more than the machine's own change, which the rectify
+and model benches show (15 and 16 %). On 8151bd2 the startup bench had
+taken 48.7 minutes in all, 3.3 minutes a run.

@@ -1,5 +1,10 @@
 * klavo_ctrl in Icarus through d_cosim, with analog pins on both sides
 
+* every input pin's bridge, the clock's of klavo_ctrl_tune_tb included. A
+* single threshold avoids an unknown state on slow edges, which Icarus would
+* take as a second clock edge.
+.model klavo_ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
+
 * klavo_ctrl_logic_tb takes the host clock as a digital node, dclk; every other
 * pin is analog. A digital clock costs the transient no time points: its edges
 * reach the logic as events, and only a change of the outputs asks the solver
@@ -11,8 +16,6 @@
 + busy range_flag m_reset m_step m_centre comp_clk vdd vss
 
 * inputs, sensed against vss at mid-supply
-* A single threshold avoids an unknown state on slow edges, which Icarus would
-* take as a second clock edge.
 aadc [%vd(comp_out vss) %vd(target_p4 vss) %vd(target_p3 vss) %vd(target_p2 vss)
 + %vd(target_p1 vss) %vd(target_p0 vss) %vd(tune vss)
 + %vd(code_in6 vss) %vd(code_in5 vss) %vd(code_in4 vss) %vd(code_in3 vss)
@@ -20,7 +23,6 @@ aadc [%vd(comp_out vss) %vd(target_p4 vss) %vd(target_p3 vss) %vd(target_p2 vss)
 + %vd(load vss) %vd(rst_n vss)]
 + [din17 din16 din15 din14 din13 din12 din11
 + din10 din9 din8 din7 din6 din5 din4 din3 din2 din1] klavo_ctrl_adc
-.model klavo_ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * logic
 * The first bit of each vector is its most significant one (digital_in[17] and
@@ -85,8 +87,7 @@ rcompclk drive_comp_clk comp_clk 1k
 + tune target_p0 target_p1 target_p2 target_p3 target_p4 comp_out
 + band code0 code1 code2 code3 code4 code5 code6 settle
 + busy range_flag m_reset m_step m_centre comp_clk vdd vss
-aclk [%vd(clk vss)] [dclk] klavo_ctrl_clk_adc
-.model klavo_ctrl_clk_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
+aclk [%vd(clk vss)] [dclk] klavo_ctrl_adc
 xlogic dclk rst_n load band_in code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6
 + tune target_p0 target_p1 target_p2 target_p3 target_p4 comp_out
 + band code0 code1 code2 code3 code4 code5 code6 settle

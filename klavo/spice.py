@@ -139,7 +139,7 @@ def check_log(path):
         raise SpiceError(f"{path} does not exist, so the run that the figures come from can't be checked")
     text = path.read_text(errors="replace")
     check_analyses(text, path.name)
-    found = [line for line in errors(text) if not (tolerated and tolerated(line))]
+    found = errors(text)
     if found:
         raise SpiceError(f"{path.name} reports: {found[0]}")
     return text

@@ -68,6 +68,12 @@ def test_log_of_a_run_is_checked(tmp_path):
     assert "trim_points" in spice.check_log(tmp_path / "run.log")
 
 
+def test_log_with_an_error_line_is_refused(tmp_path):
+    (tmp_path / "run.log").write_text(log("ngspice_ac.log") + "\nError: no such vector v(busy)\n")
+    with pytest.raises(SpiceError, match="no such vector"):
+        spice.check_log(tmp_path / "run.log")
+
+
 def test_error_lines_are_found():
     found = spice.errors(log("ngspice_error.log"))
     assert found and "unknown subckt" in found[0]

@@ -9,7 +9,9 @@ above 2 MHz, a range bit gives a second band with four times finer steps
 below about 1.4 MHz, and a trim at test sets the cutoff to 1 MHz. A small
 register, klavo_ctrl, holds the band, the code and the settle pulse that
 the filter needs after power-up and after every load, and can search for
-the word of a given cutoff against a master transconductor.
+the word of a given cutoff against a master transconductor. In this version
+the master needs the core's six bias lines, which klavo_lpf does not bring
+out, so the search runs only in the tune bench (section "Tuning search").
 
 Design
 ------
@@ -97,7 +99,10 @@ The IP is the subcircuit klavo_lpf (cells/klavo_lpf.spice).
        high is band 1, where every DAC unit is a quarter as large
    * - settle
      - in
-     - high ties every floating gate to its bias line, from klavo_ctrl
+     - high ties every floating gate to its bias line, from klavo_ctrl. The
+       input must be quiet while settle is high and when it falls, because
+       each gate keeps the input's value at the release (section "Register
+       timing")
    * - vdd, vss
      - supply
      - 1.2 V nominal
@@ -209,6 +214,14 @@ bench, which simulates one klavo_gm from its schematic. "Worst" is the worst cor
 samples where the row has them. Codes 0 and 127 are in band 0, and the
 1 MHz setting is in band 1 at every corner.
 
+Every cutoff in this document (the range, the trim, the spread, the drift
+and the tuned cutoff) is the -3 dB frequency: where the differential
+response falls 3 dB below its level at low frequency, as the ac bench and
+the trim search measure it, and the f0 figures that the ac bench and
+`python3 -m klavo.model` print are this cutoff too. It is not the natural
+frequency f0 = g / (2 pi sqrt(C_A C_B)) of the Design section, which lies
+well above it where Q is low, at code 0 and at the 400 kHz setting.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 14 12 20 20
@@ -233,7 +246,9 @@ samples where the row has them. Codes 0 and 127 are in band 0, and the
      - 0.695 to 0.706
      - 0.649 (fast_hot) to 0.755 (slow_cold)
      - extracted
-   * - cutoff error after trim to 1 MHz
+   * - cutoff error after trim to 1 MHz, trimmed at that corner's supply
+       and temperature (for a word trimmed once, see "Cutoff against
+       temperature")
      - within 4 %
      - -0.37 %
      - -0.37 % (typ), +0.38 % (slow_cold)
@@ -308,7 +323,7 @@ samples where the row has them. Codes 0 and 127 are in band 0, and the
      - 1.3 mV
      - 4.6 mV (fast_hot)
      - extracted
-   * - settling after a code load (own row)
+   * - node DC within 100 mV of vdd/2 after a code load (own row)
      - at most 1 ms
      - 2.0 us
      - 3.0 us (slow_hot)
@@ -464,14 +479,23 @@ four times finer. At test, the trim search (klavo/trim.py) first measures
 the cutoff at band 1 and code 127, the top of the low band. If the target
 lies at or below it, the search stays in band 1, and otherwise it takes
 band 0. Within that band it measures codes 0, 40, 127 and the band's
-typical code (18 in band 0, 78 in band 1), fits f0 = a (code + b)^p,
-measures the predicted code and its neighbours, and walks toward the
-target until the next code on the far side is known. It keeps the closest
+typical code (18 in band 0, 78 in band 1), fits the cutoff as
+a (code + b)^p, measures the predicted code and its neighbours, and walks
+toward the target until the next code on the far side is known. It keeps the closest
 code, and the band and code are loaded through klavo_ctrl. Settle then
-holds for 512 clock cycles (51 to 256 us) while the gates recover, and the
-filter is ready. The spread before trim is still taken at band 0 and code
-18, the register's reset. The benches find the 400 kHz, 1 MHz and 2 MHz
-settings with the same band rule (benches/find_code.ctl).
+holds for 512 clock cycles (51 to 256 us) and ties every gate to its line.
+After settle falls the gates walk to their rest, a few millivolts off their
+lines, over milliseconds, so the cutoff starts several percent high and
+falls. At fast_hot it misses 4 % for the first tens of microseconds. A
+measurement of the cutoff, the trim's included, must therefore wait until
+the gates have settled: in the whole filter's runs of `make rectify-filter`
+the probes alone ended within 0.3 % of the small-signal cutoff after 4 ms,
+at typ and slow_cold (section "The cutoff at the rated signal"). The
+project's trim bench reads every cutoff by .ac from an operating point,
+where the gates are at rest, so it does not see this walk. The spread
+before trim is still taken at band 0 and code 18, the register's reset.
+The benches find the 400 kHz, 1 MHz and 2 MHz settings with the same band
+rule (benches/find_code.ctl).
 
 For example, in the ac bench of the sign-off run of the results table
 (extracted core, switch closed) the top of the low band at typ is 1.39 MHz,
@@ -481,14 +505,15 @@ passives the low band tops out just above 1 MHz, and the 1 MHz setting is
 band 1 and code 126 (`signoff sim design/klavo_crossings.toml ac` on
 commit 449f348, extracted core).
 
-In the sign-off run of the results table the search, on the extractions of
-the core and the DAC, chooses band 1 at every corner (codes 55 at fast_cold
-to 113 at slow_hot, the same codes as the ac bench) and meets 1 MHz within
-+0.39 % at typ and within -0.03 to +0.39 % over the corners, from a spread
-of -22.5 to +26.0 % at band 0 and code 18 before trim. The search on the
-core's schematic, before the core's extraction reached the trim bench, met
-it within -0.28 to +0.46 % from a spread of -19.6 to +31.6 % (CI run on
-commit b20eafb), and before the range bit it left -2.56 to +1.80 %.
+In the CI run on commit 5a29ea6, before the bias block and the CMFB were
+drawn, the search, on the extractions of the core and the DAC, chose band 1
+at every corner (codes 55 at fast_cold to 113 at slow_hot, the same codes as
+the ac bench) and met 1 MHz within +0.39 % at typ and within -0.03 to
++0.39 % over the corners, from a spread of -22.5 to +26.0 % at band 0 and
+code 18 before trim. The search on the core's schematic, before the core's
+extraction reached the trim bench, met it within -0.28 to +0.46 % from a
+spread of -19.6 to +31.6 % (CI run on commit b20eafb), and before the range
+bit it left -2.56 to +1.80 %.
 
 The model repeats the trim over 200 mismatch draws at each corner, with
 the DAC's unit spread measured in each band. In `make model-params` on
@@ -567,7 +592,11 @@ klavo_ctrl loads band 0 and CODE_RESET (18) in reset and holds settle high
 through reset. A load takes the band and the code on the same edge. settle
 stays high for exactly N_SETTLE clock cycles after the release of rst_n or
 after a load, and a load while settle is high restarts the count. settle
-comes straight from a flop, so it can't glitch low on the gates. In the
+comes straight from a flop, so it can't glitch low on the gates. The
+filter's input must be quiet while settle is high and when it falls, after
+a reset, a load and the final word of a search: each floating gate keeps
+the input's value at the instant of the release, and the output then
+carries it as an offset that decays over milliseconds. In the
 sign-off run of the results table, which predates the tuning search,
 klavo_ctrl's self-checking testbench (200,000 cycles at N_SETTLE 512 and
 20,000 each at 3 and 1, with random loads of both bands, loads during
@@ -587,6 +616,12 @@ onto its own capacitors for p clock periods. The comparator then tells
 whether the master has passed the threshold, which means it is too fast and
 the code must fall. With an 8 MHz clock, p = 8 asks for 1 MHz, p = 4 for
 2 MHz and p = 20 for 400 kHz.
+
+In this version the master needs the core's six bias lines (vbn, vbp, vprn,
+vprp, vprnc and vprpc), which klavo_lpf does not bring out, and no cell holds
+both the filter and the master. So the search runs only in the tune bench
+(klavo/tune.py), which places the filter's blocks one by one to reach those
+lines.
 
 The search loads one trial word after another, each with its own settle
 pulse and one measurement:
@@ -733,9 +768,11 @@ The decision bench (benches/tune_decision.spice) finds the filter's 1 MHz
 setting, runs one measurement at the codes on either side of it and
 interpolates the master's balance from the two margins. The tune bench
 (klavo/tune.py) runs the whole search with klavo_ctrl in Icarus through
-d_cosim, the master and the whole filter on the extracted core, DAC, bias
-block and CMFB, and then measures the filter's cutoff by .ac at the word
-that the search loaded. At 8 MHz, on the tree of commit 51ae1d3:
+d_cosim, the master and the comparator from their schematics and the whole
+filter on the extracted core, DAC, bias block and CMFB, and then measures
+the filter's cutoff by .ac at the word that the search loaded. The master
+is not drawn in this version, so every figure below holds for its
+schematic. At 8 MHz, on the tree of commit 51ae1d3:
 
 .. list-table::
    :header-rows: 1

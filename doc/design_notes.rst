@@ -1500,3 +1500,61 @@ rows come first among the project's own, so that its three-minute run no
 longer starts last, and `make signoff` runs the four block configurations
 side by side after signoff/klavo.toml, each with a TMPDIR of its own (107 s
 for all four, against 228 s one after the other in the CI run on 6179b39).
+
+Statements that read wrongly
+----------------------------
+
+Five statements in the datasheet and the README read wrongly against
+measurements of the whole filter with the extracted blocks. Those
+measurements were made when this change was asked for, outside the
+project's benches; they are not kept as benches and were not run again for
+it, so their figures stand here and in no table. The documents now say what
+each statement means, and nothing in the circuit, the logic or the benches
+changed.
+
+- The cutoff. Every table gives the -3 dB frequency, while the Design
+  section defines f0 as the natural frequency g / (2 pi sqrt(C_A C_B)), and
+  the ac bench and the model print theirs as f0. Where Q is away from 0.707
+  the two differ: at code 0 and fast_cold with the switch open the
+  measurements gave a -3 dB cutoff of 219 kHz (the ac bench gives 228 kHz
+  there in the results table's run) and a natural frequency of 430 kHz,
+  above the 400 kHz limit. A natural frequency trimmed to 1 MHz
+  left the -3 dB cutoff between 841 kHz (ff, 1.08 V, 85 C) and 1088 kHz
+  (ss, 1.32 V, -20 C) with the switch closed, because Q spans 0.61 to 0.80
+  there. The results tables now say which cutoff they give.
+- Settle. The trim section called the filter ready when settle falls. Each
+  gate rests a few millivolts off its line, and settle puts it on the line,
+  so after the release g and the cutoff start high and fall as the gates
+  walk back. With the word for 1 MHz loaded from the reset word, a 512-cycle
+  pulse at 10 MHz, the switch closed and a 20 mVpp probe at 1.05 MHz read by
+  its phase, the cutoff at fast_hot was 5.0 % above its small-signal figure
+  10 us after settle fell, 4.5 % at 60 us and 3.4 % at 200 us. It was 3.6 %
+  high at fast_cold and 2.4 % at typ 10 us after the release, and within
+  0.9 % at every corner tried by 2 ms. The settling row of the results
+  watches the integrating nodes' DC, not the cutoff, and the project's
+  benches read the cutoff by .ac or 4 ms after a release, so none of them
+  saw this. The trim section now says to wait, and the row is named for
+  what it measures.
+- The input at the release. With the rated 500 mVpp tone at 100 kHz at its
+  peak when settle fell, at the 1 MHz setting, the output carried 242 to
+  253 mV of differential DC (typ and fast_hot), one integrating node sat
+  129 mV from vdd/2, and the cutoff was 7 % high at fast_hot 10 us later.
+  The thd deck met the same effect in the project's own runs ("THD taken
+  through the release of settle"). The settle pin and "Register timing" now
+  ask for a quiet input.
+- The trim row. Its figure is a trim made at each corner's own supply and
+  temperature. A word trimmed once at 27 C moves the cutoff by about 20 %
+  over temperature (datasheet, "Cutoff against temperature"), which the row
+  now points to.
+- The master. klavo_lpf brings out none of the six bias lines that the
+  master needs, so the search runs only in the tune bench, which places the
+  filter's blocks one by one. With the core's drawn klavo_gm in the master,
+  the measurements ended the search at typ (8 MHz, p = 8) on band 1 code 79
+  instead of 77, 2.4 % above 1 MHz, because the drawn cell's wiring lowers
+  the master's g over C_M by about 2 %. The datasheet now says that the
+  master is simulated from its schematic and is not drawn.
+
+The trim section's figures after the search, within +0.39 % at typ and
+-0.03 to +0.39 % over the corners, were named as those of the results
+table's run, but came from the CI run on commit 5a29ea6, before the bias
+block and the CMFB were drawn. The section now names that run.

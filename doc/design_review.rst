@@ -534,3 +534,10 @@ settings.
        still holds 2 % at 1 MHz at both corners
      - ``tune_decision`` at fast_cold and fast_hot (pending); ``make tune``
        at both corners on the tree of commit 51ae1d3
+   * - 29
+     - Five statements in the documents read wrongly
+     - the -3 dB cutoff against f0; cutoff high after settle; input at the
+       release; trim at each corner; master not attachable
+     - documents
+     - each stated where read (design notes, "Statements that read wrongly")
+     - none

@@ -61,6 +61,15 @@ flow/klavo_ctrl.sdc now bounds m_reset and m_step, which time the tuning
 master's window, to 3 ns from the clock. Every other figure of the table is
 as in that run.
 
+Every cutoff in this README and the datasheet (the range, the trim, the
+spread, the drift and the tuned cutoff) is the -3 dB frequency: where the
+differential response falls 3 dB below its level at low frequency, as the
+ac bench and the trim search measure it, and the f0 figures that the ac
+bench and `python3 -m klavo.model` print are this cutoff too. It is not the
+natural frequency f0 = g / (2 pi sqrt(C_A C_B)) of the datasheet's Design
+section, which lies well above it where Q is low, at code 0 and at the
+400 kHz setting.
+
 | row | limit | typ | worst (where) | simulated on | status |
 |---|---|---|---|---|---|
 | main function: gain at 100 kHz over 4 MHz, whole filter in a transient | at least 20 dB | 23.2 dB | 21.4 dB (fast_hot) | extracted | met |
@@ -68,7 +77,7 @@ as in that run.
 | cutoff at code 0, switch open and closed | at most 400 kHz | 176 to 181 kHz | 228 kHz (fast_cold, open) | extracted | met |
 | cutoff at code 127, switch open and closed | at least 2 MHz | 2.93 to 3.01 MHz | 2.27 MHz (slow_hot, closed) | extracted | met |
 | Q at the 1 MHz setting, switch open and closed | 0.6 to 0.8 | 0.695 to 0.706 | 0.649 (fast_hot, closed) to 0.755 (slow_cold, open) | extracted | met |
-| cutoff error after trim | within 4 % | -0.37 % | -0.37 % (typ), +0.38 % (slow_cold) | extracted | met |
+| cutoff error after trim to 1 MHz, trimmed at that corner's supply and temperature (for a word trimmed once, datasheet, "Cutoff against temperature") | within 4 % | -0.37 % | -0.37 % (typ), +0.38 % (slow_cold) | extracted | met |
 | cutoff spread before trim, band 0 and code 18 (printed) | none | +1.1 % | -22.4 (slow_hot) to +26.2 % (fast_cold) | extracted | printed |
 | THD, 500 mVpp at 100 kHz, switch clocked | at most -32 dB | -63.2 dB | -56.0 dB (slow_cold) | extracted | met |
 | input noise, 10 kHz to 1 MHz, switch closed | at most 200 uVrms | 145 uVrms | 170 uVrms (fast_hot) | extracted | met |
@@ -87,7 +96,7 @@ as in that run.
 | stretch: range at typ | 250 kHz to 3 MHz | 176 kHz to 2.93 MHz | | extracted | low end met, high end missed |
 | own: cutoff change under 500 mVpp (one cell, after the pseudo-resistors settle) | within 4 % either way | +0.69 % | +2.59 % (fast_cold), -0.51 % (slow_cold) | schematic of one cell, extracted DAC, bias and CMFB | met |
 | own: floating gate against its line 20 us after settle falls | at most 5 mV | 1.3 mV | 4.6 mV (fast_hot, sample 3) | extracted | met |
-| own: settling after a code load to 0, 127, 18 | at most 1 ms | 2.0 us | 3.0 us (slow_hot) | extracted | met |
+| own: node DC within 100 mV of vdd/2 after a code load to 0, 127, 18 | at most 1 ms | 2.0 us | 3.0 us (slow_hot) | extracted | met |
 | own: tuning master's comparison, one code either side of the 1 MHz setting (8 MHz, p = 8) | too slow below, too fast above | met (balance at code 77.22 against 77) | balance 56.72 against 55 (fast_cold), 96.31 against 98 (fast_hot) | master's schematic, filter extracted | met at three corners, pending at two |
 | own: tuned cutoff at typ, the whole search through d_cosim (8 MHz, p = 8, N_SETTLE 64), against 1 MHz | within 4 % | +0.52 % (band 1, code 77) | | master's schematic, filter extracted | met |
 | stretch: the same | within 2 % | +0.52 % | | master's schematic, filter extracted | met |
@@ -100,7 +109,7 @@ all four:
 | row | configuration | limit | typ | worst (where) | status |
 |---|---|---|---|---|---|
 | floating-gate corner | signoff/klavo_core.toml | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | met |
-| trim | signoff/klavo_dac.toml | within 4 % | -0.37 % | -0.37 % (typ) to +0.38 % (slow_cold) | met |
+| trim, at each corner's supply and temperature | signoff/klavo_dac.toml | within 4 % | -0.37 % | -0.37 % (typ) to +0.38 % (slow_cold) | met |
 | floating-gate corner | signoff/klavo_bias.toml | at most 5 kHz | 0.30 kHz | 0.80 kHz (fast_hot) | met |
 | CMFB phase margin | signoff/klavo_cmfb.toml | at least 45 deg | 128 deg | 113 deg (fast_hot) | met |
 
@@ -293,8 +302,8 @@ cells):
 
 | row | schematic | extracted | change |
 |---|---|---|---|
-| f0 at code 127, typ, switch closed | 3.05 MHz | 2.93 MHz | -4.0 % |
-| f0 at code 127, slow_hot, switch closed | 2.35 MHz | 2.27 MHz | -3.6 % |
+| cutoff at code 127, typ, switch closed | 3.05 MHz | 2.93 MHz | -4.0 % |
+| cutoff at code 127, slow_hot, switch closed | 2.35 MHz | 2.27 MHz | -3.6 % |
 | Q at the 1 MHz setting, typ, switch closed | 0.683 | 0.697 | +0.014 |
 | Q at the 1 MHz setting, slow_cold, switch open | 0.743 | 0.760 | +0.017 |
 | noise, typ | 144 uVrms | 144 uVrms | +0.5 % |
@@ -503,7 +512,9 @@ periods, and a clocked comparator (cells/klavo_comp.spice) tells whether
 its output passed K times the step. A search in klavo_ctrl sets the band,
 then the code bit by bit, then centres the result, so that the filter's
 cutoff lands on f_clk / p (datasheet, "Tuning search" and "Master and
-comparator").
+comparator"). In this version the master needs the core's six bias lines,
+which klavo_lpf does not bring out, so the search runs only in the tune
+bench, and the master is simulated from its schematic and is not drawn.
 
 `make tune` runs the whole search on transistors and the filter's .ac at
 the word it picked. These runs used N_SETTLE 512 at 8 MHz on the tree of

@@ -489,8 +489,9 @@ lines, over milliseconds, so the cutoff starts several percent high and
 falls. At fast_hot it misses 4 % for the first tens of microseconds. A
 measurement of the cutoff, the trim's included, must therefore wait until
 the gates have settled: in the whole filter's runs of `make rectify-filter`
-the probes alone ended within 0.3 % of the small-signal cutoff after 4 ms,
-at typ and slow_cold (section "The cutoff at the rated signal"). The
+on the extracted core (commit efe91c1) the probes alone ended within 0.3 %
+of the small-signal cutoff after 4 ms, at typ and slow_cold (section "The
+cutoff at the rated signal"). The
 project's trim bench reads every cutoff by .ac from an operating point,
 where the gates are at rest, so it does not see this walk. The spread
 before trim is still taken at band 0 and code 18, the register's reset.
@@ -768,11 +769,10 @@ The decision bench (benches/tune_decision.spice) finds the filter's 1 MHz
 setting, runs one measurement at the codes on either side of it and
 interpolates the master's balance from the two margins. The tune bench
 (klavo/tune.py) runs the whole search with klavo_ctrl in Icarus through
-d_cosim, the master and the comparator from their schematics and the whole
-filter on the extracted core, DAC, bias block and CMFB, and then measures
-the filter's cutoff by .ac at the word that the search loaded. The master
-is not drawn in this version, so every figure below holds for its
-schematic. At 8 MHz, on the tree of commit 51ae1d3:
+d_cosim, the master and the comparator from their schematics (neither is
+drawn in this version) and the whole filter on the extracted core, DAC,
+bias block and CMFB, and then measures the filter's cutoff by .ac at the
+word that the search loaded. At 8 MHz, on the tree of commit 51ae1d3:
 
 .. list-table::
    :header-rows: 1

@@ -535,9 +535,9 @@ settings.
      - ``tune_decision`` at fast_cold and fast_hot (pending); ``make tune``
        at both corners on the tree of commit 51ae1d3
    * - 29
-     - Five statements in the documents read wrongly
-     - the -3 dB cutoff against f0; cutoff high after settle; input at the
-       release; trim at each corner; master not attachable
+     - Five document statements read wrongly
+     - cutoff against f0; cutoff after settle; input at the release;
+       per-corner trim; master not attachable
      - documents
-     - each stated where read (design notes, "Statements that read wrongly")
-     - none
+     - stated where read (design notes, "Statements that read wrongly")
+     - the wait: ``make rectify-filter`` on commit efe91c1

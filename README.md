@@ -514,7 +514,7 @@ then the code bit by bit, then centres the result, so that the filter's
 cutoff lands on f_clk / p (datasheet, "Tuning search" and "Master and
 comparator"). In this version the master needs the core's six bias lines,
 which klavo_lpf does not bring out, so the search runs only in the tune
-bench, and the master is simulated from its schematic and is not drawn.
+bench, and the master is not drawn.
 
 `make tune` runs the whole search on transistors and the filter's .ac at
 the word it picked. These runs used N_SETTLE 512 at 8 MHz on the tree of
